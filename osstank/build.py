@@ -1,0 +1,56 @@
+# Build every cell's layout and netlist
+import argparse
+import sys
+from pathlib import Path
+
+from . import netlist
+from .geometry import Canvas, write_gds
+from .primitives import xpair
+from .tech import load
+
+# First cut near the plan's pair, and a small variant
+CELLS = {
+    "xpair": (xpair.build, xpair.XpairParams(finger_w_um=5.0, finger_l_um=0.13, fingers_per_device=32,
+                                             dummies_per_side=2)),
+    "xpair_small": (xpair.build, xpair.XpairParams(finger_w_um=1.0, finger_l_um=0.13, fingers_per_device=4,
+                                                   dummies_per_side=1)),
+}
+
+
+def build_cell(name, gds_folder=None, spice_folder=None, tech=None):
+    generator, params = CELLS[name]
+    tech = tech or load()
+    canvas = Canvas(tech)
+    built = generator(canvas, params, name)
+    if gds_folder is not None:
+        Path(gds_folder).mkdir(parents=True, exist_ok=True)
+        write_gds(canvas.layout, built.cell, Path(gds_folder) / f"{name}.gds")
+    if spice_folder is not None:
+        Path(spice_folder).mkdir(parents=True, exist_ok=True)
+        netlist.write(name, params, spice_folder)
+    return built
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m osstank.build")
+    parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
+    parser.add_argument("--gds", default="build/gds", help="layout folder")
+    parser.add_argument("--spice", default="cells", help="netlist folder")
+    parser.add_argument("--only", choices=("gds", "spice"), help="write one view only")
+    args = parser.parse_args(argv)
+
+    unknown = [name for name in args.cells if name not in CELLS]
+    if unknown:
+        parser.error(f"unknown cell {', '.join(unknown)}; known: {', '.join(CELLS)}")
+    tech = load()
+    for name in args.cells or CELLS:
+        gds = None if args.only == "spice" else args.gds
+        spice = None if args.only == "gds" else args.spice
+        built = build_cell(name, gds, spice, tech)
+        box = built.box
+        print(f"{name}: area_um2 = {built.area_um2:.3f} ({box.width:.3f} x {box.height:.3f} um)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,194 @@
+# Common-centroid cross-coupled NMOS pair
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from .. import pcells, place
+from ..geometry import Box, bounding_area_um2, bounding_box, dbu
+from . import guard_ring
+
+# Device A drives OUTP from gate OUTN; device B is its mirror image
+NETS = {"A": ("OUTP", "OUTN"), "B": ("OUTN", "OUTP")}
+PORTS = ("OUTP", "OUTN", "VSS")
+UNIT_FINGERS = 2
+DUMMY_FINGERS = 1
+
+# Wiring sizes in um, above the kit's minimums
+STRAP_W = 0.29
+BUS_W = 1.0
+BUS_SPACE = 0.6
+RAIL_W = 1.0
+RING_CLEARANCE = 1.0
+
+
+@dataclass(frozen=True)
+class XpairParams:
+    finger_w_um: float = 5.0
+    finger_l_um: float = 0.13
+    fingers_per_device: int = 32
+    dummies_per_side: int = 2
+    pattern: str = "ABBA"
+    ring_w_um: float = 0.78
+
+    @property
+    def units_per_device(self):
+        return self.fingers_per_device // UNIT_FINGERS
+
+    @property
+    def device_w_um(self):
+        return round(self.finger_w_um * self.fingers_per_device, 6)
+
+
+@dataclass
+class Built:
+    cell: db.Cell
+    ports: list
+    area_um2: float
+    box: Box
+    slots: list
+
+
+def check(params, tech):
+    # Refuse what cannot be drawn, naming the parameter and the rule
+    min_w = tech.device_um("nmos_minW")
+    max_w = tech.device_um("nmos_maxW")
+    min_l = tech.device_um("nmos_minL")
+    max_l = tech.device_um("nmos_maxL")
+    contact_w = tech.rule("Cnt_a") + 2 * tech.rule("Cnt_c")
+    if params.finger_w_um < min_w - 1e-9:
+        raise ValueError(f"finger_w_um = {params.finger_w_um} is below the PDK minimum of {min_w} um (nmos_minW)")
+    if params.finger_w_um < contact_w - 1e-9:
+        raise ValueError(
+            f"finger_w_um = {params.finger_w_um} is below {contact_w:.2f} um, the narrowest diffusion "
+            f"that holds a contact (Cnt_a + 2 Cnt_c); the shared-diffusion row needs one in every column")
+    if params.finger_w_um > max_w + 1e-9:
+        raise ValueError(f"finger_w_um = {params.finger_w_um} is above the PCell maximum of {max_w} um (nmos_maxW)")
+    if params.finger_l_um < min_l - 1e-9:
+        raise ValueError(f"finger_l_um = {params.finger_l_um} is below the PDK minimum of {min_l} um (nmos_minL, Gat_a)")
+    if params.finger_l_um > max_l + 1e-9:
+        raise ValueError(f"finger_l_um = {params.finger_l_um} is above the PCell maximum of {max_l} um (nmos_maxL)")
+    # Keep sizes on a 10 nm step, which the PCell needs to place its contacts
+    for name in ("finger_w_um", "finger_l_um"):
+        value = getattr(params, name)
+        if abs(value * 100 - round(value * 100)) > 1e-6:
+            raise ValueError(f"{name} = {value} is not a multiple of 0.01 um (PCell contact placement)")
+    if params.dummies_per_side < 0:
+        raise ValueError(f"dummies_per_side = {params.dummies_per_side} is negative")
+    if params.fingers_per_device <= 0 or params.fingers_per_device % UNIT_FINGERS:
+        raise ValueError(
+            f"fingers_per_device = {params.fingers_per_device} must be a positive multiple of "
+            f"{UNIT_FINGERS}, the fingers of one source-drain-source unit")
+    if set(params.pattern) != set(NETS):
+        raise ValueError(f"pattern = '{params.pattern}' must hold exactly the devices A and B")
+    try:
+        order = place.repeat_pattern(params.pattern, params.units_per_device)
+    except ValueError as error:
+        raise ValueError(f"fingers_per_device = {params.fingers_per_device}: {error}") from None
+    slots = place.place_row(order, 0, UNIT_FINGERS, 1.0)
+    if not place.is_common_centroid(slots, "AB"):
+        raise ValueError(f"pattern = '{params.pattern}' does not give A and B a common centroid")
+    return order
+
+
+def build(canvas, params, name="xpair"):
+    tech = canvas.tech
+    order = check(params, tech)
+    cell = canvas.layout.create_cell(name)
+    w = params.finger_w_um
+
+    # Measure the unit's columns and gates from the PCell itself
+    unit = pcells.nmos(canvas, w, params.finger_l_um, UNIT_FINGERS)
+    dummy = pcells.nmos(canvas, w, params.finger_l_um, DUMMY_FINGERS)
+    columns = pcells.shapes_um(canvas, unit, "Metal1")
+    gates = pcells.shapes_um(canvas, unit, "GatPoly")
+    if len(columns) != UNIT_FINGERS + 1 or len(gates) != UNIT_FINGERS:
+        raise RuntimeError(f"nmos PCell gave {len(columns)} columns and {len(gates)} gates for ng={UNIT_FINGERS}")
+    column_x = columns[0].center[0]
+    pitch = round(columns[1].center[0] - column_x, 6)
+    gate_offset = [round(gate.x1 - column_x, 6) for gate in gates]
+    gate_l = gates[0].width
+
+    # Place units along the row, the first column centre at x = 0
+    slots = place.place_row(order, params.dummies_per_side, UNIT_FINGERS, pitch, DUMMY_FINGERS)
+    for slot in slots:
+        pcell = dummy if slot.device == place.DUMMY else unit
+        origin = slot.x_um - column_x
+        cell.insert(db.CellInstArray(pcell.cell_index(), db.Trans(dbu(origin), 0)))
+
+    # Stack the rows above the diffusion: poly bar, gate jog, OUTP bus, OUTN bus
+    half = STRAP_W / 2
+    bar = (w + 0.12, w + 0.52)
+    jog = (w + 0.19, w + 0.45)
+    low_bus = (jog[1] + 0.6, jog[1] + 0.6 + BUS_W)
+    high_bus = (low_bus[1] + BUS_SPACE, low_bus[1] + BUS_SPACE + BUS_W)
+    rail = (-0.4 - RAIL_W, -0.4)
+    bus_y = {"OUTP": low_bus, "OUTN": high_bus}
+    cont = tech.rule("Cnt_a")
+    poly_enclosure = tech.rule("Cnt_d")
+
+    for slot in slots:
+        left = slot.x_um
+        if slot.device == place.DUMMY:
+            # Tie the dummy's gate and both columns to the VSS rail
+            for index in range(slot.fingers + 1):
+                x = left + index * pitch
+                canvas.rect(cell, "Metal1", Box(x - 0.08, rail[1] - 0.01, x + 0.08, 0.0))
+            for offset in gate_offset[:slot.fingers]:
+                gate_x = left + offset + gate_l / 2
+                pad = Box(gate_x - 0.15, rail[0] + 0.3, gate_x + 0.15, rail[1] - 0.3)
+                canvas.rect(cell, "GatPoly", Box(left + offset, pad.y1, left + offset + gate_l, 0.0))
+                canvas.rect(cell, "GatPoly", pad)
+                canvas.cut_array(cell, "Cont", pad.grown(-poly_enclosure))
+            continue
+
+        drain_net, gate_net = NETS[slot.device]
+
+        # Sources down to the rail
+        for index in (0, 2):
+            x = left + index * pitch
+            canvas.rect(cell, "Metal1", Box(x - 0.08, rail[1] - 0.01, x + 0.08, 0.0))
+
+        # Drain up on Metal2 to its bus
+        drain_x = left + pitch
+        strap = Box(drain_x - half, 0.0, drain_x + half, w)
+        canvas.rect(cell, "Metal1", strap)
+        canvas.rect(cell, "Metal2", Box(strap.x1, 0.0, strap.x2, bus_y[drain_net][1]))
+        canvas.cut_array(cell, "Via1", strap.grown(-0.05))
+        canvas.cut_array(cell, "Via2", Box(strap.x1, bus_y[drain_net][0], strap.x2, bus_y[drain_net][1]).grown(-0.05))
+
+        # Gates joined by a poly bar, contacted at its left end
+        bar_box = Box(left + gate_offset[0], bar[0], left + gate_offset[-1] + gate_l, bar[1])
+        canvas.rect(cell, "GatPoly", bar_box)
+        contact_x = bar_box.x1 + poly_enclosure
+        contact = Box(contact_x, bar[0] + 0.12, contact_x + cont, bar[0] + 0.12 + cont)
+        canvas.rect(cell, "Cont", contact)
+
+        # Gate over to the unit's left source column and up to its bus
+        gate_x = left
+        canvas.rect(cell, "Metal1", Box(gate_x - half, jog[0], contact.x2 + 0.05, jog[1]))
+        top = bus_y[gate_net]
+        canvas.rect(cell, "Metal1", Box(gate_x - half, jog[0], gate_x + half, top[1]))
+        canvas.via_stack(cell, Box(gate_x - half, top[0], gate_x + half, top[1]), "Metal1", "Metal3")
+
+    # Size the ring around the row and its wiring
+    row_left = slots[0].x_um - 0.15
+    row_right = slots[-1].x_um + slots[-1].fingers * pitch + 0.15
+    content = Box(row_left, rail[0], row_right, high_bus[1])
+    ring = guard_ring.GuardRingParams(
+        inner_w_um=tech.snap(content.width + 2 * RING_CLEARANCE),
+        inner_h_um=tech.snap(content.height + 2 * RING_CLEARANCE),
+        ring_w_um=params.ring_w_um)
+    inner, outer, vss = guard_ring.draw(
+        canvas, cell, ring, origin=(tech.snap(content.x1 - RING_CLEARANCE), tech.snap(content.y1 - RING_CLEARANCE)))
+
+    # Join the rail to the ring's sides
+    canvas.rect(cell, "Metal1", Box(inner.x1, rail[0], inner.x2, rail[1]))
+
+    # Run both buses across the ring to the cell's edges, labelled there
+    ports = [vss]
+    for net in ("OUTP", "OUTN"):
+        y1, y2 = bus_y[net]
+        canvas.rect(cell, "Metal3", Box(outer.x1, y1, outer.x2, y2))
+        ports.append(canvas.label(cell, "Metal3", net, Box(outer.x1, y1, outer.x1 + BUS_W, y2)))
+
+    return Built(cell, ports, bounding_area_um2(cell), bounding_box(cell), slots)

@@ -1,0 +1,45 @@
+# PDK data
+import pytest
+
+from osstank.tech import KitError, load
+from osstank.tech.sg13g2 import parse_length_um
+
+
+def test_layers_and_rules_come_from_the_kit():
+    print("reading layers and rules from the PDK")
+    tech = load()
+    assert tech.layer("Activ") == (1, 0)
+    assert tech.layer("GatPoly") == (5, 0)
+    assert tech.layer("Metal1", "text") == (8, 25)
+    assert tech.layer("TopMetal2") == (134, 0)
+    assert tech.rule("Cnt_a") == pytest.approx(0.16)
+    assert tech.rule("LU_b") == pytest.approx(20.0)
+    assert tech.grid_um == pytest.approx(0.005)
+    assert tech.device_um("nmos_minW") == pytest.approx(0.15)
+
+
+def test_wrong_kit_is_refused():
+    print("loading the made-up kit nokit")
+    with pytest.raises(KitError, match="unknown kit 'nokit'"):
+        load("nokit")
+
+
+def test_missing_pdk_is_refused(tmp_path):
+    print("loading from an empty PDK_ROOT")
+    with pytest.raises(KitError, match="file missing"):
+        load(root=tmp_path)
+
+
+def test_unknown_layer_and_rule_are_refused():
+    tech = load()
+    with pytest.raises(KitError, match="no layer"):
+        tech.layer("Metal9")
+    with pytest.raises(KitError, match="no rule"):
+        tech.rule("M9_a")
+
+
+def test_length_strings():
+    assert parse_length_um("0.15u") == pytest.approx(0.15)
+    assert parse_length_um("10m") == pytest.approx(10000.0)
+    with pytest.raises(KitError):
+        parse_length_um("wide")
