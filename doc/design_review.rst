@@ -106,3 +106,147 @@ First review
      - Nine steps of about three hours each, with placement in step 1 and the ring VCO ahead of
        the stretch studies.
      - The issues themselves.
+
+Second review
+-------------
+
+A second reading of the plan raised four cases. Each was run as the shortest ideal-element tank
+.ac or ss transient that shows it, in studies/review2 (`./run.sh`, about 20 s on one thread).
+The two rows marked S came out of those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R2-1
+     - With the switch on, two 8 pF blocking capacitors give the tank a second resonance at
+       1.670 GHz with 3.12 mS of loss, against 5.61 mS at the high band (4.829 GHz). At ss the
+       VCO locked there after BAND rose while running and also from a fresh start with BAND on,
+       at 2.6 and 3.8 mA. A 4.83 GHz seed held the high band, so both modes are stable.
+     - blocks the high band
+     - Every switch-on resonance other than the high band must have more loss than the pair's
+       (gm - gds) / 2 at every corner. That needed at least 32 pF a capacitor with ideal
+       elements, which the area budget cannot hold in MIM, so the switch arrangement is
+       re-planned in step 2 with its own review.
+     - Not built yet (band switch, step 2). Listed in the pending rows of the band switch and
+       its study. The switch study must print every resonance and run both transients.
+   * - R2-2
+     - RC extraction gives the tap leads no inductance. 50 pH in the switch path moved the high
+       band by 215 MHz with the switch across the taps and 163 MHz behind 8 pF, against a
+       200 MHz band. A 60 um lead has about 39 pH by hand.
+     - blocks the high band
+     - The generated spiral model holds the drawn tap, output and centre-tap leads (R, L, C and
+       mutual inductance), and the spiral geometry check holds their lengths to the model.
+     - Not built yet (spiral and model, step 4). Listed in the pending rows of the spiral and
+       its model.
+   * - R2-3
+     - The switch impedance counts (1 + M / L_inner)^2 times at the port, 3.25 at k = 0.6 (3.27
+       by hand). The 6.4 GHz high band of the plan's coil with 8 pF comes from the blocking
+       capacitors' reactance, scaled by the same factor, rather than from R_on. k = 0.40 puts
+       it back at 4.87 GHz but keeps the lower mode.
+     - blocks the band rows
+     - The whole coupled network (coils, M, R_on, blocking capacitors and their bottom plates)
+       is solved for both bands and the ss loss before the switch is sized, and the coil split,
+       k, switch width and capacitors are derived from it.
+     - Not built yet (step 2, with the spiral's M from step 4). Listed in the pending row of the
+       switch study.
+   * - R2-4
+     - A start-up margin measured at one VTUNE misses the band bottom. The 1/f^2 rule holds for
+       the bare coil (1.170), but with 8 pF blocking capacitors the high-band loss rises 1.46
+       times from 5.2 to 4.8 GHz, so 2.1 becomes 1.44.
+     - blocks the start-up rows
+     - startup.margin_lo and startup.margin_hi are the least margin over the VTUNE sweep,
+       including the points at 2.40 and 4.80 GHz, at each corner.
+     - Not built yet (start-up bench, step 6). Listed in the pending rows startup_low and
+       startup_high.
+   * - S-1
+     - At ss and 2.6 mA a 200 um pair gave 8.84 mS of (gm - gds) / 2, and a wider one gains
+       little more per pF of its own capacitance (R3-2). The high band's 5.6 to 5.9 mS of tank
+       loss then needed about 3.8 mA for a margin of 2, and 2.6 mA gave only 0.58 Vpp.
+     - blocks the start-up or current row
+     - The high-band tank loss must come down to about 4.5 to 5.2 mS at ss over the band. The
+       step-2 re-plan derives the switch and coil from that budget.
+     - Not built yet (steps 2 and 6). Listed in the pending row startup_high.
+   * - S-2
+     - In the low band at ss with an ideal 2.6 mA tail each drain swung from 0.25 to 2.16 V,
+       beyond the 1.6 V that the sg13_lv_nmos model allows.
+     - device stress
+     - The swing bench prints the pair's largest drain voltage, and the low band gets amplitude
+       control or less current.
+     - Not built yet (step 6). Listed in the pending row swing_low.
+
+Review of the band switch rules
+-------------------------------
+
+The rules that the second review added to the band switch, the spiral model and the benches
+(LC VCO design notes) changed the plan, so they were reviewed once more by a reviewer who had only
+the specification, the plan and the notes. Its runs are in studies/review3. The notes were then
+mended as the fix column says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R3-1
+     - The resonance rule looked at the switch-on state only. NMOS blocking capacitors of 48 pF
+       (4000 um2 each) leave a switch-off resonance at 7.17 GHz with 9.59 mS, which a pair with
+       margin 2 in the high band (about 14 mS) sustains, and pull the low band to 1.95 GHz.
+     - blocks the low band
+     - The rule holds in both switch states, over the whole VTUNE range and at every corner,
+       with each capacitor's C-V at its state's bias.
+     - Not built yet (switch study, step 2). The rule is in the notes.
+   * - R3-2
+     - The notes said no pair width gives more than 8.84 mS at ss and 2.6 mA. A wider pair
+       does (10.3 mS at 320 um, 12.9 mS at 640 um), at the cost of 0.39 and 0.75 pF.
+     - a wrong bound in the budget
+     - The notes state the trade between (gm - gds) / 2 and pair capacitance from pair_ss.sp,
+       and the loss target as 4.5 to 5.2 mS.
+     - studies/review2, pair_ss.sp.
+   * - R3-3
+     - The plan counts the pair's gds in the tank loss and subtracts it again in (gm - gds) / 2.
+       A mode with 7.7 to 8.3 mS of tank-only loss passed the rule and still grew.
+     - lets a parasitic mode through
+     - The tank loss leaves the pair out. The resonance check solves Y_tank + Y_pair with the
+       pair biased and fails any unwanted crossing with negative Re Y.
+     - Not built yet (switch study, step 2, and start-up bench, step 6). The rule is in the
+       notes.
+   * - R3-4
+     - No arrangement listed for the re-plan passes the rules on the plan's coil. MIM needs
+       43000 to 64000 um2 for 32 to 48 pF a capacitor. NMOS capacitors fail R3-1. The switch
+       alone costs 2.6 mS of a 4.5 to 5.2 mS budget at 4.8 GHz, and a smaller transformation
+       factor makes the inner coil the larger one.
+     - blocks step 2
+     - None found. Step 2 must first show one arrangement that passes these rules, with its
+       own review, before the switch cell is drawn. Until then the high-band rows stay pending
+       with this reason.
+     - Listed in the pending row of the band switch.
+   * - R3-5
+     - "Least over the VTUNE sweep" could take in 4.6 GHz at ss, outside the band, where the
+       loss is about 1.2 times that at 4.8 GHz.
+     - asks more than the specification
+     - The margin is the least over the in-band points, with each band edge interpolated.
+     - Not built yet (start-up bench, step 6). The rule is in the notes.
+   * - R3-6
+     - The bias settling rule named a band-change time that the specification does not give,
+       so it could not fail. The bias resistors also broke the plan's rule of 100 times the
+       node's reactance (30 kohm or more at 0.22 pF).
+     - a rule that cannot fail
+     - The bias resistors follow the 100-times rule, and the switch study measures the
+       band-change time, which the datasheet states. No limit is set, because the
+       specification gives none.
+     - Not built yet (switch study, step 2). The rule is in the notes.
+
+The reviewer found these rules sound: solving the whole coupled network (the factor of 3.25
+checks in closed form), the leads in the spiral model, meeting margin and current together, and
+printing the pair's largest drain voltage. The BANDB resistors' loss was checked and is no fault
+(about 0.004 mS at the port with the switch off).
