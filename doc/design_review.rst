@@ -81,8 +81,9 @@ First review
      - pair_w_halved targets startup_high and is a listed miss while the high-band margin is 2.5
        or more. pair_off_centroid swaps the first A unit with the last B unit, so each centroid
        moves by 30 unit pitches over 16 in xpair.
-     - pair_off_centroid is planted and caught by checks/centroid.py in the signoff run of
-       step 1 (see the closing figures below). pair_w_halved comes in step 6.
+     - pair_off_centroid is planted and caught by checks/centroid.py in the faults check of
+       `signoff run signoff/lc_vco.toml`: the centroids move from 17.340 um to 19.253 and
+       15.428 um, 3825 nm apart. pair_w_halved comes in step 6.
    * - DR-9
      - A closed Metal1 ring 30 um outside the spiral couples at k of about 0.32 and moved the
        first-cut high-band margin from 2.0 to 1.64.
@@ -98,6 +99,7 @@ First review
        A fault's build remakes only what it touches, and phase noise comes from a bounded
        record.
      - The CI time of each issue, on the machine and under taskset -c 0,1, in its closing note.
+       Step 1 took 46 s on 8 cores and 43 s under taskset -c 0,1 (`.ci/run` on a clean clone).
        The fault pair_off_centroid remakes only the GDS.
    * - DR-11
      - Step 1 needed placement that came only in step 4, and the ring VCO came after the
@@ -138,7 +140,7 @@ The two rows marked S came out of those runs.
    * - R2-2
      - RC extraction gives the tap leads no inductance. 50 pH in the switch path moved the high
        band by 215 MHz with the switch across the taps and 163 MHz behind 8 pF, against a
-       200 MHz band. A 60 um lead has about 39 pH by hand.
+       200 MHz band. A 60 um lead has about 39 pH in closed form (hand.py).
      - blocks the high band
      - The generated spiral model holds the drawn tap, output and centre-tap leads (R, L, C and
        mutual inductance), and the spiral geometry check holds their lengths to the model.
@@ -146,7 +148,7 @@ The two rows marked S came out of those runs.
        its model.
    * - R2-3
      - The switch impedance counts (1 + M / L_inner)^2 times at the port, 3.25 at k = 0.6 (3.27
-       by hand). The 6.4 GHz high band of the plan's coil with 8 pF comes from the blocking
+       in closed form). The 6.4 GHz high band of the plan's coil with 8 pF comes from the blocking
        capacitors' reactance, scaled by the same factor, rather than from R_on. k = 0.40 puts
        it back at 4.87 GHz but keeps the lower mode.
      - blocks the band rows
@@ -184,7 +186,7 @@ Review of the band switch rules
 -------------------------------
 
 The rules that the second review added to the band switch, the spiral model and the benches
-(LC VCO design notes) changed the plan, so they were reviewed once more by a reviewer who had only
+(LC VCO design notes) changed the plan, so they went through one more review that was given only
 the specification, the plan and the notes. Its runs are in studies/review3. The notes were then
 mended as the fix column says.
 
@@ -246,7 +248,7 @@ mended as the fix column says.
        specification gives none.
      - Not built yet (switch study, step 2). The rule is in the notes.
 
-The reviewer found these rules sound: solving the whole coupled network (the factor of 3.25
+The review found these rules sound: solving the whole coupled network (the factor of 3.25
 checks in closed form), the leads in the spiral model, meeting margin and current together, and
 printing the pair's largest drain voltage. The BANDB resistors' loss was checked and is no fault
 (about 0.004 mS at the port with the switch off).

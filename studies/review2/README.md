@@ -65,7 +65,7 @@ Hand values come from `hand.py`, simulated values from `tank_case1.sp` and `tank
 | Real switch at ss, upper and lower f (GHz) | | | 4.836 and 1.669 |
 | Real switch at ss, upper and lower G (mS) | | | 5.49 and 3.09 |
 
-The claimed frequencies are those of the lossless tank. With the coil and switch losses the upper mode sits 110 MHz lower, below the 4.80 to 5.00 GHz band edge before any tuning. Note also that with the inner turns ideally shorted (no blocking capacitors) this coil gives only 4.01 GHz by hand. The 8 pF blocking capacitors are a resonant part of the high-band tank.
+The claimed frequencies are those of the lossless tank. With the coil and switch losses the upper mode sits 110 MHz lower, below the 4.80 to 5.00 GHz band edge before any tuning. Note also that with the inner turns ideally shorted (no blocking capacitors) this coil gives only 4.01 GHz in closed form (`hand.py`). The 8 pF blocking capacitors are a resonant part of the high-band tank.
 
 The blocking capacitance moves the lower mode as follows (switch on, `tank_case1.sp`).
 
