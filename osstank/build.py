@@ -10,10 +10,10 @@ from .tech import load
 
 # First cut near the plan's pair, and a small variant
 CELLS = {
-    "xpair": (xpair.build, xpair.XpairParams(finger_w_um=5.0, finger_l_um=0.13, fingers_per_device=32,
-                                             dummies_per_side=2)),
-    "xpair_small": (xpair.build, xpair.XpairParams(finger_w_um=1.0, finger_l_um=0.13, fingers_per_device=4,
-                                                   dummies_per_side=1)),
+    "xpair": (xpair, xpair.XpairParams(finger_w_um=5.0, finger_l_um=0.13, fingers_per_device=32,
+                                       dummies_per_side=2)),
+    "xpair_small": (xpair, xpair.XpairParams(finger_w_um=1.0, finger_l_um=0.13, fingers_per_device=4,
+                                             dummies_per_side=1)),
 }
 
 
@@ -21,13 +21,13 @@ def build_cell(name, gds_folder=None, spice_folder=None, tech=None):
     generator, params = CELLS[name]
     tech = tech or load()
     canvas = Canvas(tech)
-    built = generator(canvas, params, name)
+    built = generator.build(canvas, params, name)
     if gds_folder is not None:
         Path(gds_folder).mkdir(parents=True, exist_ok=True)
         write_gds(canvas.layout, built.cell, Path(gds_folder) / f"{name}.gds")
     if spice_folder is not None:
         Path(spice_folder).mkdir(parents=True, exist_ok=True)
-        netlist.write(name, params, spice_folder)
+        netlist.write(name, generator.netlist_lines(name, params, tech), spice_folder)
     return built
 
 

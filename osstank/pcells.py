@@ -44,8 +44,29 @@ def nmos(canvas, finger_w_um, l_um, fingers):
     })
 
 
+def pmos(canvas, finger_w_um, l_um, fingers):
+    return _variant(canvas, "pmos", {
+        "w": _length(finger_w_um * fingers),
+        "l": _length(l_um),
+        "ng": str(int(fingers)),
+    })
+
+
 def ptap1(canvas, w_um, l_um):
     return _variant(canvas, "ptap1", {"w": _length(w_um), "l": _length(l_um)})
+
+
+def ntap1(canvas, w_um, l_um):
+    return _variant(canvas, "ntap1", {"w": _length(w_um), "l": _length(l_um)})
+
+
+def cmim(canvas, w_um, l_um):
+    return _variant(canvas, "cmim", {"w": _length(w_um), "l": _length(l_um)})
+
+
+def rppd(canvas, w_um, l_um, bends=0):
+    # Unbent units only by default; the kit's LVS reads a bent body longer than drawn
+    return _variant(canvas, "rppd", {"w": _length(w_um), "l": _length(l_um), "b": str(int(bends))})
 
 
 def shapes_um(canvas, cell, name, purpose="drawing"):

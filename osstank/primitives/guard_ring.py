@@ -4,7 +4,8 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from .. import pcells
-from ..geometry import Box, bounding_area_um2, bounding_box, dbu
+from ..built import finish
+from ..geometry import Box, dbu
 
 
 @dataclass(frozen=True)
@@ -13,14 +14,6 @@ class GuardRingParams:
     inner_h_um: float
     ring_w_um: float = 0.78
     net: str = "VSS"
-
-
-@dataclass
-class Built:
-    cell: db.Cell
-    ports: list
-    area_um2: float
-    box: Box
 
 
 def check(params, tech):
@@ -66,4 +59,4 @@ def draw(canvas, parent, params, origin=(0.0, 0.0)):
 def build(canvas, params, name="guard_ring"):
     cell = canvas.layout.create_cell(name)
     _, outer, port = draw(canvas, cell, params)
-    return Built(cell, [port], bounding_area_um2(cell), bounding_box(cell))
+    return finish(cell, [port])

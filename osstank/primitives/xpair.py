@@ -4,7 +4,9 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from .. import pcells, place
-from ..geometry import Box, bounding_area_um2, bounding_box, dbu
+from ..built import finish
+from ..geometry import Box, dbu
+from ..netlist import header, um
 from . import guard_ring
 
 # Device A drives OUTP from gate OUTN; device B is its mirror image
@@ -37,15 +39,6 @@ class XpairParams:
     @property
     def device_w_um(self):
         return round(self.finger_w_um * self.fingers_per_device, 6)
-
-
-@dataclass
-class Built:
-    cell: db.Cell
-    ports: list
-    area_um2: float
-    box: Box
-    slots: list
 
 
 def check(params, tech):
@@ -191,4 +184,24 @@ def build(canvas, params, name="xpair"):
         canvas.rect(cell, "Metal3", Box(outer.x1, y1, outer.x2, y2))
         ports.append(canvas.label(cell, "Metal3", net, Box(outer.x1, y1, outer.x1 + BUS_W, y2)))
 
-    return Built(cell, ports, bounding_area_um2(cell), bounding_box(cell), slots)
+    return finish(cell, ports, slots=slots)
+
+
+def netlist_lines(cell, params, tech):
+    check(params, tech)
+    lines = header(cell, params)
+    lines.append(f".subckt {cell} {' '.join(PORTS)}")
+
+    # Write one instance a device; the kit's model takes the total width and the finger count
+    for device, (drain, gate) in sorted(NETS.items()):
+        lines.append(f"XM{device} {drain} {gate} VSS VSS sg13_lv_nmos "
+                     f"w={um(params.device_w_um)} l={um(params.finger_l_um)} ng={params.fingers_per_device}")
+
+    # Tie every terminal of the dummies to VSS
+    for side in ("L", "R"):
+        if params.dummies_per_side:
+            fingers = params.dummies_per_side * DUMMY_FINGERS
+            lines.append(f"XMD{side} VSS VSS VSS VSS sg13_lv_nmos "
+                         f"w={um(params.finger_w_um * fingers)} l={um(params.finger_l_um)} ng={fingers}")
+    lines.append(".ends")
+    return lines
