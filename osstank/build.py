@@ -5,7 +5,7 @@ from pathlib import Path
 
 from . import netlist
 from .geometry import Canvas, write_gds
-from .primitives import xpair
+from .primitives import cmim_array, xpair
 from .tech import load
 
 # First cut near the plan's pair, and a small variant
@@ -14,6 +14,9 @@ CELLS = {
                                        dummies_per_side=2)),
     "xpair_small": (xpair, xpair.XpairParams(finger_w_um=1.0, finger_l_um=0.13, fingers_per_device=4,
                                              dummies_per_side=1)),
+    # 3 pF coupling capacitor as 2 x 2 units of 0.75 pF, and two 0.15 pF units
+    "cmim_array": (cmim_array, cmim_array.CmimArrayParams(target_pf=3.0, unit_um=22.3)),
+    "cmim_array_small": (cmim_array, cmim_array.CmimArrayParams(target_pf=0.3, unit_um=10.0)),
 }
 
 
