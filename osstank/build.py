@@ -5,7 +5,7 @@ from pathlib import Path
 
 from . import netlist
 from .geometry import Canvas, write_gds
-from .primitives import xpair
+from .primitives import rppd_array, xpair
 from .tech import load
 
 # First cut near the plan's pair, and a small variant
@@ -14,6 +14,10 @@ CELLS = {
                                        dummies_per_side=2)),
     "xpair_small": (xpair, xpair.XpairParams(finger_w_um=1.0, finger_l_um=0.13, fingers_per_device=4,
                                              dummies_per_side=1)),
+    # Bias resistor's first cut at the narrowest body, since it carries no current and needs no
+    # matching; ten units give a near-square field with A and B on the lower edge
+    "rppd_array": (rppd_array, rppd_array.RppdArrayParams(target_kohm=30.0, w_um=0.5, units=10)),
+    "rppd_array_small": (rppd_array, rppd_array.RppdArrayParams(target_kohm=4.0, w_um=0.5, units=3)),
 }
 
 
