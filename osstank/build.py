@@ -5,7 +5,7 @@ from pathlib import Path
 
 from . import netlist
 from .geometry import Canvas, write_gds
-from .primitives import cmim_array, xpair
+from .primitives import cmim_array, rppd_array, xpair
 from .tech import load
 
 # First cut near the plan's pair, and a small variant
@@ -17,6 +17,10 @@ CELLS = {
     # 3 pF coupling capacitor as 2 x 2 units of 0.75 pF, and two 0.15 pF units
     "cmim_array": (cmim_array, cmim_array.CmimArrayParams(target_pf=3.0, unit_um=22.3)),
     "cmim_array_small": (cmim_array, cmim_array.CmimArrayParams(target_pf=0.3, unit_um=10.0)),
+    # Bias resistor's first cut at the narrowest body, since it carries no current and needs no
+    # matching; ten units give a near-square field with A and B on the lower edge
+    "rppd_array": (rppd_array, rppd_array.RppdArrayParams(target_kohm=30.0, w_um=0.5, units=10)),
+    "rppd_array_small": (rppd_array, rppd_array.RppdArrayParams(target_kohm=4.0, w_um=0.5, units=3)),
 }
 
 
