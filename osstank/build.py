@@ -5,8 +5,8 @@ from pathlib import Path
 
 from . import netlist
 from .geometry import Canvas, write_gds
-from .primitives import xpair
-from .tech import load
+from .primitives import mos_cap_array, xpair
+from .tech import layer_data, load
 
 # First cut near the plan's pair, and a small variant
 CELLS = {
@@ -14,7 +14,13 @@ CELLS = {
                                        dummies_per_side=2)),
     "xpair_small": (xpair, xpair.XpairParams(finger_w_um=1.0, finger_l_um=0.13, fingers_per_device=4,
                                              dummies_per_side=1)),
+    # Band switch blocking capacitor, near square, and a small one for quick runs
+    "mos_cap_array": (mos_cap_array, mos_cap_array.MosCapArrayParams(
+        capacitance_pf=64.0, gate_l_um=0.5, finger_w_um=5.0, fingers_per_row=116)),
+    "mos_cap_array_small": (mos_cap_array, mos_cap_array.MosCapArrayParams(
+        capacitance_pf=1.5, gate_l_um=0.5, finger_w_um=5.0, fingers_per_row=25)),
 }
+MODEL_FILES = {"mos_cap_array.lib": mos_cap_array}
 
 
 def build_cell(name, gds_folder=None, spice_folder=None, tech=None):
@@ -31,11 +37,31 @@ def build_cell(name, gds_folder=None, spice_folder=None, tech=None):
     return built
 
 
+def write_models(folder, tech=None, built=None):
+    # Write each generated include from every variant of its generator
+    tech = tech or load()
+    built = dict(built or {})
+    paths = []
+    for file_name, generator in MODEL_FILES.items():
+        variants = []
+        for name, (owner, params) in CELLS.items():
+            if owner is generator:
+                result = built.get(name) or generator.build(Canvas(tech), params, name)
+                variants.append((name, params, result))
+        lines = generator.model_lines(variants, layer_data.load(tech))
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        path = Path(folder) / file_name
+        path.write_text("\n".join(lines) + "\n")
+        paths.append(path)
+    return paths
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m osstank.build")
     parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
     parser.add_argument("--gds", default="build/gds", help="layout folder")
     parser.add_argument("--spice", default="cells", help="netlist folder")
+    parser.add_argument("--models", default="models", help="folder of generated model includes")
     parser.add_argument("--only", choices=("gds", "spice"), help="write one view only")
     args = parser.parse_args(argv)
 
@@ -43,12 +69,18 @@ def main(argv=None):
     if unknown:
         parser.error(f"unknown cell {', '.join(unknown)}; known: {', '.join(CELLS)}")
     tech = load()
+    built = {}
     for name in args.cells or CELLS:
         gds = None if args.only == "spice" else args.gds
         spice = None if args.only == "gds" else args.spice
-        built = build_cell(name, gds, spice, tech)
-        box = built.box
-        print(f"{name}: area_um2 = {built.area_um2:.3f} ({box.width:.3f} x {box.height:.3f} um)")
+        built[name] = build_cell(name, gds, spice, tech)
+        box = built[name].box
+        print(f"{name}: area_um2 = {built[name].area_um2:.3f} ({box.width:.3f} x {box.height:.3f} um)")
+
+    # Write the model includes with the netlists, from every variant whichever cells were asked for
+    if args.only != "gds":
+        for path in write_models(args.models, tech, built):
+            print(f"wrote {path}")
     return 0
 
 
