@@ -20,10 +20,14 @@ INVERSION_FF_UM2 = 12.3
 # Longest finger whose gate may be contacted at one end only
 ONE_END_MAX_W_UM = 5.0
 
-# Spines over the rows' ends, a sixth of the well's width each; a quarter lowered Magic's grid resistance by under 1 %
-SPINE_FRACTION = 1 / 6
+# Straps run the whole row on Metal2 to Metal5; each net's spine covers one half of the well on TopMetal1 only
+STRAP_METALS = ("Metal2", "Metal3", "Metal4", "Metal5")
 SPINE_MIN_W_UM = 2.0
-SPINE_METALS = ("Metal2", "Metal3", "Metal4", "Metal5")
+
+# A spine wider than Slt_c less this margin is drawn as strips joined by bridges at the bridge pitch
+SLIT_MARGIN_UM = 2.0
+BRIDGE_H_UM = 10.0
+BRIDGE_PITCH_UM = 30.0
 
 # Vias along a rail go in short groups: Magic's resistance extraction joins a merged run of vias at one point
 VIA_GROUP_UM = 1.5
@@ -108,11 +112,10 @@ def check(params, tech):
 
     # Leave room between the two spines for TopMetal1's space
     well_w = well_width_um(params, tech)
-    spine_w = spine_width_um(well_w, tech)
-    if well_w - 2 * spine_w < tech.rule("TM1_b") - 1e-9:
+    if spine_width_um(well_w, tech) < SPINE_MIN_W_UM - 1e-9:
         raise ValueError(
             f"fingers_per_row = {params.fingers_per_row} gives a well {well_w:.3f} um wide, too narrow for two "
-            f"{spine_w:.2f} um spines and the TopMetal1 space between them (TM1_b = {tech.rule('TM1_b')} um)")
+            f"{SPINE_MIN_W_UM:.2f} um spines and the TopMetal1 space between them (TM1_b = {tech.rule('TM1_b')} um)")
 
 
 def finger_pitch_um(params, tech):
@@ -126,7 +129,7 @@ def well_width_um(params, tech):
 
 
 def spine_width_um(well_w, tech):
-    return max(SPINE_MIN_W_UM, tech.snap(well_w * SPINE_FRACTION))
+    return _snap_down(tech, (well_w - tech.rule("TM1_b")) / 2)
 
 
 def row_instances(params, tech):
@@ -152,25 +155,47 @@ def _via_groups(canvas, cell, cut, box):
         x = round(x + VIA_GROUP_PITCH_UM, 6)
 
 
-def _via_grid(canvas, cell, cut, box):
-    y = box.y1
-    while y + VIA_GROUP_UM <= box.y2 + 1e-9:
-        _via_groups(canvas, cell, cut, Box(box.x1, y, box.x2, y + VIA_GROUP_UM))
-        y = round(y + VIA_GROUP_PITCH_UM, 6)
-
-
 def _top_vias(canvas, cell, box):
-    # Place single TopVia1 cuts on the via grid, each inside the kit's Metal5 and TopMetal1 enclosures
+    # Place TopVia1 in groups two cuts wide and as tall as the box, inside the Metal5 and TopMetal1 enclosures
     tech = canvas.tech
-    size = tech.rule("TV1_a")
+    size, space = tech.rule("TV1_a"), tech.rule("TV1_b")
     inner = box.grown(-max(tech.rule("TV1_c"), tech.rule("TV1_d")))
-    y = inner.y1
-    while y + size <= inner.y2 + 1e-9:
-        x = inner.x1
-        while x + size <= inner.x2 + 1e-9:
-            canvas.rect(cell, "TopVia1", Box(x, y, x + size, y + size))
-            x = round(x + VIA_GROUP_PITCH_UM, 6)
-        y = round(y + VIA_GROUP_PITCH_UM, 6)
+    rows = int((inner.height + space + 1e-9) // (size + space))
+    group_w = 2 * size + space
+    x = inner.x1
+    while x + group_w <= inner.x2 + 1e-9:
+        for column in range(2):
+            for row in range(rows):
+                x1 = round(x + column * (size + space), 6)
+                y1 = round(inner.y1 + row * (size + space), 6)
+                canvas.rect(cell, "TopVia1", Box(x1, y1, x1 + size, y1 + size))
+        x = round(x + VIA_GROUP_PITCH_UM, 6)
+
+
+def _spine_pieces(tech, spine):
+    # Split a spine wider than TopMetal1's slit limit into strips, joined by bridges too short to need a slit
+    limit = tech.rule("Slt_c") - SLIT_MARGIN_UM
+    space = tech.rule("TM1_b")
+    count = math.ceil((spine.width + space) / (limit + space) - 1e-9)
+    if count == 1:
+        return [spine], []
+    strip_w = _snap_down(tech, (spine.width - (count - 1) * space) / count)
+    strips = []
+    for k in range(count):
+        x1 = round(spine.x1 + k * (strip_w + space), 6)
+        strips.append(Box(x1, spine.y1, spine.x2 if k == count - 1 else round(x1 + strip_w, 6), spine.y2))
+
+    # Centre the first bridge on the spine, where the port's label goes, and repeat it towards both ends
+    centre = spine.center[1]
+    half = BRIDGE_H_UM / 2
+    bridges = []
+    offset = 0.0
+    while centre + offset + half <= spine.y2 + 1e-9:
+        for y in ((centre,) if offset == 0 else (centre + offset, centre - offset)):
+            low = _snap_down(tech, y - half)
+            bridges.append(Box(spine.x1, low, spine.x2, round(low + BRIDGE_H_UM, 6)))
+        offset += BRIDGE_PITCH_UM
+    return strips, bridges
 
 
 def build(canvas, params, name="mos_cap_array"):
@@ -264,43 +289,45 @@ def build(canvas, params, name="mos_cap_array"):
     well = Box(activ.x1 - margin, tap_rails[0][0] - margin, row_x2 + margin, tap_rails[-1][1] + margin)
     canvas.rect(cell, "NWell", well)
 
-    # Strap every rail on Metal2 to Metal5, as wide as the rail pitch allows, from its own spine to short of the other
-    gap = tech.rule("Mn_f")
-    rail_pitch = round(w + tap_gap + tap_w / 2 + gate_gap / 2, 6)
-    strap_half = _snap_down(tech, (rail_pitch - gap) / 2)
+    # Strap every rail on Metal2 to Metal5 across the whole well, each strap reaching halfway to its neighbours
     if abs(well.width - well_width_um(params, tech)) > 1e-6:
         raise RuntimeError(f"n-well {well.width} um wide, not the {well_width_um(params, tech)} um that check() assumed")
+    rails = sorted([((low + high) / 2, "TAP", metal) for (low, high), metal in zip(tap_rails, tap_metal)]
+                   + [(metal.center[1], "GATE", metal) for metal in gate_metal], key=lambda rail: rail[0])
+
+    # Space the straps by Mn_f although Mn_e would do: at 0.24 um their sidewalls added 0.9 pF across the array
+    # and raised the off-state series resistance
+    gap = tech.rule("Mn_f")
+    edges = [well.y1] + [(lower[0] + upper[0]) / 2 for lower, upper in zip(rails, rails[1:])] + [well.y2]
+    straps = {"TAP": [], "GATE": []}
+    for index, (_, net, rail) in enumerate(rails):
+        low = edges[index] if index == 0 else _snap_up(tech, edges[index] + gap / 2)
+        high = edges[index + 1] if index == len(rails) - 1 else _snap_down(tech, edges[index + 1] - gap / 2)
+        strap = Box(well.x1, low, well.x2, high)
+        for metal in STRAP_METALS:
+            canvas.rect(cell, metal, strap)
+        shared = Box(max(rail.x1, strap.x1), max(rail.y1, strap.y1), min(rail.x2, strap.x2), min(rail.y2, strap.y2))
+        _via_groups(canvas, cell, "Via1", shared.grown(-0.05))
+        for metal in STRAP_METALS[:-1]:
+            _via_groups(canvas, cell, CUT_ABOVE[metal], strap.grown(-0.05))
+        straps[net].append(strap)
+
+    # Feed each net from TopMetal1 over its half of the well, landing on its own straps only, labelled at its middle
     spine_w = spine_width_um(well.width, tech)
-    left = Box(well.x1, well.y1, well.x1 + spine_w, well.y2)
-    right = Box(well.x2 - spine_w, well.y1, well.x2, well.y2)
-    # Each net's strap span, then the part of it that holds the strap's own vias
-    reach = {"TAP": (well.x1, right.x1 - gap, left.x2, right.x1 - gap),
-             "GATE": (left.x2 + gap, well.x2, left.x2 + gap, right.x1)}
-    for net, metals in (("TAP", tap_metal), ("GATE", gate_metal)):
-        x1, x2, band_x1, band_x2 = reach[net]
-        for rail in metals:
-            middle = rail.center[1]
-            strap = Box(x1, max(middle - strap_half, well.y1), x2, min(middle + strap_half, well.y2))
-            for metal in SPINE_METALS:
-                canvas.rect(cell, metal, strap)
-            shared = Box(max(rail.x1, strap.x1), rail.y1, min(rail.x2, strap.x2), rail.y2)
-            _via_groups(canvas, cell, "Via1", shared.grown(-0.05))
-
-            # Join the strap's metals all over, clear of the spine's own vias
-            band = Box(band_x1, strap.y1, band_x2, strap.y2).grown(-0.05)
-            for metal in SPINE_METALS[:-1]:
-                _via_grid(canvas, cell, CUT_ABOVE[metal], band)
-
-    # Join each net's straps by a spine over one end of the rows, labelled at its middle
+    middle = well.center[0]
+    tap_x2 = _snap_down(tech, middle - tech.rule("TM1_b") / 2)
+    gate_x1 = _snap_up(tech, middle + tech.rule("TM1_b") / 2)
+    spines = {"TAP": Box(round(tap_x2 - spine_w, 6), well.y1, tap_x2, well.y2),
+              "GATE": Box(gate_x1, well.y1, round(gate_x1 + spine_w, 6), well.y2)}
     ports = []
-    for net, spine in (("GATE", right), ("TAP", left)):
-        for metal in SPINE_METALS:
-            canvas.rect(cell, metal, spine)
-        for metal in SPINE_METALS[:-1]:
-            _via_grid(canvas, cell, CUT_ABOVE[metal], spine.grown(-0.05))
-        _top_vias(canvas, cell, spine)
-        canvas.rect(cell, "TopMetal1", spine)
-        ports.append(canvas.label(cell, "TopMetal1", net, spine))
+    for net in ("GATE", "TAP"):
+        strips, bridges = _spine_pieces(tech, spines[net])
+        for strip in strips:
+            for strap in straps[net]:
+                _top_vias(canvas, cell, Box(strip.x1, strap.y1, strip.x2, strap.y2))
+        for piece in strips + bridges:
+            canvas.rect(cell, "TopMetal1", piece)
+        ports.append(canvas.label(cell, "TopMetal1", net, bridges[0] if bridges else strips[0]))
 
     # Measure the merged n-well that the junction model needs
     nwell = db.Region(cell.begin_shapes_rec(canvas.index("NWell"))).merged()
