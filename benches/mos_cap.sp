@@ -12,13 +12,15 @@ mos_cap_array capacitance and series resistance at 2.4 and 4.9 GHz
 .param rpoly={mos_cap_array_r_poly_ohm_sq}
 .param rcont={mos_cap_array_r_contact_ohm}
 
-* Series terms; rsq and cpa are replaced by the measured ones before the final runs
+* Series terms; rsq and cpa are replaced by the measured ones before the final runs.
+* The added resistor leaves out the gate contacts, because Magic's extraction already holds each
+* one at the VIA Cont resistance; esr_sum counts them for the ladder.
 .param rsq=15k
 .param cpa=12
 .param esr_channel={rsq*lg*lg/(12*agate)}
 .param esr_poly={rpoly*wf*wf/(3*agate)}
 .param esr_contact={rcont/nf}
-.param esr_added={gate_on*esr_channel+esr_poly+esr_contact}
+.param esr_added={gate_on*esr_channel+esr_poly}
 .param unit_ng={floor(100/(wf*lg)+0.5)}
 .param unit_area={unit_ng*wf*lg}
 .csparam lg_um={lg}
@@ -152,7 +154,7 @@ echo "c_ladder_2g4_pf = $&c_ladder_2g4"
 echo "c_ladder_4g9_pf = $&c_ladder_4g9"
 echo "c_nwell_ff = $c_well_text"
 
-* Off state: GATE at TAP; with no inversion layer there is no channel term, so the poly and contact terms only
+* Off state: GATE at TAP; with no inversion layer there is no channel term, so the poly term only
 alterparam gate_on=0
 reset
 ac lin 3 2.4e9 4.9e9

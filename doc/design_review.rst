@@ -23,11 +23,12 @@ First review
        overdrive at ss, so R_on W is 6.1 to 6.45 kohm um against 0.645 kohm um with the channel
        at VSS. A 300 or 600 um switch left the high band dead at ss.
      - blocks the high band
-     - The switch is DC-blocked by cap_cmim from TP and TN, and rppd holds its drain and source
-       at BANDB. The tail is at the bottom and the centre tap on VDD. The start-up margin is
-       (gm - gds) / 2 over a tank loss that counts coil, switch, varactor and buffer.
+     - The switch is DC-blocked by capacitors from TP and TN (sg13_lv_pmos capacitors in their
+       own n-well since R3-4), and rppd holds its drain and source at BANDB. The tail is at the
+       bottom and the centre tap on VDD. The start-up margin is (gm - gds) / 2 over a tank loss
+       that counts coil, switch, varactor and buffer.
      - Not built yet. The switch bench (R_on and C_off at the real bias, tt, ss and ff) comes
-       in step 2, the start-up and band rows at ss in step 6.
+       in step 3, the start-up and band rows at ss in step 8.
    * - DR-2
      - A 7 % tuning range centred at tt gave 4.94 GHz at ss against the 5.00 GHz top. Covering a
        band at every corner needs (f_top / f_bottom) (f_ff / f_ss), 8.5 to 15 %.
@@ -35,8 +36,8 @@ First review
      - The corner spread is measured with a tank-only .ac run at ss and ff, and the varactor is
        sized for at least 12 % a band at every corner, with the switch's off capacitance in the
        low band.
-     - Not built yet. The tank spread run and varactor sizing come in step 3, the four band rows
-       in step 6.
+     - Not built yet. The tank spread run and varactor sizing come in step 4, the four band rows
+       in step 8.
    * - DR-3
      - A change of 0.05 in k moves the high band by about 2.3 % and the low band by 1.8 %, and
        k was a free parameter.
@@ -45,20 +46,20 @@ First review
        benches. L_lo and L_hi are each compared with a second method, and the k sweep stays as a
        study.
      - Not built yet. The spiral model test against the segment sum and the PDK's lEstim comes in
-       step 4, the coupling sweep in step 9.
+       step 6, the coupling sweep in step 11.
    * - DR-4
      - A 40/0.13 um follower with its gate at a 0.5 V common mode rested at 32 mV with a gain of
        0.34 and clipped every cycle.
      - output dead
      - The centre tap is on VDD, so the followers take their gates from a 1.2 V common mode.
-     - Not built yet. The buffer bench at ss comes in step 5.
+     - Not built yet. The buffer bench at ss comes in step 7.
    * - DR-5
      - A varactor tied S=D=B with its well on VTUNE went from 24.6 to 18.0 to 58.2 fF, so the
        tuning slope changed sign.
      - blocks requirement 1
      - The n-well is on VDD and VTUNE drives S and D (inversion mode).
      - Not built yet. The C-V bench at three corners, which fails on a slope change, comes in
-       step 3.
+       step 4.
    * - DR-6
      - With the PDK inductor PCell's 30 um keep-out and two rings, a 240 um spiral takes
        96100 um2 before any core.
@@ -66,14 +67,14 @@ First review
      - The spiral's outside diameter is at most 210 um with its open ring 20 um away (a 250 um
        square), and the core gets a 250 um by 110 um strip. A floorplan is run against the area
        row before detailed sizing.
-     - Not built yet. The floorplan's area run comes in step 5, the block's area row in step 6.
+     - Not built yet. The floorplan's area run comes in step 7, the block's area row in step 8.
    * - DR-7
      - signoff refuses lc_vco's own netlist under a layout fault, and one varactor finger moves
        the low band's bottom by only about 0.3 %.
      - blocks an acceptance item
      - The benches hold lc_vco_core, which signoff extracts even where LVS fails, with the
        spiral's model. The report gives one finger's shift beside the ff margin.
-     - Not built yet. The fault varactor_finger_open_band comes in step 6.
+     - Not built yet. The fault varactor_finger_open_band comes in step 8.
    * - DR-8
      - Halving the pair's W leaves a low-band margin of 3.2, which passes. Swapping two fingers
        inside one ABBA group keeps both centroids.
@@ -83,14 +84,15 @@ First review
        moves by 30 unit pitches over 16 in xpair.
      - pair_off_centroid is planted and caught by checks/centroid.py in the faults check of
        `signoff run signoff/lc_vco.toml`: the centroids move from 17.340 um to 19.253 and
-       15.428 um, 3825 nm apart. pair_w_halved comes in step 6.
+       15.428 um, 3825 nm apart. pair_w_halved comes in step 8.
    * - DR-9
      - A closed Metal1 ring 30 um outside the spiral couples at k of about 0.32 and moved the
        first-cut high-band margin from 2.0 to 1.64.
      - costs start-up margin
      - The ring around the spiral has exactly one gap, which checks/guard_ring.py requires.
      - Not built yet. The open ring, the ring check with a closed-ring case and the Q bench with
-       the ring drawn come in step 4. The closed p+ ring around the core cells is built.
+       the ring drawn come with the spiral in step 6. The closed p+ ring around the core cells is
+       built.
    * - DR-10
      - Seven faults in one-core lanes on 2 cores, and a 10 us phase-noise record, took the
        plan's 48 minutes on 8 cores to about 156 minutes on 2.
@@ -105,8 +107,9 @@ First review
      - Step 1 needed placement that came only in step 4, and the ring VCO came after the
        stretch studies.
      - costs schedule
-     - Nine steps of about three hours each, with placement in step 1 and the ring VCO ahead of
-       the stretch studies.
+     - Steps of about three hours each, with placement in step 1 and the ring VCO ahead of the
+       stretch studies. The band switch change split the arrays and the switch study into
+       steps 2 and 3, so there are eleven.
      - The issues themselves.
 
 Second review
@@ -133,10 +136,11 @@ The two rows marked S came out of those runs.
      - blocks the high band
      - Every switch-on resonance other than the high band must have more loss than the pair's
        (gm - gds) / 2 at every corner. That needed at least 32 pF a capacitor with ideal
-       elements, which the area budget cannot hold in MIM, so the switch arrangement is
-       re-planned in step 2 with its own review.
-     - Not built yet (band switch, step 2). Listed in the pending rows of the band switch and
-       its study. The switch study must print every resonance and run both transients.
+       elements, which the area budget cannot hold in MIM. The arrangement was re-planned with
+       64 pF sg13_lv_pmos capacitors (R3-4) and reviewed again (B-1 to B-4).
+     - Not built yet (band switch and its study, step 3). Listed in the pending rows of the band
+       switch and its study. The switch study must print every resonance and run both
+       transients.
    * - R2-2
      - RC extraction gives the tap leads no inductance. 50 pH in the switch path moved the high
        band by 215 MHz with the switch across the taps and 163 MHz behind 8 pF, against a
@@ -144,7 +148,7 @@ The two rows marked S came out of those runs.
      - blocks the high band
      - The generated spiral model holds the drawn tap, output and centre-tap leads (R, L, C and
        mutual inductance), and the spiral geometry check holds their lengths to the model.
-     - Not built yet (spiral and model, step 4). Listed in the pending rows of the spiral and
+     - Not built yet (spiral and model, step 6). Listed in the pending rows of the spiral and
        its model.
    * - R2-3
      - The switch impedance counts (1 + M / L_inner)^2 times at the port, 3.25 at k = 0.6 (3.27
@@ -155,7 +159,7 @@ The two rows marked S came out of those runs.
      - The whole coupled network (coils, M, R_on, blocking capacitors and their bottom plates)
        is solved for both bands and the ss loss before the switch is sized, and the coil split,
        k, switch width and capacitors are derived from it.
-     - Not built yet (step 2, with the spiral's M from step 4). Listed in the pending row of the
+     - Not built yet (step 3, with the spiral's M from step 6). Listed in the pending row of the
        switch study.
    * - R2-4
      - A start-up margin measured at one VTUNE misses the band bottom. The 1/f^2 rule holds for
@@ -164,7 +168,7 @@ The two rows marked S came out of those runs.
      - blocks the start-up rows
      - startup.margin_lo and startup.margin_hi are the least margin over the VTUNE sweep,
        including the points at 2.40 and 4.80 GHz, at each corner.
-     - Not built yet (start-up bench, step 6). Listed in the pending rows startup_low and
+     - Not built yet (start-up bench, step 8). Listed in the pending rows startup_low and
        startup_high.
    * - S-1
      - At ss and 2.6 mA a 200 um pair gave 8.84 mS of (gm - gds) / 2, and a wider one gains
@@ -172,15 +176,15 @@ The two rows marked S came out of those runs.
        loss then needed about 3.8 mA for a margin of 2, and 2.6 mA gave only 0.58 Vpp.
      - blocks the start-up or current row
      - The high-band tank loss must come down to about 4.5 to 5.2 mS at ss over the band. The
-       step-2 re-plan derives the switch and coil from that budget.
-     - Not built yet (steps 2 and 6). Listed in the pending row startup_high.
+       switch study derives the switch and coil from that budget.
+     - Not built yet (steps 3 and 8). Listed in the pending row startup_high.
    * - S-2
      - In the low band at ss with an ideal 2.6 mA tail each drain swung from 0.25 to 2.16 V,
        beyond the 1.6 V that the sg13_lv_nmos model allows.
      - device stress
      - The swing bench prints the pair's largest drain voltage, and the low band gets amplitude
        control or less current.
-     - Not built yet (step 6). Listed in the pending row swing_low.
+     - Not built yet (step 8). Listed in the pending row swing_low.
 
 Review of the band switch rules
 -------------------------------
@@ -206,7 +210,7 @@ mended as the fix column says.
      - blocks the low band
      - The rule holds in both switch states, over the whole VTUNE range and at every corner,
        with each capacitor's C-V at its state's bias.
-     - Not built yet (switch study, step 2). The rule is in the notes.
+     - Not built yet (switch study, step 3). The rule is in the notes.
    * - R3-2
      - The notes said no pair width gives more than 8.84 mS at ss and 2.6 mA. A wider pair
        does (10.3 mS at 320 um, 12.9 mS at 640 um), at the cost of 0.39 and 0.75 pF.
@@ -220,24 +224,28 @@ mended as the fix column says.
      - lets a parasitic mode through
      - The tank loss leaves the pair out. The resonance check solves Y_tank + Y_pair with the
        pair biased and fails any unwanted crossing with negative Re Y.
-     - Not built yet (switch study, step 2, and start-up bench, step 6). The rule is in the
+     - Not built yet (switch study, step 3, and start-up bench, step 8). The rule is in the
        notes.
    * - R3-4
      - No arrangement listed for the re-plan passes the rules on the plan's coil. MIM needs
        43000 to 64000 um2 for 32 to 48 pF a capacitor. NMOS capacitors fail R3-1. The switch
        alone costs 2.6 mS of a 4.5 to 5.2 mS budget at 4.8 GHz, and a smaller transformation
        factor makes the inner coil the larger one.
-     - blocks step 2
-     - None found. Step 2 must first show one arrangement that passes these rules, with its
-       own review, before the switch cell is drawn. Until then the high-band rows stay pending
-       with this reason.
-     - Listed in the pending row of the band switch.
+     - blocked the band switch
+     - The plan took sg13_lv_pmos blocking capacitors in their own n-well, gate on the switch
+       node and S, D and n-well on the tap (the plan, section "Band switch"). Its study found no
+       mode but the wanted band below 12 GHz with the switch off, and 18.7 mS in the switch-on
+       mode near 0.8 GHz against 4.82 mS at 4.90 GHz, with two 64 pF capacitors at l 0.5 um
+       and ideal coils of Q 15. The change had its own review (B-1 to B-4 below).
+     - The capacitor is built and measured in this step (mos_cap_array and its bench, see B-2).
+       The arrangement's modes on extracted cells come with the switch study in step 3, and
+       the pending rows of the band switch and its study stay until then.
    * - R3-5
      - "Least over the VTUNE sweep" could take in 4.6 GHz at ss, outside the band, where the
        loss is about 1.2 times that at 4.8 GHz.
      - asks more than the specification
      - The margin is the least over the in-band points, with each band edge interpolated.
-     - Not built yet (start-up bench, step 6). The rule is in the notes.
+     - Not built yet (start-up bench, step 8). The rule is in the notes.
    * - R3-6
      - The bias settling rule named a band-change time that the specification does not give,
        so it could not fail. The bias resistors also broke the plan's rule of 100 times the
@@ -245,10 +253,90 @@ mended as the fix column says.
      - a rule that cannot fail
      - The bias resistors follow the 100-times rule, and the switch study measures the
        band-change time, which the datasheet states. No limit is set, because the
-       specification gives none.
-     - Not built yet (switch study, step 2). The rule is in the notes.
+       specification gives none. B-3 later bounded the switch's resistors from above too, so
+       they lie between 15 and 30 kohm.
+     - Not built yet (switch study, step 3). The rule is in the notes.
 
 The review found these rules sound: solving the whole coupled network (the factor of 3.25
 checks in closed form), the leads in the spiral model, meeting margin and current together, and
 printing the pair's largest drain voltage. The BANDB resistors' loss was checked and is no fault
 (about 0.004 mS at the port with the switch off).
+
+Review of the band switch arrangement
+-------------------------------------
+
+The PMOS blocking capacitors changed the plan, so the change went through one more review that
+was given only the specification and the changed plan. It worked the switched tank with the
+PDK's PSP models for pair, switch and capacitors and the study's ideal coupled coils (outer
+2.19 nH, inner 1.22 nH, k 0.6, sections of Q 15). It found three budget faults and one offset.
+The oscillator landed in the wanted band in every transient it ran.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B-1
+     - The study sized the n-well junction on the gate area (0.31 pF a tap), but the PCell's
+       n-well is about twice the gate area, about 0.52 pF. With the high band at 4.90 GHz on
+       0.787 pF, the low band falls from 2.385 GHz (MIM) to 2.322 GHz. At ss the high band
+       needs 0.755 to 0.822 pF and the low band 0.680 to 0.732 pF, so the windows do not
+       overlap and one varactor must span 9.9 % in frequency at one corner (6.4 % with MIM).
+       Re-splitting the coil costs 5.19 to 5.22 mS at 4.80 GHz against the 5.2 mS ceiling.
+     - blocks the low-band rows, or the loss budget
+     - The tap load is taken from the drawn n-well (area and edge) and enters the inductance
+       ratio and the varactor range with the measured corner spread. The switch study prints
+       both bands' windows at every corner and their union, and picks the coil split so that
+       one varactor covers it. A cap_cmim stacked over each capacitor shrinks the n-well.
+     - mos_cap_array reports its drawn n-well (11995 um2 and 439 um of edge for 64 pF, 2.3
+       times the gate area), and the capacitor bench gives its junction at 1.2 V as 0.624 pF a
+       tap, within 0.5 % of the model's formula (tests/test_mos_cap_array.py). That is 20 %
+       above the review's 0.52 pF. The band windows come with the switch study (step 3) and the
+       tank spread (step 4).
+   * - B-2
+     - The plan's series resistor counted the channel only (0.062 ohm at 64 pF). GatPoly at
+       7 ohm/sq and one contact a finger add 0.018 ohm at 5 um fingers and 0.058 ohm at 10 um,
+       which takes the ss loss at 4.80 GHz from 5.06 to 5.13 and 5.28 mS. Neither rfmode 0 nor
+       Magic's extraction shows gate resistance inside a device, so the sign-off start-up row
+       will not see it.
+     - high-band loss budget, start-up at ss
+     - Fingers of 5 um or less, or gates contacted at both ends. The bench adds
+       R_sq l^2 / (12 A) + R_poly W_f^2 / (3 A) + R_contact / fingers as a resistor, prints each
+       term and compares the sum with a sectioned model of channel and gate. The datasheet
+       states that the sign-off benches do not see this resistance.
+     - benches/mos_cap.sp with tests/test_mos_cap_array.py. At ss on 64 pF the channel, poly
+       and contact terms are 0.0616, 0.0112 and 0.0072 ohm (0.0799 in all, each within 0.1 % of
+       its formula), and a ladder of 8 x 8 sections a finger gives 0.0819 ohm. The extracted
+       metal grid and gate contacts add 0.033 ohm, for 0.106 ohm in all (`signoff sim
+       signoff/lc_vco.toml mos_cap`). The datasheet's statement comes with the views (step 10).
+   * - B-3
+     - Each 64 pF capacitor leaks 0.15 uA at ss and 1.41 uA at ff in inversion, and the current
+       lifts the switch node through its bias resistor. At ff R_on goes from 0.694 ohm to
+       0.729, 0.837 and 1.108 ohm at 30, 100 and 200 kohm, and a pair with a margin of 1.98
+       falls to 1.72 at 200 kohm.
+     - start-up rows at ff
+     - The switch's bias resistors lie between 15 kohm (100 times the node's reactance at
+       2.4 GHz for a 900 um switch) and 30 kohm. The switch bench prints the switch node's DC
+       voltage at ff.
+     - Not built yet (switch bench, step 3). The rppd bench shows the 30 kohm rppd_array at
+       33.0 kohm at ss, so the switch's resistors need a nominal of about 26 kohm.
+   * - B-4
+     - At ss the closed-loop bands sit 2.9 % above (high band) and 3.4 % below (low band) the
+       tank-only resonance of the same tank, so a tuning range sized from a tank-only .ac alone
+       misses a band edge.
+     - band rows, if the varactor is sized tank-only
+     - The tank spread run compares its resonance with a closed-loop transient once in each
+       band and carries the offset into the varactor sizing. The band rows come from the
+       closed-loop benches.
+     - Not built yet (tank spread, step 4).
+
+The review found these sound: the DC bias of every node (no capacitor above 1.21 V, the n-well
+junction reverse-biased by at least 0.93 V), a fresh start with BAND on at ss and ff, band
+changes up at ss, tt and ff and down at ss, the switch-on mode near 0.8 GHz (14.0 and 14.5 mS at
+ss and ff with skin effect in the coil), the switch-off modes up to 30 GHz, and the area of two
+64 pF capacitors (about 20000 um2). It did not run a supply-ramp start, a real varactor or tail
+mirror, extraction, other temperatures, or the metal grid's resistance across the arrays.

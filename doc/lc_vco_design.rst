@@ -43,37 +43,213 @@ imbalance study must see.
 Band switch
 -----------
 
-The switch is not built yet. It must meet these rules, from the second review's cases and their
-study, before its cell is drawn.
+The switch is an sg13_lv_nmos across the inner-turn taps TP and TN, DC-blocked from each tap by
+a large capacitor, so that its channel sits at VSS and sees the full gate drive. Its drain and
+source are held through rppd bias resistors at BANDB, which is VSS when BAND is high and VDD
+when it is low. The off switch then has a negative V_GS and reverse-biased junctions over the
+whole cycle.
 
-* The tank must have no resonance other than the wanted band that the pair can sustain, in
-  either switch state, over the whole VTUNE range and at every corner. The switch study runs a
-  .ac of the tank with the pair biased (Y_tank + Y_pair, blocking capacitors at each state's
-  bias), finds every frequency where Im Y crosses zero, and fails any crossing other than the
-  wanted band where Re Y is negative. It also runs two transients at ss: one that raises BAND
-  while the low band is running, and one that starts with BAND on. Note that NMOS blocking
-  capacitors, the only kind dense enough for the core strip, gave a switch-off resonance near
-  7 GHz that a margin-2 pair can sustain (blocking_caps.py in studies/review3).
-* With the plan's 8 pF blocking capacitors this rule fails. The switch-on tank has a second
-  resonance at 1.67 GHz with 3.1 mS of loss, against 5.6 mS at the high band, and the VCO both
-  started and ended there (tank_case1.sp, vco_band_on.sp, vco_band_change.sp). With ideal
-  elements, at least 32 pF a capacitor was needed to make that mode die, and 48 pF gave a margin
-  of 0.58 in it. Two such MIM capacitors take 43000 to 64000 um2, which the 27500 um2 core strip
-  cannot hold. MIM over MOS adds only about 12 % (1.5 against 12 fF/um2), and MOS capacitors fail the switch-off case
-  above. No arrangement is known yet that passes these rules on the plan's coil, so step 2 must
-  first show one that does, with its own review, before the switch cell is drawn.
+Blocking capacitors
+~~~~~~~~~~~~~~~~~~~
+
+With the switch on, the inner coil resonates with the two blocking capacitors in series near
+0.9 GHz. That mode must keep more loss than the pair can cancel, and its loss grows about in
+proportion to the blocking capacitance, so the capacitors must be large. MIM at 1.5 fF/um2 would
+need 43000 to 64000 um2 for 32 to 48 pF a side, and an NMOS capacitor in the substrate hangs its
+gate-to-body capacitance on the tap when the switch is off, which left a 7.2 GHz mode that the
+pair sustains (R3-1).
+
+Each blocking capacitor is therefore a mos_cap_array, an array of sg13_lv_pmos fingers in their
+own n-well used in inversion. The gate (port GATE) is on the switch node, and S, D and the
+n-well (port TAP) are on the tap, which sits at 1.2 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - switch state
+     - switch node
+     - GATE to TAP
+     - capacitor
+   * - on (BAND high)
+     - VSS
+     - -1.2 V
+     - inverted, about 12 fF/um2 of gate
+   * - off (BAND low)
+     - VDD
+     - 0 V
+     - depleted, about 3.5 fF/um2 of gate at l 0.5 um
+
+The only parasitic to the substrate is the n-well junction on the tap. It is a fixed part of the
+tank capacitance in both bands, and it pulls the low band down against the high band (B-1), so it
+is taken from the drawn n-well's area and edge, which mos_cap_array reports. A cap_cmim stacked
+over the array adds 1.5 fF/um2 on the same footprint and shrinks the n-well for the same
+capacitance.
+
+The first cut is 64 pF a side at l 0.5 um. With a 900 um switch and coil sections of Q 15 it puts
+the switch-on mode at 0.81 GHz with 18.7 mS, against 4.82 mS at 4.90 GHz (14.0 mS with skin
+effect in the coil, still 1.48 times a pair sized for a margin of 2 at ff). At 48 pF the mode
+keeps only 14.1 mS against 5.21 mS, which leaves too little room.
+
+The capacitor's series resistance adds to the switch's in the high band. It has three parts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - resistance
+     - design rule
+   * - channel, contacted at S and D
+     - R_sq l^2 / (12 A)
+     - short gates (R_sq is about 15.8 kohm at -1.2 V at ss)
+   * - gate poly, contacted at one end
+     - R_poly W_f^2 / (3 A)
+     - fingers of 5 um or less, or gates contacted at both ends (B-2)
+   * - gate contacts, one a finger
+     - R_contact / fingers
+     - one contact on every finger
+
+A is the gate area, W_f the finger width, R_poly the GatPoly sheet resistance (7 ohm/sq) and
+R_contact one contact to poly (15 ohm), both from the PDK's ITF file. Neither model mode gives
+a large MOS capacitor this resistance. The quasi-static model (rfmode 0) has none, rfmode 1 adds
+about 22 ohm an instance whatever its size, and Magic's extraction adds none inside a device. The
+capacitor bench, the switch study and the start-up bench therefore add the channel and poly
+terms as a resistor beside each blocking capacitor and state it (Magic's extraction holds the
+contacts), and the datasheet will say that the sign-off benches do not see them.
+
+Each thin-oxide capacitor leaks about 1.4 uA at ff in its on state, and the current lifts the
+switch node through its bias resistor (B-3). The switch's bias resistors must therefore lie
+between 15 kohm (100 times the node's reactance at 2.4 GHz for a 900 um switch) and 30 kohm.
+
+Capacitor and resistor arrays
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+mos_cap_array places the PMOS fingers in rows that come in mirrored pairs. Each pair shares a
+gate rail, where every finger has its own poly pad and one contact, and each pair of rows is
+separated by a 1 um ntap1 strip under a TAP rail, so no p+ diffusion lies more than 5.3 um from a
+well tie. Metal2 to Metal5 straps run over every rail and meet the ports' spines on TopMetal1. Every strap
+runs the whole width of the well, and each net's spine covers half the well, so a strap is fed
+all along one half of its length. The spines are drawn as strips joined by bridges, because
+TopMetal1 wider than 30 um needs a slit. The generator sizes the gate area from the target and a
+capacitance per area of 12.3 fF/um2, the sg13_lv_pmos inversion value at -1.2 V at tt.
+
+cmim_array joins the bottom plates of its cap_cmim units with one Metal5 sheet and the top plates
+with one TopMetal1 sheet. rppd_array places straight rppd units (no bends, because the PDK's LVS
+reads a bent body longer than drawn) side by side and joins their heads with Metal1 straps, inside
+a closed p+ ring that holds the resistors' bulk at VSS.
+
+These figures come from the extracted cells at 27 C (`signoff sim signoff/lc_vco.toml cmim rppd
+mos_cap --corner tt,ss,ff`). The hand values are the PDK's own numbers. For cap_cmim they are its
+area and perimeter capacitance with the corner's area factor, for rppd the corner's sheet
+resistance times the squares plus 35 ohm um of head resistance a head, and for the PMOS
+capacitor the gate area times the model's capacitance per area, simulated on a 100 um2 device at
+the same bias.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - figure
+     - tt
+     - ss
+     - ff
+     - hand (tt, ss, ff)
+   * - cmim_array (2 x 2 units of 22.3 um, 2153 um2)
+     - C at 2.4 GHz
+     - 3.012 pF
+     - 3.310 pF
+     - 2.714 pF
+     - 2.998, 3.296, 2.700 pF
+   * - cmim_array
+     - series resistance at 2.4 GHz
+     - 0.053 ohm
+     - 0.053 ohm
+     - 0.053 ohm
+     - 0.049 ohm (model and plates)
+   * - rppd_array (10 units of 5.63 x 0.5 um, 95 um2)
+     - R
+     - 30.11 kohm
+     - 32.97 kohm
+     - 27.25 kohm
+     - 29.99, 32.85, 27.13 kohm
+   * - mos_cap_array (18 rows of 116 fingers, 11995 um2)
+     - C at -1.2 V, 2.4 GHz
+     - 61.85 pF
+     - 60.33 pF
+     - 63.42 pF
+     - 64.30, 62.56, 66.09 pF
+   * - mos_cap_array
+     - C at 0 V, 2.4 GHz
+     - 19.72 pF
+     - 19.43 pF
+     - 20.02 pF
+     - 18.81, 18.42, 19.22 pF
+   * - mos_cap_array
+     - series resistance at -1.2 V, 2.4 GHz
+     - 0.103 ohm
+     - 0.106 ohm
+     - 0.100 ohm
+     - three terms 0.077, 0.080, 0.074 ohm; ladder 0.079, 0.082, 0.076 ohm
+   * - mos_cap_array
+     - n-well junction at 1.2 V of reverse bias
+     - 0.624 pF
+     - 0.624 pF
+     - 0.624 pF
+     - 0.624 pF (the junction model's formula)
+
+The 30 kohm rppd_array reads 33.0 kohm at ss, so it does not meet the switch's 15 to 30 kohm
+window at every corner. It serves as the varactor's bias resistor, and the band switch will take
+a variant of about 26 kohm.
+
+The extracted PMOS capacitor holds 3.6 % less than its gate area times the model's capacitance
+per area, so the 64 pF array holds 60.3 pF at ss. Magic writes the extracted devices with
+pre_layout=0, with which the PDK's model drops part of the gate's overlap and fringe capacitance
+and expects the extraction to supply it, and the extracted wiring gives back only part of it.
+The switch study sweeps the blocking capacitance from 48 to 96 pF on these extracted values. The
+off-state capacitance is 3.5 to 3.7 fF/um2 of gate, above the 2.9 fF/um2 that the plan took at
+l = 1 um, and it enters the low band's tank capacitance.
+
+Its series resistance at -1.2 V is 0.106 ohm at ss. The bench adds the channel and poly terms
+as a resistor (0.073 ohm), and the extracted netlist holds the rest (0.033 ohm). Magic holds each
+gate contact at the VIA Cont resistance (0.007 ohm in all), so the bench does not add the contacts
+again, and the metal grid gives the other 0.026 ohm, which the plan's budget did not count. The
+three intrinsic terms give 0.080 ohm, each within 0.1 % of its formula, and the ladder of eight
+sections a finger reads 2.5 % higher, as eight sections should (the channel term by 1/32). A
+first layout that fed every strap from one end only held 0.067 ohm of grid and contacts.
+
+The drawn n-well is 11995 um2 with 439 um of edge, 2.3 times the gate area, and its junction
+holds 0.624 pF at 1.2 V of reverse bias. The PDK has no plain n-well diode, so the isolbox's
+outer junction (ddnwpsub) stands in. The review's case B-1 took 0.52 pF, so the low band moves
+further from the high band than it found. The array is 20 % larger than the plan's 10000 um2,
+because the gate covers only 43.5 % of it at the 0.88 um finger pitch. Two of them take 24000 of
+the core strip's 27500 um2, which the floorplan must resolve. A cap_cmim stacked over the array
+would need the grid moved off Metal5 and TopMetal1, where it now lies.
+
+Rules of the switched tank
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The switch study holds the arrangement to these rules in both switch states, at every VTUNE and
+at every corner, with each capacitor's C-V taken at its state's bias.
+
+* The tank has no resonance other than the wanted band that the pair can sustain. The study
+  solves Y_tank + Y_pair with the pair biased, finds every crossing of Im Y, and fails any
+  crossing other than the wanted band where Re Y is negative. The tank loss alone leaves the pair
+  out (R3-3).
+* The switch-on mode near 0.9 GHz has at least 1.2 times the pair's (gm - gds) / 2 at ff as its
+  loss, while the pair reaches twice the high band's loss at ss.
+* A fresh start with BAND high and a change of BAND while running both end in the wanted band at
+  ss and ff.
 * The switch carries the outer coil's current plus the current induced in the inner coil, so at
-  the tank port its impedance counts (1 + M / L_inner)^2 times (3.25 at k = 0.6, tank_case3.sp).
-  The blocking capacitors' reactance is scaled the same way and is a resonant part of the
-  high-band tank. Before the switch is sized, the whole coupled network (both coils, M, R_on, the
-  blocking capacitors and their bottom-plate capacitance) is solved for both bands and for the
-  loss at ss, and the coil split, k, switch width and capacitor size are derived from it.
-* The bias resistors must be at least 100 times the reactance of the switch's drain and source
-  nodes at 2.4 GHz, which is 30 kohm or more at 0.22 pF. The bias time constant then sets the
-  band-change time (1 to 1.4 us with 32 to 48 pF). The specification gives no limit on it, so the
-  switch study measures it, from the BAND edge to the high band within 1 % of its final
-  frequency, and the datasheet states it. With 20 kohm and 8 pF the switch was not fully on
-  260 ns after BAND rose.
+  the tank port its impedance counts (1 + M / L_inner)^2 times (3.25 at k = 0.6, tank_case3.sp in
+  studies/review2). The blocking capacitors' reactance is scaled the same way. The whole coupled
+  network (both coils, M, R_on, the blocking capacitors and their tap loads) is solved for both
+  bands and for the loss at ss before the switch is sized.
+* The band-change time runs from the BAND edge to the new band within 1 % of its final
+  frequency. The specification gives no limit on it, so the study measures it and the datasheet
+  states it.
+
+The earlier cut with two 8 pF capacitors fails the first rule. Its switch-on tank has a second
+resonance at 1.67 GHz with 3.1 mS of loss, against 5.6 mS at the high band, and the VCO both
+started and ended there (tank_case1.sp, vco_band_on.sp and vco_band_change.sp in studies/review2).
 
 Spiral and its model
 --------------------

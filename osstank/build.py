@@ -8,7 +8,7 @@ from .geometry import Canvas, write_gds
 from .primitives import cmim_array, mos_cap_array, rppd_array, xpair
 from .tech import layer_data, load
 
-# First cut near the plan's pair, and a small variant
+# First cuts of the plan, each with a small variant that tests its generator quickly
 CELLS = {
     "xpair": (xpair, xpair.XpairParams(finger_w_um=5.0, finger_l_um=0.13, fingers_per_device=32,
                                        dummies_per_side=2)),

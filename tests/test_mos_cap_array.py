@@ -343,8 +343,8 @@ def test_series_terms_by_hand(figures, corner):
     assert values["esr_poly_ohm"] == pytest.approx(poly, rel=1e-3)
     assert values["esr_contact_ohm"] == pytest.approx(contact, rel=1e-3)
     assert values["esr_sum_ohm"] == pytest.approx(channel + poly + contact, rel=1e-3)
-    assert values["esr_added_on_ohm"] == pytest.approx(channel + poly + contact, rel=1e-3)
-    assert values["esr_added_off_ohm"] == pytest.approx(poly + contact, rel=1e-3)
+    assert values["esr_added_on_ohm"] == pytest.approx(channel + poly, rel=1e-3)
+    assert values["esr_added_off_ohm"] == pytest.approx(poly, rel=1e-3)
 
 
 @pytest.mark.parametrize("corner", CORNERS)

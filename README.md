@@ -19,10 +19,35 @@ parameter and the rule.
 |---|---|---|
 | xpair | common-centroid cross-coupled pair of sg13_lv_nmos, 2-finger units in ABBA groups, dummies at both ends, closed p+ guard ring | OUTP, OUTN (Metal3), VSS (Metal1) |
 | xpair_small | the same generator at 1 um fingers, 4 fingers a device | OUTP, OUTN, VSS |
+| cmim_array | 3 pF coupling capacitor, 2 x 2 cap_cmim units of 22.3 um, plates strapped by one Metal5 and one TopMetal1 sheet | PLUS (TopMetal1, top plate), MINUS (Metal5) |
+| cmim_array_small | 0.3 pF, 1 x 2 units of 10 um | PLUS, MINUS |
+| rppd_array | 30 kohm bias resistor, 10 straight rppd units of 5.63 x 0.5 um in series, closed p+ ring | A, B (Metal1 heads), VSS (Metal1 ring, the bulk) |
+| rppd_array_small | 4 kohm, 3 units of 2.35 x 0.5 um | A, B, VSS |
+| mos_cap_array | 64 pF band switch blocking capacitor, sized at 12.3 fF/um2 (inversion at tt): 18 rows of 116 sg13_lv_pmos fingers of 5 x 0.5 um in one n-well, an ntap1 strip between row pairs, Metal2 to Metal5 straps under TopMetal1 spines | GATE, TAP (TopMetal1) |
+| mos_cap_array_small | 1.5 pF, 2 rows of 25 fingers | GATE, TAP |
 
 The first-cut xpair has 5 um by 0.13 um fingers, 32 a device (160 um each), and 2 dummies a side.
 Device A has its drain on OUTP and its gate on OUTN, and device B is its mirror image. Sources and
 dummies are on VSS, which is the guard ring.
+
+A generator sizes an array from its target (capacitance or resistance) and unit, and refuses a
+target that its units cannot reach. The arrays report their figures beside the bounding area, for
+example the MIM area of cmim_array, the squares and heads of rppd_array, and the gate area and
+the n-well's area and edge of mos_cap_array.
+
+## Testbenches
+
+Each bench is a plain ngspice deck in benches/ that instantiates the cells by name and prints
+its figures as `name = number`. signoff supplies the models, the corner and the extracted
+netlists, so you run a bench with `signoff sim signoff/lc_vco.toml BENCH --corner tt,ss,ff`, or
+with `--schematic` on the netlists in cells/. pytest runs each bench this way at tt, ss and ff and
+holds every figure to a hand calculation from the kit's data.
+
+| bench | figures |
+|---|---|
+| cmim.sp | C and series resistance of both cmim arrays at 2.4 GHz |
+| rppd.sp | DC resistance of both rppd arrays, and the capacitance of rppd_array to VSS at 2.4 GHz |
+| mos_cap.sp | C and series resistance of mos_cap_array at 2.4 and 4.9 GHz with GATE 1.2 V below TAP and at TAP, each term of the added series resistor, a sectioned ladder of one finger, and the n-well junction at 1.2 V |
 
 ## Set-up
 
@@ -30,6 +55,10 @@ On a machine with the tools below, these two commands are the whole set-up:
 
     make          # creates .venv if it is missing, then builds every cell
     make test     # pytest, then signoff on signoff/lc_vco.toml, then prints signoff/pending
+
+`make` also writes models/mos_cap_array.lib, the drawn values (gate area, fingers, n-well area and
+edge, and the PDK's poly and contact resistance) that the capacitor bench reads through the
+include of signoff/lc_vco.toml.
 
 `make test` fails when pytest fails or when signoff ends in FAIL or ERROR.
 
