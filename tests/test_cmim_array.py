@@ -1,6 +1,5 @@
 # cap_cmim array generator, netlister and bench
 import math
-import os
 import re
 from dataclasses import replace
 from pathlib import Path
@@ -16,8 +15,8 @@ from osstank.tech import load
 
 TECH = load()
 ROOT = Path(__file__).resolve().parent.parent
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-ITF = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "parasitics" / "itf" / "sg13g2_typ.itf"
+MODELS = TECH.root / "libs.tech" / "ngspice" / "models"
+ITF = TECH.root / "libs.tech" / "parasitics" / "itf" / "sg13g2_typ.itf"
 VARIANTS = ("cmim_array", "cmim_array_small")
 CORNER_LIBRARY = {"tt": "cap_typ", "ss": "cap_wcs", "ff": "cap_bcs"}
 
