@@ -138,8 +138,8 @@ The two rows marked S came out of those runs.
      - blocks the high band
      - Every switch-on resonance other than the high band must have more loss than the pair's
        (gm - gds) / 2 at every corner. That needed at least 32 pF a capacitor with ideal
-       elements, which the area budget cannot hold in MIM. The arrangement was re-planned with
-       64 pF sg13_lv_pmos capacitors (R3-4) and reviewed again (B-1 to B-4).
+       elements, which the area budget cannot hold in MIM. The plan then took 64 pF
+       sg13_lv_pmos capacitors (R3-4), whose own findings are B-1 to B-4 below.
      - Not built yet (band switch and its study, step 3). Listed in the pending rows of the band
        switch and its study. The switch study must print every resonance and run both
        transients.

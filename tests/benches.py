@@ -9,8 +9,6 @@ CONFIG = "signoff/lc_vco.toml"
 CORNERS = ("tt", "ss", "ff")
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 
-_cache = {}
-
 
 def parse_figures(text, source="bench log"):
     # Read every "name = number" line; a value that is not a number fails the bench
@@ -32,10 +30,7 @@ def parse_figures(text, source="bench log"):
 
 
 def bench_figures(bench, out_folder, schematic=False):
-    # Simulate one bench at tt, ss and ff and return {corner: {name: value}}
-    key = (bench, schematic)
-    if key in _cache:
-        return _cache[key]
+    # Simulate one bench at tt, ss and ff and return {corner: {name: value}}; call it from a module-scoped fixture
     out = Path(out_folder) / (bench + ("_schematic" if schematic else ""))
     command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(CORNERS), "-j", "1", "--out", str(out)]
     if schematic:
@@ -51,5 +46,4 @@ def bench_figures(bench, out_folder, schematic=False):
         if not log.is_file():
             raise RuntimeError(f"signoff sim {bench} left no log at {log}")
         figures[corner] = parse_figures(log.read_text(), str(log))
-    _cache[key] = figures
     return figures

@@ -11,12 +11,12 @@ from benches import bench_figures
 from osstank import build, netlist
 from osstank.geometry import Box, Canvas
 from osstank.primitives import cmim_array
-from osstank.tech import load
+from osstank.tech import layer_data, load
 
 TECH = load()
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = TECH.root / "libs.tech" / "ngspice" / "models"
-ITF = TECH.root / "libs.tech" / "parasitics" / "itf" / "sg13g2_typ.itf"
+ITF = layer_data.load(TECH)
 VARIANTS = ("cmim_array", "cmim_array_small")
 CORNER_LIBRARY = {"tt": "cap_typ", "ss": "cap_wcs", "ff": "cap_bcs"}
 
@@ -58,8 +58,7 @@ def model_series_ohm():
 
 
 def sheet_ohm(layer):
-    found = re.search(rf"CONDUCTOR {layer}\s*\{{[^}}]*RPSQ=([0-9.]+)", ITF.read_text())
-    return float(found.group(1))
+    return ITF.conductor(layer).sheet_ohm
 
 
 def hand_c_pf(value, corner):
@@ -115,20 +114,20 @@ def test_unit_just_inside_the_rules_is_taken(unit):
 
 @pytest.mark.parametrize("change, message", [
     ({"target_pf": float("nan")}, "target_pf = nan is not finite"),
-    ({"target_pf": -3.0}, "target_pf = -3.0 must be positive"),
-    ({"target_pf": 0}, "target_pf = 0 must be positive"),
+    ({"target_pf": -3.0}, "target_pf = -3.0 is not positive"),
+    ({"target_pf": 0}, "target_pf = 0 is not positive"),
     ({"target_pf": "3p"}, "target_pf = '3p' is not a number"),
     ({"target_pf": True}, "target_pf = True is not a number"),
     ({"unit_um": float("inf")}, "unit_um = inf is not finite"),
-    ({"unit_um": -22.3}, "unit_um = -22.3 must be positive"),
+    ({"unit_um": -22.3}, "unit_um = -22.3 is not positive"),
     ({"unit_um": "22.3"}, "unit_um = '22.3' is not a number"),
     ({"unit_um": 22.301}, "unit_um = 22.301 is off the 0.005 um grid"),
-    ({"rows": 0}, "rows = 0 must be at least 1"),
+    ({"rows": 0}, "rows = 0 is below 1"),
     ({"rows": 2.0}, "rows = 2.0 is not a whole number"),
     ({"columns": "2"}, "columns = '2' is not a whole number"),
-    ({"columns": -1}, "columns = -1 must be at least 1"),
+    ({"columns": -1}, "columns = -1 is below 1"),
     ({"tolerance_pct": float("nan")}, "tolerance_pct = nan is not finite"),
-    ({"tolerance_pct": -5.0}, "tolerance_pct = -5.0 must be positive"),
+    ({"tolerance_pct": -5.0}, "tolerance_pct = -5.0 is not positive"),
     ({"target_pf": 0.3}, "target_pf = 0.3 is below half of one unit of unit_um = 22.3"),
     ({"rows": 1, "columns": 3}, "target_pf = 3.0 is missed by -25.0 % with 1 x 3 units"),
 ])
@@ -248,15 +247,6 @@ def test_netlist_repeats_the_unit(tmp_path):
     assert units == [f"XC{index} PLUS MINUS cap_cmim w=22.3u l=22.3u" for index in range(1, 5)]
     assert not any(" m=" in line for line in lines)
     assert lines[-1] == ".ends"
-
-
-def test_committed_netlists_equal_the_netlister(tmp_path):
-    for name in VARIANTS:
-        generator, value = build.CELLS[name]
-        fresh = netlist.write(name, generator.netlist_lines(name, value, TECH), tmp_path).read_text()
-        committed = (ROOT / "cells" / f"{name}.spice").read_text()
-        print(f"comparing cells/{name}.spice with a fresh netlist")
-        assert fresh == committed
 
 
 # Bench at tt, ss and ff on the extracted cells

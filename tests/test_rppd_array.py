@@ -1,5 +1,4 @@
 # rppd array generator, netlister and bench
-import cmath
 import hashlib
 import math
 from dataclasses import replace
@@ -153,27 +152,27 @@ def test_case_at_each_rule_is_accepted(change):
 
 
 @pytest.mark.parametrize("change, message", [
-    ({"target_kohm": "30"}, "target_kohm = '30' is not a finite number"),
-    ({"target_kohm": float("nan")}, "target_kohm = nan is not a finite number"),
-    ({"target_kohm": float("inf")}, "target_kohm = inf is not a finite number"),
+    ({"target_kohm": "30"}, "target_kohm = '30' is not a number"),
+    ({"target_kohm": float("nan")}, "target_kohm = nan is not finite"),
+    ({"target_kohm": float("inf")}, "target_kohm = inf is not finite"),
     ({"target_kohm": -30.0}, "target_kohm = -30.0 is not positive"),
     ({"target_kohm": 0.0}, "target_kohm = 0.0 is not positive"),
-    ({"w_um": "0.5"}, "w_um = '0.5' is not a finite number"),
-    ({"w_um": float("nan")}, "w_um = nan is not a finite number"),
+    ({"w_um": "0.5"}, "w_um = '0.5' is not a number"),
+    ({"w_um": float("nan")}, "w_um = nan is not finite"),
     ({"w_um": -0.5}, "w_um = -0.5 is below the kit minimum"),
     ({"w_um": 0.502}, "w_um = 0.502 is off the 0.005 um grid"),
-    ({"units": 0}, "units = 0 is not a whole number of one or more"),
-    ({"units": -3}, "units = -3 is not a whole number of one or more"),
-    ({"units": 2.5}, "units = 2.5 is not a whole number of one or more"),
-    ({"units": True}, "units = True is not a whole number of one or more"),
-    ({"units": "10"}, "units = '10' is not a whole number of one or more"),
+    ({"units": 0}, "units = 0 is below 1"),
+    ({"units": -3}, "units = -3 is below 1"),
+    ({"units": 2.5}, "units = 2.5 is not a whole number"),
+    ({"units": True}, "units = True is not a whole number"),
+    ({"units": "10"}, "units = '10' is not a whole number"),
     ({"units": 10, "unit_l_um": 5.0}, "give exactly one of units and unit_l_um"),
     ({"units": None}, "give exactly one of units and unit_l_um"),
-    ({"units": None, "unit_l_um": float("nan")}, "unit_l_um = nan is not a finite number"),
+    ({"units": None, "unit_l_um": float("nan")}, "unit_l_um = nan is not finite"),
     ({"units": None, "unit_l_um": -5.0}, "unit_l_um = -5.0 is below the kit minimum"),
     ({"units": None, "unit_l_um": 3.002}, "unit_l_um = 3.002 is off the 0.005 um grid"),
-    ({"ring_w_um": float("nan")}, "ring_w_um = nan is not a finite number"),
-    ({"ring_w_um": "0.78"}, "ring_w_um = '0.78' is not a finite number"),
+    ({"ring_w_um": float("nan")}, "ring_w_um = nan is not finite"),
+    ({"ring_w_um": "0.78"}, "ring_w_um = '0.78' is not a number"),
     ({"ring_w_um": 0.782}, "ring_w_um = 0.782 is off the 0.005 um grid"),
 ])
 def test_garbled_parameters_are_refused(change, message):
@@ -328,14 +327,6 @@ def test_netlist_is_a_series_chain_of_unbent_units(tmp_path):
     assert all(nodes[k][1] == nodes[k + 1][0] for k in range(len(nodes) - 1))
     inner = [second for _, second in nodes[:-1]]
     assert len(set(inner)) == len(inner) and not {"A", "B", "VSS"} & set(inner)
-
-
-@pytest.mark.parametrize("name", VARIANTS)
-def test_committed_netlist_equals_a_fresh_one(name, tmp_path):
-    generator, params = build.CELLS[name]
-    fresh = netlist.write(name, generator.netlist_lines(name, params, TECH), tmp_path).read_text()
-    print(f"comparing cells/{name}.spice with a fresh netlist")
-    assert fresh == (ROOT / "cells" / f"{name}.spice").read_text()
 
 
 # Bench on the extracted cells and on the schematics

@@ -2,7 +2,7 @@
 import pytest
 
 from osstank.tech import KitError, load
-from osstank.tech.sg13g2 import parse_length_um
+from osstank.tech.sg13g2 import parse_length_um, parse_si
 
 
 def test_layers_and_rules_come_from_the_kit():
@@ -43,3 +43,15 @@ def test_length_strings():
     assert parse_length_um("10m") == pytest.approx(10000.0)
     with pytest.raises(KitError):
         parse_length_um("wide")
+
+
+def test_si_values():
+    print("reading cmim_caspec and cmim_maxC from the PDK")
+    tech = load()
+    assert parse_si("1.5m") == pytest.approx(1.5e-3)
+    assert parse_si("40p") == pytest.approx(40e-12)
+    assert tech.device_value("cmim_maxC") == pytest.approx(8e-12)
+    with pytest.raises(KitError, match="is not a number"):
+        parse_si("8pF")
+    with pytest.raises(KitError, match="no device value"):
+        tech.device_value("cmim_nothing")

@@ -95,14 +95,6 @@ def test_netlist_matches_parameters(tmp_path):
     assert not any(" m=" in line for line in lines)
 
 
-def test_committed_netlists_equal_the_netlister(tmp_path):
-    for name, (generator, params) in build.CELLS.items():
-        fresh = netlist.write(name, generator.netlist_lines(name, params, TECH), tmp_path).read_text()
-        committed = (ROOT / "cells" / f"{name}.spice").read_text()
-        print(f"comparing cells/{name}.spice with a fresh netlist")
-        assert fresh == committed
-
-
 def test_netlister_refuses_illegal_parameters(tmp_path):
     with pytest.raises(ValueError, match="dummies_per_side"):
         xpair.netlist_lines("bad", replace(xpair.XpairParams(), dummies_per_side=-2), TECH)

@@ -1,7 +1,6 @@
 # Array of cap_cmim units
 import math
 from dataclasses import dataclass
-from numbers import Integral, Real
 from typing import Optional
 
 import klayout.db as db
@@ -10,12 +9,10 @@ from .. import pcells
 from ..built import finish
 from ..geometry import Box, dbu
 from ..netlist import header, um
+from ..values import positive, whole
 
 PORTS = ("PLUS", "MINUS")
 MODEL = "cap_cmim"
-
-# Kit values such as cmim_caspec = "1.5m" are SI numbers with a scale letter
-SI_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 @dataclass(frozen=True)
@@ -27,49 +24,18 @@ class CmimArrayParams:
     tolerance_pct: float = 5.0
 
 
-def kit_value(tech, name):
-    text = str(tech.defaults.get(name, "")).strip()
-    if not text:
-        raise ValueError(f"{tech.name} has no device value {name}")
-    number, scale = (text[:-1], SI_SCALE[text[-1]]) if text[-1] in SI_SCALE else (text, 1.0)
-    try:
-        return float(number) * scale
-    except ValueError:
-        raise ValueError(f"{name} = '{text}' is not a number") from None
-
-
 def area_ff_per_um2(tech):
     # Convert F/m2 to fF/um2
-    return kit_value(tech, "cmim_caspec") * 1e3
+    return tech.device_value("cmim_caspec") * 1e3
 
 
 def perimeter_ff_per_um(tech):
     # Convert F/m to fF/um
-    return kit_value(tech, "cmim_cpspec") * 1e9
+    return tech.device_value("cmim_cpspec") * 1e9
 
 
 def unit_pf(side_um, tech):
     return (area_ff_per_um2(tech) * side_um ** 2 + perimeter_ff_per_um(tech) * 4 * side_um) / 1e3
-
-
-def _real(name, value):
-    if isinstance(value, bool) or not isinstance(value, Real):
-        raise ValueError(f"{name} = {value!r} is not a number")
-    if not math.isfinite(value):
-        raise ValueError(f"{name} = {value} is not finite")
-    if value <= 0:
-        raise ValueError(f"{name} = {value} must be positive")
-    return float(value)
-
-
-def _count(name, value):
-    if value is None:
-        return None
-    if isinstance(value, bool) or not isinstance(value, Integral):
-        raise ValueError(f"{name} = {value!r} is not a whole number")
-    if value < 1:
-        raise ValueError(f"{name} = {value} must be at least 1")
-    return int(value)
 
 
 def _squarest(units):
@@ -98,7 +64,7 @@ def check_unit(side, tech):
     if area > tech.rule("Mim_g") + 1e-9:
         raise ValueError(f"unit_um = {side} gives {area:.1f} um2 of MIM, above the {tech.rule('Mim_g'):g} um2 "
                          f"maximum (Mim_g)")
-    most = kit_value(tech, "cmim_maxC") * 1e12
+    most = tech.device_value("cmim_maxC") * 1e12
     if unit_pf(side, tech) > most + 1e-9:
         raise ValueError(f"unit_um = {side} gives {unit_pf(side, tech):.4f} pF a unit, above the {most:g} pF "
                          f"maximum (cmim_maxC)")
@@ -106,11 +72,11 @@ def check_unit(side, tech):
 
 def check(params, tech):
     # Refuse garbled or illegal parameters; return the rows and columns
-    target = _real("target_pf", params.target_pf)
-    side = _real("unit_um", params.unit_um)
-    tolerance = _real("tolerance_pct", params.tolerance_pct)
-    rows = _count("rows", params.rows)
-    columns = _count("columns", params.columns)
+    target = positive("target_pf", params.target_pf)
+    side = positive("unit_um", params.unit_um)
+    tolerance = positive("tolerance_pct", params.tolerance_pct)
+    rows = None if params.rows is None else whole("rows", params.rows)
+    columns = None if params.columns is None else whole("columns", params.columns)
     check_unit(side, tech)
 
     # Derive the counts that land nearest the target

@@ -1,7 +1,6 @@
 # Inversion-mode sg13_lv_pmos capacitor array
 import math
 from dataclasses import dataclass
-from numbers import Integral, Real
 
 import klayout.db as db
 
@@ -9,6 +8,7 @@ from .. import pcells
 from ..built import finish
 from ..geometry import CUT_ABOVE, Box, dbu
 from ..netlist import header, um
+from ..values import positive, whole
 
 PORTS = ("GATE", "TAP")
 MODEL = "sg13_lv_pmos"
@@ -62,16 +62,6 @@ class MosCapArrayParams:
         return round(self.fingers * self.finger_w_um * self.gate_l_um, 6)
 
 
-def _real(params, name):
-    value = getattr(params, name)
-    if isinstance(value, bool) or not isinstance(value, Real):
-        raise ValueError(f"{name} = {value!r} is not a number")
-    if not math.isfinite(value):
-        raise ValueError(f"{name} = {value} is not finite")
-    if value <= 0:
-        raise ValueError(f"{name} = {value} is not positive")
-
-
 def _on_step(value, step):
     return abs(value / step - round(value / step)) < 1e-6
 
@@ -79,11 +69,8 @@ def _on_step(value, step):
 def check(params, tech):
     # Refuse what cannot be drawn, naming the parameter and the rule
     for name in ("capacitance_pf", "cap_per_area_ff_um2", "gate_l_um", "finger_w_um"):
-        _real(params, name)
-    if isinstance(params.fingers_per_row, bool) or not isinstance(params.fingers_per_row, Integral):
-        raise ValueError(f"fingers_per_row = {params.fingers_per_row!r} is not a whole number")
-    if params.fingers_per_row < 1:
-        raise ValueError(f"fingers_per_row = {params.fingers_per_row} is below 1")
+        positive(name, getattr(params, name))
+    whole("fingers_per_row", params.fingers_per_row)
 
     l, w = params.gate_l_um, params.finger_w_um
     min_l, max_l = tech.device_um("pmos_minL"), tech.device_um("pmos_maxL")

@@ -1,8 +1,6 @@
 # Series array of rppd resistors
-import math
 import re
 from dataclasses import dataclass
-from numbers import Integral, Real
 
 import klayout.db as db
 
@@ -10,6 +8,7 @@ from .. import pcells
 from ..built import finish
 from ..geometry import Box, dbu
 from ..netlist import header, um
+from ..values import number, positive, whole
 from ..tech import KitError
 from . import guard_ring
 
@@ -111,14 +110,8 @@ def load_model(tech):
     return parse_model(paths[0].read_text(), paths[1].read_text(), str(paths[0].parent))
 
 
-def _number(name, value):
-    if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value):
-        raise ValueError(f"{name} = {value!r} is not a finite number")
-    return float(value)
-
-
 def _length(name, value, tech, minimum, maximum, rule_min, rule_max):
-    value = _number(name, value)
+    value = number(name, value)
     if value < minimum - 1e-9:
         raise ValueError(f"{name} = {value} is below the kit minimum of {minimum} um ({rule_min})")
     if value > maximum + 1e-9:
@@ -131,13 +124,11 @@ def _length(name, value, tech, minimum, maximum, rule_min, rule_max):
 def check(params, tech, model=None):
     # Refuse what cannot be drawn, naming the parameter and the rule
     model = model or load_model(tech)
-    target = _number("target_kohm", params.target_kohm)
-    if target <= 0:
-        raise ValueError(f"target_kohm = {target} is not positive")
+    target = positive("target_kohm", params.target_kohm)
     min_l, max_l = tech.device_um("rppd_minL"), tech.device_um("rppd_maxL")
     w = _length("w_um", params.w_um, tech, tech.device_um("rppd_minW"), tech.device_um("rppd_maxW"),
                 "rppd_minW, Rppd_a", "rppd_maxW")
-    ring_w = _number("ring_w_um", params.ring_w_um)
+    ring_w = number("ring_w_um", params.ring_w_um)
     guard_ring.check(guard_ring.GuardRingParams(1.0, 1.0, ring_w), tech)
 
     # Take the count as given, or round it from the wanted unit length
@@ -147,10 +138,7 @@ def check(params, tech, model=None):
         wanted = _length("unit_l_um", params.unit_l_um, tech, min_l, max_l, "rppd_minL", "rppd_maxL")
         units = max(1, round(target * 1e3 / model.unit_ohm(wanted, w)))
     else:
-        units = params.units
-        if isinstance(units, bool) or not isinstance(units, Integral) or units < 1:
-            raise ValueError(f"units = {units!r} is not a whole number of one or more")
-        units = int(units)
+        units = whole("units", params.units)
 
     # Derive the unit length that puts the nominal on the target, on the grid
     body_ohm = target * 1e3 / units - 2 * model.head_ohm(w)

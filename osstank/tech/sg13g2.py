@@ -47,6 +47,12 @@ class Tech:
             raise KitError(f"{self.name} has no device value {name}")
         return parse_length_um(self.defaults[name], name)
 
+    def device_value(self, name):
+        # Read a PCell default such as cmim_caspec = "1.5m" in SI units
+        if name not in self.defaults:
+            raise KitError(f"{self.name} has no device value {name}")
+        return parse_si(self.defaults[name], name)
+
     def snap(self, value_um):
         return round(round(value_um / self.grid_um) * self.grid_um, 6)
 
@@ -77,19 +83,29 @@ def _read_layers(path):
     return layers
 
 
+# Scale letters of the PDK's values, to SI units and to um
+SI_SCALE = {"m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 SCALE_TO_UM = {"m": 1e3, "u": 1.0, "n": 1e-3, "p": 1e-6}
 
 
-def parse_length_um(text, name="value"):
+def _scaled(text, name, scales, bare, kind):
     text = str(text).strip()
-    if text and text[-1] in SCALE_TO_UM:
-        number, scale = text[:-1], SCALE_TO_UM[text[-1]]
+    if text and text[-1] in scales:
+        number, scale = text[:-1], scales[text[-1]]
     else:
-        number, scale = text, 1e6
+        number, scale = text, bare
     try:
         return float(number) * scale
     except ValueError:
-        raise KitError(f"{name} = '{text}' is not a length") from None
+        raise KitError(f"{name} = '{text}' is not {kind}") from None
+
+
+def parse_si(text, name="value"):
+    return _scaled(text, name, SI_SCALE, 1.0, "a number")
+
+
+def parse_length_um(text, name="value"):
+    return _scaled(text, name, SCALE_TO_UM, 1e6, "a length")
 
 
 def _read_rules(path):
