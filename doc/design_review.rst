@@ -102,8 +102,9 @@ First review
        record.
      - The CI time of each issue, on the machine and under taskset -c 0,1, in its closing note.
        Step 1 took 46 s on 8 cores and 43 s under taskset -c 0,1 (`.ci/run` on a clean clone).
-       Step 2 took 350 s on 8 cores and 355 s under taskset -c 0,1, most of it the extraction
-       and bench of the 64 pF capacitor, once in pytest and once in signoff. The fault
+       Step 2 took 350 to 495 s on 8 cores and 355 to 465 s under taskset -c 0,1 over its last
+       commits, most of it the extraction and bench of the 64 pF capacitor, once in pytest and
+       once in signoff. The fault
        pair_off_centroid remakes only the GDS.
    * - DR-11
      - Step 1 needed placement that came only in step 4, and the ring VCO came after the
