@@ -1,0 +1,100 @@
+# Shared set-up of the band switch study runs
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent.parent
+RUNS = ROOT / "build" / "study" / "band_switch"
+CONFIG = "signoff/lc_vco.toml"
+
+# Coil of the study's first cut: outer 2.19 nH, inner 1.22 nH, k 0.6, each half at Q 15 at 5 GHz
+COIL = {"l_outer": 2.19e-9, "l_inner": 1.22e-9, "k_coil": 0.6, "q_coil": 15.0, "f_q_hz": 5e9}
+
+# Model sections of each corner, as the sign-off benches take them (27 C, 1.2 V)
+CORNERS = {
+    "tt": {"mos": "mos_tt", "res": "res_typ", "cap": "cap_typ", "dio": "dio_tt"},
+    "ss": {"mos": "mos_ss", "res": "res_wcs", "cap": "cap_wcs", "dio": "dio_ss"},
+    "ff": {"mos": "mos_ff", "res": "res_bcs", "cap": "cap_bcs", "dio": "dio_ff"},
+}
+VDD = 1.2
+TEMP_C = 27
+
+
+def pdk_ngspice():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set")
+    folder = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    if not (folder / "models" / "cornerMOSlv.lib").is_file():
+        raise RuntimeError(f"no IHP SG13G2 ngspice models under {folder}")
+    return folder
+
+
+def model_lines(corner):
+    # Write the corner's model sections and conditions
+    if corner not in CORNERS:
+        raise ValueError(f"unknown corner {corner!r}; known: {', '.join(CORNERS)}")
+    models = pdk_ngspice() / "models"
+    sections = CORNERS[corner]
+    return [
+        f"* models at {corner}, {VDD} V, {TEMP_C} C",
+        f".lib {models}/cornerMOSlv.lib {sections['mos']}",
+        f".lib {models}/cornerRES.lib {sections['res']}",
+        f".lib {models}/cornerCAP.lib {sections['cap']}",
+        f".lib {models}/cornerDIO.lib {sections['dio']}",
+        f".temp {TEMP_C}",
+        f".param vdd={VDD}",
+    ]
+
+
+def coil_lines(**overrides):
+    unknown = set(overrides) - set(COIL)
+    if unknown:
+        raise ValueError(f"unknown coil parameters {sorted(unknown)}; known: {sorted(COIL)}")
+    values = dict(COIL, **overrides)
+    lines = [f".param {name}={value:.6g}" for name, value in values.items()]
+    return lines + [f".include {HERE / 'coil.inc'}"]
+
+
+def run_folder(name):
+    # Give each run its own folder with the kit's .spiceinit and one thread
+    folder = RUNS / name
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    init = (pdk_ngspice() / ".spiceinit").read_text()
+    (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
+    return folder
+
+
+def run_ngspice(folder, deck_lines, deck="run.sp"):
+    # Run one deck in batch mode; any error or a missing log fails the run
+    folder = Path(folder)
+    (folder / deck).write_text("\n".join(deck_lines) + "\n.end\n")
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    run = subprocess.run(["ngspice", "-b", deck, "-o", "run.log"], cwd=folder, env=env,
+                         capture_output=True, text=True)
+    log_path = folder / "run.log"
+    if not log_path.is_file():
+        raise RuntimeError(f"{folder}: ngspice left no run.log (exit {run.returncode}): {run.stderr[-500:]}")
+    log = log_path.read_text(errors="replace")
+    errors = [line for line in log.splitlines() if line.lower().startswith("error") or "fatal" in line.lower()]
+    if run.returncode != 0 or errors:
+        raise RuntimeError(f"{folder}: ngspice exit {run.returncode}; {errors[:3] or run.stderr[-500:]}")
+    return log
+
+
+def extract(cells, config=CONFIG):
+    # Write build/extracted/CELL.spice for each cell with signoff's extraction
+    command = ["signoff", "extract", config, *cells]
+    print("running:", " ".join(command), flush=True)
+    run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if run.returncode != 0:
+        raise RuntimeError(f"signoff extract failed ({run.returncode}): {run.stdout[-1000:]} {run.stderr[-1000:]}")
+    paths = [ROOT / "build" / "extracted" / f"{cell}.spice" for cell in cells]
+    for path in paths:
+        if not path.is_file():
+            raise RuntimeError(f"signoff extract wrote no {path}")
+    return paths
