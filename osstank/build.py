@@ -5,7 +5,7 @@ from pathlib import Path
 
 from . import netlist
 from .geometry import Canvas, write_gds
-from .primitives import cmim_array, mos_cap_array, rppd_array, xpair
+from .primitives import band_switch, cmim_array, mos_cap_array, rppd_array, xpair
 from .tech import layer_data, load
 
 # First cuts of the plan, each with a small variant that tests its generator quickly
@@ -26,8 +26,20 @@ CELLS = {
         capacitance_pf=64.0, gate_l_um=0.5, finger_w_um=5.0, fingers_per_row=116)),
     "mos_cap_array_small": (mos_cap_array, mos_cap_array.MosCapArrayParams(
         capacitance_pf=1.5, gate_l_um=0.5, finger_w_um=5.0, fingers_per_row=25)),
+    # Band switch: 900 um at the shortest gate, the 64 pF capacitor as listed above, and 20 kohm bias resistors
+    # so that the ss and ff corners stay within 15 to 30 kohm; three units put A and B at opposite ends
+    "band_switch": (band_switch, band_switch.BandSwitchParams(
+        finger_w_um=5.0, fingers=180, gate_l_um=0.13,
+        capacitor=mos_cap_array.MosCapArrayParams(capacitance_pf=64.0, gate_l_um=0.5, finger_w_um=5.0,
+                                                  fingers_per_row=116),
+        resistor=rppd_array.RppdArrayParams(target_kohm=20.0, w_um=0.5, units=3))),
+    "band_switch_small": (band_switch, band_switch.BandSwitchParams(
+        finger_w_um=5.0, fingers=10, gate_l_um=0.13,
+        capacitor=mos_cap_array.MosCapArrayParams(capacitance_pf=1.5, gate_l_um=0.5, finger_w_um=5.0,
+                                                  fingers_per_row=25),
+        resistor=rppd_array.RppdArrayParams(target_kohm=4.0, w_um=0.5, units=3))),
 }
-MODEL_FILES = {"mos_cap_array.lib": mos_cap_array}
+MODEL_FILES = {"mos_cap_array.lib": mos_cap_array, "band_switch.lib": band_switch}
 
 
 def build_cell(name, gds_folder=None, spice_folder=None, tech=None):

@@ -1,0 +1,502 @@
+# DC-blocked NMOS band switch
+import math
+from dataclasses import dataclass
+from types import SimpleNamespace
+
+import klayout.db as db
+
+from .. import pcells
+from ..built import finish
+from ..geometry import STACK, Box, dbu
+from ..netlist import header, um
+from ..tech import layer_data
+from ..values import number, whole
+from . import guard_ring, mos_cap_array, rppd_array
+
+PORTS = ("TP", "TN", "BAND", "BANDB", "VSS")
+MODEL = "sg13_lv_nmos"
+GENERATOR = "osstank.primitives.band_switch"
+
+# Source and drain stripes run Metal1 to Metal5 over each column; narrower than M1_e_w and Mn_e_w, so the
+# plain spaces hold at the 0.51 um pitch of a 0.13 um gate
+STRIPE_W_UM = 0.27
+STRIPE_METALS = ("Metal2", "Metal3", "Metal4", "Metal5")
+
+# Gap from the ends of the other net's stripes to a plate
+PLATE_GAP_UM = 0.3
+
+# Gate contacts sit on a poly bar past each end of the fingers, under a Metal1 rail; the rails meet in a bar
+# beyond the first column, wider than M1_e_w, so it keeps M1_e from the column
+JOIN_W_UM = 0.5
+BAND_W_UM = 0.5
+
+# Clearances from the switch to its ring, and from any p+ ring to a capacitor's n-well
+RING_CLEARANCE_UM = 1.0
+WELL_CLEARANCE_UM = 0.6
+
+# Space between the two resistors' rings, and between them and the switch's ring
+RESISTOR_GAP_UM = 0.5
+
+# Keep cut spaces above Magic's merge distance (Via1 to Via4 merge at 0.22 um, TopVia1 at 0.42 um), so that its
+# resistance extraction sees every cut where it is drawn
+STRIPE_CUT_SPACE_UM = 0.23
+TOP_CUT_SPACE_UM = 0.45
+
+# TopVia1 columns wanted over each plate; fewer are drawn if the TopMetal1 strip would need a slit
+TOP_CUT_COLUMNS = 3
+
+
+@dataclass(frozen=True)
+class BandSwitchParams:
+    finger_w_um: float = 5.0
+    fingers: int = 180
+    gate_l_um: float = 0.13
+    capacitor: mos_cap_array.MosCapArrayParams = mos_cap_array.MosCapArrayParams(
+        capacitance_pf=64.0, gate_l_um=0.5, finger_w_um=5.0, fingers_per_row=116)
+    resistor: rppd_array.RppdArrayParams = rppd_array.RppdArrayParams(target_kohm=20.0, w_um=0.5, units=3)
+    ring_w_um: float = 0.78
+
+    @property
+    def switch_w_um(self):
+        return round(self.finger_w_um * self.fingers, 6)
+
+
+def _on_step(value, step):
+    return abs(value / step - round(value / step)) < 1e-6
+
+
+def _part(name, check, *arguments):
+    # Name the part in a refusal from its own generator
+    try:
+        return check(*arguments)
+    except ValueError as error:
+        raise ValueError(f"{name}.{error}") from None
+
+
+def check(params, tech):
+    # Refuse what cannot be drawn, naming the parameter and the rule
+    w = number("finger_w_um", params.finger_w_um)
+    l = number("gate_l_um", params.gate_l_um)
+    fingers = whole("fingers", params.fingers)
+    min_w, max_w = tech.device_um("nmos_minW"), tech.device_um("nmos_maxW")
+    min_l, max_l = tech.device_um("nmos_minL"), tech.device_um("nmos_maxL")
+    contact_w = tech.rule("Cnt_a") + 2 * tech.rule("Cnt_c")
+    if w < min_w - 1e-9:
+        raise ValueError(f"finger_w_um = {w} is below the PDK minimum of {min_w} um (nmos_minW)")
+    if w < contact_w - 1e-9:
+        raise ValueError(
+            f"finger_w_um = {w} is below {contact_w:.2f} um, the narrowest diffusion that holds a source or "
+            f"drain contact (Cnt_a + 2 Cnt_c)")
+    if w > max_w + 1e-9:
+        raise ValueError(f"finger_w_um = {w} is above the PCell maximum of {max_w} um (nmos_maxW)")
+    if l < min_l - 1e-9:
+        raise ValueError(f"gate_l_um = {l} is below the PDK minimum of {min_l} um (nmos_minL, Gat_a)")
+    if l > max_l + 1e-9:
+        raise ValueError(f"gate_l_um = {l} is above the PCell maximum of {max_l} um (nmos_maxL)")
+    for name, value in (("finger_w_um", w), ("gate_l_um", l)):
+        if not _on_step(value, 0.01):
+            raise ValueError(f"{name} = {value} is not a multiple of 0.01 um (PCell contact placement)")
+    if fingers % 2:
+        raise ValueError(
+            f"fingers = {fingers} is odd: both outer columns must be sources, so that the PCell instances "
+            f"share source columns and the drains all face the TP side")
+    number("ring_w_um", params.ring_w_um)
+    guard_ring.check(guard_ring.GuardRingParams(1.0, 1.0, params.ring_w_um), tech)
+
+    # Check each part with its own generator's rules
+    if not isinstance(params.capacitor, mos_cap_array.MosCapArrayParams):
+        raise ValueError(f"capacitor = {params.capacitor!r} is not a MosCapArrayParams")
+    if not isinstance(params.resistor, rppd_array.RppdArrayParams):
+        raise ValueError(f"resistor = {params.resistor!r} is not a RppdArrayParams")
+    _part("capacitor", mos_cap_array.check, params.capacitor, tech)
+    layout = _part("resistor", rppd_array.check, params.resistor, tech)
+    if layout.units % 2 == 0:
+        raise ValueError(
+            f"resistor.units = {layout.units} is even: A and B must sit at opposite ends of the array, "
+            f"A towards the switch and B towards the cell's lower edge")
+    return instance_sizes(params, tech)
+
+
+def instance_sizes(params, tech):
+    # Split the fingers into PCell instances of at most nmos_maxNG gates, each an even count
+    most = int(tech.defaults["nmos_maxNG"]) // 2
+    pairs = params.fingers // 2
+    count = math.ceil(pairs / most)
+    base, extra = divmod(pairs, count)
+    return [2 * (base + 1)] * extra + [2 * base] * (count - extra)
+
+
+def _snap_down(tech, value):
+    return round(math.floor(value / tech.grid_um + 1e-6) * tech.grid_um, 6)
+
+
+def _cuts(canvas, cell, cut, box, size, space):
+    # Fill a box with a centred array of cuts at the given space, and return the count
+    tech = canvas.tech
+    columns = int((box.width + space + 1e-9) // (size + space))
+    rows = int((box.height + space + 1e-9) // (size + space))
+    if columns < 1 or rows < 1:
+        return 0
+    x0 = tech.snap(box.x1 + (box.width - columns * size - (columns - 1) * space) / 2)
+    y0 = tech.snap(box.y1 + (box.height - rows * size - (rows - 1) * space) / 2)
+    for row in range(rows):
+        for column in range(columns):
+            x = round(x0 + column * (size + space), 6)
+            y = round(y0 + row * (size + space), 6)
+            canvas.rect(cell, cut, Box(x, y, x + size, y + size))
+    return columns * rows
+
+
+def _plate_cuts(canvas, cell, box):
+    # Join the plate's metals through arrays at the wide-array space, which Magic keeps as single cuts
+    tech = canvas.tech
+    size, space = tech.rule("Vn_a"), tech.rule("Vn_b1")
+    inner = box.grown(-tech.rule("Mn_c1"))
+    return {cut: _cuts(canvas, cell, cut, inner, size, space) for cut in ("Via2", "Via3", "Via4")}
+
+
+def _strip_labels(canvas, built):
+    # Drop a part's own port labels; its ports are inner nets of the switch
+    for port in built.ports:
+        for purpose in ("text", "pin"):
+            built.cell.shapes(canvas.index(port.layer, purpose)).clear()
+
+
+class Frame:
+    # Map the switch's own frame (fingers along y, as the PCell draws them) into the cell
+    def __init__(self, trans):
+        self.trans = trans
+
+    def box(self, box):
+        return Box.from_db(box.to_db().transformed(self.trans))
+
+    def rect(self, canvas, cell, layer, box):
+        return canvas.rect(cell, layer, self.box(box))
+
+
+def _region(canvas, cell, layer, trans=None):
+    region = db.Region(cell.begin_shapes_rec(canvas.index(layer))).merged()
+    return region.transformed(trans) if trans is not None else region
+
+
+def _gate_straps(canvas, capacitor, spine):
+    # Find the capacitor's GATE straps: the Metal5 pieces fed by TopVia1 under its GATE spine
+    cuts = db.Region(capacitor.cell.begin_shapes_rec(canvas.index("TopVia1"))) & db.Region(spine.to_db())
+    straps = _region(canvas, capacitor.cell, "Metal5")
+    return sorted((Box.from_db(piece.bbox()) for piece in straps.interacting(cuts).each()), key=lambda box: box.y1)
+
+
+def _last_strip_w(tech, spine, height):
+    # Width of the spine's strip nearest the switch, as the capacitor's generator splits it
+    strips, _ = mos_cap_array._spine_pieces(tech, Box(spine.x1, 0.0, spine.x2, height))
+    return strips[-1].width
+
+
+def _ring_frame(canvas, resistor):
+    # Outer box of a resistor's ring, from its merged Metal1 frame
+    vss = resistor.port("VSS").box
+    for piece in _region(canvas, resistor.cell, "Metal1").each():
+        box = Box.from_db(piece.bbox())
+        if box.x1 <= vss.x1 + 1e-6 and box.x2 >= vss.x2 - 1e-6 and box.y1 <= vss.y1 + 1e-6:
+            return box
+    raise RuntimeError(f"{resistor.cell.name}: no Metal1 ring frame around its VSS label")
+
+
+def build(canvas, params, name="band_switch"):
+    tech = canvas.tech
+    sizes = check(params, tech)
+    cell = canvas.layout.create_cell(name)
+    w, l = params.finger_w_um, params.gate_l_um
+    stripe = STRIPE_W_UM
+
+    # Draw the parts with their own generators, as subcells
+    capacitor = mos_cap_array.build(canvas, params.capacitor, f"{name}_capacitor")
+    resistor = rppd_array.build(canvas, params.resistor, f"{name}_resistor")
+    for part in (capacitor, resistor):
+        _strip_labels(canvas, part)
+
+    # Measure the switch's columns and gates from the PCell itself
+    variants = {size: pcells.nmos(canvas, w, l, size) for size in sorted(set(sizes))}
+    probe = variants[sizes[0]]
+    columns = pcells.shapes_um(canvas, probe, "Metal1")
+    gates = pcells.shapes_um(canvas, probe, "GatPoly")
+    activ = pcells.shapes_um(canvas, probe, "Activ")
+    if len(columns) != sizes[0] + 1 or len(gates) != sizes[0] or len(activ) != 1:
+        raise RuntimeError(f"nmos PCell gave {len(columns)} columns and {len(gates)} gates for ng={sizes[0]}")
+    activ = activ[0]
+    if abs(activ.x1) > 1e-9 or abs(activ.y1) > 1e-9 or abs(activ.height - w) > 1e-9:
+        raise RuntimeError(f"nmos PCell diffusion is not {w} um tall from the origin: {activ}")
+    if abs(columns[0].y1) > 1e-9 or abs(columns[0].y2 - w) > 1e-9:
+        raise RuntimeError(f"nmos PCell columns do not span the diffusion: {columns[0]}")
+    pitch = round(columns[1].center[0] - columns[0].center[0], 6)
+    column_x = [round(columns[0].center[0] + k * pitch, 6) for k in range(params.fingers + 1)]
+    gate_x = [round(gates[0].center[0] + k * pitch, 6) for k in range(params.fingers)]
+    row_x2 = round(params.fingers * pitch + activ.width - sizes[0] * pitch, 6)
+
+    # Size the gate bars and rails from the kit's rules, in the switch's own frame
+    cont, poly_enclosure, m1_endcap = tech.rule("Cnt_a"), tech.rule("Cnt_d"), tech.rule("M1_c1")
+    contact_low = max(tech.rule("M1_b") + m1_endcap, tech.rule("Cnt_e"))
+    bar = (round(contact_low - poly_enclosure, 6), round(contact_low + cont + poly_enclosure, 6))
+    rail = (round(contact_low - m1_endcap, 6), round(contact_low + cont + m1_endcap, 6))
+    join_x2 = round(column_x[0] - stripe / 2 - tech.rule("M1_e"), 6)
+    join_x1 = round(join_x2 - JOIN_W_UM, 6)
+    content = Box(join_x1, -bar[1], row_x2, w + bar[1])
+    inner = content.grown(RING_CLEARANCE_UM)
+    inner = Box(tech.snap(inner.x1), tech.snap(inner.y1), tech.snap(inner.x2), tech.snap(inner.y2))
+    ring = inner.grown(params.ring_w_um)
+
+    # Choose the distance from the diffusion's edge to each capacitor: room for the ring, the plate's TopVia1
+    # columns and the resistors beside each other below the switch
+    metal_gap = tech.rule("Mn_f")
+    top_size, top_m5, top_tm1 = tech.rule("TV1_a"), tech.rule("TV1_c"), tech.rule("TV1_d")
+    landing = metal_gap + top_m5 + TOP_CUT_COLUMNS * top_size + (TOP_CUT_COLUMNS - 1) * TOP_CUT_SPACE_UM + top_tm1
+    frame = _ring_frame(canvas, resistor)
+    ring_reach = ring.y2 - w + WELL_CLEARANCE_UM
+    resistor_reach = frame.width + RESISTOR_GAP_UM / 2 + WELL_CLEARANCE_UM - w / 2
+    reach = tech.snap(max(landing + PLATE_GAP_UM, ring_reach, resistor_reach) + tech.grid_um / 2)
+    plate_w = round(reach - PLATE_GAP_UM - metal_gap, 6)
+
+    # Stack the resistors' rings at the bottom, the switch's ring above them
+    resistor_box = resistor.box
+    switch_y = round(resistor_box.height + RESISTOR_GAP_UM - ring.x1, 6)
+    trans = db.Trans(db.Trans.R90, dbu(w / 2), dbu(switch_y))
+    sw = Frame(trans)
+
+    # Place the PCell instances, neighbours sharing their end columns
+    start = 0
+    for size in sizes:
+        cell.insert(db.CellInstArray(variants[size].cell_index(), trans * db.Trans(dbu(start * pitch), 0)))
+        start += size
+
+    # Widen each column and stack Metal2 to Metal5 over it; drains run to the TP side, sources to the TN side
+    via_column = 0
+    for k, x in enumerate(column_x):
+        drain = k % 2 == 1
+        x1, x2 = round(x - stripe / 2, 6), round(x + stripe / 2, 6)
+        sw.rect(canvas, cell, "Metal1", Box(x1, 0.0, x2, w))
+        reach_box = Box(x1, 0.0, x2, w + PLATE_GAP_UM + plate_w) if drain else \
+            Box(x1, -(PLATE_GAP_UM + plate_w), x2, w)
+        for metal in STRIPE_METALS:
+            sw.rect(canvas, cell, metal, reach_box)
+        via_box = Box(x - tech.rule("V1_a") / 2, tech.rule("V1_c1"), x + tech.rule("V1_a") / 2, w - tech.rule("V1_c1"))
+        for cut in ("Via1", "Via2", "Via3", "Via4"):
+            placed = _cuts(canvas, cell, cut, sw.box(via_box), tech.rule("V1_a" if cut == "Via1" else "Vn_a"),
+                           STRIPE_CUT_SPACE_UM)
+            if cut == "Via1":
+                via_column = placed
+
+    # Join the gates by a contacted poly bar past each end of the fingers, under a Metal1 rail
+    for sign in (1, -1):
+        def across(low, high):
+            return (w + low, w + high) if sign > 0 else (-high, -low)
+        poly = across(*bar)
+        sw.rect(canvas, cell, "GatPoly", Box(round(gate_x[0] - cont / 2 - poly_enclosure, 6), poly[0],
+                                             round(gate_x[-1] + cont / 2 + poly_enclosure, 6), poly[1]))
+        contact = across(contact_low, contact_low + cont)
+        for x in gate_x:
+            sw.rect(canvas, cell, "Cont", Box(x - cont / 2, contact[0], x + cont / 2, contact[1]))
+        metal = across(*rail)
+        sw.rect(canvas, cell, "Metal1", Box(join_x1, metal[0], round(gate_x[-1] + cont / 2 + m1_endcap, 6), metal[1]))
+    sw.rect(canvas, cell, "Metal1", Box(join_x1, -rail[1], join_x2, w + rail[1]))
+
+    # Take BAND up to Metal3 on the join, clear of the first column's stripes
+    band_x2 = round(column_x[0] - stripe / 2 - tech.rule("Mn_b"), 6)
+    band_stack = sw.box(Box(join_x1, w / 2 - BAND_W_UM, band_x2, w / 2 + BAND_W_UM))
+    canvas.via_stack(cell, band_stack, "Metal1", "Metal3")
+
+    # Ring the switch
+    ring_box = sw.box(ring)
+    inner_box = sw.box(inner)
+    guard_ring.draw(canvas, cell, guard_ring.GuardRingParams(
+        inner_w_um=round(inner_box.width, 6), inner_h_um=round(inner_box.height, 6), ring_w_um=params.ring_w_um),
+        origin=(inner_box.x1, inner_box.y1))
+
+    # Lay a plate of Metal2 to Metal5 along each side over the ring's length, where one net's stripes end
+    plates = {"SP": sw.box(Box(ring.x1, w + PLATE_GAP_UM, ring.x2, w + PLATE_GAP_UM + plate_w)),
+              "SN": sw.box(Box(ring.x1, -(PLATE_GAP_UM + plate_w), ring.x2, -PLATE_GAP_UM))}
+    plate_cuts = {}
+    for net, plate in plates.items():
+        for metal in STRIPE_METALS:
+            canvas.rect(cell, metal, plate)
+        plate_cuts[net] = _plate_cuts(canvas, cell, plate)
+
+    # Place the capacitors beside the plates, GATE spines facing the switch; the TN one is a mirror image
+    edge = round(w / 2 + reach, 6)
+    cap_box = capacitor.box
+    left = db.Trans(dbu(-edge - cap_box.x2), dbu(-cap_box.y1))
+    right = db.Trans(db.Trans.M90, 0, 0) * left
+    for trans_cap in (left, right):
+        cell.insert(db.CellInstArray(capacitor.cell.cell_index(), trans_cap))
+    gate_spine = capacitor.port("GATE").box
+    spine = Box(gate_spine.x1, cap_box.y1, gate_spine.x2, cap_box.y2)
+    strip_w = _last_strip_w(tech, spine, cap_box.height)
+    straps = _gate_straps(canvas, capacitor, spine)
+
+    # Extend each GATE spine over its plate on TopMetal1, no wider than the capacitor's own strips may grow
+    limit = tech.rule("Slt_c") - mos_cap_array.SLIT_MARGIN_UM
+    tm1_reach = min(landing - metal_gap, _snap_down(tech, limit - strip_w - (cap_box.x2 - spine.x2) - metal_gap))
+    if tm1_reach < top_m5 + top_size + top_tm1:
+        raise RuntimeError(f"{name}: the capacitor's {strip_w} um strip leaves no room for TopVia1 within the slit limit")
+    columns_drawn = {}
+    for net, trans_cap, sign in (("SP", left, -1), ("SN", right, 1)):
+        plate = plates[net]
+        placed = Frame(trans_cap).box(spine)
+        well_x = sign * edge
+        top = Box(min(placed.x1, placed.x2), max(plate.y1, placed.y1), max(placed.x1, placed.x2), min(plate.y2, placed.y2))
+        if top.height < 2 * top_tm1 + top_size:
+            raise RuntimeError(f"{name}: the capacitor and the {net} plate overlap by only {top.height:.3f} um")
+        outer = round(well_x - sign * (metal_gap + tm1_reach), 6)
+        if sign < 0:
+            extension = Box(placed.x2 - strip_w / 2, top.y1, outer, top.y2)
+            cuts_box = Box(plate.x1 + top_m5, top.y1 + top_tm1, outer - top_tm1, top.y2 - top_tm1)
+        else:
+            extension = Box(outer, top.y1, placed.x1 + strip_w / 2, top.y2)
+            cuts_box = Box(outer + top_tm1, top.y1 + top_tm1, plate.x2 - top_m5, top.y2 - top_tm1)
+        canvas.rect(cell, "TopMetal1", extension)
+        columns_drawn[net] = _cuts(canvas, cell, "TopVia1", cuts_box, top_size, TOP_CUT_SPACE_UM)
+
+        # Bridge the gap from each GATE strap's end to the plate on every strap metal
+        for strap in straps:
+            placed_strap = Frame(trans_cap).box(strap)
+            y1, y2 = max(placed_strap.y1, plate.y1), min(placed_strap.y2, plate.y2)
+            if y2 - y1 < tech.rule("Mn_a"):
+                continue
+            bridge = Box(well_x, y1, plate.x1, y2) if sign < 0 else Box(plate.x2, y1, well_x, y2)
+            bridge = Box(min(bridge.x1, bridge.x2), y1, max(bridge.x1, bridge.x2), y2)
+            for metal in mos_cap_array.STRAP_METALS:
+                canvas.rect(cell, metal, bridge)
+
+    # Place the resistors side by side below the switch, A up towards the plates and B down; RN mirrors RP
+    rp = db.Trans(db.Trans.M0, dbu(-RESISTOR_GAP_UM / 2 - frame.x2), dbu(resistor_box.y2))
+    rn = db.Trans(db.Trans.M90, 0, 0) * rp
+    for trans_res in (rp, rn):
+        cell.insert(db.CellInstArray(resistor.cell.cell_index(), trans_res))
+    head_a, head_b = resistor.port("A").box, resistor.port("B").box
+    via1 = tech.rule("V1_a")
+
+    # Join each A head to its plate, and both B heads to the BANDB bar along the rings' lower side
+    frame_low = Frame(rp).box(frame)
+    bottom_side = Box(frame_low.x1, frame_low.y1, -frame_low.x1, frame_low.y1 + params.ring_w_um)
+    bandb_x = []
+    for net, trans_res in (("SP", rp), ("SN", rn)):
+        placement = Frame(trans_res)
+        a, b = placement.box(head_a), placement.box(head_b)
+        plate = plates[net]
+        if a.x1 < plate.x1 - 1e-6 or a.x2 > plate.x2 + 1e-6:
+            raise RuntimeError(f"{name}: the resistor's A head {a} is not below the {net} plate {plate}")
+        for head in (a, b):
+            x, y = head.center
+            canvas.rect(cell, "Via1", Box(x - via1 / 2, y - via1 / 2, x + via1 / 2, y + via1 / 2))
+        canvas.rect(cell, "Metal2", Box(a.x1, a.y1, a.x2, plate.y1 + tech.rule("Mn_a")))
+        canvas.rect(cell, "Metal2", Box(b.x1, bottom_side.y1, b.x2, b.y2))
+        bandb_x += [b.x1, b.x2]
+    bandb = canvas.rect(cell, "Metal2", Box(min(bandb_x), bottom_side.y1, max(bandb_x), bottom_side.y2))
+
+    # Tie the three rings together on Metal1 across their gaps
+    canvas.rect(cell, "Metal1", Box(frame_low.x1, frame_low.y2 - params.ring_w_um, -frame_low.x1,
+                                    ring_box.y1 + params.ring_w_um))
+
+    # Run BAND down the axis on Metal3 to the cell's lower edge
+    band = canvas.rect(cell, "Metal3", Box(-BAND_W_UM / 2, 0.0, BAND_W_UM / 2, band_stack.y2))
+
+    # Label the ports: TP and TN on the TAP spines at the outer edges, the rest along the lower edge
+    tap_spine = capacitor.port("TAP").box
+    ports = [canvas.label(cell, "TopMetal1", "TP", Frame(left).box(tap_spine)),
+             canvas.label(cell, "TopMetal1", "TN", Frame(right).box(tap_spine)),
+             canvas.label(cell, "Metal3", "BAND", Box(band.x1, band.y1, band.x2, band.y1 + 2 * BAND_W_UM)),
+             canvas.label(cell, "Metal2", "BANDB", bandb),
+             canvas.label(cell, "Metal1", "VSS", Box(frame_low.x1, bottom_side.y1, frame_low.x1 + 2.0, bottom_side.y2))]
+
+    # Estimate the wiring from the capacitor to the switch's columns, each side alone
+    contacts_per_column = len([shape for shape in pcells.shapes_um(canvas, probe, "Cont")
+                               if abs(shape.center[0] - columns[0].center[0]) < 1e-6])
+    drains = params.fingers // 2
+    sides = {"SP": drains, "SN": drains + 1}
+    itf = layer_data.load(tech)
+    estimate = {}
+    for net, count in sides.items():
+        estimate[net] = wiring_ohm(
+            itf, finger_w_um=w, stripe_w_um=stripe, columns=count, via_column=via_column,
+            top_cuts=columns_drawn[net], plate_cuts=plate_cuts[net], plate_gap_um=PLATE_GAP_UM,
+            tm1_run_um=round(tm1_reach + metal_gap, 6), tm1_length_um=min(plates[net].height, cap_box.height))
+
+    figures = {
+        "area_um2": round(cell.bbox().width() * cell.bbox().height() * canvas.layout.dbu ** 2, 4),
+        "switch_w_um": params.switch_w_um,
+        "switch_l_um": l,
+        "switch_fingers": params.fingers,
+        "switch_instances": len(sizes),
+        "capacitor_edge_um": edge,
+        "plate_w_um": plate_w,
+        "top_cuts_sp": columns_drawn["SP"],
+        "top_cuts_sn": columns_drawn["SN"],
+        "wiring_sp_ohm": round(estimate["SP"]["total"], 5),
+        "wiring_sn_ohm": round(estimate["SN"]["total"], 5),
+        "wiring_ohm": round(max(estimate["SP"]["total"], estimate["SN"]["total"]), 5),
+        "contact_ohm": round(itf.via("ContIntActiv").ohm / (contacts_per_column * drains), 5),
+    }
+    for key, value in estimate["SP"].items():
+        figures[f"wiring_sp_{key}_ohm"] = round(value, 5)
+    figures.update({f"capacitor_{key}": value for key, value in capacitor.figures.items()})
+    figures.update({f"resistor_{key}": value for key, value in resistor.figures.items()})
+    return finish(cell, ports, figures=figures)
+
+
+def wiring_ohm(itf, finger_w_um, stripe_w_um, columns, via_column, top_cuts, plate_cuts, plate_gap_um,
+               tm1_run_um, tm1_length_um):
+    # Series terms from a capacitor's spine edge to one side's columns, by hand:
+    #   TopMetal1 across its run to the TopVia1 columns, half the run on average
+    #   TopVia1 in parallel
+    #   Via4 to Via2 in the plate, each carrying the share of the stripes' metals below it (3/4, 2/4, 1/4 of the
+    #   current with equal Metal2 to Metal5 stripes), counted in series, as if the stripes' own cuts were absent
+    #   each stripe from the plate to the diffusion on Metal2 to Metal5, then along the finger on Metal1 to Metal5
+    #   with its current falling to zero at the far end (a third of the length)
+    #   Via1 down each column, all its cuts in parallel
+    tm1 = itf.conductor("TopMetal1").sheet_ohm * tm1_run_um / 2 / tm1_length_um
+    top = itf.via("TopVia1").ohm / top_cuts
+    shares = {"Via4": 3 / 4, "Via3": 2 / 4, "Via2": 1 / 4}
+    ladder = sum(share ** 2 * itf.via(cut).ohm / plate_cuts[cut] for cut, share in shares.items())
+    upper = 1 / sum(1 / itf.conductor(metal).sheet_ohm for metal in STRIPE_METALS)
+    whole_stack = 1 / (1 / upper + 1 / itf.conductor("Metal1").sheet_ohm)
+    stripe = (upper * plate_gap_um + whole_stack * finger_w_um / 3) / stripe_w_um / columns
+    via1 = itf.via("Via1").ohm / (via_column * columns)
+    terms = {"tm1": tm1, "top_via": top, "plate_vias": ladder, "stripes": stripe, "via1": via1}
+    terms["total"] = sum(terms.values())
+    return terms
+
+
+def netlist_lines(cell, params, tech):
+    sizes = check(params, tech)
+    lines = header(cell, params)
+
+    # Write the parts' subcircuits without their own headers
+    for part in (mos_cap_array.netlist_lines(f"{cell}_capacitor", params.capacitor, tech),
+                 rppd_array.netlist_lines(f"{cell}_resistor", params.resistor, tech)):
+        lines += [line for line in part if not line.startswith("*")]
+
+    # Write the switch one instance a PCell instance, drains on SP and sources on SN
+    lines.append(f".subckt {cell} {' '.join(PORTS)}")
+    lines += [f"XCP SP TP {cell}_capacitor", f"XCN SN TN {cell}_capacitor",
+              f"XRP SP BANDB VSS {cell}_resistor", f"XRN SN BANDB VSS {cell}_resistor"]
+    for index, size in enumerate(sizes, start=1):
+        lines.append(f"XSW{index} SP BAND SN VSS {MODEL} "
+                     f"w={um(params.finger_w_um * size)} l={um(params.gate_l_um)} ng={size}")
+    lines.append(".ends")
+    return lines
+
+
+def model_lines(variants, itf):
+    # Write one capacitor's drawn values through the capacitor's own writer, then the switch's size
+    capacitors = []
+    for name, params, built in variants:
+        figures = {key: built.figures[f"capacitor_{key}"] for key in ("nwell_area_um2", "nwell_edge_um")}
+        capacitors.append((f"{name}_capacitor", params.capacitor, SimpleNamespace(figures=figures)))
+    shared = mos_cap_array.model_lines(capacitors, itf)
+    lines = [f"* models/band_switch.lib: generated by {GENERATOR} via osstank.build; edit the parameters, not this file"]
+    lines += shared[1:]
+    for name, params, _ in variants:
+        lines.append(f"* {name} switch")
+        lines += [f".param {name}_switch_w_um={params.switch_w_um:.10g}",
+                  f".param {name}_switch_l_um={params.gate_l_um:.10g}",
+                  f".param {name}_switch_fingers={params.fingers:d}"]
+    return lines
