@@ -130,6 +130,10 @@ def _snap_down(tech, value):
     return round(math.floor(value / tech.grid_um + 1e-6) * tech.grid_um, 6)
 
 
+def _snap_up(tech, value):
+    return round(math.ceil(value / tech.grid_um - 1e-6) * tech.grid_um, 6)
+
+
 def _cuts(canvas, cell, cut, box, size, space):
     # Fill a box with a centred array of cuts at the given space, and return the count
     tech = canvas.tech
@@ -174,9 +178,8 @@ class Frame:
         return canvas.rect(cell, layer, self.box(box))
 
 
-def _region(canvas, cell, layer, trans=None):
-    region = db.Region(cell.begin_shapes_rec(canvas.index(layer))).merged()
-    return region.transformed(trans) if trans is not None else region
+def _region(canvas, cell, layer):
+    return db.Region(cell.begin_shapes_rec(canvas.index(layer))).merged()
 
 
 def _gate_straps(canvas, capacitor, spine):
@@ -253,14 +256,14 @@ def build(canvas, params, name="band_switch"):
     frame = _ring_frame(canvas, resistor)
     ring_reach = ring.y2 - w + WELL_CLEARANCE_UM
     resistor_reach = frame.width + RESISTOR_GAP_UM / 2 + WELL_CLEARANCE_UM - w / 2
-    reach = tech.snap(max(landing + PLATE_GAP_UM, ring_reach, resistor_reach) + tech.grid_um / 2)
+    reach = _snap_up(tech, max(landing + PLATE_GAP_UM, ring_reach, resistor_reach))
     plate_w = round(reach - PLATE_GAP_UM - metal_gap, 6)
 
     # Stack the resistors' rings at the bottom, the switch's ring above them
     resistor_box = resistor.box
     switch_y = round(resistor_box.height + RESISTOR_GAP_UM - ring.x1, 6)
     trans = db.Trans(db.Trans.R90, dbu(w / 2), dbu(switch_y))
-    sw = Frame(trans)
+    switch = Frame(trans)
 
     # Place the PCell instances, neighbours sharing their end columns
     start = 0
@@ -273,14 +276,14 @@ def build(canvas, params, name="band_switch"):
     for k, x in enumerate(column_x):
         drain = k % 2 == 1
         x1, x2 = round(x - stripe / 2, 6), round(x + stripe / 2, 6)
-        sw.rect(canvas, cell, "Metal1", Box(x1, 0.0, x2, w))
+        switch.rect(canvas, cell, "Metal1", Box(x1, 0.0, x2, w))
         reach_box = Box(x1, 0.0, x2, w + PLATE_GAP_UM + plate_w) if drain else \
             Box(x1, -(PLATE_GAP_UM + plate_w), x2, w)
         for metal in STRIPE_METALS:
-            sw.rect(canvas, cell, metal, reach_box)
+            switch.rect(canvas, cell, metal, reach_box)
         via_box = Box(x - tech.rule("V1_a") / 2, tech.rule("V1_c1"), x + tech.rule("V1_a") / 2, w - tech.rule("V1_c1"))
         for cut in ("Via1", "Via2", "Via3", "Via4"):
-            placed = _cuts(canvas, cell, cut, sw.box(via_box), tech.rule("V1_a" if cut == "Via1" else "Vn_a"),
+            placed = _cuts(canvas, cell, cut, switch.box(via_box), tech.rule("V1_a" if cut == "Via1" else "Vn_a"),
                            STRIPE_CUT_SPACE_UM)
             if cut == "Via1":
                 via_column = placed
@@ -290,30 +293,30 @@ def build(canvas, params, name="band_switch"):
         def across(low, high):
             return (w + low, w + high) if sign > 0 else (-high, -low)
         poly = across(*bar)
-        sw.rect(canvas, cell, "GatPoly", Box(round(gate_x[0] - cont / 2 - poly_enclosure, 6), poly[0],
+        switch.rect(canvas, cell, "GatPoly", Box(round(gate_x[0] - cont / 2 - poly_enclosure, 6), poly[0],
                                              round(gate_x[-1] + cont / 2 + poly_enclosure, 6), poly[1]))
         contact = across(contact_low, contact_low + cont)
         for x in gate_x:
-            sw.rect(canvas, cell, "Cont", Box(x - cont / 2, contact[0], x + cont / 2, contact[1]))
+            switch.rect(canvas, cell, "Cont", Box(x - cont / 2, contact[0], x + cont / 2, contact[1]))
         metal = across(*rail)
-        sw.rect(canvas, cell, "Metal1", Box(join_x1, metal[0], round(gate_x[-1] + cont / 2 + m1_endcap, 6), metal[1]))
-    sw.rect(canvas, cell, "Metal1", Box(join_x1, -rail[1], join_x2, w + rail[1]))
+        switch.rect(canvas, cell, "Metal1", Box(join_x1, metal[0], round(gate_x[-1] + cont / 2 + m1_endcap, 6), metal[1]))
+    switch.rect(canvas, cell, "Metal1", Box(join_x1, -rail[1], join_x2, w + rail[1]))
 
     # Take BAND up to Metal3 on the join, clear of the first column's stripes
     band_x2 = round(column_x[0] - stripe / 2 - tech.rule("Mn_b"), 6)
-    band_stack = sw.box(Box(join_x1, w / 2 - BAND_W_UM, band_x2, w / 2 + BAND_W_UM))
+    band_stack = switch.box(Box(join_x1, w / 2 - BAND_W_UM, band_x2, w / 2 + BAND_W_UM))
     canvas.via_stack(cell, band_stack, "Metal1", "Metal3")
 
     # Ring the switch
-    ring_box = sw.box(ring)
-    inner_box = sw.box(inner)
+    ring_box = switch.box(ring)
+    inner_box = switch.box(inner)
     guard_ring.draw(canvas, cell, guard_ring.GuardRingParams(
         inner_w_um=round(inner_box.width, 6), inner_h_um=round(inner_box.height, 6), ring_w_um=params.ring_w_um),
         origin=(inner_box.x1, inner_box.y1))
 
     # Lay a plate of Metal2 to Metal5 along each side over the ring's length, where one net's stripes end
-    plates = {"SP": sw.box(Box(ring.x1, w + PLATE_GAP_UM, ring.x2, w + PLATE_GAP_UM + plate_w)),
-              "SN": sw.box(Box(ring.x1, -(PLATE_GAP_UM + plate_w), ring.x2, -PLATE_GAP_UM))}
+    plates = {"SP": switch.box(Box(ring.x1, w + PLATE_GAP_UM, ring.x2, w + PLATE_GAP_UM + plate_w)),
+              "SN": switch.box(Box(ring.x1, -(PLATE_GAP_UM + plate_w), ring.x2, -PLATE_GAP_UM))}
     plate_cuts = {}
     for net, plate in plates.items():
         for metal in STRIPE_METALS:
@@ -337,23 +340,23 @@ def build(canvas, params, name="band_switch"):
     tm1_reach = min(landing - metal_gap, _snap_down(tech, limit - strip_w - (cap_box.x2 - spine.x2) - metal_gap))
     if tm1_reach < top_m5 + top_size + top_tm1:
         raise RuntimeError(f"{name}: the capacitor's {strip_w} um strip leaves no room for TopVia1 within the slit limit")
-    columns_drawn = {}
+    top_cuts = {}
     for net, trans_cap, sign in (("SP", left, -1), ("SN", right, 1)):
         plate = plates[net]
         placed = Frame(trans_cap).box(spine)
         well_x = sign * edge
-        top = Box(min(placed.x1, placed.x2), max(plate.y1, placed.y1), max(placed.x1, placed.x2), min(plate.y2, placed.y2))
-        if top.height < 2 * top_tm1 + top_size:
-            raise RuntimeError(f"{name}: the capacitor and the {net} plate overlap by only {top.height:.3f} um")
+        overlap = Box(placed.x1, max(plate.y1, placed.y1), placed.x2, min(plate.y2, placed.y2))
+        if overlap.height < 2 * top_tm1 + top_size:
+            raise RuntimeError(f"{name}: the capacitor and the {net} plate overlap by only {overlap.height:.3f} um")
         outer = round(well_x - sign * (metal_gap + tm1_reach), 6)
         if sign < 0:
-            extension = Box(placed.x2 - strip_w / 2, top.y1, outer, top.y2)
-            cuts_box = Box(plate.x1 + top_m5, top.y1 + top_tm1, outer - top_tm1, top.y2 - top_tm1)
+            extension = Box(placed.x2 - strip_w / 2, overlap.y1, outer, overlap.y2)
+            cuts_box = Box(plate.x1 + top_m5, overlap.y1 + top_tm1, outer - top_tm1, overlap.y2 - top_tm1)
         else:
-            extension = Box(outer, top.y1, placed.x1 + strip_w / 2, top.y2)
-            cuts_box = Box(outer + top_tm1, top.y1 + top_tm1, plate.x2 - top_m5, top.y2 - top_tm1)
+            extension = Box(outer, overlap.y1, placed.x1 + strip_w / 2, overlap.y2)
+            cuts_box = Box(outer + top_tm1, overlap.y1 + top_tm1, plate.x2 - top_m5, overlap.y2 - top_tm1)
         canvas.rect(cell, "TopMetal1", extension)
-        columns_drawn[net] = _cuts(canvas, cell, "TopVia1", cuts_box, top_size, TOP_CUT_SPACE_UM)
+        top_cuts[net] = _cuts(canvas, cell, "TopVia1", cuts_box, top_size, TOP_CUT_SPACE_UM)
 
         # Bridge the gap from each GATE strap's end to the plate on every strap metal
         for strap in straps:
@@ -375,8 +378,8 @@ def build(canvas, params, name="band_switch"):
     via1 = tech.rule("V1_a")
 
     # Join each A head to its plate, and both B heads to the BANDB bar along the rings' lower side
-    frame_low = Frame(rp).box(frame)
-    bottom_side = Box(frame_low.x1, frame_low.y1, -frame_low.x1, frame_low.y1 + params.ring_w_um)
+    rp_frame = Frame(rp).box(frame)
+    bottom_side = Box(rp_frame.x1, rp_frame.y1, -rp_frame.x1, rp_frame.y1 + params.ring_w_um)
     bandb_x = []
     for net, trans_res in (("SP", rp), ("SN", rn)):
         placement = Frame(trans_res)
@@ -393,7 +396,7 @@ def build(canvas, params, name="band_switch"):
     bandb = canvas.rect(cell, "Metal2", Box(min(bandb_x), bottom_side.y1, max(bandb_x), bottom_side.y2))
 
     # Tie the three rings together on Metal1 across their gaps
-    canvas.rect(cell, "Metal1", Box(frame_low.x1, frame_low.y2 - params.ring_w_um, -frame_low.x1,
+    canvas.rect(cell, "Metal1", Box(rp_frame.x1, rp_frame.y2 - params.ring_w_um, -rp_frame.x1,
                                     ring_box.y1 + params.ring_w_um))
 
     # Run BAND down the axis on Metal3 to the cell's lower edge
@@ -405,7 +408,7 @@ def build(canvas, params, name="band_switch"):
              canvas.label(cell, "TopMetal1", "TN", Frame(right).box(tap_spine)),
              canvas.label(cell, "Metal3", "BAND", Box(band.x1, band.y1, band.x2, band.y1 + 2 * BAND_W_UM)),
              canvas.label(cell, "Metal2", "BANDB", bandb),
-             canvas.label(cell, "Metal1", "VSS", Box(frame_low.x1, bottom_side.y1, frame_low.x1 + 2.0, bottom_side.y2))]
+             canvas.label(cell, "Metal1", "VSS", Box(rp_frame.x1, bottom_side.y1, rp_frame.x1 + 2.0, bottom_side.y2))]
 
     # Estimate the wiring from the capacitor to the switch's columns, each side alone
     contacts_per_column = len([shape for shape in pcells.shapes_um(canvas, probe, "Cont")
@@ -417,7 +420,7 @@ def build(canvas, params, name="band_switch"):
     for net, count in sides.items():
         estimate[net] = wiring_ohm(
             itf, finger_w_um=w, stripe_w_um=stripe, columns=count, via_column=via_column,
-            top_cuts=columns_drawn[net], plate_cuts=plate_cuts[net], plate_gap_um=PLATE_GAP_UM,
+            top_cuts=top_cuts[net], plate_cuts=plate_cuts[net], plate_gap_um=PLATE_GAP_UM,
             tm1_run_um=round(tm1_reach + metal_gap, 6), tm1_length_um=min(plates[net].height, cap_box.height))
 
     figures = {
@@ -428,8 +431,8 @@ def build(canvas, params, name="band_switch"):
         "switch_instances": len(sizes),
         "capacitor_edge_um": edge,
         "plate_w_um": plate_w,
-        "top_cuts_sp": columns_drawn["SP"],
-        "top_cuts_sn": columns_drawn["SN"],
+        "top_cuts_sp": top_cuts["SP"],
+        "top_cuts_sn": top_cuts["SN"],
         "wiring_sp_ohm": round(estimate["SP"]["total"], 5),
         "wiring_sn_ohm": round(estimate["SN"]["total"], 5),
         "wiring_ohm": round(max(estimate["SP"]["total"], estimate["SN"]["total"]), 5),
