@@ -292,43 +292,76 @@ def test_same_parameters_give_the_same_bytes(tmp_path):
 
 
 # Wiring estimate
-def hand_wiring_ohm(figures, params, via_column):
-    # The same terms written out for the drain side, from the parameters and the drawn cut counts
+def hand_wiring_ohm(params, via_column, top_cuts, plate_cuts, bridge_h_um, tm1_run_um, tm1_length_um):
+    # The drain side written out: Metal1 and Metal2 stripes, Via1, and two feeds into a plate of Metal2 to Metal5;
+    # from TopVia1 all the current crosses Via4, Via3 and Via2, from the bridges a quarter arrives on each metal
+    # and three quarters, a half and a quarter cross Via2, Via3 and Via4
     columns = params.fingers // 2
-    upper = ITF.conductor("Metal2").sheet_ohm / 4
-    whole = 1 / (4 / ITF.conductor("Metal2").sheet_ohm + 1 / ITF.conductor("Metal1").sheet_ohm)
-    stripes = (upper * band_switch.PLATE_GAP_UM + whole * params.finger_w_um / 3) / band_switch.STRIPE_W_UM / columns
+    m1, m2, tm1 = (ITF.conductor(metal).sheet_ohm for metal in ("Metal1", "Metal2", "TopMetal1"))
+    stripe_w = band_switch.STRIPE_W_UM
+    stripes = (m2 * band_switch.PLATE_GAP_UM + (m1 * m2 / (m1 + m2)) * params.finger_w_um / 3) / stripe_w / columns
     via1 = 9.0 / (via_column * columns)
-    top = 2.2 / figures["top_cuts_sp"]
-    return stripes, via1, top
+    top = tm1 * tm1_run_um / 2 / tm1_length_um + 2.2 / top_cuts + 3 * 9.0 / plate_cuts
+    bridge = (m2 / 4) * TECH.rule("Mn_f") / bridge_h_um + (9 + 4 + 1) / 16 * 9.0 / plate_cuts
+    feed = top * bridge / (top + bridge)
+    return {"stripes": stripes, "via1": via1, "top_path": top, "bridge_path": bridge, "feed": feed,
+            "total": stripes + via1 + feed}
 
 
 @pytest.mark.parametrize("name", VARIANTS)
 def test_wiring_terms_by_hand(cells, name):
     canvas, result = cells[name]
     figures, params = result.figures, params_of(name)
+    cell_box = result.cell.bbox()
+    left = db.Region(db.Box(cell_box.left, cell_box.bottom, 0, cell_box.top))
+    edge = int(round(figures["capacitor_edge_um"] / canvas.layout.dbu))
 
-    # Count the Via1 cuts over one drain column from the layout
+    # Count the Via1 cuts over the switch's columns from the layout
     via1 = db.Region(result.cell.begin_shapes_rec(canvas.index("Via1")))
-    activ = region(canvas, result.cell, "Activ") - region(canvas, result.cell, "NWell") - region(
+    nplus = region(canvas, result.cell, "Activ") - region(canvas, result.cell, "NWell") - region(
         canvas, result.cell, "pSD")
-    on_switch = via1 & activ
-    per_column = on_switch.count() / (params.fingers + 1)
-    stripes, via1_ohm, top = hand_wiring_ohm(figures, params, per_column)
-    print(f"{name}: {on_switch.count()} Via1 cuts on the switch, {per_column} a column")
-    print(f"  stripes {stripes:.5f} (figure {figures['wiring_sp_stripes_ohm']}), via1 {via1_ohm:.5f} "
-          f"(figure {figures['wiring_sp_via1_ohm']}), TopVia1 {top:.5f} (figure {figures['wiring_sp_top_via_ohm']})")
-    assert per_column == int(per_column)
-    assert figures["wiring_sp_stripes_ohm"] == pytest.approx(stripes, rel=0.01)
-    assert figures["wiring_sp_via1_ohm"] == pytest.approx(via1_ohm, rel=0.01)
-    assert figures["wiring_sp_top_via_ohm"] == pytest.approx(top, rel=0.01)
+    per_column = (via1 & nplus).count() / (params.fingers + 1)
 
-    # Count the TopVia1 cuts of the switch side from the layout
-    cuts = db.Region(result.cell.shapes(canvas.index("TopVia1")))
-    left = cuts & db.Region(db.Box(result.cell.bbox().left, result.cell.bbox().bottom, 0, result.cell.bbox().top))
-    print(f"  {left.count()} TopVia1 cuts drawn in the top cell on the TP side")
-    assert left.count() == figures["top_cuts_sp"]
+    # Count the TP side's TopVia1 and Via2 cuts in the top cell, and measure its bridges on Metal5
+    own = {layer: db.Region(result.cell.shapes(canvas.index(layer))) & left for layer in ("TopVia1", "Via2", "Metal5")}
+    plate_cuts = (own["Via2"] - db.Region(db.Box(-edge // 2, cell_box.bottom, 0, cell_box.top))).count()
+    gap = db.Region(db.Box(-edge, cell_box.bottom, -edge + int(round(TECH.rule("Mn_f") / canvas.layout.dbu)),
+                           cell_box.top))
+    bridges = (own["Metal5"] & gap).merged()
+    bridge_h = sum(piece.bbox().height() for piece in bridges.each()) * canvas.layout.dbu
+    extension = list((db.Region(result.cell.shapes(canvas.index("TopMetal1"))) & left).each())
+    assert len(extension) == 1
+    tm1_run = (extension[0].bbox().right + edge) * canvas.layout.dbu
+    tm1_length = extension[0].bbox().height() * canvas.layout.dbu
+    print(f"{name}: {per_column} Via1 a column, {own['TopVia1'].count()} TopVia1, {plate_cuts} Via2 in the plate, "
+          f"{bridges.count()} bridges {bridge_h:.3f} um tall")
+    assert per_column == int(per_column)
+    assert own["TopVia1"].count() == figures["top_cuts_sp"]
+    assert plate_cuts == figures["plate_cuts_sp"]
+    assert bridge_h == pytest.approx(figures["bridge_sp_um"], abs=1e-3)
+
+    # Compare every term with the figure
+    hand = hand_wiring_ohm(params, per_column, own["TopVia1"].count(), plate_cuts, bridge_h, tm1_run, tm1_length)
+    for key, value in hand.items():
+        print(f"  {key}: hand {value:.5f}, figure {figures[f'wiring_sp_{key}_ohm']}")
+        assert figures[f"wiring_sp_{key}_ohm"] == pytest.approx(value, rel=0.02)
     assert figures["wiring_ohm"] == max(figures["wiring_sp_ohm"], figures["wiring_sn_ohm"])
+
+
+def test_only_metal1_and_metal2_run_over_the_switch(cells):
+    # Each metal above Metal2 over the diffusion would add drain-source capacitance across the off switch
+    for name, (canvas, result) in cells.items():
+        nplus = region(canvas, result.cell, "Activ") - region(canvas, result.cell, "NWell") - region(
+            canvas, result.cell, "pSD")
+        for layer in ("Metal3", "Metal4", "Metal5", "TopMetal1"):
+            over = region(canvas, result.cell, layer) & nplus
+            print(f"{name}: {layer} over the switch's diffusion: {over.area() * um(1) ** 2:.3f} um2")
+            assert over.is_empty()
+        stripes = region(canvas, result.cell, "Metal2") & nplus
+        widths = {piece.bbox().height() for piece in stripes.each()}
+        print(f"{name}: {stripes.count()} Metal2 stripes, {sorted(widths)} nm wide")
+        assert stripes.count() == params_of(name).fingers + 1
+        assert widths == {int(round(band_switch.STRIPE_W_UM / canvas.layout.dbu))}
 
 
 def test_full_switch_wiring_is_far_below_its_on_resistance(cells):
@@ -339,10 +372,21 @@ def test_full_switch_wiring_is_far_below_its_on_resistance(cells):
 
 
 def test_wiring_estimate_refuses_a_side_without_cuts():
+    cuts = {"Via2": 1000, "Via3": 1000, "Via4": 1000}
+    print("estimating with no TopVia1, then with a plate that lacks Via3 and Via4")
     with pytest.raises(ZeroDivisionError):
-        band_switch.wiring_ohm(ITF, 5.0, 0.27, 90, 12, 0, {"Via2": 1, "Via3": 1, "Via4": 1}, 0.3, 3.0, 90.0)
+        band_switch.wiring_ohm(ITF, 5.0, 0.21, 90, 12, 0, cuts, 0.3, 3.0, 90.0, 45.0, 0.6)
     with pytest.raises(KeyError):
-        band_switch.wiring_ohm(ITF, 5.0, 0.27, 90, 12, 330, {"Via2": 1}, 0.3, 3.0, 90.0)
+        band_switch.wiring_ohm(ITF, 5.0, 0.21, 90, 12, 330, {"Via2": 1000}, 0.3, 3.0, 90.0, 45.0, 0.6)
+
+
+def test_wiring_without_bridges_takes_the_top_path_alone():
+    cuts = {"Via2": 1000, "Via3": 1000, "Via4": 1000}
+    bridged = band_switch.wiring_ohm(ITF, 5.0, 0.21, 90, 12, 330, cuts, 0.3, 3.0, 90.0, 45.0, 0.6)
+    alone = band_switch.wiring_ohm(ITF, 5.0, 0.21, 90, 12, 330, cuts, 0.3, 3.0, 90.0, 0.0, 0.6)
+    print(f"feed with bridges {bridged['feed']:.5f} ohm, without {alone['feed']:.5f} ohm")
+    assert alone["feed"] == pytest.approx(alone["top_path"])
+    assert bridged["feed"] < min(bridged["top_path"], bridged["bridge_path"])
 
 
 # Netlists and the include

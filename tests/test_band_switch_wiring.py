@@ -25,6 +25,8 @@ Rw4 sn__bt1 sn__bn1 0.2
 Rw5 sn__bt2 sn__bn1 0.2
 Rw6 sn__bn1 sn__bt3 0.05
 Cw1 sp__an1 VSS 1e-15
+Cw2 sp__an1 sn__bn1 2e-15
+Cw3 sn__bt3 sp__at3 0.5e-15
 .ends
 """
 
@@ -58,6 +60,20 @@ def test_small_network_by_hand(tmp_path):
 
     assert power["sp capacitor"] == pytest.approx(0.1)
     assert power["sp switch"] == pytest.approx(0.05)
+
+
+def test_coupling_between_the_two_sides(tmp_path):
+    path = write(tmp_path, "cell.spice", NETLIST)
+    found = wiring.coupling_ff(path)
+    print(f"SP to SN: {found} fF")
+    assert found == pytest.approx(2.5)
+    assert wiring.coupling_ff(path, "sp", "vss") == pytest.approx(1.0)
+
+
+def test_capacitor_without_a_value_is_refused(tmp_path):
+    path = write(tmp_path, "cell.spice", NETLIST.replace("Cw2 sp__an1 sn__bn1 2e-15", "Cw2 sp__an1 sn__bn1"))
+    with pytest.raises(ValueError, match="capacitor line without a value"):
+        wiring.coupling_ff(path)
 
 
 @pytest.mark.parametrize("x_a, x_b, share", [

@@ -17,10 +17,14 @@ PORTS = ("TP", "TN", "BAND", "BANDB", "VSS")
 MODEL = "sg13_lv_nmos"
 GENERATOR = "osstank.primitives.band_switch"
 
-# Source and drain stripes run Metal1 to Metal5 over each column; narrower than M1_e_w and Mn_e_w, so the
-# plain spaces hold at the 0.51 um pitch of a 0.13 um gate
-STRIPE_W_UM = 0.27
-STRIPE_METALS = ("Metal2", "Metal3", "Metal4", "Metal5")
+# Stripes over the diffusion stop at Metal2 and are as narrow as Via1 allows, because every metal there adds
+# drain-source capacitance across the off switch. In Magic's extraction of the 900 um switch (band switch
+# wiring study) Metal1 to Metal5 stripes of 0.27 um put 895 fF between SP and SN, and these put 264 fF, for
+# about 7 mohm more a side. The plates beside the diffusion hold every metal up to Metal5
+STRIPE_W_UM = 0.21
+STRIPE_METALS = ("Metal2",)
+PLATE_METALS = ("Metal2", "Metal3", "Metal4", "Metal5")
+STRIPE_CUTS = ("Via1", "Via2", "Via3", "Via4")
 
 # Gap from the ends of the other net's stripes to a plate
 PLATE_GAP_UM = 0.3
@@ -282,7 +286,7 @@ def build(canvas, params, name="band_switch"):
         for metal in STRIPE_METALS:
             switch.rect(canvas, cell, metal, reach_box)
         via_box = Box(x - tech.rule("V1_a") / 2, tech.rule("V1_c1"), x + tech.rule("V1_a") / 2, w - tech.rule("V1_c1"))
-        for cut in ("Via1", "Via2", "Via3", "Via4"):
+        for cut in STRIPE_CUTS[:len(STRIPE_METALS)]:
             placed = _cuts(canvas, cell, cut, switch.box(via_box), tech.rule("V1_a" if cut == "Via1" else "Vn_a"),
                            STRIPE_CUT_SPACE_UM)
             if cut == "Via1":
@@ -319,7 +323,7 @@ def build(canvas, params, name="band_switch"):
               "SN": switch.box(Box(ring.x1, -(PLATE_GAP_UM + plate_w), ring.x2, -PLATE_GAP_UM))}
     plate_cuts = {}
     for net, plate in plates.items():
-        for metal in STRIPE_METALS:
+        for metal in PLATE_METALS:
             canvas.rect(cell, metal, plate)
         plate_cuts[net] = _plate_cuts(canvas, cell, plate)
 
@@ -340,7 +344,7 @@ def build(canvas, params, name="band_switch"):
     tm1_reach = min(landing - metal_gap, _snap_down(tech, limit - strip_w - (cap_box.x2 - spine.x2) - metal_gap))
     if tm1_reach < top_m5 + top_size + top_tm1:
         raise RuntimeError(f"{name}: the capacitor's {strip_w} um strip leaves no room for TopVia1 within the slit limit")
-    top_cuts = {}
+    top_cuts, bridge_h = {}, {}
     for net, trans_cap, sign in (("SP", left, -1), ("SN", right, 1)):
         plate = plates[net]
         placed = Frame(trans_cap).box(spine)
@@ -359,6 +363,7 @@ def build(canvas, params, name="band_switch"):
         top_cuts[net] = _cuts(canvas, cell, "TopVia1", cuts_box, top_size, TOP_CUT_SPACE_UM)
 
         # Bridge the gap from each GATE strap's end to the plate on every strap metal
+        bridge_h[net] = 0.0
         for strap in straps:
             placed_strap = Frame(trans_cap).box(strap)
             y1, y2 = max(placed_strap.y1, plate.y1), min(placed_strap.y2, plate.y2)
@@ -368,6 +373,7 @@ def build(canvas, params, name="band_switch"):
             bridge = Box(min(bridge.x1, bridge.x2), y1, max(bridge.x1, bridge.x2), y2)
             for metal in mos_cap_array.STRAP_METALS:
                 canvas.rect(cell, metal, bridge)
+            bridge_h[net] += bridge.height
 
     # Place the resistors side by side below the switch, A up towards the plates and B down; RN mirrors RP
     rp = db.Trans(db.Trans.M0, dbu(-RESISTOR_GAP_UM / 2 - frame.x2), dbu(resistor_box.y2))
@@ -421,7 +427,8 @@ def build(canvas, params, name="band_switch"):
         estimate[net] = wiring_ohm(
             itf, finger_w_um=w, stripe_w_um=stripe, columns=count, via_column=via_column,
             top_cuts=top_cuts[net], plate_cuts=plate_cuts[net], plate_gap_um=PLATE_GAP_UM,
-            tm1_run_um=round(tm1_reach + metal_gap, 6), tm1_length_um=min(plates[net].height, cap_box.height))
+            tm1_run_um=round(tm1_reach + metal_gap, 6), tm1_length_um=min(plates[net].height, cap_box.height),
+            bridge_h_um=bridge_h[net], bridge_l_um=metal_gap)
 
     figures = {
         "area_um2": round(cell.bbox().width() * cell.bbox().height() * canvas.layout.dbu ** 2, 4),
@@ -440,31 +447,54 @@ def build(canvas, params, name="band_switch"):
     }
     for key, value in estimate["SP"].items():
         figures[f"wiring_sp_{key}_ohm"] = round(value, 5)
+    figures["bridge_sp_um"] = round(bridge_h["SP"], 4)
+    figures["plate_cuts_sp"] = plate_cuts["SP"]["Via2"]
     figures.update({f"capacitor_{key}": value for key, value in capacitor.figures.items()})
     figures.update({f"resistor_{key}": value for key, value in resistor.figures.items()})
     return finish(cell, ports, figures=figures)
 
 
+def _crossing(arrive, leave):
+    # Current through each cut level of the plate, from the shares arriving on and leaving from each metal
+    levels = {}
+    for index, cut in enumerate(("Via2", "Via3", "Via4")):
+        above = PLATE_METALS[index + 1:]
+        levels[cut] = sum(arrive.get(metal, 0.0) - leave.get(metal, 0.0) for metal in above)
+    return levels
+
+
 def wiring_ohm(itf, finger_w_um, stripe_w_um, columns, via_column, top_cuts, plate_cuts, plate_gap_um,
-               tm1_run_um, tm1_length_um):
-    # Series terms from a capacitor's spine edge to one side's columns, by hand:
-    #   TopMetal1 across its run to the TopVia1 columns, half the run on average
-    #   TopVia1 in parallel
-    #   Via4 to Via2 in the plate, each carrying the share of the stripes' metals below it (3/4, 2/4, 1/4 of the
-    #   current with equal Metal2 to Metal5 stripes), counted in series, as if the stripes' own cuts were absent
-    #   each stripe from the plate to the diffusion on Metal2 to Metal5, then along the finger on Metal1 to Metal5
-    #   with its current falling to zero at the far end (a third of the length)
-    #   Via1 down each column, all its cuts in parallel
-    tm1 = itf.conductor("TopMetal1").sheet_ohm * tm1_run_um / 2 / tm1_length_um
-    top = itf.via("TopVia1").ohm / top_cuts
-    shares = {"Via4": 3 / 4, "Via3": 2 / 4, "Via2": 1 / 4}
-    ladder = sum(share ** 2 * itf.via(cut).ohm / plate_cuts[cut] for cut, share in shares.items())
-    upper = 1 / sum(1 / itf.conductor(metal).sheet_ohm for metal in STRIPE_METALS)
-    whole_stack = 1 / (1 / upper + 1 / itf.conductor("Metal1").sheet_ohm)
-    stripe = (upper * plate_gap_um + whole_stack * finger_w_um / 3) / stripe_w_um / columns
-    via1 = itf.via("Via1").ohm / (via_column * columns)
-    terms = {"tm1": tm1, "top_via": top, "plate_vias": ladder, "stripes": stripe, "via1": via1}
-    terms["total"] = sum(terms.values())
+               tm1_run_um, tm1_length_um, bridge_h_um, bridge_l_um):
+    # Series terms from a capacitor's inner edge to one side's columns, by hand. Two feeds reach the plate:
+    #   bridges from the capacitor's GATE straps, on Metal2 to Metal5 alike (equal sheets, so equal shares)
+    #   TopMetal1 across its run (half of it on average), then TopVia1 in parallel onto Metal5
+    # Each feed needs the plate's cuts down to the stripes' metal; a cut level carries the current that arrives
+    # above it and leaves below it, its cuts in parallel. The two feeds are taken in parallel, as if they met only
+    # at the stripes. Then each stripe crosses the gap on its upper metals and runs along the finger on Metal1
+    # as well, its current falling to zero at the far end (a third of the length), and Via1 joins each column
+    sheet = {metal: itf.conductor(metal).sheet_ohm for metal in PLATE_METALS + ("Metal1", "TopMetal1")}
+    conductance = {metal: 1 / sheet[metal] for metal in PLATE_METALS}
+    plate_sheet = 1 / sum(conductance.values())
+    leave = {metal: conductance[metal] / sum(conductance[m] for m in STRIPE_METALS) for metal in STRIPE_METALS}
+
+    def ladder(arrive):
+        return sum(share ** 2 * itf.via(cut).ohm / plate_cuts[cut] for cut, share in _crossing(arrive, leave).items())
+
+    terms = {}
+    terms["top_path"] = (sheet["TopMetal1"] * tm1_run_um / 2 / tm1_length_um + itf.via("TopVia1").ohm / top_cuts
+                         + ladder({"Metal5": 1.0}))
+    if bridge_h_um > 0:
+        arrive = {metal: conductance[metal] * plate_sheet for metal in PLATE_METALS}
+        terms["bridge_path"] = plate_sheet * bridge_l_um / bridge_h_um + ladder(arrive)
+        terms["feed"] = 1 / (1 / terms["top_path"] + 1 / terms["bridge_path"])
+    else:
+        terms["bridge_path"] = math.inf
+        terms["feed"] = terms["top_path"]
+    upper = 1 / sum(conductance[metal] for metal in STRIPE_METALS)
+    whole_stack = 1 / (1 / upper + 1 / sheet["Metal1"])
+    terms["stripes"] = (upper * plate_gap_um + whole_stack * finger_w_um / 3) / stripe_w_um / columns
+    terms["via1"] = itf.via("Via1").ohm / (via_column * columns)
+    terms["total"] = terms["feed"] + terms["stripes"] + terms["via1"]
     return terms
 
 

@@ -46,6 +46,23 @@ def read_netlist(path):
     return resistors, devices
 
 
+def coupling_ff(path, first="sp", second="sn"):
+    # Sum the extracted capacitance between two nets, each named by its root before Magic's node suffix
+    total = 0.0
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        words = line.split()
+        if not words or words[0][0] not in "Cc" or words[0].startswith("*"):
+            continue
+        try:
+            value = float(words[3])
+        except (IndexError, ValueError):
+            raise ValueError(f"{path}:{number}: capacitor line without a value: '{line}'") from None
+        nets = {word.split("__", 1)[0].lower() for word in words[1:3]}
+        if nets == {first, second}:
+            total += value
+    return total * 1e15
+
+
 def read_nodes(path):
     # Read each node's place in um from Magic's resistance file
     text = Path(path).read_text()
@@ -168,6 +185,7 @@ def main(argv=None):
           f"{unplaced} resistors without a place")
     for key in sorted(power):
         print(f"{key.replace(' ', '_')}_ohm = {power[key]:.5f}")
+    print(f"sp_sn_wiring_ff = {coupling_ff(netlist):.1f}")
 
     # Compare each side with the hand figures: Magic's network holds the diffusion contacts as well, joined at
     # each finger's terminal, so the sum of wiring and contacts is compared, within a factor of 1.5 either way
