@@ -25,6 +25,8 @@ parameter and the rule.
 | rppd_array_small | 4 kohm, 3 units of 2.35 x 0.5 um | A, B, VSS |
 | mos_cap_array | 64 pF band switch blocking capacitor, sized at 12.3 fF/um2 (inversion at tt): 18 rows of 116 sg13_lv_pmos fingers of 5 x 0.5 um in one n-well, an ntap1 strip between row pairs, Metal2 to Metal5 straps under TopMetal1 spines | GATE, TAP (TopMetal1) |
 | mos_cap_array_small | 1.5 pF, 2 rows of 25 fingers | GATE, TAP |
+| band_switch | DC-blocked sg13_lv_nmos switch of 180 fingers of 5 x 0.13 um (900 um) between two 64 pF mos_cap_array blocking capacitors, with a 20 kohm rppd bias resistor from each switch node to BANDB, closed p+ ring | TP, TN (TopMetal1, outer edges), BAND (Metal3), BANDB (Metal2), VSS (Metal1) |
+| band_switch_small | the same generator with a 50 um switch, 1.5 pF capacitors and 4 kohm resistors | TP, TN, BAND, BANDB, VSS |
 
 The first-cut xpair has 5 um by 0.13 um fingers, 32 a device (160 um each), and 2 dummies a side.
 Device A has its drain on OUTP and its gate on OUTN, and device B is its mirror image. Sources and
@@ -48,6 +50,7 @@ holds every figure to a hand calculation from the kit's data.
 | cmim.sp | C and series resistance of both cmim arrays at 2.4 GHz |
 | rppd.sp | DC resistance of both rppd arrays, and the capacitance of rppd_array to VSS at 2.4 GHz |
 | mos_cap.sp | C and series resistance of mos_cap_array at 2.4 and 4.9 GHz with GATE 1.2 V below TAP and at TAP, each term of the added series resistor, a sectioned ladder of one finger, and the n-well junction at 1.2 V |
+| switch.sp | band_switch at the switch's real bias (switch nodes at VSS when on, at VDD when off): R_on at 2.4 and 4.9 GHz against the kit's model alone, each blocking capacitor's C in both states, the node capacitance to ground and the capacitance across the off switch, the switch node's DC voltage lifted by gate leakage, with the capacitors' channel and poly resistance added outside each tap |
 
 ## Set-up
 
