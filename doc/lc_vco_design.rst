@@ -197,8 +197,8 @@ the same bias.
      - 0.624 pF (the junction model's formula)
 
 The 30 kohm rppd_array reads 33.0 kohm at ss, so it does not meet the switch's 15 to 30 kohm
-window at every corner. It serves as the varactor's bias resistor, and the band switch will take
-a variant of about 26 kohm.
+window at every corner. It serves as the varactor's bias resistor. The band switch draws its own
+20 kohm resistors instead (see below).
 
 The extracted PMOS capacitor holds 3.6 % less than its gate area times the model's capacitance
 per area, so the 64 pF array holds 60.3 pF at ss. Magic writes the extracted devices with
@@ -223,6 +223,122 @@ further from the high band than it found. The array is 20 % larger than the plan
 because the gate covers only 43.5 % of it at the 0.88 um finger pitch. Two of them take 24000 of
 the core strip's 27500 um2, which the floorplan must resolve. A cap_cmim stacked over the array
 would need the grid moved off Metal5 and TopMetal1, where it now lies.
+
+Switch cell
+~~~~~~~~~~~
+
+band_switch places the switch in a narrow column between its two blocking capacitors, with the
+two bias resistors below it. The capacitors are mos_cap_array cells drawn by their own generator
+as the subcells band_switch_capacitor (64 pF, l 0.5 um), the TN one a mirror image of the TP one,
+so that their GATE spines face the switch and their TAP spines form the ports TP and TN on
+TopMetal1 at the cell's outer edges. The switch is 180 sg13_lv_nmos fingers of 5 x 0.13 um
+(900 um) in two rotated PCell instances inside a closed p+ ring. Its drains meet an SP plate on
+the TP side and its sources an SN plate on the TN side, each joined to its capacitor's gate
+straps both through TopMetal1 and through Metal2 to Metal5 bridges. The gates are contacted at
+both ends of the fingers, and BAND leaves on Metal3 on the cell's axis. Each bias resistor
+(band_switch_resistor) is three straight rppd units of 12.855 x 0.5 um, 20.0, 22.0 and 18.0
+kohm at tt, ss and ff from the kit's sheet values, inside the 15 to 30 kohm window at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - layer
+     - place
+   * - TP, TN
+     - TopMetal1
+     - the capacitors' TAP spines at the left and right edges
+   * - BAND
+     - Metal3
+     - on the cell's axis at the lower edge
+   * - BANDB
+     - Metal2
+     - beside BAND at the lower edge
+   * - VSS
+     - Metal1
+     - the resistors' rings at the lower edge
+
+The cell is 218.16 x 116.46 um (25407 um2, from `python -m osstank.build`). That is 92 % of the
+plan's 27500 um2 core strip, and the two capacitors alone take 23991 um2, so the strip cannot
+hold the rest of the core beside them. The floorplan step must find room, for example by
+shrinking the spiral's outside diameter as the plan allows.
+
+The drawn wiring from the switch's columns to the capacitors' inner edges is 0.0206 ohm a side by
+a count of the drawn cuts and sheets (the figure wiring_ohm of the generator), and the device's
+diffusion contacts add 0.0135 ohm a side, which the model's R_on does not hold. The extracted
+network gives 0.0366 ohm a side for the two together, 1.07 times the count
+(`studies/band_switch_wiring/wiring.py`). The source and drain stripes run on Metal1 and Metal2
+only, 0.21 um wide, because their coupling sits across the off switch and so across the inner
+turns in the low band. A first layout with 0.27 um stripes on Metal1 to Metal5 put 895 fF there,
+and this one 264 fF, for about 7 mohm more a side.
+
+The switch bench (benches/switch.sp) holds the extracted cell at its real bias and adds the
+capacitors' channel and poly terms outside each tap, as the capacitor bench does. These figures
+come from `signoff sim signoff/lc_vco.toml switch --corner tt,ss,ff` at 27 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+     - second value
+   * - series resistance TP to TN, switch on, 4.9 GHz, added terms excluded
+     - 0.840 ohm
+     - 0.862 ohm
+     - 0.849 ohm
+     - 0.827, 0.854, 0.826 ohm (model R_on plus the wiring and contacts counted, plus 0.033 ohm of capacitor grid a side)
+   * - R_on between the SP and SN probes
+     - 0.812 ohm
+     - 0.834 ohm
+     - 0.822 ohm
+     - 0.693, 0.720, 0.692 ohm (the kit's model alone)
+   * - added resistor a side, switch on
+     - 0.070 ohm
+     - 0.073 ohm
+     - 0.067 ohm
+     - channel and poly terms from the measured R_sq
+   * - blocking capacitor, switch on
+     - 61.84 pF
+     - 60.31 pF
+     - 63.43 pF
+     - 64.30, 62.56, 66.09 pF (gate area times the model)
+   * - blocking capacitor, switch off
+     - 19.78 pF
+     - 19.49 pF
+     - 20.08 pF
+     - 18.81, 18.42, 19.22 pF
+   * - switch node to ground, switch on
+     - 881 fF
+     - 883 fF
+     - 880 fF
+     - 946, 934, 961 fF (the kit's model alone)
+   * - switch node to ground, switch off
+     - 570 fF
+     - 578 fF
+     - 562 fF
+     - 441, 446, 435 fF (the kit's model alone)
+   * - across the off switch
+     - 554 fF
+     - 558 fF
+     - 551 fF
+     - 549, 553, 545 fF (half a node plus the 264 fF of extracted SP to SN coupling)
+   * - whole cell TP to TN, switch off, 2.4 GHz
+     - 0.525 pF
+     - 0.528 pF
+     - 0.522 pF
+     -
+   * - switch node, switch on, DC
+     - 8.9 mV
+     - 3.2 mV
+     - 22.9 mV
+     - 9.3, 3.3, 24.8 mV (one capacitor's gate current, 0.46, 0.15 and 1.38 uA, times the resistor)
+
+The switch thus adds 0.14 ohm of wiring, contacts and capacitor grid to the model's 0.72 ohm at
+ss, and with the added terms the high band sees 1.01 ohm between the taps where the plan took
+about 0.82 ohm. In the low band the off cell puts 0.53 pF across the inner turns. The notes "Band switch
+study" take both into the switched tank.
 
 Rules of the switched tank
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
