@@ -99,19 +99,21 @@ def measure(time, value, *, cycles, min_amplitude_vpp, stop_s=None, level=0.0):
     return Oscillation(True, "", found, float(frequency), amplitude, (float(start), float(end)), crossings)
 
 
-def settling(oscillation, edge_s, *, tolerance=0.01):
+def settling(oscillation, edge_s, *, tolerance=0.01, reference_hz=None):
     """Time from the edge until every later cycle stays within tolerance of the final frequency.
 
     The count ends at the last cycle out of the bound. A bound still broken inside the final
-    window means the record is too short to call it settled.
+    window means the record is too short to call it settled. A reference frequency (a steady
+    run's) replaces the record's own final frequency when the record may still drift.
     """
     edge_s = number("edge_s", edge_s)
     tolerance = positive("tolerance", tolerance)
     if not oscillation.oscillating:
         return Settling(False, f"no oscillation at the end ({oscillation.reason})", None)
+    target = oscillation.frequency_hz if reference_hz is None else positive("reference_hz", reference_hz)
     ends, frequencies = cycle_frequencies(oscillation.crossings_s)
     after = ends > edge_s
-    outside = after & (np.abs(frequencies / oscillation.frequency_hz - 1) > tolerance)
+    outside = after & (np.abs(frequencies / target - 1) > tolerance)
     if not np.any(outside):
         return Settling(True, "", 0.0)
     last = float(ends[np.nonzero(outside)[0][-1]])
@@ -119,6 +121,26 @@ def settling(oscillation, edge_s, *, tolerance=0.01):
         return Settling(False, f"a cycle ending at {last * 1e9:.1f} ns inside the final window is out of the "
                                f"{tolerance:.1%} bound", None)
     return Settling(True, "", last - edge_s)
+
+
+def quiet_time(time, value, *, start_s, window_s, min_amplitude_vpp):
+    """Total time after start_s in whole windows whose peak-to-peak is below the floor.
+
+    A window that holds fewer than 3 points counts as quiet, because nothing there oscillates.
+    """
+    time, value = check_trace(time, value)
+    start_s = number("start_s", start_s)
+    window_s = positive("window_s", window_s)
+    min_amplitude_vpp = positive("min_amplitude_vpp", min_amplitude_vpp)
+    edges = np.arange(start_s, time[-1] - window_s * (1 - 1e-9), window_s)
+    if not len(edges):
+        raise ValueError(f"no whole window of {window_s:.3g} s after {start_s:.3g} s")
+    quiet = 0
+    for begin in edges:
+        inside = value[(time >= begin) & (time < begin + window_s)]
+        if len(inside) < 3 or inside.max() - inside.min() < min_amplitude_vpp:
+            quiet += 1
+    return quiet * window_s
 
 
 def excursion(time, value, start_s=None, end_s=None):

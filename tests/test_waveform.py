@@ -89,6 +89,24 @@ def test_settling_ends_at_the_last_excursion_whatever_its_size(early, late):
     assert settle.time_s == pytest.approx(32e-9, abs=0.2e-9)
 
 
+def test_settling_against_a_reference():
+    print("a 5 GHz record judged against 5.04 and 5.06 GHz references")
+    time, value = oscillator(5e9, 40e-9)
+    result = measured(time, value)
+    assert waveform.settling(result, 10e-9, reference_hz=5.04e9).time_s == 0.0
+    assert not waveform.settling(result, 10e-9, reference_hz=5.06e9).settled
+
+
+def test_quiet_time_counts_the_gap():
+    print("a 5 GHz sine silent from 20 to 50 ns, in 5 ns windows")
+    time, value = oscillator(5e9, 80e-9, amplitude=lambda t: np.where((t >= 20e-9) & (t < 50e-9), 0.0, 0.4))
+    quiet = waveform.quiet_time(time, value, start_s=10e-9, window_s=5e-9, min_amplitude_vpp=FLOOR)
+    assert quiet == pytest.approx(30e-9)
+    assert waveform.quiet_time(time, value, start_s=50e-9, window_s=5e-9, min_amplitude_vpp=FLOOR) == 0.0
+    with pytest.raises(ValueError, match="no whole window"):
+        waveform.quiet_time(time, value, start_s=79e-9, window_s=5e-9, min_amplitude_vpp=FLOOR)
+
+
 def test_settling_inside_the_final_window_is_not_settled():
     print("a 5 % excursion 4 ns before the end of the record")
     time, value = oscillator(lambda t: np.where((t >= 36e-9) & (t < 37e-9), 5.25e9, 5e9), 40e-9)

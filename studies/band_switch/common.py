@@ -1,5 +1,7 @@
 # Shared set-up of the band switch study runs
+import math
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -98,3 +100,21 @@ def extract(cells, config=CONFIG):
         if not path.is_file():
             raise RuntimeError(f"signoff extract wrote no {path}")
     return paths
+
+
+def figures(log, source="ngspice log"):
+    # Read every "name = number" line of a log; a value that is not a number fails
+    found = {}
+    for line in log.splitlines():
+        match = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", line)
+        if not match:
+            continue
+        try:
+            found[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise ValueError(f"{source}: {match.group(1)} = {match.group(2)} is not a number") from None
+        if not math.isfinite(found[match.group(1)]):
+            raise ValueError(f"{source}: {match.group(1)} = {match.group(2)} is not finite")
+    if not found:
+        raise ValueError(f"{source}: no 'name = number' line")
+    return found

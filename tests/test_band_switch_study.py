@@ -1,0 +1,120 @@
+# Netlist reduction and helpers of the band switch transients
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "studies" / "band_switch"))
+import reduce  # noqa: E402
+import transient  # noqa: E402
+
+FINGER = "sg13_lv_pmos ad=0.95p pd=5.38u as=0 ps=0 w=5u l=0.5u"
+
+
+def test_equal_devices_become_one_with_m():
+    print("merging three equal fingers, one of them already m=2")
+    lines = [f"X0 T G T T {FINGER}", f"X1 T G T T {FINGER}", f"X2 T G T T {FINGER} m=2", "Cw0 G T 1p"]
+    merged = reduce.merge_devices(lines)
+    assert merged == [f"XMERGED0 T G T T {FINGER} m=4", "Cw0 G T 1p"]
+
+
+@pytest.mark.parametrize("other", [
+    "X1 T G T T sg13_lv_pmos ad=0.95p pd=5.38u as=0 ps=0 w=5u l=1u",
+    "X1 S G T T sg13_lv_pmos ad=0.95p pd=5.38u as=0 ps=0 w=5u l=0.5u",
+    "X1 T G S T sg13_lv_pmos ad=0.95p pd=5.38u as=0 ps=0 w=5u l=0.5u",
+])
+def test_devices_that_differ_stay_apart(other):
+    print(f"merging a finger with {other}")
+    assert len(reduce.merge_devices([f"X0 T G T T {FINGER}", other])) == 2
+
+
+def test_summed_merge_adds_sizes():
+    print("summing two fingers into w, ng, ad, as, pd and ps")
+    lines = [f"X0 D G S B {FINGER}", "X1 D G S B sg13_lv_pmos ad=0.5p pd=2u as=0.95p ps=5.38u w=5u l=0.5u ng=2"]
+    (line,) = reduce.merge_devices(lines, "sum")
+    values = dict(field.split("=") for field in line.split()[6:])
+    assert float(values["w"]) == pytest.approx(10e-6)
+    assert values["ng"] == "3"
+    assert float(values["ad"]) == pytest.approx(1.45e-12)
+    assert float(values["as"]) == pytest.approx(0.95e-12)
+    assert float(values["pd"]) == pytest.approx(7.38e-6)
+    assert float(values["ps"]) == pytest.approx(5.38e-6)
+
+
+@pytest.mark.parametrize("lines, mode, message", [
+    ([f"X0 T G T {FINGER}"], "m", "3 nodes"),
+    (["X0 T G T T sg13_lv_pmos w= l=0.5u"], "m", "without a value"),
+    (["X0 T G T T sg13_lv_pmos l=0.5u"], "m", "without w or l"),
+    ([f"X0 T G T T {FINGER} m=2"], "sum", "not summed"),
+    ([f"X0 T G T T {FINGER}"], "half", "unknown merge mode"),
+])
+def test_garbled_devices_fail(lines, mode, message):
+    print(f"merging a bad line ({message})")
+    with pytest.raises(ValueError, match=message):
+        reduce.merge_devices(lines, mode)
+
+
+def test_subckt_reading():
+    print("reading a netlist with a continuation line, and two broken ones")
+    ports, lines = reduce.read_subckts(".subckt a P N\nR1 P N\n+ 5\n.ends a\n")["a"]
+    assert ports == ["P", "N"] and lines == ["R1 P N 5"]
+    with pytest.raises(ValueError, match="no .ends"):
+        reduce.read_subckts(".subckt a P N\nR1 P N 5\n")
+    with pytest.raises(ValueError, match="no .subckt"):
+        reduce.read_subckts("* nothing\n")
+
+
+def test_series_and_parallel_wiring():
+    print("port to a group through 1 + 2 ohm, and to two joined nodes through 2 ohm each")
+    assert reduce.reduce_net([("P", "x", 1.0), ("x", "g", 2.0)], "P", {"G": {"g"}}) == [("P", "G", pytest.approx(3.0))]
+    assert reduce.reduce_net([("P", "a", 2.0), ("P", "b", 2.0)], "P", {"G": {"a", "b"}}) == [
+        ("P", "G", pytest.approx(1.0))]
+
+
+@pytest.mark.parametrize("arms", [(2.0, 3.0), (3.0, 2.0)])
+def test_star_becomes_a_delta(arms):
+    print(f"a star of 1 ohm to the port and {arms} ohm to the groups")
+    first, second = arms
+    mesh = reduce.reduce_net([("P", "c", 1.0), ("c", "a", first), ("c", "b", second)], "P",
+                             {"A": {"a"}, "B": {"b"}})
+    total = 1 + 1 / first + 1 / second
+    expected = {("P", "A"): total * first, ("P", "B"): total * second, ("A", "B"): total * first * second}
+    assert {(a, b): ohm for a, b, ohm in mesh} == pytest.approx(expected)
+
+
+def test_unjoined_group_and_bad_resistor_fail():
+    print("a group with no path from the port, and a resistor of 0 ohm")
+    with pytest.raises(ValueError, match="no resistor path"):
+        reduce.reduce_net([("P", "x", 1.0)], "P", {"G": {"g"}})
+    with pytest.raises(ValueError, match="0.0 ohm"):
+        reduce.reduce_net([("P", "g", 0.0)], "P", {"G": {"g"}})
+
+
+def test_terminal_groups_follow_the_device():
+    print("naming the terminals of both pair devices")
+    assert reduce.terminal_group(["OUTP__a", "OUTN__b", "VSS__c", "VSS__d"], 2, ["OUTP", "OUTN", "VSS"]) == (
+        "VSS", "VSS_sd_OUTN_OUTP_VSS")
+    assert reduce.terminal_group(["VSS__c", "OUTP__a", "OUTN__b", "VSS__d"], 1, ["OUTP", "OUTN", "VSS"]) == (
+        "OUTP", "OUTP_g_OUTP_OUTN_VSS")
+    with pytest.raises(ValueError, match="no port"):
+        reduce.net_of("TAIL__x", ["OUTP", "OUTN", "VSS"])
+
+
+def test_added_resistance_by_hand():
+    print("series terms of the 64 pF array at R_sq 15400 ohm")
+    drawn = {"gate_area_um2": 5220, "gate_l_um": 0.5, "finger_w_um": 5, "r_poly_ohm_sq": 7}
+    parts = transient.added_resistance(drawn, 15400, 0.0331)
+    assert parts["channel"] == pytest.approx(15400 * 0.25 / 62640)
+    assert parts["channel"] == pytest.approx(0.0615, abs=1e-4)
+    assert parts["poly"] == pytest.approx(0.0112, abs=1e-4)
+    assert parts["grid"] == 0.0331
+
+
+def test_susceptance_crossings():
+    print("rising crossings of B(f) only")
+    frequency = np.linspace(3e9, 6e9, 31)
+    rising = transient.crossings(frequency, (frequency - 4.9e9) * 1e-12)
+    falling = transient.crossings(frequency, (4.9e9 - frequency) * 1e-12)
+    assert rising == [pytest.approx(4.9e9)]
+    assert falling == []
