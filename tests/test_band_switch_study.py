@@ -118,3 +118,19 @@ def test_susceptance_crossings():
     falling = transient.crossings(frequency, (4.9e9 - frequency) * 1e-12)
     assert rising == [pytest.approx(4.9e9)]
     assert falling == []
+
+
+def test_drawn_cell_is_merged_whole(tmp_path):
+    print("composing a small flat band_switch as the drawn cell would come")
+    path = tmp_path / "band_switch_c.spice"
+    path.write_text("\n".join([
+        ".subckt band_switch TP TN BAND BANDB VSS",
+        f"X0 TP SP TP TP {FINGER}", f"X1 TP SP TP TP {FINGER}", f"X2 TN SN TN TN {FINGER}",
+        "X3 SP BAND SN VSS sg13_lv_nmos w=5u l=0.13u", "X4 SP BANDB VSS rppd w=0.5u l=5u", "C0 SP VSS 1f",
+        ".ends band_switch", ""]))
+    text, counts = reduce.compose({"band_switch": path}, "m", real=True)
+    assert counts == {"devices": 4, "resistors": 0, "capacitors": 1}
+    assert f"TP SP TP TP {FINGER} m=2" in text
+    path.write_text(path.read_text().replace("SP", "SX"))
+    with pytest.raises(ValueError, match="no net SP"):
+        reduce.compose({"band_switch": path}, "m", real=True)

@@ -412,10 +412,12 @@ def main():
 
 def table_text(found, sizes, grid_ohm, source, corner):
     rows = [f"# Band switch impedance TP to TN, {source} netlist, {corner}, 27 C",
-            "# Written by studies/band_switch/reduce.py (python3 studies/band_switch/reduce.py"
-            f"{' --real' if source == 'real' else ''} --corner {corner})",
-            f"# Grid resistance that rc holds and c does not: {grid_ohm:.4f} ohm a capacitor "
-            "(half the rc minus reduced series resistance, switch on, 4.9 GHz)",
+            "# Written by studies/band_switch/reduce.py ("
+            + " ".join(["python3 studies/band_switch/reduce.py", *sys.argv[1:]]) + ")",
+            "# rc and c: the extractions; summed: c with devices merged by summed w, ng, ad, as, pd, ps; reduced: c "
+            "with equal devices merged by m; reduced+grid: reduced with the grid resistor at TP and TN",
+            f"# Grid resistance that rc holds and c does not (metal grid and gate contacts): {grid_ohm:.4f} ohm a "
+            "capacitor, half the rc minus reduced series resistance, switch on, 4.9 GHz",
             "# Sizes (devices, resistors, capacitors): " + "; ".join(
                 f"{name} {size['devices']}, {size['resistors']}, {size['capacitors']}" for name, size in sizes.items()),
             f"{'netlist':<14}{'state':<7}{'C 2.4G pF':>11}{'R 2.4G ohm':>12}{'C 4.9G pF':>11}{'R 4.9G ohm':>12}"
@@ -434,8 +436,8 @@ def table_text(found, sizes, grid_ohm, source, corner):
 def pair_table(found, lumped, corner):
     rows = [f"# xpair differential admittance at OUTP and OUTN, {corner}, {TAIL_A * 1e3:g} mA tail, drains at "
             f"{common.VDD} V",
-            "# Lumped: the reduced pair with each net's rc wiring reduced to resistors between its port and "
-            "its terminal groups, in ohm: " + ", ".join(f"{a}-{b} {ohm:.3f}" for a, b, ohm in lumped if ohm < 1e3),
+            f"# lumped: the reduced pair with each net's rc wiring reduced to {len(lumped)} resistors between its "
+            "port and its terminal groups (each device's gates, channel ends and bulk)",
             f"{'netlist':<14}{'G 2.4G mS':>11}{'C 2.4G fF':>11}{'G 4.9G mS':>11}{'C 4.9G fF':>11}"
             f"{'dG 2.4G %':>11}{'dC 2.4G %':>11}{'dG 4.9G %':>11}{'dC 4.9G %':>11}"]
     base = found["rc", "pair"]

@@ -183,6 +183,49 @@ def compare_table(rows, setup, command):
     return "\n".join(lines) + "\n"
 
 
+def trace(every_s=250e-9, width_s=20e-9):
+    # Follow each band change of the full set in short windows: frequency, swing and switch node
+    rows = []
+    for case in ("change_up", "change_down"):
+        for corner in ("ss", "ff"):
+            raw = common.RUNS / "transient" / f"{case}_{corner}" / "run.raw"
+            stamp, differential = waveform.read_raw(raw, "v(outp)", "v(outn)")
+            _, node = waveform.read_raw(raw, "v(xbs.sp)")
+            ends, frequencies = waveform.cycle_frequencies(waveform.rising_crossings(stamp, differential))
+            for start in np.arange(CASES[case]["edge_s"] - every_s, stamp[-1] - width_s, every_s):
+                inside = (stamp >= start) & (stamp < start + width_s)
+                cycles = frequencies[(ends >= start) & (ends < start + width_s)]
+                swing = float(differential[inside].max() - differential[inside].min())
+                frequency = float(np.median(cycles)) if swing >= FLOOR_VPP and len(cycles) else None
+                rows.append((case, corner, start, frequency, swing, float(node[inside].mean())))
+            print(f"  traced {case} {corner}", flush=True)
+    return rows
+
+
+def trace_table(rows, setup, command, width_s=20e-9):
+    lines = [f"# Band changes in {width_s * 1e9:g} ns windows, {setup['source']} netlist, from the runs of the "
+             "transient table",
+             f"# Written by studies/band_switch/transient.py ({command})",
+             f"# f: median cycle frequency (none under {FLOOR_VPP:g} Vpp); SP: mean switch node; edge at "
+             f"{CASES['change_up']['edge_s'] * 1e9:g} ns",
+             f"{'t ns':>6}" + "".join(f"{case + ' ' + corner:>26}" for case in ("change_up", "change_down")
+                                      for corner in ("ss", "ff")),
+             f"{'':>6}" + f"{'f GHz':>10}{'Vpp':>8}{'SP V':>8}" * 4]
+    columns = {}
+    for case, corner, start, frequency, swing, node in rows:
+        columns.setdefault(round(start * 1e9), {})[case, corner] = (frequency, swing, node)
+    for start, found in sorted(columns.items()):
+        line = f"{start:>6}"
+        for key in [(case, corner) for case in ("change_up", "change_down") for corner in ("ss", "ff")]:
+            if key not in found:
+                line += f"{'':>26}"
+                continue
+            frequency, swing, node = found[key]
+            line += f"{frequency / 1e9 if frequency else float('nan'):>10.4f}{swing:>8.3f}{node:>8.3f}"
+        lines.append(line.replace("nan", "none").rstrip())
+    return "\n".join(lines) + "\n"
+
+
 def crossings(frequency, susceptance):
     # Rising zero crossings of the susceptance, interpolated
     found = []
@@ -211,7 +254,8 @@ def band_source(case):
 def run_case(job):
     setup, case, corner = job
     spec = CASES[case]
-    folder = common.run_folder(f"transient/{case}_{corner}")
+    variant = "" if setup["default"] else f"_{setup['pair']}_{setup['max_step_s'] * 1e12:g}ps_trial"
+    folder = common.run_folder(f"transient/{case}_{corner}{variant}")
     saved = "v(outp) v(outn) v(tpi) v(tni) v(xbs.sp) v(xbs.sn) v(band)"
     lines = [f"band switch transient {case}, {corner}",
              *circuit(setup, corner, band_source(case), setup["c_side"], setup["resistance"][corner]),
@@ -226,7 +270,7 @@ def run_case(job):
     seconds = time.monotonic() - began
     figures = common.figures(log, str(folder / "run.log"))
     row = measure_case(folder / "run.raw", case, spec)
-    row.update(corner=corner, points=int(figures["points"]), seconds=seconds, op_sp=figures["op_sp"],
+    row.update(corner=corner, pair=setup["pair"], step_ps=setup["max_step_s"] * 1e12, points=int(figures["points"]), seconds=seconds, op_sp=figures["op_sp"],
                op_tp=figures["op_tp"], op_tail=figures["op_tail"])
     print(f"  done {case} {corner}: {row['points']} points in {seconds:.0f} s; {row['result']}", flush=True)
     return row
@@ -291,7 +335,8 @@ def table(rows, setup, command):
              f"# Load {LOAD_OHM:g} ohm differential; ideal tail {TAIL_A * 1e3:g} mA into xpair's VSS port, so the "
              "pair's bulk rides with its source (no body effect)",
              f"# Start from the operating point with a {KICK} differential kick; BAND edge {EDGE_S * 1e9:g} ns, "
-             f"BANDB its complement; max step {setup['max_step_s'] * 1e12:g} ps",
+             "BANDB its complement; pair: xpair netlist (lumped: merged with its wiring as resistors); step: "
+             "largest time step",
              f"# Final figures over the last {CYCLES} cycles; no oscillation below {FLOOR_VPP:g} Vpp",
              f"# settle: time to stay within {TOLERANCE:.0%} of the run's final frequency, from the edge (from t = 0 "
              "for a fresh start); vs fresh: the same against the fresh start of the wanted band",
@@ -302,7 +347,7 @@ def table(rows, setup, command):
         lines.append(f"# Added series resistance a capacitor at {corner}: channel {parts['channel']:.4f} ohm "
                      f"(on state, R_sq {setup['r_sq'][corner]:.0f} ohm), poly {parts['poly']:.4f} ohm, grid "
                      f"{parts['grid']:.4f} ohm")
-    lines.append(f"{'case':<12}{'corner':<7}{'f GHz':>8}{'Vpp':>7}{'band':>6}{'settle ns':>10}{'vs fresh':>9}"
+    lines.append(f"{'case':<12}{'corner':<7}{'pair':>8}{'step ps':>8}{'f GHz':>8}{'Vpp':>7}{'band':>6}{'settle ns':>10}{'vs fresh':>9}"
                  f"{'quiet ns':>9}{'oxide V':>8}{'gate V':>8}{'node V':>15}{'tap V':>14}{'op SP V':>8}"
                  f"{'points':>9}{'run s':>7}")
     for row in rows:
@@ -313,7 +358,7 @@ def table(rows, setup, command):
         versus = "-" if fresh is None else f"{fresh.time_s * 1e9:.0f}" if fresh.settled else "unset"
         node = f"{row['node_low']:.3f} {row['node_high']:.3f}"
         tap = f"{row['tap_low']:.3f} {row['tap_high']:.3f}"
-        lines.append(f"{row['case']:<12}{row['corner']:<7}{frequency:>8}{swing:>7}{row['band']:>6}{change:>10}"
+        lines.append(f"{row['case']:<12}{row['corner']:<7}{row['pair']:>8}{row['step_ps']:>8g}{frequency:>8}{swing:>7}{row['band']:>6}{change:>10}"
                      f"{versus:>9}{row['quiet_s'] * 1e9:>9.0f}{row['oxide_v']:>8.3f}{row['gate_v']:>8.3f}{node:>15}"
                      f"{tap:>14}{row['op_sp']:>8.3f}{row['points']:>9}{row['seconds']:>7.0f}")
     for row in rows:
@@ -332,11 +377,12 @@ def main():
     parser.add_argument("--varactor-ff", type=float, help="varactor a side; found by .ac at tt when left out")
     parser.add_argument("--l-outer-nh", type=float, default=common.COIL["l_outer"] * 1e9)
     parser.add_argument("--l-inner-nh", type=float, default=common.COIL["l_inner"] * 1e9)
-    parser.add_argument("--pair", choices=("rc", "reduced", "lumped"), default="lumped", help="xpair netlist")
+    parser.add_argument("--pair", default="lumped", help="xpair netlists, comma-separated, from rc, reduced, lumped")
     parser.add_argument("--stop-us", type=float, help="shorter stop time for every case, for a trial")
-    parser.add_argument("--max-step-ps", type=float, default=MAX_STEP_S * 1e12)
+    parser.add_argument("--max-step-ps", default=f"{MAX_STEP_S * 1e12:g}", help="comma-separated")
     parser.add_argument("--compare", action="store_true",
                         help="only set the fresh starts of the last full run beside .ac and hand values")
+    parser.add_argument("--trace", action="store_true", help="only follow the last full run's band changes")
     parser.add_argument("--out", help="name of the results table for a partial or trial run")
     options = parser.parse_args()
     cases = options.cases.split(",")
@@ -358,11 +404,17 @@ def main():
         raise SystemExit(f"{record_path} is for the {record['source']} netlist; rerun reduce.py for the {source} one")
     drawn = drawn_values(source)
     coil = {"l_outer": options.l_outer_nh * 1e-9, "l_inner": options.l_inner_nh * 1e-9}
-    setup = {"source": source, "drawn": drawn, "max_step_s": options.max_step_ps * 1e-12, "coil": coil,
-             "band_switch": record["band_switch"], "xpair": record[f"xpair_{options.pair}"],
+    pairs = options.pair.split(",")
+    steps = [float(step) * 1e-12 for step in options.max_step_ps.split(",")]
+    for pair in pairs:
+        if f"xpair_{pair}" not in record:
+            raise SystemExit(f"unknown pair netlist {pair}; known: rc, reduced, lumped")
+    setup = {"source": source, "drawn": drawn, "max_step_s": steps[0], "coil": coil, "pair": pairs[0],
+             "default": (pairs[0], steps[0]) == ("lumped", MAX_STEP_S), "band_switch": record["band_switch"],
+             "xpair": record[f"xpair_{pairs[0]}"],
              "coil_text": f"outer {options.l_outer_nh:g} nH, inner {options.l_inner_nh:g} nH, "
                           f"k {common.COIL['k_coil']:g}, Q {common.COIL['q_coil']:g} a half at "
-                          f"{common.COIL['f_q_hz'] / 1e9:g} GHz; xpair {options.pair}"}
+                          f"{common.COIL['f_q_hz'] / 1e9:g} GHz"}
 
     # Measure R_sq at each corner in use
     setup["r_sq"], setup["resistance"] = {}, {}
@@ -382,22 +434,33 @@ def main():
         setup["c_side"], setup["small_signal_hz"], _ = find_varactor(setup)
     command = ("python3 studies/band_switch/transient.py " + " ".join(sys.argv[1:])).strip()
     tag = "real" if options.real else "stand_in"
-    full = not options.stop_us and cases == list(CASES) and corners == ["ss", "ff"]
+    full = not options.stop_us and cases == list(CASES) and corners == ["ss", "ff"] and setup["default"] and (
+        len(pairs) == 1 and len(steps) == 1)
     RESULTS.mkdir(exist_ok=True)
 
-    # Compare the last full run's fresh starts, after checking that they hold this varactor
-    if options.compare:
-        for case in ("fresh_on", "fresh_off"):
+    # Read the last full set only when every run of it holds this varactor
+    if options.trace or options.compare:
+        for case in CASES:
             for corner in ("ss", "ff"):
                 deck = (common.RUNS / "transient" / f"{case}_{corner}" / "run.sp").read_text()
                 if f"Cvp outp 0 {setup['c_side']:.6g}\n" not in deck:
                     raise SystemExit(f"the {case} {corner} run holds another varactor; rerun the transients first")
+    if options.trace:
+        text = trace_table(trace(), setup, command)
+        print(text, flush=True)
+        (RESULTS / f"{options.out or 'transient_trace_' + tag}.txt").write_text(text)
+        return
+    if options.compare:
         text = compare_table(compare(setup), setup, command)
         print(text, flush=True)
         (RESULTS / f"{options.out or 'transient_check_' + tag}.txt").write_text(text)
         return
 
-    jobs = [(setup, case, corner) for case in cases for corner in corners]
+    # Give runs other than the full default set folders of their own, so that --compare finds the full set
+    variants = [dict(setup, pair=pair, xpair=record[f"xpair_{pair}"], max_step_s=step,
+                     default=(pair, step) == ("lumped", MAX_STEP_S) and not options.stop_us)
+                for pair in pairs for step in steps]
+    jobs = [(variant, case, corner) for variant in variants for case in cases for corner in corners]
     print(f"running {len(jobs)} transients, two at a time", flush=True)
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         rows = list(pool.map(run_case, jobs))
