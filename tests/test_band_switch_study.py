@@ -1,4 +1,5 @@
 # Netlist reduction and helpers of the band switch transients
+import importlib.util
 import sys
 from pathlib import Path
 
@@ -8,6 +9,10 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "studies" / "band_switch"))
 import reduce  # noqa: E402
 import transient  # noqa: E402
+
+_spec = importlib.util.spec_from_file_location("raw_files", Path(__file__).parent / "cases" / "raw_files.py")
+raw_files = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(raw_files)
 
 FINGER = "sg13_lv_pmos ad=0.95p pd=5.38u as=0 ps=0 w=5u l=0.5u"
 
@@ -134,3 +139,37 @@ def test_drawn_cell_is_merged_whole(tmp_path):
     path.write_text(path.read_text().replace("SP", "SX"))
     with pytest.raises(ValueError, match="no net SP"):
         reduce.compose({"band_switch": path}, "m", real=True)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_case_extremes_whichever_side_is_larger(tmp_path, swap):
+    print(f"measuring a synthetic high-band run, {'N' if swap else 'P'} side larger")
+    time = np.linspace(0, 40e-9, 20001)
+    wave = np.sin(2 * np.pi * 5e9 * time)
+    large = {"tap": 1.2 + 0.3 * wave, "node": -0.2 + 0.05 * wave}
+    small = {"tap": 1.2 - 0.2 * wave, "node": 0.1 * wave}
+    p_side, n_side = (small, large) if swap else (large, small)
+    path = tmp_path / "run.raw"
+    raw_files.write_raw(path, time, {
+        "v(outp)": 1.2 + 0.3 * wave, "v(outn)": 1.2 - 0.3 * wave, "v(band)": np.full(len(time), 1.2),
+        "v(tpi)": p_side["tap"], "v(tni)": n_side["tap"], "v(xbs.sp)": p_side["node"], "v(xbs.sn)": n_side["node"]})
+    row = transient.measure_case(path, "fresh_on", dict(before=1, after=1, edge_s=None, stop_s=40e-9))
+    assert row["oscillation"].frequency_hz == pytest.approx(5e9, rel=1e-5)
+    assert row["band"] == row["wanted"] == "high"
+    assert row["node_low"] == pytest.approx(-0.25, abs=1e-4)
+    assert row["node_high"] == pytest.approx(0.1, abs=1e-4)
+    assert (row["tap_low"], row["tap_high"]) == pytest.approx((0.9, 1.5), abs=1e-4)
+    assert row["oxide_v"] == pytest.approx(1.65, abs=1e-4)
+    assert row["oxide_at"] == ("Cn high" if swap else "Cp high")
+    assert row["gate_v"] == pytest.approx(1.45, abs=1e-4)
+
+
+def test_case_without_a_trace_fails(tmp_path):
+    print("measuring a run that saved no switch node")
+    time = np.linspace(0, 40e-9, 20001)
+    wave = np.sin(2 * np.pi * 5e9 * time)
+    path = tmp_path / "run.raw"
+    traces = {name: wave for name in ("v(outp)", "v(band)", "v(tpi)", "v(tni)")}
+    raw_files.write_raw(path, time, dict(traces, **{"v(outn)": -wave}))
+    with pytest.raises(ValueError, match="no trace v\\(xbs.sp\\)"):
+        transient.measure_case(path, "fresh_on", dict(before=1, after=1, edge_s=None, stop_s=40e-9))

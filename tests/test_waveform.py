@@ -1,10 +1,17 @@
 # Oscillator waveform measurement
+import importlib.util
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from osstank import waveform
+
+_spec = importlib.util.spec_from_file_location("raw_files", Path(__file__).parent / "cases" / "raw_files.py")
+raw_files = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(raw_files)
+write_raw = raw_files.write_raw
 
 STEP = 2e-12
 CYCLES = 50
@@ -18,16 +25,6 @@ def oscillator(frequency, stop, amplitude=0.4, step=STEP, offset=0.0):
     phase = 2 * math.pi * np.concatenate([[0.0], np.cumsum((profile[1:] + profile[:-1]) / 2 * step)])
     swing = amplitude(time) if callable(amplitude) else amplitude
     return time, swing * np.sin(phase) + offset
-
-
-def write_raw(path, time, traces, cut=0):
-    # Write an ngspice binary transient .raw, less `cut` trailing bytes
-    names = ["time"] + list(traces)
-    head = ["Title: waveform test", "Date: none", "Command: ngspice-45", "Plotname: Transient Analysis", "Flags: real",
-            f"No. Variables: {len(names)}", f"No. Points: {len(time)}", "Variables:"]
-    head += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
-    body = np.column_stack([time] + [traces[name] for name in traces]).astype("<f8").tobytes()
-    path.write_bytes(("\n".join(head) + "\nBinary:\n").encode() + body[:len(body) - cut])
 
 
 def measured(time, value, **options):

@@ -270,7 +270,8 @@ def run_case(job):
     seconds = time.monotonic() - began
     figures = common.figures(log, str(folder / "run.log"))
     row = measure_case(folder / "run.raw", case, spec)
-    row.update(corner=corner, pair=setup["pair"], step_ps=setup["max_step_s"] * 1e12, points=int(figures["points"]), seconds=seconds, op_sp=figures["op_sp"],
+    row.update(corner=corner, pair=setup["pair"], step_ps=setup["max_step_s"] * 1e12, points=int(figures["points"]),
+               seconds=seconds, op_sp=figures["op_sp"],
                op_tp=figures["op_tp"], op_tail=figures["op_tail"])
     print(f"  done {case} {corner}: {row['points']} points in {seconds:.0f} s; {row['result']}", flush=True)
     return row
@@ -347,7 +348,8 @@ def table(rows, setup, command):
         lines.append(f"# Added series resistance a capacitor at {corner}: channel {parts['channel']:.4f} ohm "
                      f"(on state, R_sq {setup['r_sq'][corner]:.0f} ohm), poly {parts['poly']:.4f} ohm, grid "
                      f"{parts['grid']:.4f} ohm")
-    lines.append(f"{'case':<12}{'corner':<7}{'pair':>8}{'step ps':>8}{'f GHz':>8}{'Vpp':>7}{'band':>6}{'settle ns':>10}{'vs fresh':>9}"
+    lines.append(f"{'case':<12}{'corner':<7}{'pair':>8}{'step ps':>8}{'f GHz':>8}{'Vpp':>7}{'band':>6}"
+                 f"{'settle ns':>10}{'vs fresh':>9}"
                  f"{'quiet ns':>9}{'oxide V':>8}{'gate V':>8}{'node V':>15}{'tap V':>14}{'op SP V':>8}"
                  f"{'points':>9}{'run s':>7}")
     for row in rows:
@@ -358,7 +360,8 @@ def table(rows, setup, command):
         versus = "-" if fresh is None else f"{fresh.time_s * 1e9:.0f}" if fresh.settled else "unset"
         node = f"{row['node_low']:.3f} {row['node_high']:.3f}"
         tap = f"{row['tap_low']:.3f} {row['tap_high']:.3f}"
-        lines.append(f"{row['case']:<12}{row['corner']:<7}{row['pair']:>8}{row['step_ps']:>8g}{frequency:>8}{swing:>7}{row['band']:>6}{change:>10}"
+        lines.append(f"{row['case']:<12}{row['corner']:<7}{row['pair']:>8}{row['step_ps']:>8g}{frequency:>8}{swing:>7}"
+                     f"{row['band']:>6}{change:>10}"
                      f"{versus:>9}{row['quiet_s'] * 1e9:>9.0f}{row['oxide_v']:>8.3f}{row['gate_v']:>8.3f}{node:>15}"
                      f"{tap:>14}{row['op_sp']:>8.3f}{row['points']:>9}{row['seconds']:>7.0f}")
     for row in rows:
