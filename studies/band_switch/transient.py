@@ -380,6 +380,8 @@ def main():
     parser.add_argument("--varactor-ff", type=float, help="varactor a side; found by .ac at tt when left out")
     parser.add_argument("--l-outer-nh", type=float, default=common.COIL["l_outer"] * 1e9)
     parser.add_argument("--l-inner-nh", type=float, default=common.COIL["l_inner"] * 1e9)
+    parser.add_argument("--k-coil", type=float, default=common.COIL["k_coil"])
+    parser.add_argument("--jobs", type=int, default=2, help="transients run at once, one thread each")
     parser.add_argument("--pair", default="lumped", help="xpair netlists, comma-separated, from rc, reduced, lumped")
     parser.add_argument("--stop-us", type=float, help="shorter stop time for every case, for a trial")
     parser.add_argument("--max-step-ps", default=f"{MAX_STEP_S * 1e12:g}", help="comma-separated")
@@ -406,7 +408,7 @@ def main():
     if record["source"] != source:
         raise SystemExit(f"{record_path} is for the {record['source']} netlist; rerun reduce.py for the {source} one")
     drawn = drawn_values(source)
-    coil = {"l_outer": options.l_outer_nh * 1e-9, "l_inner": options.l_inner_nh * 1e-9}
+    coil = {"l_outer": options.l_outer_nh * 1e-9, "l_inner": options.l_inner_nh * 1e-9, "k_coil": options.k_coil}
     pairs = options.pair.split(",")
     steps = [float(step) * 1e-12 for step in options.max_step_ps.split(",")]
     for pair in pairs:
@@ -416,7 +418,7 @@ def main():
              "default": (pairs[0], steps[0]) == ("lumped", MAX_STEP_S), "band_switch": record["band_switch"],
              "xpair": record[f"xpair_{pairs[0]}"],
              "coil_text": f"outer {options.l_outer_nh:g} nH, inner {options.l_inner_nh:g} nH, "
-                          f"k {common.COIL['k_coil']:g}, Q {common.COIL['q_coil']:g} a half at "
+                          f"k {options.k_coil:g}, Q {common.COIL['q_coil']:g} a half at "
                           f"{common.COIL['f_q_hz'] / 1e9:g} GHz"}
 
     # Measure R_sq at each corner in use
@@ -464,8 +466,10 @@ def main():
                      default=(pair, step) == ("lumped", MAX_STEP_S) and not options.stop_us)
                 for pair in pairs for step in steps]
     jobs = [(variant, case, corner) for variant in variants for case in cases for corner in corners]
-    print(f"running {len(jobs)} transients, two at a time", flush=True)
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+    if options.jobs < 1:
+        raise SystemExit(f"--jobs {options.jobs}: at least one run must go at a time")
+    print(f"running {len(jobs)} transients, {options.jobs} at a time", flush=True)
+    with concurrent.futures.ThreadPoolExecutor(options.jobs) as pool:
         rows = list(pool.map(run_case, jobs))
     against_fresh(rows)
     text = table(rows, setup, command)
