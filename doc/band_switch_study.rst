@@ -305,7 +305,7 @@ the node recovers to VDD.
 
 The largest voltage across a blocking capacitor's oxide is 1.209 V, and the taps never fall
 below 0.95 V, so the n-well junction stays reverse-biased. The switch's own gate sees up to
-1.46 V from its drain and source while BAND is low, because the switch nodes ride at VDD with
+1.43 V (ss) from its drain and source while BAND is low, because the switch nodes ride at VDD with
 the low band's swing on them. That is above the 1.2 V supply but within the 1.6 V that the
 kit's sg13_lv_nmos model sets as its limit (VGD_MAX).
 
@@ -357,7 +357,7 @@ Three findings go beyond the rules.
 - The 160 um xpair at 2.6 mA reaches only 1.71 times the high band's loss at 4.80 GHz at ss, so
   the start-up row (at least 2.0) needs a larger pair or a lower loss. It stays open in the
   pending row startup_high until the pair is sized.
-- The switch's gate sees up to 1.46 V from its drain and source in the low band, above the
+- The switch's gate sees up to 1.43 V from its drain and source in the low band, above the
   supply and within the model's 1.6 V. A lower BANDB in the off state would cut it, and the
   swing bench should print it beside the pair's drain voltage.
 - The chosen split (inner coil half the outer, k 0.55) departs from the plan's first cut. The

@@ -180,7 +180,10 @@ The two rows marked S came out of those runs.
      - blocks the start-up or current row
      - The high-band tank loss must come down to about 4.5 to 5.2 mS at ss over the band. The
        switch study derives the switch and coil from that budget.
-     - Not built yet (steps 3 and 8). Listed in the pending row startup_high.
+     - The band switch study meets the budget with the drawn switch: 5.04 mS at 4.80 GHz at
+       ss on the chosen coil split. The 160 um xpair at 2.6 mA gives only 1.71 times that
+       (`python3 loss.py --real` in studies/band_switch), so the pair's sizing (step 5) must
+       close the margin. Listed in the pending row startup_high.
    * - S-2
      - In the low band at ss with an ideal 2.6 mA tail each drain swung from 0.25 to 2.16 V,
        beyond the 1.6 V that the sg13_lv_nmos model allows.
@@ -188,6 +191,16 @@ The two rows marked S came out of those runs.
      - The swing bench prints the pair's largest drain voltage, and the low band gets amplitude
        control or less current.
      - Not built yet (step 8). Listed in the pending row swing_low.
+   * - S-3
+     - Found by the band switch study. While BAND is low the switch nodes sit at VDD with the
+       low band's swing on them, so the switch's gate sees up to 1.43 V from its drain and
+       source at ss (1.42 V at ff).
+     - device stress, within the model's 1.6 V (VGD_MAX of sg13_lv_nmos)
+     - The swing bench prints the switch's largest gate-to-drain voltage beside the pair's
+       drain voltage. A lower BANDB in the off state would cut it, at the cost of less reverse
+       bias on the switch's junctions.
+     - `python3 transient.py --real` in studies/band_switch (column gate). The swing bench
+       (step 8) is not built yet.
 
 Review of the band switch rules
 -------------------------------
@@ -227,8 +240,11 @@ mended as the fix column says.
      - lets a parasitic mode through
      - The tank loss leaves the pair out. The resonance check solves Y_tank + Y_pair with the
        pair biased and fails any unwanted crossing with negative Re Y.
-     - Not built yet (switch study, step 3, and start-up bench, step 8). The rule is in the
-       notes.
+     - osstank/crossings.py with tests/test_crossings.py judges every crossing. On the drawn
+       band switch all 42 sets of the band switch study pass (both states, varactor 0.9 to
+       1.2, tt, ss and ff), the least unwanted real part being 10.7 mS (`python3
+       crossings_sweep.py --real` in studies/band_switch). The start-up bench (step 8) is not
+       built yet.
    * - R3-4
      - No arrangement listed for the re-plan passes the rules on the plan's coil. MIM needs
        43000 to 64000 um2 for 32 to 48 pF a capacitor. NMOS capacitors fail R3-1. The switch
@@ -240,9 +256,12 @@ mended as the fix column says.
        mode but the wanted band below 12 GHz with the switch off, and 18.7 mS in the switch-on
        mode near 0.8 GHz against 4.82 mS at 4.90 GHz, with two 64 pF capacitors at l 0.5 um
        and ideal coils of Q 15. The change had its own review (B-1 to B-4 below).
-     - The capacitor is built and measured in this step (mos_cap_array and its bench, see B-2).
-       The arrangement's modes on extracted cells come with the switch study in step 3, and
-       the pending rows of the band switch and its study stay until then.
+     - band_switch is drawn and signed off in drc, lvs and pex, and the band switch study holds
+       its extracted cell to every rule on the chosen coil split (outer 2.015 nH, inner 1.008
+       nH, k 0.55): high-band loss 5.04 to 4.62 mS at ss over 4.80 to 5.00 GHz, the switch-on
+       mode 2.01 times the pair's (gm - gds) / 2 at ff with a skin-effect coil, and every
+       transient in its wanted band (`make` and `python3 transient.py --real` in
+       studies/band_switch).
    * - R3-5
      - "Least over the VTUNE sweep" could take in 4.6 GHz at ss, outside the band, where the
        loss is about 1.2 times that at 4.8 GHz.
@@ -258,7 +277,10 @@ mended as the fix column says.
        band-change time, which the datasheet states. No limit is set, because the
        specification gives none. B-3 later bounded the switch's resistors from above too, so
        they lie between 15 and 30 kohm.
-     - Not built yet (switch study, step 3). The rule is in the notes.
+     - The band switch's resistors are 20.0, 22.0 and 18.0 kohm at tt, ss and ff
+       (tests/test_band_switch.py). The band switch study measures the band-change time: 1.90 us
+       at ss and 1.41 us at ff when BAND rises, 2 ns when it falls (`python3 transient.py
+       --real`). The datasheet (step 10) will state it.
 
 The review found these rules sound: solving the whole coupled network (the factor of 3.25
 checks in closed form), the leads in the spiral model, meeting margin and current together, and
@@ -298,8 +320,12 @@ The oscillator landed in the wanted band in every transient it ran.
      - mos_cap_array reports its drawn n-well (11995 um2 and 439 um of edge for 64 pF, 2.3
        times the gate area), and the capacitor bench gives its junction at 1.2 V as 0.624 pF a
        tap, within 0.5 % of the model's formula (tests/test_mos_cap_array.py). That is 20 %
-       above the review's 0.52 pF. The band windows come with the switch study (step 3) and the
-       tank spread (step 4).
+       above the review's 0.52 pF. The band switch study prints both bands' windows at every
+       corner with the drawn cell and junctions: on the first-cut coil they span a ratio of
+       1.654, more than one varactor's 1.333, and the chosen split (outer 2.015 nH, inner 1.008
+       nH, k 0.55) brings the union to 1.163 at 5.04 mS of high-band loss at 4.80 GHz at ss
+       (`python3 windows.py --real` and `python3 loss.py --real` in studies/band_switch). The
+       tank spread (step 4) adds the varactor's C-V.
    * - B-2
      - The plan's series resistor counted the channel only (0.062 ohm at 64 pF). GatPoly at
        7 ohm/sq and one contact a finger add 0.018 ohm at 5 um fingers and 0.058 ohm at 10 um,
@@ -325,8 +351,12 @@ The oscillator landed in the wanted band in every transient it ran.
      - The switch's bias resistors lie between 15 kohm (100 times the node's reactance at
        2.4 GHz for a 900 um switch) and 30 kohm. The switch bench prints the switch node's DC
        voltage at ff.
-     - Not built yet (switch bench, step 3). The rppd bench shows the 30 kohm rppd_array at
-       33.0 kohm at ss, so the switch's resistors need a nominal of about 26 kohm.
+     - band_switch draws 20 kohm resistors (22.0 kohm at ss, 18.0 at ff). The switch bench
+       (benches/switch.sp with tests/test_switch_bench.py) prints the switch node at 22.9 mV at
+       ff, within 8 % of one capacitor's 1.38 uA of gate current times the resistor. The lifted
+       node adds about 0.01 ohm to R_on at ff (0.822 ohm between the probes, against 0.812 ohm
+       at tt, where the model alone gives 0.692 and 0.693 ohm) (`signoff sim
+       signoff/lc_vco.toml switch --corner tt,ss,ff`).
    * - B-4
      - At ss the closed-loop bands sit 2.9 % above (high band) and 3.4 % below (low band) the
        tank-only resonance of the same tank, so a tuning range sized from a tank-only .ac alone
