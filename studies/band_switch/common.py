@@ -1,5 +1,9 @@
 # Shared set-up of the band switch study runs
+import argparse
+import concurrent.futures
+import math
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -98,3 +102,95 @@ def extract(cells, config=CONFIG):
         if not path.is_file():
             raise RuntimeError(f"signoff extract wrote no {path}")
     return paths
+
+
+def figures(log, source="run.log"):
+    # Read the 'name = number' lines that a deck echoes
+    found = {}
+    for line in log.splitlines():
+        match = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", line)
+        if not match:
+            continue
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise RuntimeError(f"{source}: {match[1]} = {match[2]} is not a number") from None
+        if not math.isfinite(value):
+            raise RuntimeError(f"{source}: {match[1]} = {match[2]} is not finite")
+        found[match[1]] = value
+    return found
+
+
+def run_decks(jobs, workers=2):
+    # Run (name, folder, deck_lines) jobs, at most two ngspice processes at a time
+    def one(job):
+        name, folder, lines = job
+        print(f"start {name}", flush=True)
+        log = run_ngspice(folder, lines)
+        print(f"done {name}", flush=True)
+        return name, log
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(workers, 2)) as pool:
+        return dict(pool.map(one, jobs))
+
+
+def variant_of(argv=None, description=""):
+    # Parse --standin or --real
+    parser = argparse.ArgumentParser(description=description)
+    which = parser.add_mutually_exclusive_group(required=True)
+    which.add_argument("--standin", dest="variant", action="store_const", const="standin",
+                       help="band_switch composed from the extracted arrays and a kit switch")
+    which.add_argument("--real", dest="variant", action="store_const", const="real",
+                       help="band_switch as extracted from its own layout")
+    return parser.parse_args(argv).variant
+
+
+def variant_folder(variant, name):
+    # Keep each variant's runs apart; return an empty folder with the kit's .spiceinit
+    return run_folder(f"{variant}/{name}")
+
+
+def results_path(variant, table):
+    folder = HERE / "results"
+    folder.mkdir(exist_ok=True)
+    return folder / f"{table}_{variant}.txt"
+
+
+def write_table(variant, table, script, lines):
+    # Write a results table whose first lines name its script and netlist
+    netlist = {"standin": "stand-in band_switch (extracted mos_cap_array and rppd_array, kit switch)",
+               "real": "real band_switch (signoff extraction of the drawn cell)"}[variant]
+    path = results_path(variant, table)
+    head = [f"# written by studies/band_switch/{script} --{variant}", f"# netlist: {netlist}"]
+    path.write_text("\n".join(head + list(lines)) + "\n")
+    print(f"wrote {path.relative_to(ROOT)}", flush=True)
+    return path
+
+
+def save_json(variant, name, data):
+    import json
+    path = RUNS / variant / f"{name}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data, indent=1))
+    return path
+
+
+def load_json(variant, name, target):
+    # Read a figure set an earlier target wrote; a missing one names the target to run
+    import json
+    path = RUNS / variant / f"{name}.json"
+    if not path.is_file():
+        raise RuntimeError(f"{path} is missing; run make -C studies/band_switch {target} VARIANT={variant}")
+    return json.loads(path.read_text())
+
+
+def read_columns(path, columns):
+    # Read a wrdata file of complex vectors into (frequency, [vector, ...])
+    import numpy as np
+    path = Path(path)
+    if not path.is_file():
+        raise RuntimeError(f"{path}: missing")
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != 1 + 2 * columns or not np.all(np.isfinite(data)):
+        raise RuntimeError(f"{path}: expected {1 + 2 * columns} finite columns, found shape {data.shape}")
+    return data[:, 0], [data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k in range(columns)]
