@@ -12,9 +12,13 @@ CORNER = "ss"
 F_LIMIT = 0.02
 G_LIMIT = 0.20
 
-# Mode, state and the span it is sought in
-MODES = (("switch-on mode", "on", (0.45e9, 1.9e9)), ("high band", "on", network.WINDOWS_HZ["on"]),
-         ("low band", "off", network.WINDOWS_HZ["off"]))
+# Mode, state and the span it is sought in; without the pair's capacitance the bands sit higher
+MODES = (("switch-on mode", "on", (0.45e9, 1.9e9)), ("high band", "on", (3.9e9, 7.5e9)),
+         ("low band", "off", (1.9e9, 3.9e9)))
+
+
+def reim(y):
+    return y.real, y.imag
 
 
 def rising_in(f, y, span):
@@ -43,7 +47,7 @@ def main():
              f"# limits: frequency within {F_LIMIT * 100:.0f} %, loss within {G_LIMIT * 100:.0f} %; the last column "
              "solves with the other state's parts", "",
              f"{'mode':<15} {'f_ngspice_GHz':>13} {'f_nodal_GHz':>11} {'df_%':>7} {'G_ngspice_mS':>12} "
-             f"{'G_nodal_mS':>10} {'dG_%':>7} {'swapped: f_GHz, G_mS':>22}  verdict"]
+             f"{'G_nodal_mS':>10} {'dG_%':>7}  verdict  swapped state: rising crossings in the span"]
     failures = 0
     for name, state, span in MODES:
         sweep = crossings.read_sweep(files[CORNER, state][1.0])
@@ -52,21 +56,20 @@ def main():
         y_spice = (np.array(sweep.real_s) + 1j * np.array(sweep.imag_s))[keep]
         spice = rising_in(f[keep], y_spice, span)
 
-        grid = np.linspace(span[0], span[1], 1200)
+        grid = np.linspace(span[0], span[1], 2000)
         nodal = rising_in(grid, network.composite(grid, network.LumpedSwitch(measured[state]), None, nominal, **coil), span)
         other = "off" if state == "on" else "on"
-        try:
-            swapped = rising_in(grid, network.composite(grid, network.LumpedSwitch(measured[other]), None, nominal, **coil), span)
-            swapped_text = f"{swapped.frequency_hz / 1e9:.4f}, {swapped.real_s * 1e3:.3f}"
-        except RuntimeError as error:
-            swapped_text = "no single mode"
+        found, _ = crossings.find(grid, *reim(network.composite(grid, network.LumpedSwitch(measured[other]), None,
+                                                                 nominal, **coil)))
+        swapped = [c for c in found if c.sense == "rising"]
+        swapped_text = ", ".join(f"{c.frequency_hz / 1e9:.3f} GHz {c.real_s * 1e3:.2f} mS" for c in swapped) or "none"
         df = nodal.frequency_hz / spice.frequency_hz - 1
         dg = nodal.real_s / spice.real_s - 1
         passed = abs(df) <= F_LIMIT and abs(dg) <= G_LIMIT
         failures += not passed
         lines.append(f"{name:<15} {spice.frequency_hz / 1e9:13.4f} {nodal.frequency_hz / 1e9:11.4f} {df * 100:7.3f} "
-                     f"{spice.real_s * 1e3:12.3f} {nodal.real_s * 1e3:10.3f} {dg * 100:7.2f} {swapped_text:>22}  "
-                     f"{'PASS' if passed else 'FAIL'}")
+                     f"{spice.real_s * 1e3:12.3f} {nodal.real_s * 1e3:10.3f} {dg * 100:7.2f}  {'PASS' if passed else 'FAIL':<7}  "
+                     f"{swapped_text}")
         print(lines[-1], flush=True)
     lines += ["", f"NODAL {'PASS' if not failures else 'FAIL'}: {failures} of {len(MODES)} modes outside the limits"]
     common.write_table(variant, "nodal", "nodal.py", lines)
