@@ -121,18 +121,64 @@ def band_switch_lines(variant, folder, probe=False):
     if not probe:
         return [f".include {paths['band_switch']}"]
 
-    # Copy the extracted cell under a new name with its inner nets as ports
+    # Copy the extracted cell under a new name with its inner nets as ports. Magic's rc extraction
+    # splits SP and SN into resistor meshes whose label node hangs on branches of tens of ohms, so
+    # the switch's own terminals on each net are joined into one node; the meshes stay.
     text = paths["band_switch"].read_text()
     header = re.compile(r"^\.subckt\s+band_switch\s+(.*)$", re.IGNORECASE | re.MULTILINE)
     found = header.search(text)
     if not found or found[1].split() != CELL_PORTS.split():
         raise RuntimeError(f"{paths['band_switch']}: no '.subckt band_switch {CELL_PORTS}' line")
-    for net in ("SP", "SN"):
-        if not re.search(rf"\s{net}(\s|$)", text[found.end():], re.MULTILINE):
-            raise RuntimeError(f"{paths['band_switch']}: no inner net {net}")
+    body, joined, dropped = join_switch_nodes(text[found.end():], ("SP", "SN"), paths["band_switch"])
+    print(f"probe: {joined} switch terminals joined into SP and SN, {dropped} resistors between them left out",
+          flush=True)
     probe_path = Path(folder) / "band_switch_probe.spice"
-    probe_path.write_text(header.sub(f".subckt band_switch_probe {ports}", text, count=1))
+    probe_path.write_text(text[:found.start()] + f".subckt band_switch_probe {ports}" + body)
     return [f".include {probe_path}"]
+
+
+def element_nodes(tokens, source):
+    # Node positions of an extracted element line: two for R and C, up to the model for X
+    kind = tokens[0][0].upper()
+    if kind in "RC":
+        return range(1, 3)
+    if kind == "X":
+        model = next((index for index, token in enumerate(tokens) if "=" in token), len(tokens)) - 1
+        return range(1, model)
+    raise RuntimeError(f"{source}: element {tokens[0]} of an unexpected kind")
+
+
+def join_switch_nodes(body, nets, source, device="sg13_lv_nmos"):
+    # Rename each node of NET (NET or NET__suffix) that is a terminal of the switch to NET
+    def net_of(node):
+        name = node.lower()
+        return next((net for net in nets if name == net.lower() or name.startswith(net.lower() + "__")), None)
+
+    rows = [line.split() for line in body.splitlines()]
+    joined = {}
+    for tokens in rows:
+        if tokens and tokens[0][0] in "Xx":
+            positions = element_nodes(tokens, source)
+            if tokens[positions[-1] + 1] == device:
+                for index in positions:
+                    if net_of(tokens[index]):
+                        joined[tokens[index]] = net_of(tokens[index])
+    missing = [net for net in nets if net not in joined.values()]
+    if missing:
+        raise RuntimeError(f"{source}: no {device} terminal on {', '.join(missing)}")
+
+    lines, dropped = [], 0
+    for tokens in rows:
+        if not tokens or tokens[0][0] in "*.":
+            lines.append(" ".join(tokens))
+            continue
+        for index in element_nodes(tokens, source):
+            tokens[index] = joined.get(tokens[index], tokens[index])
+        if tokens[0][0] in "RCrc" and tokens[1] == tokens[2] and tokens[1] in nets:
+            dropped += 1
+            continue
+        lines.append(" ".join(tokens))
+    return "\n".join(lines) + "\n", len(joined), dropped
 
 
 def xpair_lines(variant):

@@ -184,6 +184,13 @@ def main():
                      f"{split_low * 1e12:7.4f}-{split_high * 1e12:7.4f} {split_high / split_low:6.4f} "
                      f"{VARACTOR_RANGE / (split_high / split_low):6.4f} {loss * 1e3:7.3f} {pair * 1e3:7.3f} {mode_text}")
 
+    # Name the split of least loss among those within 1 % of the most room, beside the choice
+    ridge = [row for row in fitted if row[3] / row[4] >= 0.99 * fitted[0][3] / fitted[0][4]]
+    least = min(ridge, key=lambda row: row[5][1])
+    lines += ["", f"within 1 % of the most room, the least loss at 4.80 GHz is {least[5][1] * 1e3:.3f} mS at "
+                  f"l_inner/l_outer {least[0]:.3f}, k {least[1]:.3f} (room {VARACTOR_RANGE * least[3] / least[4]:.4f}, "
+                  f"pair/loss {least[5][2] / least[5][1]:.3f})"]
+
     # Choose the split with the most room
     ratio, coupling, coil, split_low, split_high, extra = fitted[0]
     nominal = split_low / 0.9
