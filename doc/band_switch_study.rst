@@ -35,7 +35,7 @@ xpair ties its sources to its ring, so the tail drives the ring as well and the 
 effect. Its (gm - gds) / 2 is therefore somewhat larger than in the core, which makes the
 switch-on mode's rule harder to meet and the start-up margin easier.
 
-You run the study from studies/band_switch with `make` (the small-signal tables) and
+You run the study from studies/band_switch with `make VARIANT=real` (the small-signal tables) and
 `python3 transient.py` (the transients). Every script takes `--real` for the drawn cell and
 `--standin` for a cell composed from the extracted capacitor and resistor arrays and a kit
 switch, which served while the cell was drawn. Each writes its table into
@@ -322,7 +322,41 @@ then the same with `--compare` and `--trace`; the step check `--cases fresh_on,f
 Second method
 -------------
 
-NODAL_PLACEHOLDER
+`nodal.py` solves one mode of each kind a second way and compares it with the ngspice .ac of the
+whole network (tank without the pair, ss, varactor at its nominal, chosen split). The second
+method is a nodal solve in Python on six nodes (OUTP, OUTN, TP, TN, SP and SN) with the coil as
+coil.inc draws it and the band switch as lumped parts, each measured by `parts.py` on the
+extracted cell at the solve's frequency and its state's bias: each blocking capacitor with its
+extracted and added series resistance, the switch's own admittance, each switch node's
+admittance to VSS, BAND and BANDB, and the n-well junctions. The limits are 2 % in frequency and
+20 % in loss, which a factor of 2 or a swapped state would break. The last check solves each
+mode with the other state's parts, and then no crossing lies in its span.
+
+.. list-table::
+   :header-rows: 1
+
+   * - mode
+     - ngspice
+     - nodal solve
+     - difference
+   * - switch-on mode
+     - 0.9444 GHz, 21.43 mS
+     - 0.9443 GHz, 21.43 mS
+     - -0.006 %, -0.02 %
+   * - high band
+     - 6.0127 GHz, 3.205 mS
+     - 6.0124 GHz, 3.198 mS
+     - -0.005 %, -0.20 %
+   * - low band
+     - 2.8997 GHz, 1.115 mS
+     - 2.9031 GHz, 1.210 mS
+     - 0.117 %, 8.55 %
+
+The varactor sits at its nominal here without the pair's capacitance, so the high and low
+bands read above their windows. The low band's loss differs most (8.6 %), within the limit,
+and its cause was not traced.
+
+Run: `python3 nodal.py --real` (its last line is NODAL PASS or NODAL FAIL).
 
 Rules that hold and rules that do not
 -------------------------------------

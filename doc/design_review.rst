@@ -260,7 +260,7 @@ mended as the fix column says.
        its extracted cell to every rule on the chosen coil split (outer 2.015 nH, inner 1.008
        nH, k 0.55): high-band loss 5.04 to 4.62 mS at ss over 4.80 to 5.00 GHz, the switch-on
        mode 2.01 times the pair's (gm - gds) / 2 at ff with a skin-effect coil, and every
-       transient in its wanted band (`make` and `python3 transient.py --real` in
+       transient in its wanted band (`make VARIANT=real` and `python3 transient.py --real` in
        studies/band_switch).
    * - R3-5
      - "Least over the VTUNE sweep" could take in 4.6 GHz at ss, outside the band, where the

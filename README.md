@@ -79,6 +79,19 @@ off. SIGNOFF OPEN means that everything that failed is on the open list in signo
 | command | what it checks |
 |---|---|
 | `python checks/centroid.py GDS --match GATE:SD1,SD2 --match ... --tol-um T` | area-weighted centroid of each matched device and the bounding area of each cell, traced from the GDS alone with gdstk |
+| `python -m osstank.crossings FILE --wanted F1:F2` | every zero of Im(Y) in an ngspice .ac result (wrdata), with its real part and sense, poles of Y apart; passes when exactly one rising crossing lies in the wanted window with a negative real part and every other crossing has a positive one |
+
+osstank/waveform.py measures a transient's cycle frequencies, its final frequency and swing, and
+the band-change time (the BAND edge to the first time after which every cycle stays within 1 % of
+the final frequency). It reports a dead run as no oscillation, never as 0 Hz.
+
+## Studies
+
+| folder | what it gives |
+|---|---|
+| studies/band_switch | the switched tank with the extracted band_switch and xpair, ideal coils and an ideal varactor: band windows and the coil split, every crossing in both switch states, the high band's loss, the switch-on mode against the pair, transients of both fresh starts and both band changes, and a nodal solve as a second method (`make` there, and `python3 transient.py --real`) |
+| studies/band_switch_wiring | the band switch's wiring resistance from Magic's extraction against the generator's count |
+| studies/review2, studies/review3 | the runs behind the second and third review tables |
 
 ## Tools
 
