@@ -5,6 +5,7 @@ import common
 import crossings_sweep
 import netlists
 import network
+import nodal
 import ports
 import windows
 from osstank import crossings
@@ -17,11 +18,10 @@ MODE_HZ = (0.4e9, 1.9e9)
 def mode_of(path):
     # The rising crossing below the low band's window, from a whole run's file
     sweep = crossings.read_sweep(path)
-    found, _ = crossings.find(sweep.frequency_hz, sweep.real_s, sweep.imag_s, sweep.path)
-    inside = [c for c in found if c.sense == "rising" and MODE_HZ[0] <= c.frequency_hz <= MODE_HZ[1]]
-    if len(inside) != 1:
-        raise RuntimeError(f"{path}: {len(inside)} rising crossings between 0.4 and 1.9 GHz")
-    return inside[0]
+    try:
+        return nodal.rising_in(sweep.frequency_hz, np.asarray(sweep.real_s) + 1j * np.asarray(sweep.imag_s), MODE_HZ)
+    except RuntimeError as error:
+        raise RuntimeError(f"{path}: {error}") from None
 
 
 def main():
