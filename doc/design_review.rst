@@ -365,7 +365,10 @@ The oscillator landed in the wanted band in every transient it ran.
      - The tank spread run compares its resonance with a closed-loop transient once in each
        band and carries the offset into the varactor sizing. The band rows come from the
        closed-loop benches.
-     - Not built yet (tank spread, step 4).
+     - The band switch study sees the same offset on its tank: its fresh starts sit 2.25 % (ss)
+       and 2.04 % (ff) above the small-signal crossing in the high band and 0.21 % and 1.13 %
+       below it in the low band (`python3 transient.py --real --compare` in
+       studies/band_switch). The tank spread (step 4) is not built yet.
 
 The review found these sound: the DC bias of every node (no capacitor above 1.21 V, the n-well
 junction reverse-biased by at least 0.93 V), a fresh start with BAND on at ss and ff, band
