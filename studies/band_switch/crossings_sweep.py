@@ -38,7 +38,7 @@ def main():
              f"# coil: l_outer {coil['l_outer'] * 1e9:.4f} nH, l_inner {coil['l_inner'] * 1e9:.4f} nH, "
              f"k {coil['k_coil']:.2f}, Q {common.COIL['q_coil']:g} at {common.COIL['f_q_hz'] / 1e9:g} GHz; "
              f"varactor nominal {choice['nominal_f'] * 1e12:.4f} pF",
-             f"# grid: ac dec {netlists.PER_DECADE} from 0.3 to 15 GHz (4000 points, steps of "
+             f"# grid: ac dec {netlists.PER_DECADE} from 0.3 to 15 GHz ({{points}} points to {{f_last}} GHz, steps of "
              f"{(10 ** (1 / netlists.PER_DECADE) - 1) * 100:.3f} %); one ngspice run a corner and state at the",
              "# nominal, each other setting added to Y as j w (s - 1) C_nominal, exact for a branch across the port",
              "# wanted windows: low band (switch off) 1.9 to 3.1 GHz, high band (switch on) 3.9 to 6.1 GHz",
@@ -78,6 +78,8 @@ def main():
                      f"{(predicted.frequency_hz / whole.frequency_hz - 1) * 100:7.3f} {whole.real_s * 1e3:10.3f} "
                      f"{predicted.real_s * 1e3:11.3f}")
     lines += ["", f"{len(failures)} of {sum(len(p) for p in files.values())} cases fail"] + [f"fail: {text}" for text in failures]
+    lines = [line.format(points=len(sweep.frequency_hz), f_last=f"{sweep.frequency_hz[-1] / 1e9:.3f}")
+             if line.startswith("# grid") else line for line in lines]
     common.write_table(variant, "crossings", "crossings_sweep.py", lines)
 
 
