@@ -17,7 +17,7 @@ CELL_PORTS = "TP TN BAND BANDB VSS"
 # Stand-in switch and bias, as the plan's first cut
 STANDIN_SWITCH = {"w_um": 900.0, "l_um": 0.13, "fingers": 180}
 
-# Sweep grids: 2354 points a decade from 0.3 to 15 GHz is 4000 points; the blocks without a coil are
+# Sweep grids: 2354 points a decade from 0.3 to 15 GHz gives 4001 points; the blocks without a coil are
 # smooth and take 400 a decade
 F_START_HZ, F_STOP_HZ, PER_DECADE, PORT_PER_DECADE = 0.3e9, 15e9, 2354, 400
 
