@@ -97,7 +97,7 @@ Crossings of the switched tank
 ------------------------------
 
 `crossings_sweep.py` finds every zero of Im(Y) of the whole network with the pair biased, from
-0.3 to 15 GHz (4000 log points, 0.098 % steps), in both switch states, at varactor scales 0.90 to
+0.3 to 15 GHz (4001 log points to 15.015 GHz, 0.098 % steps), in both switch states, at varactor scales 0.90 to
 1.20 in steps of 0.05, at tt, ss and ff, on the chosen split. osstank.crossings judges each set:
 exactly one rising crossing must lie in the wanted window (1.9 to 3.1 GHz off, 3.9 to 6.1 GHz on)
 with a negative real part, and every other crossing must have a positive real part. All 42 sets
@@ -386,7 +386,7 @@ Rules that hold and rules that do not
        lowering it 2 ns
      - yes
 
-Three findings go beyond the rules.
+Four findings go beyond the rules.
 
 - The 160 um xpair at 2.6 mA reaches only 1.71 times the high band's loss at 4.80 GHz at ss, so
   the start-up row (at least 2.0) needs a larger pair or a lower loss. It stays open in the
@@ -394,6 +394,10 @@ Three findings go beyond the rules.
 - The switch's gate sees up to 1.43 V from its drain and source in the low band, above the
   supply and within the model's 1.6 V. A lower BANDB in the off state would cut it, and the
   swing bench should print it beside the pair's drain voltage.
+- xpair ties its sources to its p+ ring, which also contacts the substrate. In the core the tail
+  sits between the sources and VSS, so the pair must take a source net apart from its ring
+  before the core is assembled (step 7). The study drives the ring from its ideal tail, which
+  only a study can do.
 - The chosen split (inner coil half the outer, k 0.55) departs from the plan's first cut. The
   spiral step must draw a coil with that ratio, and its segment-sum k decides the final windows.
 
