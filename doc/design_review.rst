@@ -201,6 +201,12 @@ The two rows marked S came out of those runs.
        bias on the switch's junctions.
      - `python3 transient.py --real` in studies/band_switch (column gate). The swing bench
        (step 8) is not built yet.
+   * - S-4
+     - Found by the band switch study. xpair ties its sources to its p+ ring, which contacts the
+       substrate, so a tail between the sources and VSS would be shorted in the core.
+     - blocks the core assembly
+     - xpair takes a source net apart from its ring before lc_vco_core is assembled.
+     - Not mended yet (step 7). The study drives the ring from its ideal tail and says so.
 
 Review of the band switch rules
 -------------------------------
