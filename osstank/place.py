@@ -67,3 +67,33 @@ def row_width_um(slots):
 def is_common_centroid(slots, devices, tolerance_um=1e-6):
     centres = [centroid_x_um(slots, device) for device in devices]
     return max(centres) - min(centres) <= tolerance_um
+
+
+REFERENCE = "A"
+OUTPUT = "B"
+
+
+def mirror_pattern(ratio):
+    # Split the output units into two equal halves on either side of the one reference unit
+    if isinstance(ratio, bool) or not isinstance(ratio, int) or ratio < 2:
+        raise ValueError(f"ratio = {ratio!r} must be a whole number of at least 2")
+    if ratio % 2:
+        raise ValueError(
+            f"ratio = {ratio} is odd, so the output units cannot sit in equal halves around the "
+            f"reference unit in one row; choose an even ratio")
+    half = OUTPUT * (ratio // 2)
+    return half + REFERENCE + half
+
+
+def centroids_um(slots):
+    # Give the centroid of every device in the row other than the dummies
+    devices = sorted({slot.device for slot in slots} - {DUMMY})
+    if not devices:
+        raise ValueError("the row holds only dummies")
+    return {device: centroid_x_um(slots, device) for device in devices}
+
+
+def mirror_row(ratio, dummies_per_side, unit_fingers, finger_pitch_um, dummy_fingers=1):
+    # Place a 1:N mirror and return its slots with the centroids of A and B
+    slots = place_row(mirror_pattern(ratio), dummies_per_side, unit_fingers, finger_pitch_um, dummy_fingers)
+    return slots, centroids_um(slots)
