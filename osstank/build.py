@@ -5,7 +5,7 @@ from pathlib import Path
 
 from . import netlist
 from .geometry import Canvas, write_gds
-from .primitives import band_switch, cmim_array, mos_cap_array, rppd_array, xpair
+from .primitives import band_switch, cmim_array, mos_cap_array, rppd_array, tail_mirror, xpair
 from .tech import layer_data, load
 
 # First cuts of the plan, each with a small variant that tests its generator quickly
@@ -38,6 +38,12 @@ CELLS = {
         capacitor=mos_cap_array.MosCapArrayParams(capacitance_pf=1.5, gate_l_um=0.5, finger_w_um=5.0,
                                                   fingers_per_row=25),
         resistor=rppd_array.RppdArrayParams(target_kohm=4.0, w_um=0.5, units=3))),
+    # Tail mirror 1:8 for 2.6 mA out of 0.325 mA in; l 1 um keeps the output in saturation down to
+    # 0.39 V at ss (studies/tail_mirror)
+    "tail_mirror": (tail_mirror, tail_mirror.TailMirrorParams(
+        finger_w_um=5.0, fingers_per_unit=4, finger_l_um=1.0, ratio=8, dummies_per_side=1)),
+    "tail_mirror_small": (tail_mirror, tail_mirror.TailMirrorParams(
+        finger_w_um=2.0, fingers_per_unit=2, finger_l_um=0.5, ratio=2, dummies_per_side=1)),
 }
 MODEL_FILES = {"mos_cap_array.lib": mos_cap_array, "band_switch.lib": band_switch}
 
