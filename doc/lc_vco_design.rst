@@ -40,6 +40,123 @@ The areas are those that `python -m osstank.build` prints. Note that OUTN is the
 its drains and gates cross the OUTP bus. That adds a little capacitance to OUTN only, which the
 imbalance study must see.
 
+Tail mirror
+-----------
+
+The tail source is tail_mirror, a 1:8 mirror of sg13_lv_nmos units of one size in one diffusion
+row. The diode-connected reference unit A (gate and drain on IREF) sits at the centre of the eight
+output units B (drains on IOUT, gates on IREF), with a 1-finger dummy at each end, so the row
+reads DBBBBABBBBD and both devices share one centroid. Every unit has an even number of fingers,
+so it begins and ends on a VSS source column that it shares with its neighbours. Sources, dummy
+gates and dummy columns go down to a Metal1 rail that joins the closed p+ guard ring (VSS). Each
+drain goes up on Metal2 to its Metal3 bus, and each unit's gates are taken on Metal1 to the IREF
+bus. IOUT is the lower bus, so the reference's drains cross it.
+
+The pattern comes from ``place.mirror_pattern``. An odd ratio cannot put the reference between
+two equal halves in one row, so it is refused with a message that names ``ratio``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - layer
+     - use
+   * - IREF
+     - Metal3
+     - bias current in, gates and the reference's drain
+   * - IOUT
+     - Metal3
+     - output current, to the pair's common source
+   * - VSS
+     - Metal1
+     - sources, dummies and the guard ring
+
+The unit was sized on the kit's model with 0.325 mA into IREF (``.venv/bin/python
+studies/tail_mirror/sizing.py``, which writes studies/tail_mirror/results.md). The pair's sources
+sit near 0.45 V at ss, so the compliance, the lowest V(IOUT) at which IOUT is within 5 % of its
+value at 0.6 V, must stay well below that. At l 0.5 um the output conductance alone takes 5 % of
+the current before the knee, and longer gates fix that.
+
+.. list-table::
+   :header-rows: 1
+
+   * - unit (5 um fingers)
+     - V(IREF) at ss (V)
+     - ratio at 0.6 V, tt
+     - compliance at ss (V)
+     - r_out at 0.45 V, ss (kohm)
+   * - 4 x 0.5 um
+     - 0.542
+     - 8.292
+     - 0.450
+     - 1.05
+   * - 4 x 0.75 um
+     - 0.567
+     - 8.169
+     - 0.415
+     - 1.32
+   * - 4 x 1 um (first cut)
+     - 0.595
+     - 8.090
+     - 0.388
+     - 1.54
+   * - 4 x 1.5 um
+     - 0.648
+     - 7.998
+     - 0.358
+     - 1.85
+
+The first cut has units of 4 fingers of 5 x 1 um (160 um at the output). A 1.5 um gate gains
+30 mV of compliance for a row that is 36 % longer, and it is the fallback if the start-up bench
+shows the tail leaving saturation at the bottom of the swing. Note that r_out is only about
+1.5 kohm at 0.45 V, which the swing and phase noise benches must see.
+
+The mirror bench (``signoff sim signoff/lc_vco.toml tail_mirror --corner tt,ss,ff -j 1``) runs the
+extracted tail_mirror with 0.325 mA into IREF and IOUT at 0.6 V, beside a pair of the kit's
+devices at the drawn sizes. The hand value of V(IREF) is V_th + 2 I/gm from the model's operating
+point, which reads high as the reference nears moderate inversion.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - V(IREF) (V)
+     - model alone (V)
+     - V_th + 2 I/gm (V)
+     - IOUT/IREF
+     - model alone
+     - compliance (V)
+   * - tt
+     - 0.5519
+     - 0.5476
+     - 0.5595
+     - 8.114
+     - 8.090
+     - 0.390
+   * - ss
+     - 0.5992
+     - 0.5950
+     - 0.6082
+     - 8.032
+     - 8.008
+     - 0.389
+   * - ff
+     - 0.5066
+     - 0.5023
+     - 0.5133
+     - 8.199
+     - 8.174
+     - 0.390
+
+V(IREF) of the cell is 4.3 mV above the model's. Of that, 3.5 mV is the drop along the VSS rail
+from the reference at the centre of the row to the ring (probed at tt). The ratio is 0.3 % above
+the model's, probably because the output units nearer the ring see less of that drop.
+
+tail_mirror is 56.36 x 15.17 um (855.0 um2), and tail_mirror_small (1:2, 2 fingers of 2 x 0.5 um a
+unit) is 10.96 x 12.17 um (133.4 um2), as ``python -m osstank.build`` prints. The centroid check
+(``checks/centroid.py build/gds/tail_mirror.gds --match IREF:IREF,VSS --match IREF:IOUT,VSS
+--tol-um 0.001``) puts both centroids at (26.220, 2.500) um.
+
 Band switch
 -----------
 

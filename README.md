@@ -27,6 +27,8 @@ parameter and the rule.
 | mos_cap_array_small | 1.5 pF, 2 rows of 25 fingers | GATE, TAP |
 | band_switch | DC-blocked sg13_lv_nmos switch of 180 fingers of 5 x 0.13 um (900 um) between two 64 pF mos_cap_array blocking capacitors, with a 20 kohm rppd bias resistor from each switch node to BANDB, closed p+ ring | TP, TN (TopMetal1, outer edges), BAND (Metal3), BANDB (Metal2), VSS (Metal1) |
 | band_switch_small | the same generator with a 50 um switch, 1.5 pF capacitors and 4 kohm resistors | TP, TN, BAND, BANDB, VSS |
+| tail_mirror | 1:8 tail mirror of sg13_lv_nmos units of 4 fingers of 5 x 1 um in one row, DBBBBABBBBD with the diode-connected reference at the centre, closed p+ guard ring | IREF, IOUT (Metal3), VSS (Metal1) |
+| tail_mirror_small | the same generator at 1:2, 2 fingers of 2 x 0.5 um a unit | IREF, IOUT, VSS |
 
 The first-cut xpair has 5 um by 0.13 um fingers, 32 a device (160 um each), and 2 dummies a side.
 Device A has its drain on OUTP and its gate on OUTN, and device B is its mirror image. Sources and
@@ -51,6 +53,7 @@ holds every figure to a hand calculation from the kit's data.
 | rppd.sp | DC resistance of both rppd arrays, and the capacitance of rppd_array to VSS at 2.4 GHz |
 | mos_cap.sp | C and series resistance of mos_cap_array at 2.4 and 4.9 GHz with GATE 1.2 V below TAP and at TAP, each term of the added series resistor, a sectioned ladder of one finger, and the n-well junction at 1.2 V |
 | switch.sp | band_switch at the switch's real bias (switch nodes at VSS when on, at VDD when off): R_on at 2.4 and 4.9 GHz against the kit's model alone, each blocking capacitor's C in both states, the node capacitance to ground and the capacitance across the off switch, the switch node's DC voltage lifted by gate leakage, with the capacitors' channel and poly resistance added outside each tap |
+| tail_mirror.sp | tail_mirror with 0.325 mA into IREF: IOUT over IREF at V(IOUT) 0.6 V, V(IREF), the compliance (the lowest V(IOUT) with IOUT within 5 % of its value at 0.6 V) and r_out at 0.45 V, beside the kit's devices alone at the drawn sizes |
 
 ## Set-up
 
@@ -91,6 +94,7 @@ the final frequency). It reports a dead run as no oscillation, never as 0 Hz.
 |---|---|
 | studies/band_switch | the switched tank with the extracted band_switch and xpair, ideal coils and an ideal varactor: band windows and the coil split, every crossing in both switch states, the high band's loss, the switch-on mode against the pair, transients of both fresh starts and both band changes, and a nodal solve as a second method (`make` there, and `python3 transient.py --real`) |
 | studies/band_switch_wiring | the band switch's wiring resistance from Magic's extraction against the generator's count |
+| studies/tail_mirror | the tail mirror's unit on the kit's model at tt, ss and ff: V(IREF), the ratio, the compliance and r_out of each candidate unit (`.venv/bin/python studies/tail_mirror/sizing.py`) |
 | studies/review2, studies/review3 | the runs behind the second and third review tables |
 
 ## Tools

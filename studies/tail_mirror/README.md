@@ -34,7 +34,7 @@ The first cut has 4 fingers a unit at l 1 um (20 um a unit, 160 um at the output
 is 0.388 V at ss, 62 mV below the pair's source, and the ratio at 0.6 V is 8.090 at tt (1.1 %
 high), 8.008 at ss and 8.174 at ff. V(IREF) is 0.595 V at ss, which leaves the bias source 0.6 V of
 headroom. A unit of the same width at l 1.5 um gains another 30 mV of compliance for a row that is
-35 % longer. It stays the fallback if the start-up bench shows the tail leaving saturation at the
+36 % longer. It stays the fallback if the start-up bench shows the tail leaving saturation at the
 bottom of the swing.
 
 The square law from the model's own V_th and gm reads 2 % above the simulated V(IREF) of the
