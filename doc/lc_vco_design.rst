@@ -152,6 +152,12 @@ V(IREF) of the cell is 4.3 mV above the model's. Of that, 3.5 mV is the drop alo
 from the reference at the centre of the row to the ring (probed at tt). The ratio is 0.3 % above
 the model's, probably because the output units nearer the ring see less of that drop.
 
+The same bench gives the capacitance at IOUT at 9.8 GHz, twice the top of the high band, with
+IOUT at 0.45 V. It is 102.2 fF at tt, 103.7 fF at ss and 100.7 fF at ff. The kit's devices alone
+give 77.0, 78.1 and 75.9 fF, and the extraction adds 23.7 fF of wiring on IOUT (14.0 fF of it to
+IREF, which the reference's gates hold at AC ground), so the cell is within 2 % of the sum. This
+capacitance sits on the pair's common source beside the pair's own.
+
 tail_mirror is 56.36 x 15.17 um (855.0 um2), and tail_mirror_small (1:2, 2 fingers of 2 x 0.5 um a
 unit) is 10.96 x 12.17 um (133.4 um2), as ``python -m osstank.build`` prints. The centroid check
 (``checks/centroid.py build/gds/tail_mirror.gds --match IREF:IREF,VSS --match IREF:IOUT,VSS

@@ -1,4 +1,6 @@
 # Tail mirror bench on the extracted cell, against the kit's model and the sizing study
+import re
+
 import pytest
 
 from benches import CORNERS, bench_figures
@@ -16,8 +18,41 @@ STUDY = {
 
 
 @pytest.fixture(scope="module")
-def figures(tmp_path_factory):
-    return bench_figures("tail_mirror", tmp_path_factory.mktemp("tail_mirror"))
+def run_folder(tmp_path_factory):
+    return tmp_path_factory.mktemp("tail_mirror")
+
+
+@pytest.fixture(scope="module")
+def figures(run_folder):
+    return bench_figures("tail_mirror", run_folder)
+
+
+def net_of(node):
+    # Name the net of an extracted node, whose other pieces are NET__*
+    return re.sub(r"__.*$", "", node).upper()
+
+
+def wiring_ff(netlist_text, net):
+    # Sum the extracted capacitors from the pieces of one net to any other net
+    total = 0.0
+    found = 0
+    for line in netlist_text.splitlines():
+        fields = line.split()
+        if not fields or not fields[0].upper().startswith("C"):
+            continue
+        if len(fields) < 4:
+            raise ValueError(f"capacitor line '{line}' has no value")
+        nets = [net_of(node) for node in fields[1:3]]
+        if nets.count(net) != 1:
+            continue
+        try:
+            total += float(fields[3]) * 1e15
+        except ValueError:
+            raise ValueError(f"capacitor line '{line}' has the value {fields[3]}") from None
+        found += 1
+    if not found:
+        raise ValueError(f"no extracted capacitor on {net}")
+    return total
 
 
 def _ratio(name, value, hand):
@@ -63,3 +98,31 @@ def test_output_stays_in_saturation_at_the_pair_source(figures, corner):
     assert values["compliance_v"] < 0.45
     assert values["compliance_v"] == pytest.approx(STUDY[corner][2], abs=0.01)
     assert values["ratio_045"] >= 0.95 * values["ratio_06"]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_output_capacitance_is_the_model_plus_the_wiring(figures, run_folder, corner):
+    # IREF is an AC ground at 9.8 GHz behind the gates of nine units, so all of IOUT's wiring counts
+    values = figures[corner]
+    netlist = run_folder / "tail_mirror" / "spec" / "tail_mirror" / corner / "cells.spice"
+    wiring = wiring_ff(netlist.read_text(), "IOUT")
+    hand = values["c_iout_model_9g8_ff"] + wiring
+    print(f"{corner}: IOUT wiring {wiring:.2f} fF")
+    assert 0.95 <= _ratio(f"{corner} C at IOUT at 9.8 GHz", values["c_iout_9g8_ff"], hand) <= 1.05
+
+
+def test_wiring_sum_reads_both_ends_and_skips_other_nets():
+    text = "\n".join(["* deck", "Cw0 IOUT__a1 IREF 1e-15", "Cw1 VSS IOUT__b 2e-15", "Cw2 IREF VSS 4e-15",
+                      "Cw3 IOUTX VSS 8e-15", "Cw4 IOUT IOUT__c 16e-15", "R1 IOUT VSS 5"])
+    assert wiring_ff(text, "IOUT") == pytest.approx(3.0)
+    assert wiring_ff(text, "IREF") == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("* deck\nR1 IOUT VSS 5", "no extracted capacitor on IOUT"),
+    ("Cw0 IOUT VSS 1f5", "has the value 1f5"),
+    ("Cw0 IOUT VSS", "has no value"),
+])
+def test_wiring_sum_refuses_a_missing_or_garbled_capacitor(text, message):
+    with pytest.raises(ValueError, match=message):
+        wiring_ff(text, "IOUT")

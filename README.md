@@ -53,7 +53,7 @@ holds every figure to a hand calculation from the kit's data.
 | rppd.sp | DC resistance of both rppd arrays, and the capacitance of rppd_array to VSS at 2.4 GHz |
 | mos_cap.sp | C and series resistance of mos_cap_array at 2.4 and 4.9 GHz with GATE 1.2 V below TAP and at TAP, each term of the added series resistor, a sectioned ladder of one finger, and the n-well junction at 1.2 V |
 | switch.sp | band_switch at the switch's real bias (switch nodes at VSS when on, at VDD when off): R_on at 2.4 and 4.9 GHz against the kit's model alone, each blocking capacitor's C in both states, the node capacitance to ground and the capacitance across the off switch, the switch node's DC voltage lifted by gate leakage, with the capacitors' channel and poly resistance added outside each tap |
-| tail_mirror.sp | tail_mirror with 0.325 mA into IREF: IOUT over IREF at V(IOUT) 0.6 V, V(IREF), the compliance (the lowest V(IOUT) with IOUT within 5 % of its value at 0.6 V) and r_out at 0.45 V, beside the kit's devices alone at the drawn sizes |
+| tail_mirror.sp | tail_mirror with 0.325 mA into IREF: IOUT over IREF at V(IOUT) 0.6 V, V(IREF), the compliance (the lowest V(IOUT) with IOUT within 5 % of its value at 0.6 V) r_out at 0.45 V and the capacitance at IOUT at 9.8 GHz, beside the kit's devices alone at the drawn sizes |
 
 ## Set-up
 
