@@ -38,8 +38,8 @@ CELLS = {
         capacitor=mos_cap_array.MosCapArrayParams(capacitance_pf=1.5, gate_l_um=0.5, finger_w_um=5.0,
                                                   fingers_per_row=25),
         resistor=rppd_array.RppdArrayParams(target_kohm=4.0, w_um=0.5, units=3))),
-    # Tail mirror 1:8 for 2.6 mA out of 0.325 mA in; l 1 um keeps the output in saturation down to
-    # 0.39 V at ss (studies/tail_mirror)
+    # Tail mirror 1:8 for 2.6 mA out of 0.325 mA in, at l 1 um so that the output stays in
+    # saturation down to 0.39 V at ss (studies/tail_mirror)
     "tail_mirror": (tail_mirror, tail_mirror.TailMirrorParams(
         finger_w_um=5.0, fingers_per_unit=4, finger_l_um=1.0, ratio=8, dummies_per_side=1)),
     "tail_mirror_small": (tail_mirror, tail_mirror.TailMirrorParams(

@@ -37,8 +37,7 @@ def hand_pitch_um(params):
 def first_cut():
     # Write the first cut where make gds puts it, so the check reads the cell that signoff judges
     print("building tail_mirror into build/gds")
-    result = build.build_cell("tail_mirror", gds_folder=ROOT / "build" / "gds", tech=TECH)
-    return result
+    return build.build_cell("tail_mirror", gds_folder=ROOT / "build" / "gds", tech=TECH)
 
 
 @pytest.fixture(scope="module")

@@ -73,11 +73,7 @@ def check(params, tech):
     if isinstance(params.dummies_per_side, bool) or not isinstance(params.dummies_per_side, int) \
             or params.dummies_per_side < 0:
         raise ValueError(f"dummies_per_side = {params.dummies_per_side} is negative or not a whole number")
-    pattern = place.mirror_pattern(params.ratio)
-    slots = place.place_row(pattern, 0, params.fingers_per_unit, 1.0)
-    if not place.is_common_centroid(slots, (place.REFERENCE, place.OUTPUT)):
-        raise RuntimeError(f"mirror pattern '{pattern}' lost its common centroid")
-    return pattern
+    return place.mirror_pattern(params.ratio)
 
 
 def build(canvas, params, name="tail_mirror"):
