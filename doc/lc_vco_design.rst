@@ -149,8 +149,10 @@ point, which reads high as the reference nears moderate inversion.
      - 0.390
 
 V(IREF) of the cell is 4.3 mV above the model's. Of that, 3.5 mV is the drop along the VSS rail
-from the reference at the centre of the row to the ring (probed at tt). The ratio is 0.3 % above
-the model's, probably because the output units nearer the ring see less of that drop.
+from the reference at the centre of the row to the ring. That figure comes from a single run at tt
+of the bench's run.sp with v() printed at the reference's extracted source nodes, which the bench
+itself does not print. The ratio is 0.3 % above the model's, probably because the output units
+nearer the ring see less of that drop.
 
 The same bench gives the capacitance at IOUT at 9.8 GHz, twice the top of the high band, with
 IOUT at 0.45 V. It is 102.2 fF at tt, 103.7 fF at ss and 100.7 fF at ff. The kit's devices alone
