@@ -1,0 +1,325 @@
+# Inversion-mode sg13_lv_pmos varactor pair
+import math
+from dataclasses import dataclass
+from fractions import Fraction
+
+import klayout.db as db
+
+from .. import pcells
+from ..built import finish
+from ..geometry import Box, dbu
+from ..netlist import header, um
+from ..values import positive, whole
+
+PORTS = ("GP", "GN", "VTUNE", "VDD")
+MODEL = "sg13_lv_pmos"
+GATE_NETS = {"A": "GP", "B": "GN"}
+SWAP = {"A": "B", "B": "A"}
+
+# Longest finger whose gate may be contacted at one end only
+ONE_END_MAX_W_UM = 5.0
+
+# Wiring sizes in um, above the kit's minimums
+COLUMN_W = 0.29
+RAIL_H = 0.4
+BAR_W = 0.5
+SPINE_MAX_W = 1.0
+VIA2_SPINE_MIN_W = 0.29
+
+
+@dataclass(frozen=True)
+class VaractorArrayParams:
+    finger_w_um: float = 2.0
+    gate_l_um: float = 0.3
+    fingers_per_half: int = 76
+    fingers_per_row: int = 38
+    dummies: int = 2
+    pattern: str = "ABBA"
+
+    @property
+    def rows(self):
+        return 2 * self.fingers_per_half // self.fingers_per_row
+
+    @property
+    def half_w_um(self):
+        return round(self.finger_w_um * self.fingers_per_half, 6)
+
+    @property
+    def dummy_fingers(self):
+        return 2 * self.dummies * self.rows
+
+    @property
+    def gate_area_um2(self):
+        return round(self.fingers_per_half * self.finger_w_um * self.gate_l_um, 6)
+
+
+def _on_step(value, step):
+    return abs(value / step - round(value / step)) < 1e-6
+
+
+def columns(params):
+    # Fill each pair of rows with the pattern; every other pair takes it with A and B swapped
+    base = params.pattern
+    repeated = (base * math.ceil(params.fingers_per_row / len(base)))[:params.fingers_per_row]
+    pairs = []
+    for pair in range(params.rows // 2):
+        pairs.append(repeated if pair % 2 == 0 else "".join(SWAP[letter] for letter in repeated))
+    return pairs
+
+
+def centroids(params):
+    # Give each half's centroid in finger pitches and rows, both rows of a pair sharing the column's half
+    sums = {"A": [Fraction(0), Fraction(0), 0], "B": [Fraction(0), Fraction(0), 0]}
+    for pair, sequence in enumerate(columns(params)):
+        for index, half in enumerate(sequence):
+            for row in (2 * pair, 2 * pair + 1):
+                total = sums[half]
+                total[0] += index
+                total[1] += row
+                total[2] += 1
+    return {half: (x / count, y / count) for half, (x, y, count) in sums.items()}
+
+
+def check(params, tech):
+    # Refuse what cannot be drawn, naming the parameter and the rule
+    positive("finger_w_um", params.finger_w_um)
+    positive("gate_l_um", params.gate_l_um)
+    whole("fingers_per_half", params.fingers_per_half)
+    whole("fingers_per_row", params.fingers_per_row, least=2)
+    whole("dummies", params.dummies, least=0)
+    l, w = params.gate_l_um, params.finger_w_um
+    min_l, max_l = tech.device_um("pmos_minL"), tech.device_um("pmos_maxL")
+    min_w = tech.device_um("pmos_minW")
+    contact_w = tech.rule("Cnt_a") + 2 * tech.rule("Cnt_c")
+    if l < min_l - 1e-9:
+        raise ValueError(f"gate_l_um = {l} is below the PDK minimum of {min_l} um (pmos_minL)")
+    if l > max_l + 1e-9:
+        raise ValueError(f"gate_l_um = {l} is above the PCell maximum of {max_l} um (pmos_maxL)")
+    if w < min_w - 1e-9:
+        raise ValueError(f"finger_w_um = {w} is below the PDK minimum of {min_w} um (pmos_minW)")
+    if w < contact_w - 1e-9:
+        raise ValueError(
+            f"finger_w_um = {w} is below {contact_w:.2f} um, the narrowest diffusion that holds a "
+            f"source or drain contact (Cnt_a + 2 Cnt_c)")
+    if w > ONE_END_MAX_W_UM + 1e-9:
+        raise ValueError(
+            f"finger_w_um = {w} is above {ONE_END_MAX_W_UM} um: each gate is contacted at one end only, and its "
+            f"poly adds R_poly W_f^2 / (3 A) to the series resistance")
+    for name in ("gate_l_um", "finger_w_um"):
+        if not _on_step(getattr(params, name), 0.01):
+            raise ValueError(f"{name} = {getattr(params, name)} is not a multiple of 0.01 um (PCell contact placement)")
+
+    # Keep rows in mirrored pairs and each PCell within its finger limit
+    if (2 * params.fingers_per_half) % (2 * params.fingers_per_row):
+        raise ValueError(
+            f"fingers_per_row = {params.fingers_per_row} does not fill whole pairs of rows with "
+            f"2 x {params.fingers_per_half} fingers (rows come in mirrored pairs)")
+    most = int(tech.defaults["pmos_maxNG"])
+    if params.fingers_per_row + 2 * params.dummies > most:
+        raise ValueError(
+            f"fingers_per_row = {params.fingers_per_row} with {params.dummies} dummies a side exceeds "
+            f"{most} gates in one PCell (pmos_maxNG)")
+
+    # Need one common centroid of the two halves
+    if not params.pattern or set(params.pattern) != {"A", "B"}:
+        raise ValueError(f"pattern = '{params.pattern}' must hold exactly the halves A and B")
+    counts = {half: sum(sequence.count(half) for sequence in columns(params)) for half in "AB"}
+    if counts["A"] != counts["B"]:
+        raise ValueError(f"pattern = '{params.pattern}' gives the halves unequal columns {counts}")
+    found = centroids(params)
+    if found["A"] != found["B"]:
+        raise ValueError(
+            f"pattern = '{params.pattern}' with fingers_per_row = {params.fingers_per_row} does not give "
+            f"A and B a common centroid (A at {tuple(map(float, found['A']))}, B at {tuple(map(float, found['B']))})")
+
+    # Leave room for the spines' Via2 between their neighbours
+    if spine_width_um(params, tech) < VIA2_SPINE_MIN_W - 1e-9:
+        raise ValueError(
+            f"fingers_per_row = {params.fingers_per_row} leaves spines narrower than {VIA2_SPINE_MIN_W} um, "
+            f"too narrow for Via2 (Vn_a + 2 x 0.05 um) with Metal3 space Mn_b between six spines")
+
+
+def finger_pitch_um(params, tech):
+    return round(params.gate_l_um + 2 * tech.rule("Cnt_f") + tech.rule("Cnt_a"), 6)
+
+
+def spine_width_um(params, tech):
+    pitch = (params.fingers_per_row - 1) * finger_pitch_um(params, tech) / 6
+    return min(SPINE_MAX_W, _snap_down(tech, pitch - tech.rule("Mn_b") - 0.01))
+
+
+def _snap_up(tech, value_um):
+    return round(math.ceil(value_um / tech.grid_um - 1e-6) * tech.grid_um, 6)
+
+
+def _snap_down(tech, value_um):
+    return round(math.floor(value_um / tech.grid_um + 1e-6) * tech.grid_um, 6)
+
+
+def build(canvas, params, name="varactor_array"):
+    tech = canvas.tech
+    check(params, tech)
+    cell = canvas.layout.create_cell(name)
+    w, l = params.finger_w_um, params.gate_l_um
+    total = params.fingers_per_row + 2 * params.dummies
+    row_cell = pcells.pmos(canvas, w, l, total)
+
+    # Measure columns, gates and implant from the PCell itself
+    metal = pcells.shapes_um(canvas, row_cell, "Metal1")
+    gates = pcells.shapes_um(canvas, row_cell, "GatPoly")
+    activ = pcells.shapes_um(canvas, row_cell, "Activ")
+    implant = pcells.shapes_um(canvas, row_cell, "pSD")
+    if len(metal) != total + 1 or len(gates) != total or len(activ) != 1 or len(implant) != 1:
+        raise RuntimeError(f"pmos PCell gave {len(metal)} columns and {len(gates)} gates for ng={total}")
+    activ, implant = activ[0], implant[0]
+    if abs(activ.x1) > 1e-9 or abs(activ.y1) > 1e-9:
+        raise RuntimeError(f"pmos PCell diffusion does not start at the origin: {activ}")
+    pitch = round(metal[1].center[0] - metal[0].center[0], 6)
+    if abs(pitch - finger_pitch_um(params, tech)) > 1e-6:
+        raise RuntimeError(f"pmos PCell finger pitch {pitch} um differs from l + 2 Cnt_f + Cnt_a")
+    row_x2 = activ.x2
+    endcap = round(activ.y1 - gates[0].y1, 6)
+    implant_over = round(activ.y1 - implant.y1, 6)
+
+    # Size the gaps from the kit's rules
+    cont, poly_enclosure = tech.rule("Cnt_a"), tech.rule("Cnt_d")
+    tap_w = max(tech.rule("NBL_a"), tech.device_um("ntap1_minLW"))
+    tap_gap = _snap_up(tech, max(endcap + tech.rule("Gat_d"), implant_over + tech.rule("pSD_d1"), tech.rule("Act_b")))
+    rail_clear = _snap_up(tech, max(tech.rule("M1_b"), tech.rule("Mn_b"), tech.rule("Cnt_e") - (RAIL_H - cont) / 2))
+    rail_space = _snap_up(tech, max(tech.rule("M1_b"), tech.rule("Mn_b")))
+    gate_gap = round(2 * rail_clear + 2 * RAIL_H + rail_space, 6)
+
+    # Stack the pairs: tap strip, row, GP and GN rails, mirrored row, tap strip, ...
+    tap_rails, gaps, row_y = [], [], []
+    y = 0.0
+    for _ in range(params.rows // 2):
+        tap_rails.append((y, round(y + tap_w, 6)))
+        lower = round(y + tap_w + tap_gap, 6)
+        upper = round(lower + w + gate_gap, 6)
+        row_y += [lower, upper]
+        gaps.append((round(lower + w, 6), upper))
+        y = round(upper + w + tap_gap, 6)
+    tap_rails.append((y, round(y + tap_w, 6)))
+
+    # Place one PCell a row
+    for y_row in row_y:
+        cell.insert(db.CellInstArray(row_cell.cell_index(), db.Trans(0, dbu(y_row))))
+
+    # Strap every diffusion column onto a Metal2 bar over its row (VTUNE)
+    column_x = [metal[0].center[0] + index * pitch for index in range(total + 1)]
+    half_column = COLUMN_W / 2
+    tune_straps = []
+    for y_row in row_y:
+        for x in column_x:
+            strap = canvas.rect(cell, "Metal1", Box(x - half_column, y_row, x + half_column, round(y_row + w, 6)))
+            canvas.cut_array(cell, "Via1", strap.grown(-0.05))
+        tune_straps.append(canvas.rect(
+            cell, "Metal2", Box(column_x[0] - half_column, y_row, column_x[-1] + half_column, round(y_row + w, 6))))
+
+    # Take each column's gates across the gap to its own rail, dummies to the GP rail's height
+    gate_x = [round(gates[0].center[0] + index * pitch, 6) for index in range(total)]
+    half_pad = max(l, cont + 2 * poly_enclosure) / 2
+    active = gate_x[params.dummies:params.dummies + params.fingers_per_row]
+    m1_endcap = tech.rule("M1_c1")
+    rails = {"GP": [], "GN": []}
+    dummy_stubs = []
+    for pair, (low, high) in enumerate(gaps):
+        rail_y = {"GP": round(low + rail_clear, 6), "GN": round(low + rail_clear + RAIL_H + rail_space, 6)}
+        sequence = "D" * params.dummies + columns(params)[pair] + "D" * params.dummies
+        for x, half in zip(gate_x, sequence):
+            net = "GP" if half == "D" else GATE_NETS[half]
+            contact_y = rail_y[net] + (RAIL_H - cont) / 2
+            contact = Box(x - cont / 2, contact_y, x + cont / 2, contact_y + cont)
+            canvas.rect(cell, "GatPoly", Box(x - l / 2, low, x + l / 2, high))
+            canvas.rect(cell, "GatPoly", Box(x - half_pad, contact.y1 - poly_enclosure,
+                                             x + half_pad, contact.y2 + poly_enclosure))
+            canvas.rect(cell, "Cont", contact)
+        for net, y1 in rail_y.items():
+            rail = Box(active[0] - cont / 2 - m1_endcap, y1, active[-1] + cont / 2 + m1_endcap, round(y1 + RAIL_H, 6))
+            canvas.rect(cell, "Metal1", rail)
+            canvas.rect(cell, "Metal2", rail)
+            canvas.cut_array(cell, "Via1", rail.grown(-0.05, -0.05))
+            rails[net].append(rail)
+        if params.dummies:
+            y1 = rail_y["GP"]
+            dummy_stubs.append((y1, round(y1 + RAIL_H, 6)))
+
+        # Keep the gap p-type, merged with the rows' implant
+        canvas.rect(cell, "pSD", Box(implant.x1, low, row_x2 - activ.x2 + implant.x2, high))
+
+    # Tie the well with an n+ strip between each pair of rows
+    strip = pcells.ntap1(canvas, row_x2, tap_w)
+    for low, _ in tap_rails:
+        cell.insert(db.CellInstArray(strip.cell_index(), db.Trans(0, dbu(low))))
+
+    # Join the strips and the dummy gates to a Metal1 bar outside each end of the rows (VDD)
+    bar_space = max(tech.rule("M1_b"), tech.rule("M1_e"))
+    left_x2 = _snap_down(tech, column_x[0] - half_column - bar_space)
+    right_x1 = _snap_up(tech, column_x[-1] + half_column + bar_space)
+    bars = [Box(round(left_x2 - BAR_W, 6), tap_rails[0][0], left_x2, tap_rails[-1][1]),
+            Box(right_x1, tap_rails[0][0], round(right_x1 + BAR_W, 6), tap_rails[-1][1])]
+    for bar in bars:
+        canvas.rect(cell, "Metal1", bar)
+    for low, high in tap_rails:
+        canvas.rect(cell, "Metal1", Box(bars[0].x1, low, bars[1].x2, high))
+    if params.dummies:
+        inner_left = gate_x[params.dummies - 1] + cont / 2 + m1_endcap
+        inner_right = gate_x[-params.dummies] - cont / 2 - m1_endcap
+        for y1, y2 in dummy_stubs:
+            canvas.rect(cell, "Metal1", Box(bars[0].x1, y1, inner_left, y2))
+            canvas.rect(cell, "Metal1", Box(inner_right, y1, bars[1].x2, y2))
+
+    # Cover rows and strips with one n-well
+    margin = tech.rule("NW_c")
+    well = Box(activ.x1 - margin, tap_rails[0][0] - margin, row_x2 + margin, tap_rails[-1][1] + margin)
+    canvas.rect(cell, "NWell", well)
+
+    # Run six Metal3 spines across the rows, mirrored about the centre: GP, VTUNE, GN, GN, VTUNE, GP
+    spine_w = spine_width_um(params, tech)
+    span = (active[0], active[-1])
+    order = ("GP", "VTUNE", "GN", "GN", "VTUNE", "GP")
+    spines = {"GP": [], "GN": [], "VTUNE": []}
+    bottom, top = tap_rails[0][0], tap_rails[-1][1]
+    for index, net in enumerate(order):
+        centre = span[0] + (span[1] - span[0]) * (2 * index + 1) / 12
+        x1 = _snap_down(tech, centre - spine_w / 2)
+        spine = canvas.rect(cell, "Metal3", Box(x1, bottom, round(x1 + spine_w, 6), top))
+        spines[net].append(spine)
+        lands = tune_straps if net == "VTUNE" else rails[net]
+        for land in lands:
+            canvas.cut_array(cell, "Via2", Box(spine.x1, land.y1, spine.x2, land.y2).grown(-0.05))
+
+    # Label each port on its first spine or bar
+    ports = [canvas.label(cell, "Metal3", net, spines[net][0]) for net in ("GP", "GN", "VTUNE")]
+    ports.append(canvas.label(cell, "Metal1", "VDD", bars[0]))
+
+    # Measure the merged n-well and the gate area of each half
+    nwell = db.Region(cell.begin_shapes_rec(canvas.index("NWell"))).merged()
+    figures = {
+        "gate_area_um2": params.gate_area_um2,
+        "fingers_per_half": params.fingers_per_half,
+        "dummy_fingers": params.dummy_fingers,
+        "rows": params.rows,
+        "nwell_area_um2": round(nwell.area() * canvas.layout.dbu ** 2, 4),
+        "nwell_edge_um": round(nwell.perimeter() * canvas.layout.dbu, 4),
+        "nwell_pieces": nwell.count(),
+    }
+    return finish(cell, ports, figures=figures)
+
+
+def netlist_lines(cell, params, tech):
+    check(params, tech)
+    lines = header(cell, params)
+    lines.append(f".subckt {cell} {' '.join(PORTS)}")
+
+    # Write one instance a half; source and drain on VTUNE, the well on VDD
+    for half, gate in GATE_NETS.items():
+        lines.append(f"XM{half} VTUNE {gate} VTUNE VDD {MODEL} "
+                     f"w={um(params.half_w_um)} l={um(params.gate_l_um)} ng={params.fingers_per_half}")
+
+    # Hold the dummies off with their gates on VDD
+    if params.dummies:
+        lines.append(f"XMD VTUNE VDD VTUNE VDD {MODEL} w={um(params.finger_w_um * params.dummy_fingers)} "
+                     f"l={um(params.gate_l_um)} ng={params.dummy_fingers}")
+    lines.append(".ends")
+    return lines
