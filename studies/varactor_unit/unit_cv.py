@@ -41,6 +41,9 @@ GRID = {
 }
 NARROW = ({"gate_l_um": (0.13,), "vbias_v": (0.0, 0.2), "finger_w_um": (1.0, 2.0, 3.0)},
           {"gate_l_um": (0.25, 0.3, 0.35), "vbias_v": (0.2,), "finger_w_um": (2.0,)})
+# Size taken for varactor_array: l, finger w, VBIAS and fingers per half
+CHOSEN = {"l": 0.3, "w": 2.0, "vbias": 0.2, "fingers": 76}
+
 LINE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$")
 NAMES = ("vtune", "gate_v", "r_sq_ohm", "c_2g4_ff", "c_4g9_ff", "c_sd_4g9_ff", "q_model_2g4", "q_model_4g9")
 
@@ -103,12 +106,12 @@ def parse(log, source):
     return rows
 
 
-def summarize(case, rows, poly_ohm_sq, contact_ohm):
+def summarize(case, rows, poly_ohm_sq, contact_ohm, fingers=None):
     corner, l, vbias, w = case
     low, high = rows[0], rows[-1]
     c_values = [row["c_4g9_ff"] for row in rows]
     rising = all(b > a for a, b in zip(c_values, c_values[1:]))
-    fingers = math.ceil(CMAX_TARGET_PF * 1000 / high["c_4g9_ff"] - 1e-9)
+    fingers = fingers or math.ceil(CMAX_TARGET_PF * 1000 / high["c_4g9_ff"] - 1e-9)
 
     # Add the channel, poly and contact terms by hand; the quasi-static model holds none of them
     channel = high["r_sq_ohm"] * l / (12 * w)
@@ -123,7 +126,12 @@ def summarize(case, rows, poly_ohm_sq, contact_ohm):
     # Refer the loss to the tank: each side's varactor behind its coupling capacitor, the two sides in series
     c_eff = 1 / (1 / c_max + 1 / (COUPLING_PF * 1e-12))
     loss_ms = omega ** 2 * c_eff ** 2 * series_ohm / 2 * 1e3
+    c_min = fingers * low["c_4g9_ff"] * 1e-15
+    c_eff_min = 1 / (1 / c_min + 1 / (COUPLING_PF * 1e-12))
     return {
+        "half_min_pf": c_min * 1e12, "half_max_pf": c_max * 1e12, "q_2g4": 1 / (1 / high["q_model_2g4"] + 2 * math.pi * 2.4e9 * c_max * finger_ohm / fingers),
+        "series_ohm": series_ohm, "diff_min_pf": c_eff_min / 2 * 1e12, "diff_max_pf": c_eff / 2 * 1e12,
+        "min_step_ff": min(b - a for a, b in zip(c_values, c_values[1:])),
         "corner": corner, "l": l, "vbias": vbias, "w": w,
         "c_min": low["c_4g9_ff"], "c_max": high["c_4g9_ff"], "ratio": high["c_4g9_ff"] / low["c_4g9_ff"],
         "rising": rising, "r_sq": high["r_sq_ohm"], "fingers": fingers, "channel": channel, "poly": poly,
@@ -141,6 +149,27 @@ def table(results):
             f"| {r['corner']} | {r['l']:.2f} | {r['w']:.0f} | {r['vbias']:.1f} | {r['c_min']:.3f} | {r['c_max']:.3f} "
             f"| {r['ratio']:.3f} | {'yes' if r['rising'] else 'no'} | {r['r_sq'] / 1e3:.2f} | {r['fingers']} "
             f"| {r['q']:.1f} | {r['loss_ms']:.3f} | {r['v_peak']:.2f} |")
+    return lines
+
+
+def chosen(results, poly_ohm_sq, contact_ohm):
+    # Give the taken size per half, and the differential capacitance it adds behind the coupling capacitor
+    lines = [f"Taken: l {CHOSEN['l']} um, finger w {CHOSEN['w']} um, VBIAS {CHOSEN['vbias']} V, "
+             f"{CHOSEN['fingers']} fingers a half",
+             "",
+             "| corner | Cmin a half (pF) | Cmax a half (pF) | series R at Cmax (ohm) | Q at 2.4 GHz | Q at 4.9 GHz "
+             "| loss at 4.9 GHz (mS) | differential C (pF) | least step of C (fF a finger) |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        found = [r for r in results if (r["corner"], r["l"], r["w"], r["vbias"])
+                 == (corner, CHOSEN["l"], CHOSEN["w"], CHOSEN["vbias"])]
+        if len(found) != 1:
+            raise RuntimeError(f"the taken size has {len(found)} runs at {corner}")
+        r = summarize((corner, CHOSEN["l"], CHOSEN["vbias"], CHOSEN["w"]), found[0]["rows"], poly_ohm_sq,
+                      contact_ohm, CHOSEN["fingers"])
+        lines.append(f"| {corner} | {r['half_min_pf']:.4f} | {r['half_max_pf']:.4f} | {r['series_ohm']:.3f} "
+                     f"| {r['q_2g4']:.1f} | {r['q']:.1f} | {r['loss_ms']:.3f} "
+                     f"| {r['diff_min_pf']:.4f} to {r['diff_max_pf']:.4f} | {r['min_step_ff']:.4f} |")
     return lines
 
 
@@ -164,7 +193,7 @@ def main(argv=None):
     results = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(args.jobs, 2))) as pool:
         for case, rows in pool.map(run_one, cases):
-            results.append(summarize(case, rows, poly_ohm_sq, contact_ohm))
+            results.append(dict(summarize(case, rows, poly_ohm_sq, contact_ohm), rows=rows))
             r = results[-1]
             print(f"{r['corner']} l={r['l']} w={r['w']} vbias={r['vbias']}: c_min_ff = {r['c_min']:.3f}, "
                   f"c_max_ff = {r['c_max']:.3f}, q_4g9 = {r['q']:.1f}, rising = {r['rising']}", flush=True)
@@ -176,7 +205,7 @@ def main(argv=None):
             f"# R_poly {poly_ohm_sq} ohm/sq and R_contact {contact_ohm} ohm from {data.path.name}",
             f"# Q and loss are for one half sized to {CMAX_TARGET_PF} pF behind {COUPLING_PF} pF, "
             f"with {SWING_PEAK_V} V peak on the gate; the kit limit on V_GS is {V_LIMIT} V"]
-    out.write_text("\n".join(head + table(results)) + "\n")
+    out.write_text("\n".join(head + table(results) + [""] + chosen(results, poly_ohm_sq, contact_ohm)) + "\n")
     print(f"wrote {out.relative_to(ROOT)}")
     return 0
 
