@@ -45,7 +45,8 @@ NARROW = ({"gate_l_um": (0.13,), "vbias_v": (0.0, 0.2), "finger_w_um": (1.0, 2.0
 CHOSEN = {"l": 0.3, "w": 2.0, "vbias": 0.2, "fingers": 76}
 
 LINE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$")
-NAMES = ("vtune", "gate_v", "r_sq_ohm", "c_2g4_ff", "c_4g9_ff", "c_sd_4g9_ff", "q_model_2g4", "q_model_4g9")
+NAMES = ("vtune", "gate_v", "r_sq_ohm", "c_2g4_ff", "c_4g9_ff", "c_sd_4g9_ff", "q_model_2g4", "q_model_4g9",
+         "rs_4g9_ohm")
 
 
 def pdk_ngspice():
@@ -58,10 +59,10 @@ def pdk_ngspice():
     return folder
 
 
-def run_one(case):
+def run_one(case, rfmode=0):
     # Run the deck in its own folder with one thread
     corner, l, vbias, w = case
-    folder = RUNS / f"{corner}_l{l}_w{w}_vb{vbias}"
+    folder = RUNS / f"{corner}_l{l}_w{w}_vb{vbias}_rf{rfmode}"
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
@@ -70,7 +71,7 @@ def run_one(case):
     shutil.copy(HERE / "unit_cv.sp", folder / "unit_cv.sp")
     (folder / "run.inc").write_text(
         f".lib {kit}/models/cornerMOSlv.lib {CORNERS[corner]}\n.temp {TEMP_C}\n"
-        f".param vdd={VDD} vbias={vbias} wf={w} lg={l} rbias={RBIAS_OHM:g}\n")
+        f".param vdd={VDD} vbias={vbias} wf={w} lg={l} rbias={RBIAS_OHM:g} rfmode={rfmode}\n")
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     run = subprocess.run(["ngspice", "-b", "unit_cv.sp", "-o", "run.log"], cwd=folder, env=env,
                          capture_output=True, text=True)
@@ -130,7 +131,7 @@ def summarize(case, rows, poly_ohm_sq, contact_ohm, fingers=None):
     c_eff_min = 1 / (1 / c_min + 1 / (COUPLING_PF * 1e-12))
     return {
         "half_min_pf": c_min * 1e12, "half_max_pf": c_max * 1e12, "q_2g4": 1 / (1 / high["q_model_2g4"] + 2 * math.pi * 2.4e9 * c_max * finger_ohm / fingers),
-        "series_ohm": series_ohm, "diff_min_pf": c_eff_min / 2 * 1e12, "diff_max_pf": c_eff / 2 * 1e12,
+        "series_ohm": series_ohm, "finger_ohm": finger_ohm, "rf_ohm": high["rs_4g9_ohm"], "c_finger": high["c_4g9_ff"], "diff_min_pf": c_eff_min / 2 * 1e12, "diff_max_pf": c_eff / 2 * 1e12,
         "min_step_ff": min(b - a for a, b in zip(c_values, c_values[1:])),
         "corner": corner, "l": l, "vbias": vbias, "w": w,
         "c_min": low["c_4g9_ff"], "c_max": high["c_4g9_ff"], "ratio": high["c_4g9_ff"] / low["c_4g9_ff"],
@@ -152,7 +153,7 @@ def table(results):
     return lines
 
 
-def chosen(results, poly_ohm_sq, contact_ohm):
+def chosen(results, poly_ohm_sq, contact_ohm, rf_rows):
     # Give the taken size per half, and the differential capacitance it adds behind the coupling capacitor
     lines = [f"Taken: l {CHOSEN['l']} um, finger w {CHOSEN['w']} um, VBIAS {CHOSEN['vbias']} V, "
              f"{CHOSEN['fingers']} fingers a half",
@@ -170,6 +171,20 @@ def chosen(results, poly_ohm_sq, contact_ohm):
         lines.append(f"| {corner} | {r['half_min_pf']:.4f} | {r['half_max_pf']:.4f} | {r['series_ohm']:.3f} "
                      f"| {r['q_2g4']:.1f} | {r['q']:.1f} | {r['loss_ms']:.3f} "
                      f"| {r['diff_min_pf']:.4f} to {r['diff_max_pf']:.4f} | {r['min_step_ff']:.4f} |")
+
+    # Compare the hand series terms with the kit's rfmode 1 (non-quasi-static channel and gate network) on one finger
+    lines += ["", "Second method: one finger at VTUNE 1.2 V with rfmode 1, against the hand terms on the rfmode 0 finger",
+              "", "| corner | hand R a finger (ohm) | hand C a finger (fF) | hand Q | rfmode 1 R (ohm) | rfmode 1 C (fF) "
+              "| rfmode 1 Q |", "|---|---|---|---|---|---|---|"]
+    omega = 2 * math.pi * F_HI_HZ
+    for corner in CORNERS:
+        hand = [r for r in results if (r["corner"], r["l"], r["w"], r["vbias"])
+                == (corner, CHOSEN["l"], CHOSEN["w"], CHOSEN["vbias"])][0]
+        rf = rf_rows[corner][-1]
+        hand_q = 1 / (omega * hand["c_finger"] * 1e-15 * hand["finger_ohm"])
+        rf_q = 1 / (omega * rf["c_4g9_ff"] * 1e-15 * rf["rs_4g9_ohm"])
+        lines.append(f"| {corner} | {hand['finger_ohm']:.1f} | {hand['c_finger']:.3f} | {hand_q:.1f} "
+                     f"| {rf['rs_4g9_ohm']:.1f} | {rf['c_4g9_ff']:.3f} | {rf_q:.1f} |")
     return lines
 
 
@@ -205,7 +220,11 @@ def main(argv=None):
             f"# R_poly {poly_ohm_sq} ohm/sq and R_contact {contact_ohm} ohm from {data.path.name}",
             f"# Q and loss are for one half sized to {CMAX_TARGET_PF} pF behind {COUPLING_PF} pF, "
             f"with {SWING_PEAK_V} V peak on the gate; the kit limit on V_GS is {V_LIMIT} V"]
-    out.write_text("\n".join(head + table(results) + [""] + chosen(results, poly_ohm_sq, contact_ohm)) + "\n")
+    # Run the taken size once more with the kit's RF mode
+    rf_cases = [(corner, CHOSEN["l"], CHOSEN["vbias"], CHOSEN["w"]) for corner in CORNERS]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(args.jobs, 2))) as pool:
+        rf_rows = {case[0]: rows for case, rows in pool.map(lambda case: run_one(case, rfmode=1), rf_cases)}
+    out.write_text("\n".join(head + table(results) + [""] + chosen(results, poly_ohm_sq, contact_ohm, rf_rows)) + "\n")
     print(f"wrote {out.relative_to(ROOT)}")
     return 0
 

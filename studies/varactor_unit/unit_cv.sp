@@ -15,7 +15,7 @@ vbias bias 0 dc {vbias}
 rbias bias gate {rbias}
 vdrive drive 0 dc 0 ac 1
 cdrive drive gate {cdrive}
-xvar tune gate tune well sg13_lv_pmos w={wf*1e-6} l={lg*1e-6} ng=1
+xvar tune gate tune well sg13_lv_pmos w={wf*1e-6} l={lg*1e-6} ng=1 rfmode={rfmode}
 
 * Channel sheet resistance: a second finger at the same bias with 5 mV from source to drain
 vsqs sqsource 0 dc {vt}
@@ -57,6 +57,9 @@ while k le steps
   echo "c_sd_4g9_ff = $&c_sd_4g9"
   echo "q_model_2g4 = $&q_2g4"
   echo "q_model_4g9 = $&q_4g9"
+  let rs = real(1/y)
+  let rs_4g9 = rs[2]
+  echo "rs_4g9_ohm = $&rs_4g9"
   let k = k + 1
 end
 .endc
