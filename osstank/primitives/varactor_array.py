@@ -20,10 +20,15 @@ SWAP = {"A": "B", "B": "A"}
 ONE_END_MAX_W_UM = 5.0
 
 # Wiring sizes in um, above the kit's minimums
-COLUMN_W = 0.29
-RAIL_H = 0.4
+COLUMN_W = 0.21
+RAIL_H = 0.8
+
+# Keep the gate rails this far from each other and from the rows' straps; at the minimum spacing the
+# extracted cell held 26 fF from GP to GN and 25 fF from each gate to VTUNE, which cut its tuning ratio
+RAIL_SPACE = 0.6
+RAIL_CLEAR = 0.4
 BAR_W = 0.5
-SPINE_MAX_W = 1.0
+SPINE_MAX_W = 2.0
 VIA2_SPINE_MIN_W = 0.29
 
 
@@ -31,8 +36,8 @@ VIA2_SPINE_MIN_W = 0.29
 class VaractorArrayParams:
     finger_w_um: float = 2.0
     gate_l_um: float = 0.3
-    fingers_per_half: int = 76
-    fingers_per_row: int = 38
+    fingers_per_half: int = 84
+    fingers_per_row: int = 42
     dummies: int = 2
     pattern: str = "ABBA"
 
@@ -185,8 +190,8 @@ def build(canvas, params, name="varactor_array"):
     cont, poly_enclosure = tech.rule("Cnt_a"), tech.rule("Cnt_d")
     tap_w = max(tech.rule("NBL_a"), tech.device_um("ntap1_minLW"))
     tap_gap = _snap_up(tech, max(endcap + tech.rule("Gat_d"), implant_over + tech.rule("pSD_d1"), tech.rule("Act_b")))
-    rail_clear = _snap_up(tech, max(tech.rule("M1_b"), tech.rule("Mn_b"), tech.rule("Cnt_e") - (RAIL_H - cont) / 2))
-    rail_space = _snap_up(tech, max(tech.rule("M1_b"), tech.rule("Mn_b")))
+    rail_clear = _snap_up(tech, max(RAIL_CLEAR, tech.rule("M1_b"), tech.rule("Mn_b"), tech.rule("Cnt_e") - (RAIL_H - cont) / 2))
+    rail_space = _snap_up(tech, max(RAIL_SPACE, tech.rule("M1_b"), tech.rule("Mn_b")))
     gate_gap = round(2 * rail_clear + 2 * RAIL_H + rail_space, 6)
 
     # Stack the pairs: tap strip, row, GP and GN rails, mirrored row, tap strip, ...
@@ -212,15 +217,23 @@ def build(canvas, params, name="varactor_array"):
     for y_row in row_y:
         for x in column_x:
             strap = canvas.rect(cell, "Metal1", Box(x - half_column, y_row, x + half_column, round(y_row + w, 6)))
-            canvas.cut_array(cell, "Via1", strap.grown(-0.05))
+            canvas.cut_array(cell, "Via1", strap.grown(-tech.rule("V1_c"), -tech.rule("V1_c1")))
         tune_straps.append(canvas.rect(
             cell, "Metal2", Box(column_x[0] - half_column, y_row, column_x[-1] + half_column, round(y_row + w, 6))))
 
     # Take each column's gates across the gap to its own rail, dummies to the GP rail's height
     gate_x = [round(gates[0].center[0] + index * pitch, 6) for index in range(total)]
-    half_pad = max(l, cont + 2 * poly_enclosure) / 2
-    active = gate_x[params.dummies:params.dummies + params.fingers_per_row]
     m1_endcap = tech.rule("M1_c1")
+    half_pad = max(l, cont + 2 * poly_enclosure) / 2
+
+    # Stack two contacts on each pad; one contact serves the column's two fingers, and at 15 ohm it was a tenth of
+    # the extracted cell's series resistance
+    cont_space = tech.rule("Cnt_b")
+    stacked = round(2 * cont + cont_space, 6)
+    if stacked + 2 * poly_enclosure > RAIL_H - 2 * m1_endcap + 1e-9:
+        raise RuntimeError(f"two contacts need {stacked + 2 * poly_enclosure} um of pad, more than the {RAIL_H} um rail holds")
+
+    active = gate_x[params.dummies:params.dummies + params.fingers_per_row]
     rails = {"GP": [], "GN": []}
     dummy_stubs = []
     for pair, (low, high) in enumerate(gaps):
@@ -228,12 +241,14 @@ def build(canvas, params, name="varactor_array"):
         sequence = "D" * params.dummies + columns(params)[pair] + "D" * params.dummies
         for x, half in zip(gate_x, sequence):
             net = "GP" if half == "D" else GATE_NETS[half]
-            contact_y = rail_y[net] + (RAIL_H - cont) / 2
-            contact = Box(x - cont / 2, contact_y, x + cont / 2, contact_y + cont)
+            contact_y = round(rail_y[net] + (RAIL_H - stacked) / 2, 6)
+            contacts = [Box(x - cont / 2, contact_y, x + cont / 2, contact_y + cont),
+                        Box(x - cont / 2, contact_y + cont + cont_space, x + cont / 2, contact_y + stacked)]
+            pad = Box(x - half_pad, contact_y - poly_enclosure, x + half_pad, contact_y + stacked + poly_enclosure)
             canvas.rect(cell, "GatPoly", Box(x - l / 2, low, x + l / 2, high))
-            canvas.rect(cell, "GatPoly", Box(x - half_pad, contact.y1 - poly_enclosure,
-                                             x + half_pad, contact.y2 + poly_enclosure))
-            canvas.rect(cell, "Cont", contact)
+            canvas.rect(cell, "GatPoly", pad)
+            for contact in contacts:
+                canvas.rect(cell, "Cont", contact)
         for net, y1 in rail_y.items():
             rail = Box(active[0] - cont / 2 - m1_endcap, y1, active[-1] + cont / 2 + m1_endcap, round(y1 + RAIL_H, 6))
             canvas.rect(cell, "Metal1", rail)

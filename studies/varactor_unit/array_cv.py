@@ -1,0 +1,147 @@
+# Varactor array C-V, extracted against schematic
+import argparse
+import concurrent.futures
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import unit_cv
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent.parent
+RUNS = ROOT / "build" / "study" / "varactor_array"
+CELL = "varactor_array"
+VBIAS = unit_cv.CHOSEN["vbias"]
+NAMES = ("vtune", "c_gp_ext_ff", "c_gp_sch_ff", "q_gp_ext", "c_gn_ext_ff", "c_antiphase_ext_ff", "c_antiphase_sch_ff",
+         "q_antiphase_ext")
+
+
+def extract(config):
+    # Write build/extracted/CELL.spice with signoff's extraction
+    command = ["signoff", "extract", config, CELL]
+    print("running:", " ".join(command), flush=True)
+    run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    path = ROOT / "build" / "extracted" / f"{CELL}.spice"
+    if run.returncode != 0 or not path.is_file():
+        raise RuntimeError(f"signoff extract failed ({run.returncode}): {run.stdout[-800:]} {run.stderr[-800:]}")
+    return path
+
+
+def run_corner(corner, extracted):
+    # Run the deck with the extracted cell renamed beside the committed schematic
+    folder = RUNS / corner
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    kit = unit_cv.pdk_ngspice()
+    (folder / ".spiceinit").write_text((kit / ".spiceinit").read_text() + "\nset num_threads=1\n")
+    shutil.copy(HERE / "array_cv.sp", folder / "array_cv.sp")
+    renamed = extracted.read_text().replace(f".subckt {CELL} ", f".subckt {CELL}_extracted ", 1)
+    if f".subckt {CELL}_extracted " not in renamed:
+        raise RuntimeError(f"{extracted}: no .subckt {CELL}")
+    (folder / "extracted.spice").write_text(renamed)
+    (folder / "run.inc").write_text(
+        f".lib {kit}/models/cornerMOSlv.lib {unit_cv.CORNERS[corner]}\n.temp {unit_cv.TEMP_C}\n"
+        f".param vdd={unit_cv.VDD} vbias={VBIAS}\n.include extracted.spice\n"
+        f".include {ROOT / 'cells' / (CELL + '.spice')}\n")
+    env = dict(unit_cv.os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    run = subprocess.run(["ngspice", "-b", "array_cv.sp", "-o", "run.log"], cwd=folder, env=env,
+                         capture_output=True, text=True)
+    log = (folder / "run.log").read_text(errors="replace") if (folder / "run.log").is_file() else ""
+    errors = [line for line in log.splitlines() if line.lower().startswith("error") or "fatal" in line.lower()]
+    if run.returncode != 0 or errors or not log:
+        raise RuntimeError(f"{folder}: ngspice exit {run.returncode}; {errors[:3]}")
+    return corner, parse(log, folder)
+
+
+def parse(log, source):
+    # Collect one row per VTUNE step; a garbled or missing value fails
+    rows, row = [], None
+    for line in log.splitlines():
+        match = unit_cv.LINE.match(line)
+        if not match or match.group(1) not in NAMES + ("step",):
+            continue
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise ValueError(f"{source}: {name} = {text} is not a number") from None
+        if name == "step":
+            row = {}
+            rows.append(row)
+        elif row is None:
+            raise ValueError(f"{source}: {name} before the first step")
+        else:
+            row[name] = value
+    if len(rows) != unit_cv.STEPS + 1 or any(set(row) != set(NAMES) for row in rows):
+        raise ValueError(f"{source}: expected {unit_cv.STEPS + 1} complete VTUNE steps, found {len(rows)}")
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run the extracted varactor_array's C-V at tt, ss and ff")
+    parser.add_argument("--config", default="signoff/lc_vco.toml", help="signoff configuration that lists the cell")
+    args = parser.parse_args(argv)
+    extracted = extract(args.config)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        results = dict(pool.map(lambda corner: run_corner(corner, extracted), unit_cv.CORNERS))
+
+    # Write the table: each half alone with the other gate grounded, and both in antiphase as in the tank
+    lines = [f"# written by studies/varactor_unit/array_cv.py (signoff extract of {CELL}, ngspice, "
+             f"{unit_cv.TEMP_C} C, VBIAS {VBIAS} V, C at 4.9 GHz)",
+             "| corner | VTUNE (V) | GP alone, extracted (fF) | GN alone, extracted (fF) | GP alone, schematic (fF) "
+             "| antiphase, extracted (fF) | antiphase, schematic (fF) | Q of GP alone, extracted "
+             "| Q in antiphase, extracted |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for corner, rows in results.items():
+        for row in rows[::6]:
+            lines.append(f"| {corner} | {row['vtune']:.2f} | {row['c_gp_ext_ff']:.1f} | {row['c_gn_ext_ff']:.1f} "
+                         f"| {row['c_gp_sch_ff']:.1f} | {row['c_antiphase_ext_ff']:.1f} "
+                         f"| {row['c_antiphase_sch_ff']:.1f} | {row['q_gp_ext']:.1f} | {row['q_antiphase_ext']:.1f} |")
+    lines += ["", "| corner | antiphase ratio, extracted | antiphase ratio, schematic | rising at every step (extracted) "
+              "| GP against GN at VTUNE 1.2 |", "|---|---|---|---|---|"]
+    for corner, rows in results.items():
+        values = [row["c_antiphase_ext_ff"] for row in rows]
+        rising = all(b > a for a, b in zip(values, values[1:]))
+        ext = rows[-1]["c_antiphase_ext_ff"] / rows[0]["c_antiphase_ext_ff"]
+        sch = rows[-1]["c_antiphase_sch_ff"] / rows[0]["c_antiphase_sch_ff"]
+        mismatch = rows[-1]["c_gp_ext_ff"] / rows[-1]["c_gn_ext_ff"] - 1
+        lines.append(f"| {corner} | {ext:.3f} | {sch:.3f} | {'yes' if rising else 'no'} | {mismatch * 100:+.3f} % |")
+        print(f"{corner}: c_antiphase_ext_ff = {rows[0]['c_antiphase_ext_ff']:.1f} to "
+              f"{rows[-1]['c_antiphase_ext_ff']:.1f}, rising = {rising}", flush=True)
+    # Add the channel and in-device poly terms, which the extraction does not hold, to the wiring that it does
+    data = unit_cv.layer_data.load(unit_cv.load())
+    poly_ohm_sq = data.conductor("GatPoly").sheet_ohm
+    chosen = [(corner, unit_cv.CHOSEN["l"], VBIAS, unit_cv.CHOSEN["w"]) for corner in unit_cv.CORNERS]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        units = dict(pool.map(unit_cv.run_one, chosen))
+    omega = 2 * math.pi * unit_cv.F_HI_HZ
+    area = unit_cv.CHOSEN["fingers"] * unit_cv.CHOSEN["l"] * unit_cv.CHOSEN["w"]
+    lines += ["", "Series resistance of a half at VTUNE 1.2 V, 4.9 GHz: the extracted wiring from the antiphase Q, plus "
+              "R_sq l^2 / (12 A) and R_poly W^2 / (3 A)", "",
+              "| corner | C (pF) | wiring (ohm) | R_sq (kohm) | channel (ohm) | poly in the device (ohm) | total (ohm) "
+              "| Q | tank loss, differential (mS) |", "|---|---|---|---|---|---|---|---|---|"]
+    for case, rows in units.items():
+        corner = case[0]
+        top = results[corner][-1]
+        c = top["c_antiphase_ext_ff"] * 1e-15
+        wiring = 1 / (top["q_antiphase_ext"] * omega * c)
+        r_sq = rows[-1]["r_sq_ohm"]
+        channel = r_sq * unit_cv.CHOSEN["l"] ** 2 / (12 * area)
+        poly = poly_ohm_sq * unit_cv.CHOSEN["w"] ** 2 / (3 * area)
+        total = wiring + channel + poly
+        c_eff = 1 / (1 / c + 1 / (unit_cv.COUPLING_PF * 1e-12))
+        loss_ms = omega ** 2 * c_eff ** 2 * total / 2 * 1e3
+        lines.append(f"| {corner} | {c * 1e12:.4f} | {wiring:.3f} | {r_sq / 1e3:.2f} | {channel:.3f} | {poly:.3f} "
+                     f"| {total:.3f} | {1 / (omega * c * total):.1f} | {loss_ms:.3f} |")
+        print(f"{corner}: series_ohm = {total:.3f}, loss_ms = {loss_ms:.3f}", flush=True)
+    out = HERE / "results" / "array_cv.txt"
+    out.write_text("\n".join(lines) + "\n")
+    print(f"wrote {out.relative_to(ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
