@@ -142,6 +142,16 @@ def test_ports_are_labelled_on_metal_in_order():
     assert result.figures["gate_area_um2"] == pytest.approx(8 * 2.0 * 0.3)
 
 
+def test_nwell_by_hand():
+    # 46 gates give a 31.58 um diffusion, and two pairs of rows with three 1 um strips are 18.32 um tall;
+    # the well adds 0.31 um a side: 32.2 x 18.94 um
+    result = varactor_array.build(Canvas(TECH), FIRST_CUT, "varactor_array")
+    print(f"n-well {result.figures['nwell_area_um2']} um2, edge {result.figures['nwell_edge_um']} um")
+    assert result.figures["nwell_area_um2"] == pytest.approx(32.2 * 18.94, abs=1e-3)
+    assert result.figures["nwell_edge_um"] == pytest.approx(2 * (32.2 + 18.94), abs=1e-3)
+    assert result.figures["nwell_pieces"] == 1
+
+
 def test_same_parameters_give_the_same_bytes(tmp_path):
     print("writing the first cut twice")
     digests = []

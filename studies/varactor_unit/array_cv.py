@@ -101,14 +101,17 @@ def main(argv=None):
                          f"| {row['c_gp_sch_ff']:.1f} | {row['c_antiphase_ext_ff']:.1f} "
                          f"| {row['c_antiphase_sch_ff']:.1f} | {row['q_gp_ext']:.1f} | {row['q_antiphase_ext']:.1f} |")
     lines += ["", "| corner | antiphase ratio, extracted | antiphase ratio, schematic | rising at every step (extracted) "
-              "| GP against GN at VTUNE 1.2 |", "|---|---|---|---|---|"]
+              "| GP against GN at VTUNE 1.2 | differential C behind 3 pF, extracted (pF) |", "|---|---|---|---|---|---|"]
     for corner, rows in results.items():
         values = [row["c_antiphase_ext_ff"] for row in rows]
         rising = all(b > a for a, b in zip(values, values[1:]))
         ext = rows[-1]["c_antiphase_ext_ff"] / rows[0]["c_antiphase_ext_ff"]
         sch = rows[-1]["c_antiphase_sch_ff"] / rows[0]["c_antiphase_sch_ff"]
         mismatch = rows[-1]["c_gp_ext_ff"] / rows[-1]["c_gn_ext_ff"] - 1
-        lines.append(f"| {corner} | {ext:.3f} | {sch:.3f} | {'yes' if rising else 'no'} | {mismatch * 100:+.3f} % |")
+        behind = [1 / (1 / (rows[index]["c_antiphase_ext_ff"] * 1e-15) + 1 / (unit_cv.COUPLING_PF * 1e-12)) / 2 * 1e12
+                  for index in (0, -1)]
+        lines.append(f"| {corner} | {ext:.3f} | {sch:.3f} | {'yes' if rising else 'no'} | {mismatch * 100:+.3f} % "
+                     f"| {behind[0]:.4f} to {behind[1]:.4f} |")
         print(f"{corner}: c_antiphase_ext_ff = {rows[0]['c_antiphase_ext_ff']:.1f} to "
               f"{rows[-1]['c_antiphase_ext_ff']:.1f}, rising = {rising}", flush=True)
     # Add the channel and in-device poly terms, which the extraction does not hold, to the wiring that it does
