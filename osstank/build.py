@@ -38,10 +38,10 @@ CELLS = {
         capacitor=mos_cap_array.MosCapArrayParams(capacitance_pf=1.5, gate_l_um=0.5, finger_w_um=5.0,
                                                   fingers_per_row=25),
         resistor=rppd_array.RppdArrayParams(target_kohm=4.0, w_um=0.5, units=3))),
-    # Varactor halves sized on the extracted cell to 0.6 pF at VTUNE 1.2 V (tt, VBIAS 0.2 V), two pairs of rows;
-    # the small one has one pair
+    # Varactor halves of 0.59 pF on the extracted cell at VTUNE 1.2 V (tt, VBIAS 0.2 V), so the 3 pF coupling
+    # capacitor stays 5 times larger; two pairs of rows, and one pair in the small one
     "varactor_array": (varactor_array, varactor_array.VaractorArrayParams(
-        finger_w_um=2.0, gate_l_um=0.3, fingers_per_half=84, fingers_per_row=42, dummies=2, pattern="ABBA")),
+        finger_w_um=2.0, gate_l_um=0.3, fingers_per_half=80, fingers_per_row=40, dummies=2, pattern="ABBA")),
     "varactor_array_small": (varactor_array, varactor_array.VaractorArrayParams(
         finger_w_um=2.0, gate_l_um=0.3, fingers_per_half=8, fingers_per_row=8, dummies=1, pattern="ABBA")),
 }

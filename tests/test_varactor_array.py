@@ -42,11 +42,12 @@ def figures(text):
     ({"fingers_per_half": 0}, "fingers_per_half = 0 is below 1"),
     ({"fingers_per_half": 7.5}, "fingers_per_half = 7.5 is not a whole number"),
     ({"dummies": -1}, "dummies = -1 is below 0"),
-    ({"fingers_per_row": 41}, "fingers_per_row = 41 does not fill whole pairs of rows"),
+    ({"fingers_per_row": 30}, "fingers_per_row = 30 does not fill whole pairs of rows"),
     ({"fingers_per_half": 97, "fingers_per_row": 97}, "exceeds 100 gates in one PCell (pmos_maxNG)"),
     ({"pattern": "ABC"}, "pattern = 'ABC' must hold exactly the halves A and B"),
     ({"pattern": ""}, "pattern = '' must hold exactly the halves A and B"),
-    ({"pattern": "AABB"}, "pattern = 'AABB' with fingers_per_row = 42 does not give A and B a common centroid"),
+    ({"pattern": "AABB", "fingers_per_half": 60, "fingers_per_row": 20},
+     "pattern = 'AABB' with fingers_per_row = 20 does not give A and B a common centroid"),
     ({"fingers_per_half": 4, "fingers_per_row": 4}, "too narrow for Via2"),
 ])
 def test_illegal_input_is_refused(change, message):
@@ -65,13 +66,13 @@ def test_limits_themselves_are_accepted():
 
 
 def test_pattern_centroids_by_hand():
-    # 42 columns a pair: ABBA ten times and AB, then the swapped pair; both halves sit at column 20.5 and row 1.5
+    # 40 columns a pair: ABBA ten times, then the swapped pair; both halves sit at column 19.5 and row 1.5
     found = varactor_array.centroids(FIRST_CUT)
     print(f"A at {found['A']}, B at {found['B']}")
-    assert found["A"] == found["B"] == (Fraction(41, 2), Fraction(3, 2))
-    assert varactor_array.columns(FIRST_CUT) == ["ABBA" * 10 + "AB", "BAAB" * 10 + "BA"]
+    assert found["A"] == found["B"] == (Fraction(39, 2), Fraction(3, 2))
+    assert varactor_array.columns(FIRST_CUT) == ["ABBA" * 10, "BAAB" * 10]
 
-    # Take the swap away and the tail AB leaves the B sum one column larger, 1/21 of a pitch on 21 columns
+    # With 42 columns a pair and one pair, the tail AB leaves the B sum one column larger, 1/21 of a pitch on 21 columns
     single = replace(FIRST_CUT, fingers_per_half=42, fingers_per_row=42)
     found = varactor_array.centroids(single)
     print(f"one pair: A at {found['A']}, B at {found['B']}")
@@ -80,7 +81,7 @@ def test_pattern_centroids_by_hand():
 
 
 def test_centroid_script_agrees_with_hand(tmp_path):
-    # Gate centres: first gate at 0.49 um, pitch 0.68 um, so the halves sit 2 + 20.5 pitches in at 15.79 um.
+    # Gate centres: first gate at 0.49 um, pitch 0.68 um, so the halves sit 2 + 19.5 pitches in at 15.11 um.
     # Row centres: 1 um strip, 0.33 um tap gap, 2 um rows and a 3.0 um gate gap (two 0.8 um rails 0.6 um apart,
     # 0.4 um from each row) put them at 2.33, 7.33, 10.99 and 15.99 um, whose mean is 9.16 um.
     build.build_cell("varactor_array", gds_folder=tmp_path, tech=TECH)
@@ -96,7 +97,7 @@ def test_centroid_script_agrees_with_hand(tmp_path):
         key = f"{half}:VTUNE,VTUNE"
         assert values[f"fingers.{key}"] == FIRST_CUT.fingers_per_half
         assert values[f"gate_area_um2.{key}"] == pytest.approx(FIRST_CUT.gate_area_um2, abs=1e-3)
-        assert values[f"centroid_x_um.{key}"] == pytest.approx(15.79, abs=1e-3)
+        assert values[f"centroid_x_um.{key}"] == pytest.approx(15.11, abs=1e-3)
         assert values[f"centroid_y_um.{key}"] == pytest.approx(9.16, abs=1e-3)
     assert values["offset_nm.GP:VTUNE,VTUNE~GN:VTUNE,VTUNE"] <= 1.0
 
@@ -143,12 +144,12 @@ def test_ports_are_labelled_on_metal_in_order():
 
 
 def test_nwell_by_hand():
-    # 46 gates give a 31.58 um diffusion, and two pairs of rows with three 1 um strips are 18.32 um tall;
-    # the well adds 0.31 um a side: 32.2 x 18.94 um
+    # 44 gates give a 30.22 um diffusion, and two pairs of rows with three 1 um strips are 18.32 um tall;
+    # the well adds 0.31 um a side: 30.84 x 18.94 um
     result = varactor_array.build(Canvas(TECH), FIRST_CUT, "varactor_array")
     print(f"n-well {result.figures['nwell_area_um2']} um2, edge {result.figures['nwell_edge_um']} um")
-    assert result.figures["nwell_area_um2"] == pytest.approx(32.2 * 18.94, abs=1e-3)
-    assert result.figures["nwell_edge_um"] == pytest.approx(2 * (32.2 + 18.94), abs=1e-3)
+    assert result.figures["nwell_area_um2"] == pytest.approx(30.84 * 18.94, abs=1e-3)
+    assert result.figures["nwell_edge_um"] == pytest.approx(2 * (30.84 + 18.94), abs=1e-3)
     assert result.figures["nwell_pieces"] == 1
 
 

@@ -36,8 +36,8 @@ VIA2_SPINE_MIN_W = 0.29
 class VaractorArrayParams:
     finger_w_um: float = 2.0
     gate_l_um: float = 0.3
-    fingers_per_half: int = 84
-    fingers_per_row: int = 42
+    fingers_per_half: int = 80
+    fingers_per_row: int = 40
     dummies: int = 2
     pattern: str = "ABBA"
 

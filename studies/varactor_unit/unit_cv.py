@@ -42,7 +42,7 @@ GRID = {
 NARROW = ({"gate_l_um": (0.13,), "vbias_v": (0.0, 0.2), "finger_w_um": (1.0, 2.0, 3.0)},
           {"gate_l_um": (0.25, 0.3, 0.35), "vbias_v": (0.2,), "finger_w_um": (2.0,)})
 # Size taken for varactor_array: l, finger w, VBIAS and fingers per half
-CHOSEN = {"l": 0.3, "w": 2.0, "vbias": 0.2, "fingers": 84}
+CHOSEN = {"l": 0.3, "w": 2.0, "vbias": 0.2, "fingers": 80}
 
 LINE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$")
 NAMES = ("vtune", "gate_v", "r_sq_ohm", "c_2g4_ff", "c_4g9_ff", "c_sd_4g9_ff", "q_model_2g4", "q_model_4g9",
