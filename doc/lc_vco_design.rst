@@ -367,6 +367,194 @@ The earlier cut with two 8 pF capacitors fails the first rule. Its switch-on tan
 resonance at 1.67 GHz with 3.1 mS of loss, against 5.6 mS at the high band, and the VCO both
 started and ended there (tank_case1.sp, vco_band_on.sp and vco_band_change.sp in studies/review2).
 
+Varactor
+--------
+
+The varactor is varactor_array, two matched halves of sg13_lv_pmos fingers in one n-well, used in
+inversion mode. The n-well (the bulk) is on VDD, source and drain of both halves are on VTUNE, and
+each gate is on its coupled node behind a 3 pF coupling capacitor, held at VBIAS through its
+30 kohm bias resistor. A higher VTUNE inverts the channel, so the capacitance rises monotonically
+from VTUNE 0 to 1.2 V (DR-5). The n-well junction sits on VDD, not on the tank.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - layer
+     - connection
+   * - GP
+     - Metal3
+     - gates of half A, from the OUTP coupling capacitor
+   * - GN
+     - Metal3
+     - gates of half B, from the OUTN coupling capacitor
+   * - VTUNE
+     - Metal3
+     - sources and drains of both halves
+   * - VDD
+     - Metal1
+     - n-well ties and the dummies' gates
+
+Unit study
+~~~~~~~~~~
+
+studies/varactor_unit/unit_cv.py runs one finger with plain ngspice at tt, ss and ff over VTUNE
+in 50 mV steps and reads C from an .ac at 2.4 and 4.9 GHz. The quasi-static model holds no
+channel resistance, so Q is taken from R_sq l^2 / (12 A) with R_sq measured at the same bias,
+plus R_poly W^2 / (3 A) and one 15 ohm contact a finger. These are figures for a half sized to
+0.6 pF at VBIAS 0.2 V at ss, and the loss is the one that half adds to the tank differentially
+at 4.9 GHz (`python3 studies/varactor_unit/unit_cv.py`, results/unit_cv.txt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - l x w (um)
+     - C ratio, VTUNE 1.2 to 0
+     - Q at 4.9 GHz
+     - tank loss (mS)
+   * - 0.13 x 2
+     - 1.60
+     - 56.3
+     - 0.114
+   * - 0.25 x 2
+     - 2.56
+     - 20.3
+     - 0.316
+   * - 0.30 x 2
+     - 2.85
+     - 15.1
+     - 0.427
+   * - 0.35 x 2
+     - 3.10
+     - 11.7
+     - 0.548
+   * - 0.30 x 5
+     - 2.85
+     - 10.8
+     - 0.596
+   * - 0.50 x 5
+     - 3.69
+     - 5.2
+     - 1.257
+
+A longer gate widens the range and costs Q as l^2. At 5 um the poly term dominates at short
+gates, so the fingers are 2 um wide. VBIAS is 0.2 V. At 0 V a tank swing of 0.45 V peak on the
+gate at VTUNE 1.2 V gives 1.65 V of peak V_GS and V_GB, above the 1.6 V that the kit's model
+allows, and the C-V then falls slightly in its last step at tt and ff for gates of 0.18 um and
+longer. At 0.2 V the peak is 1.45 V and C rises at every step at all three corners.
+
+The gate length is 0.3 um, between the range that the tuning needs and the high band's loss
+budget. The halves hold 80 fingers each, which puts Cmax at 0.586 pF on the extracted cell at tt,
+so the 3 pF coupling capacitor stays 5.1 times larger.
+
+Drawn cell
+~~~~~~~~~~
+
+The fingers sit in four rows of 40, in two mirrored pairs, with two dummy columns at each row end.
+Each column's poly runs across the gap between the rows of a pair, so its two fingers share one
+gate and one pad of two contacts, on the GP or the GN rail in that gap. The columns follow ABBA
+along a pair, and the second pair swaps A and B, so the two halves share one centroid in both
+axes. Every source and drain column is strapped to a Metal2 bar over its row (VTUNE). An ntap1
+strip lies below and above each pair, and Metal1 bars at both ends join the strips and the dummy
+gates to VDD. Six Metal3 spines (GP, VTUNE, GN, GN, VTUNE, GP) cross the rows, mirrored about the
+centre. The rails are 0.8 um tall and 0.6 um apart, with 0.4 um to the rows. In earlier layouts
+(from their `signoff extract` netlists) rails at the minimum spacing held 26 fF from GP to GN, and
+0.4 um rails, which take only two Via2 where a spine crosses them, gave 4.5 ohm of wiring a half.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - fingers a half (w x l)
+     - size (um)
+     - area (um2)
+     - n-well area and edge
+   * - varactor_array
+     - 80 (2 x 0.3 um)
+     - 31.57 x 18.94
+     - 597.9
+     - 584.1 um2, 99.56 um
+   * - varactor_array_small
+     - 8 (2 x 0.3 um)
+     - 8.45 x 10.28
+     - 86.9
+     - 79.4 um2, 36.0 um
+
+The sizes come from `python -m osstank.build`. checks/centroid.py traces both halves from the GDS
+to 48.0 um2 of gate each, with centroids 0 nm apart.
+
+Extracted figures
+~~~~~~~~~~~~~~~~~
+
+studies/varactor_unit/array_cv.py runs the cell from `signoff extract` beside its schematic, at
+VBIAS 0.2 V, with GP and GN driven in antiphase as in the tank. Its wiring resistance is taken from
+the extracted cell's Q, and the channel and in-device poly terms are added to it, because neither
+the extraction nor the quasi-static model holds them. The tank capacitance is that of both halves
+in series, each behind an ideal 3 pF (`python3 array_cv.py` in studies/varactor_unit,
+results/array_cv.txt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - C a half, VTUNE 0
+     - 0.239 pF
+     - 0.236 pF
+     - 0.243 pF
+   * - C a half, VTUNE 1.2 V
+     - 0.586 pF
+     - 0.572 pF
+     - 0.601 pF
+   * - ratio
+     - 2.45
+     - 2.42
+     - 2.48
+   * - tank capacitance from the varactor
+     - 0.111 to 0.245 pF
+     - 0.109 to 0.240 pF
+     - 0.112 to 0.250 pF
+   * - series resistance a half at Cmax (wiring, channel, poly)
+     - 4.60 ohm (1.51, 2.89, 0.19)
+     - 4.89 ohm (1.51, 3.18, 0.19)
+     - 4.27 ohm (1.51, 2.57, 0.19)
+   * - Q at Cmax, 4.9 GHz
+     - 12.1
+     - 11.6
+     - 12.7
+   * - loss added to the tank at 4.9 GHz
+     - 0.524 mS
+     - 0.534 mS
+     - 0.507 mS
+
+The schematic gives a ratio of 3.19 at tt. The extracted cell holds Cmax within 0.7 % of it but
+Cmin 29 to 32 % higher. Its wiring holds 72 fF a half in antiphase (19 fF to VTUNE, 18 fF to VDD
+and 18 fF to the other gate, which counts twice), and none of it tunes. The extracted devices
+carry pre_layout=0, with which the model leaves part of the overlap and fringe capacitance to the
+extraction, so the two differences do not simply add. The halves agree within 0.15 %.
+
+As a second method for Q, the kit's rfmode 1 (non-quasi-static channel with its gate network) on
+one finger at VTUNE 1.2 V gives Q of 22.1, 21.3 and 23.4 at tt, ss and ff, against 16.1, 15.2 and
+17.3 from the hand terms. The hand figure is the lower one because it puts the finger's overlap
+and fringe capacitance behind the channel as well. The same mode also gives the finger 37 % more
+capacitance than rfmode 0.
+
+Open points
+~~~~~~~~~~~
+
+* At ss and its largest capacitance the varactor adds 0.534 mS to the high band's loss at
+  4.9 GHz, about 0.51 mS at 4.80 GHz. The band switch study allowed 0.5 mS for varactor and buffer
+  together (2 kohm) and reached 5.04 mS at 4.80 GHz, so about 0.15 mS of the 5.2 mS ceiling is
+  left for the buffer.
+* The sign-off benches see the extracted wiring only. A bench that needs the varactor's loss
+  must add the channel and poly terms (3.09, 3.38 and 2.76 ohm a half at tt, ss and ff) in
+  series with each half and state it.
+* The cmim_array measures 2.714 pF at ff, 4.5 times the varactor's Cmax there.
+* The tank spread study decides whether 0.111 to 0.245 pF covers both bands' windows at every
+  corner with the other capacitance of the tank fixed.
+
 Spiral and its model
 --------------------
 

@@ -27,6 +27,8 @@ parameter and the rule.
 | mos_cap_array_small | 1.5 pF, 2 rows of 25 fingers | GATE, TAP |
 | band_switch | DC-blocked sg13_lv_nmos switch of 180 fingers of 5 x 0.13 um (900 um) between two 64 pF mos_cap_array blocking capacitors, with a 20 kohm rppd bias resistor from each switch node to BANDB, closed p+ ring | TP, TN (TopMetal1, outer edges), BAND (Metal3), BANDB (Metal2), VSS (Metal1) |
 | band_switch_small | the same generator with a 50 um switch, 1.5 pF capacitors and 4 kohm resistors | TP, TN, BAND, BANDB, VSS |
+| varactor_array | inversion-mode varactor pair: two halves of 80 sg13_lv_pmos fingers of 2 x 0.3 um in one n-well on VDD, S and D on VTUNE, four rows in ABBA columns with the second pair swapped, two dummy columns at each row end (gates on VDD), 0.24 to 0.59 pF a half on the extracted cell at tt | GP, GN, VTUNE (Metal3), VDD (Metal1) |
+| varactor_array_small | the same generator with 8 fingers a half in one pair of rows | GP, GN, VTUNE, VDD |
 
 The first-cut xpair has 5 um by 0.13 um fingers, 32 a device (160 um each), and 2 dummies a side.
 Device A has its drain on OUTP and its gate on OUTN, and device B is its mirror image. Sources and
@@ -91,6 +93,7 @@ the final frequency). It reports a dead run as no oscillation, never as 0 Hz.
 |---|---|
 | studies/band_switch | the switched tank with the extracted band_switch and xpair, ideal coils and an ideal varactor: band windows and the coil split, every crossing in both switch states, the high band's loss, the switch-on mode against the pair, transients of both fresh starts and both band changes, and a nodal solve as a second method (`make` there, and `python3 transient.py --real`) |
 | studies/band_switch_wiring | the band switch's wiring resistance from Magic's extraction against the generator's count |
+| studies/varactor_unit | one varactor finger's C-V, Q and voltage stress at tt, ss and ff for each gate length, width and VBIAS (`python3 unit_cv.py`), and the extracted varactor_array's C-V and series resistance (`python3 array_cv.py`) |
 | studies/review2, studies/review3 | the runs behind the second and third review tables |
 
 ## Tools
