@@ -450,7 +450,7 @@ so the 3 pF coupling capacitor stays 5.1 times larger.
 Drawn cell
 ~~~~~~~~~~
 
-The fingers sit in four rows of 40, in two mirrored pairs, with two dummy columns at each row end.
+The fingers sit in four rows of 40, in two pairs, with two dummy columns at each row end.
 Each column's poly runs across the gap between the rows of a pair, so its two fingers share one
 gate and one pad of two contacts, on the GP or the GN rail in that gap. The columns follow ABBA
 along a pair, and the second pair swaps A and B, so the two halves share one centroid in both

@@ -21,15 +21,18 @@ ONE_END_MAX_W_UM = 5.0
 
 # Wiring sizes in um, above the kit's minimums
 COLUMN_W = 0.21
-RAIL_H = 0.8
-
-# Keep the gate rails this far from each other and from the rows' straps; at the minimum spacing the
-# extracted cell held 26 fF from GP to GN and 25 fF from each gate to VTUNE, which cut its tuning ratio
-RAIL_SPACE = 0.6
-RAIL_CLEAR = 0.4
 BAR_W = 0.5
 SPINE_MAX_W = 2.0
 VIA2_SPINE_MIN_W = 0.29
+
+# Make the gate rails tall enough for two rows of Via2 under each spine; 0.4 um rails took one row,
+# which left 4.5 ohm of extracted wiring in series with each half
+RAIL_H = 0.8
+
+# Keep the gate rails this far from each other and from the rows' straps; at the minimum spacing the
+# extracted cell held 26 fF from GP to GN and 25 fF from each gate to VTUNE, none of which tunes
+RAIL_SPACE = 0.6
+RAIL_CLEAR = 0.4
 
 
 @dataclass(frozen=True)
@@ -114,11 +117,11 @@ def check(params, tech):
         if not _on_step(getattr(params, name), 0.01):
             raise ValueError(f"{name} = {getattr(params, name)} is not a multiple of 0.01 um (PCell contact placement)")
 
-    # Keep rows in mirrored pairs and each PCell within its finger limit
+    # Keep rows in pairs around a gate gap and each PCell within its finger limit
     if (2 * params.fingers_per_half) % (2 * params.fingers_per_row):
         raise ValueError(
             f"fingers_per_row = {params.fingers_per_row} does not fill whole pairs of rows with "
-            f"2 x {params.fingers_per_half} fingers (rows come in mirrored pairs)")
+            f"2 x {params.fingers_per_half} fingers (rows come in pairs that share a gate gap)")
     most = int(tech.defaults["pmos_maxNG"])
     if params.fingers_per_row + 2 * params.dummies > most:
         raise ValueError(
@@ -194,7 +197,7 @@ def build(canvas, params, name="varactor_array"):
     rail_space = _snap_up(tech, max(RAIL_SPACE, tech.rule("M1_b"), tech.rule("Mn_b")))
     gate_gap = round(2 * rail_clear + 2 * RAIL_H + rail_space, 6)
 
-    # Stack the pairs: tap strip, row, GP and GN rails, mirrored row, tap strip, ...
+    # Stack the pairs: tap strip, row, GP and GN rails, row, tap strip, ...
     tap_rails, gaps, row_y = [], [], []
     y = 0.0
     for _ in range(params.rows // 2):
