@@ -68,6 +68,8 @@ def parse(log, source):
             value = float(text)
         except ValueError:
             raise ValueError(f"{source}: {name} = {text} is not a number") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{source}: {name} = {text} is not finite")
         if name == "step":
             row = {}
             rows.append(row)
