@@ -1,0 +1,284 @@
+# Varactor C-V bench on the extracted cells, against hand values from the kit's model card
+import math
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import pytest
+
+from benches import CORNERS, bench_figures, parse_figures
+from osstank import build, cv
+from osstank.tech import load
+from test_cmim_array import hand_c_pf
+
+ROOT = Path(__file__).resolve().parent.parent
+MODELS = load().root / "libs.tech" / "ngspice" / "models"
+HALVES = ("gp", "gn")
+BANDS = ("2g4", "4g9")
+POINTS = tuple(f"v{index // 10}p{index % 10}" for index in range(13))
+VDD_V = 1.2
+VBIAS_V = 0.2
+VTUNE_LOW_V = 0.0
+
+# Physical constants, SI
+EPSILON_0 = 8.8542e-12
+EPSILON_SI = 11.7 * EPSILON_0
+CHARGE = 1.602e-19
+THERMAL_V = 0.025852
+INTRINSIC_M3 = 1.0e16
+LENGTH_UNIT_M = 1e-6
+
+INSTANCE = re.compile(r"^X\S*\s+(?P<d>\S+)\s+(?P<g>\S+)\s+(?P<s>\S+)\s+(?P<b>\S+)\s+sg13_lv_pmos\s+(?P<rest>.*)$", re.I)
+
+
+# Kit data
+
+def model_card(corner, pre_layout=1):
+    # sg13g2_lv_pmos_psp of sg13g2_moslv_parm.lib, with the corner's factors of cornerMOSlv.lib
+    corners = (MODELS / "cornerMOSlv.lib").read_text()
+    section = re.search(rf"^\.LIB mos_{corner}\s*$(.*?)^\.ENDL", corners, re.M | re.S | re.I)
+    if section is None:
+        raise RuntimeError(f"cornerMOSlv.lib has no section mos_{corner}")
+    factors = {name: float(value) for name, value
+               in re.findall(r"^\s*\.param\s+(sg13g2_lv_pmos_\w+)\s*=\s*([-0-9.eE+]+)", section.group(1), re.M)}
+    parameters = (MODELS / "sg13g2_moslv_parm.lib").read_text()
+    body = re.search(r"^\.model sg13g2_lv_pmos_psp psp103va(.*?)(?=^\.model|\Z)", parameters, re.M | re.S)
+    if body is None:
+        raise RuntimeError("sg13g2_moslv_parm.lib has no model sg13g2_lv_pmos_psp")
+    expressions = dict(re.findall(r"(\w+)\s*=\s*('[^']*'|[^\s']+)", body.group(1)))
+    return {name.lower(): expression.strip("'") for name, expression in expressions.items()}, factors, pre_layout
+
+
+def value(card, name, ng=1):
+    expressions, factors, pre_layout = card
+    names = {**factors, "pre_layout": pre_layout, "ng": ng}
+    return float(eval(expressions[name], {"__builtins__": {}}, names))
+
+
+@dataclass(frozen=True)
+class Device:
+    gate: str
+    w_um: float
+    l_um: float
+    ng: int
+
+
+def devices(netlist_text):
+    # sg13_lv_pmos instances of the committed netlist, with their gate net
+    found = []
+    for line in netlist_text.splitlines():
+        match = INSTANCE.match(line.strip())
+        if not match:
+            continue
+        options = dict(re.findall(r"(\w+)=(\S+)", match["rest"]))
+        scale = {"u": 1.0, "n": 1e-3}
+        w_um = float(options["w"][:-1]) * scale[options["w"][-1]] if options["w"][-1] in scale else float(options["w"]) * 1e6
+        l_um = float(options["l"][:-1]) * scale[options["l"][-1]] if options["l"][-1] in scale else float(options["l"]) * 1e6
+        found.append(Device(match["g"].upper(), w_um, l_um, int(options.get("ng", 1))))
+    return found
+
+
+def finger_ff(card, device, state):
+    # One finger of PSP 103 (PSP103_module.include in the kit's verilog-a/psp103): LEcv and WEcv,
+    # COX_p = eps_ox WEcv LEcv / TOXO, CGOV_p = eps_ox WEcv LOV / TOXOVO a side, CFR_p = CFRW Wcv / WEN
+    # a side and CGBOV_p = CGBOVL Lcv / LEN; MULT_i = MULT NF counts every finger
+    l_m = device.l_um * 1e-6
+    w_m = device.w_um * 1e-6 / device.ng
+    get = lambda name: value(card, name, device.ng)
+    lengthening = get("lvaro") * (1 + get("lvarl") * LENGTH_UNIT_M / l_m) * (1 + get("lvarw") * LENGTH_UNIT_M / w_m)
+    widening = get("wvaro") * (1 + get("wvarl") * LENGTH_UNIT_M / l_m) * (1 + get("wvarw") * LENGTH_UNIT_M / w_m)
+    le_cv = l_m + lengthening - 2 * get("lap") + get("dlq")
+    we_cv = w_m + widening - 2 * get("wot") + get("dwq")
+    l_cv = l_m + lengthening + get("dlq")
+    w_cv = w_m + widening + get("dwq")
+    epsilon_ox = EPSILON_0 * get("epsroxo")
+    cox = epsilon_ox / get("toxo")
+    overlap = 2 * epsilon_ox * we_cv * get("lov") / get("toxovo")
+    fringe = 2 * get("cfrw") * w_cv / LENGTH_UNIT_M
+    gate_bulk = get("cgbovl") * l_cv / LENGTH_UNIT_M
+    area = we_cv * le_cv
+    if state == "inversion":
+        return 1e15 * (cox * area + overlap + fringe + gate_bulk)
+
+    # Deep depletion under the gate at VTUNE 0: psi + gamma sqrt(psi) = V_GB - V_FB in PSP's
+    # n-channel frame, and the channel stays empty while psi is below 2 phi_B + V_SB
+    nsub = get("nsubo")
+    gamma = math.sqrt(2 * CHARGE * EPSILON_SI * nsub) / cox
+    drive = (VDD_V - VBIAS_V) - get("vfbo")
+    root = (-gamma + math.sqrt(gamma ** 2 + 4 * drive)) / 2
+    psi = root ** 2
+    inversion = 2 * THERMAL_V * math.log(nsub / INTRINSIC_M3) + (VDD_V - VTUNE_LOW_V)
+    assert psi < inversion, f"surface potential {psi:.3f} V reaches inversion at {inversion:.3f} V"
+    depletion = math.sqrt(CHARGE * EPSILON_SI * nsub / (2 * psi))
+    series = cox * depletion / (cox + depletion)
+    return 1e15 * (series * area + overlap + fringe + gate_bulk)
+
+
+def hand_ff(corner, gate, state):
+    card = model_card(corner)
+    found = [device for device in devices((ROOT / "cells" / "varactor_array.spice").read_text()) if device.gate == gate]
+    assert found, f"cells/varactor_array.spice: no sg13_lv_pmos with its gate on {gate}"
+    return sum(device.ng * finger_ff(card, device, state) for device in found)
+
+
+def series_ff(first, second):
+    return first * second / (first + second)
+
+
+def _ratio(name, measured, hand):
+    ratio = measured / hand
+    print(f"{name}: bench {measured:.4g}, hand {hand:.4g}, ratio {ratio:.4f}")
+    return ratio
+
+
+# Bench
+
+@pytest.fixture(scope="module")
+def run_folder(tmp_path_factory):
+    return tmp_path_factory.mktemp("varactor_cv")
+
+
+@pytest.fixture(scope="module")
+def figures(run_folder):
+    return bench_figures("varactor_cv", run_folder)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("half", HALVES)
+def test_cmax_against_the_oxide(figures, corner, half):
+    # The oxide value is an upper bound. Poly depletion and the inversion layer's depth take about
+    # 30 % of it at 1 V of gate drive (mos_cap_array reads 12.3 against 17.3 fF/um2), so the bench
+    # must lie between 0.60 and 0.90 of it; a factor of 2 either way falls outside
+    values = figures[corner]
+    hand = hand_ff(corner, half.upper(), "inversion")
+    for band in BANDS:
+        ratio = _ratio(f"{corner} {half} Cmax {band}", values[f"c_{half}_{band}_max_ff"], hand)
+        assert 0.60 <= ratio <= 0.90
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("half", HALVES)
+def test_cmin_against_depletion_and_overlap(figures, corner, half):
+    # The depletion layer's value rests on the card's flat-band voltage and bulk doping alone, and
+    # the extraction adds the gate's wiring, so the bench must lie within 25 % of it
+    values = figures[corner]
+    hand = hand_ff(corner, half.upper(), "depletion")
+    for band in BANDS:
+        ratio = _ratio(f"{corner} {half} Cmin {band}", values[f"c_{half}_{band}_min_ff"], hand)
+        assert 0.75 <= ratio <= 1.25
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_halves_match_at_every_point(figures, corner):
+    # The cell is drawn as mirror halves, so more than 1 % between them is a wiring asymmetry
+    values = figures[corner]
+    worst = max((abs(values[f"c_gp_{band}_ff_{point}"] / values[f"c_gn_{band}_ff_{point}"] - 1), band, point)
+                for band in BANDS for point in POINTS)
+    print(f"{corner}: largest GP to GN difference {100 * worst[0]:.3f} % at {worst[1]} {worst[2]}")
+    assert worst[0] <= 0.01
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("half", HALVES)
+def test_series_capacitance_is_the_coupling_capacitor_in_series(figures, corner, half):
+    # The tank sees its plate to ground beside the coupling capacitor in series with the half and
+    # the bias resistor's own capacitance
+    values = figures[corner]
+    for point in ("v0p0", "v1p2"):
+        mim = values[f"mim_{half}_2g4_ff_{point}"]
+        hand = values[f"plate_{half}_2g4_ff_{point}"] + series_ff(
+            mim, values[f"c_{half}_2g4_ff_{point}"] + values[f"bias_{half}_2g4_ff_{point}"])
+        ratio = _ratio(f"{corner} {half} series at {point}", values[f"cs_{half}_2g4_ff_{point}"], hand)
+        assert 0.99 <= ratio <= 1.01
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("half", HALVES)
+def test_coupling_capacitor_is_the_cmim_hand_value(figures, corner, half):
+    # Same limit as the cmim bench: the plates' wiring adds 0.5 to 1.5 %, a swapped corner 10 %
+    hand = hand_c_pf(build.CELLS["cmim_array"][1], corner) * 1e3
+    ratio = _ratio(f"{corner} {half} coupling capacitor", figures[corner][f"mim_{half}_2g4_ff_v0p0"], hand)
+    assert 0.97 <= ratio <= 1.03
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_capacitance_is_the_same_at_both_frequencies(figures, corner):
+    values = figures[corner]
+    for half in HALVES:
+        for point in POINTS:
+            assert values[f"c_{half}_4g9_ff_{point}"] == pytest.approx(values[f"c_{half}_2g4_ff_{point}"], rel=0.01)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_q_at_4g9_is_positive(figures, corner):
+    # Only the extracted wiring is lossy here; the quasi-static model holds no channel or gate resistance
+    for half in HALVES:
+        q = figures[corner][f"q_{half}_4g9_min"]
+        print(f"{corner} {half}: least Q at 4.9 GHz {q:.4g}")
+        assert q > 0
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_slope_never_changes_sign(run_folder, corner):
+    log = run_folder / "varactor_cv" / "spec" / "varactor_cv" / corner / "run.log"
+    verdicts = [cv.judge(curve) for curve in cv.read_log(log)]
+    for verdict in verdicts:
+        print(cv.report(verdict))
+    assert len(verdicts) == 2 * 2 * len(BANDS)
+    assert all(verdict.direction == "rising" for verdict in verdicts)
+    assert all(verdict.passed for verdict in verdicts), cv.worst_of(verdicts)
+
+
+# Hand calculation
+
+def test_card_reads_the_corner_factors():
+    assert value(model_card("tt"), "toxo") == pytest.approx(1.9704e-9)
+    assert value(model_card("ss"), "toxo") == pytest.approx(1.9704e-9 * 1.04)
+    assert value(model_card("ff"), "toxovo") == pytest.approx(1.9704e-9 * 0.96)
+    assert value(model_card("tt", pre_layout=0), "lov") == pytest.approx(2.5254e-8 - 8.85e-9)
+    assert value(model_card("tt"), "cfrw", ng=4) == pytest.approx(0.25e-16)
+    with pytest.raises(RuntimeError, match="no section mos_nokit"):
+        model_card("nokit")
+
+
+def test_netlist_reader_takes_each_gate():
+    text = "\n".join([".subckt varactor_array GP GN VTUNE VDD",
+                      "XP1 VTUNE GP VTUNE VDD sg13_lv_pmos w=4u l=0.3u ng=2",
+                      "XN1 VTUNE GN VTUNE VDD sg13_lv_pmos w=2.0u l=300n ng=1",
+                      "XD1 VTUNE VDD VTUNE VDD sg13_lv_pmos w=2u l=0.3u ng=1", ".ends"])
+    assert devices(text) == [Device("GP", 4.0, 0.3, 2), Device("GN", 2.0, 0.3, 1), Device("VDD", 2.0, 0.3, 1)]
+
+
+def finger_deck(corner, folder):
+    # One 2 x 0.3 um finger of the kit's model alone, gate at VBIAS, at VTUNE 0 and 1.2 V
+    osdi = MODELS.parent / "osdi"
+    (folder / ".spiceinit").write_text(f"set ng_nomodcheck\nosdi {osdi / 'psp103.osdi'}\n")
+    lines = [f"one varactor finger at {corner}",
+             f".lib {MODELS / 'cornerMOSlv.lib'} mos_{corner}",
+             f"vvdd vdd 0 dc {VDD_V}", "vtune tune 0 dc 0", f"vgate gate 0 dc {VBIAS_V} ac 1",
+             "xfinger tune gate tune vdd sg13_lv_pmos w=2u l=0.3u ng=1",
+             ".control", "set num_threads=1"]
+    for point, vtune in (("v0p0", 0.0), ("v1p2", VDD_V)):
+        lines += [f"alter vtune dc = {vtune}", "ac lin 1 4.9e9 4.9e9",
+                  "let c = abs(imag(i(vgate)))/(2*pi*4.9e9)*1e15", f'echo "c_finger_{point} = $&c"']
+    lines += [".endc", ".end"]
+    deck = folder / f"finger_{corner}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_hand_finger_against_the_kit_model_alone(tmp_path, corner):
+    # The same windows as the bench's, on one finger of the model with no layout around it
+    print(f"running ngspice on one finger at {corner}", flush=True)
+    done = subprocess.run(["ngspice", "-b", str(finger_deck(corner, tmp_path))], cwd=tmp_path,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout[-1000:] + done.stderr[-1000:]
+    model = parse_figures(done.stdout, f"finger at {corner}")
+    card = model_card(corner)
+    finger = Device("GP", 2.0, 0.3, 1)
+    inverted = _ratio(f"{corner} finger at VTUNE 1.2", model["c_finger_v1p2"], finger_ff(card, finger, "inversion"))
+    depleted = _ratio(f"{corner} finger at VTUNE 0", model["c_finger_v0p0"], finger_ff(card, finger, "depletion"))
+    assert 0.60 <= inverted <= 0.90
+    assert 0.75 <= depleted <= 1.25
