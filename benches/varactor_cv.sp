@@ -4,6 +4,7 @@ varactor_array C-V at 2.4 and 4.9 GHz over VTUNE, each half behind its coupling 
 * gate pin, so the half's own capacitance leaves out the bias resistor and the plates.
 .param vdd=1.2
 .param vbias=0.2
+.csparam vbias_v={vbias}
 
 * Supplies
 vvdd vdd 0 dc {vdd}
@@ -27,6 +28,7 @@ xvar pin_gp pin_gn tune vdd varactor_array
 
 .control
 set num_threads=1
+echo "vbias_v = $&vbias_v"
 
 * Curves over the 13 VTUNE points, kept in the constants plot across the ac runs
 let vtune_v = 0
@@ -79,8 +81,10 @@ foreach point v0p0 v0p1 v0p2 v0p3 v0p4 v0p5 v0p6 v0p7 v0p8 v0p9 v1p0 v1p1 v1p2
     echo "cs_{$half}_4g9_ff_{$point} = $&shown_cs_4g9"
     echo "q_{$half}_4g9_{$point} = $&shown_q_4g9"
 
-    * Print the coupling capacitor, the bias resistor and the tank-side plate at both ends
+    * Print the coupling capacitor, the bias resistor, the tank-side plate and the half's ESR at both ends
     if const.index = 0 or const.index = 12
+      let shown_esr = real(z_half[2])
+      echo "esr_{$half}_4g9_ohm_{$point} = $&shown_esr"
       let shown_cmim = real(-1e15/(2*pi*frequency[0]*imag(z_cmim[0])))
       let shown_bias = real(1e15*imag(y_bias[0])/(2*pi*frequency[0]))
       let shown_plate = real(1e15*imag(y_plate[0])/(2*pi*frequency[0]))

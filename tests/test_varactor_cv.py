@@ -144,6 +144,11 @@ def figures(run_folder):
     return bench_figures("varactor_cv", run_folder)
 
 
+def test_bench_biases_the_gates_as_the_hand_values_do(figures):
+    for corner in CORNERS:
+        assert figures[corner]["vbias_v"] == pytest.approx(VBIAS_V)
+
+
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("half", HALVES)
 def test_cmax_against_the_oxide(figures, corner, half):

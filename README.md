@@ -51,6 +51,7 @@ holds every figure to a hand calculation from the kit's data.
 | rppd.sp | DC resistance of both rppd arrays, and the capacitance of rppd_array to VSS at 2.4 GHz |
 | mos_cap.sp | C and series resistance of mos_cap_array at 2.4 and 4.9 GHz with GATE 1.2 V below TAP and at TAP, each term of the added series resistor, a sectioned ladder of one finger, and the n-well junction at 1.2 V |
 | switch.sp | band_switch at the switch's real bias (switch nodes at VSS when on, at VDD when off): R_on at 2.4 and 4.9 GHz against the kit's model alone, each blocking capacitor's C in both states, the node capacitance to ground and the capacitance across the off switch, the switch node's DC voltage lifted by gate leakage, with the capacitors' channel and poly resistance added outside each tap |
+| varactor_cv.sp | varactor_array behind a 3 pF cmim_array and a 30 kohm rppd_array to VBIAS (0.2 V) a side. Each half's C and the series C that the tank sees at 2.4 and 4.9 GHz over VTUNE from 0 to 1.2 V in 0.1 V steps, their Cmax, Cmin and ratio, each half's Q and ESR at 4.9 GHz, and the coupling capacitor, bias resistor and tank-side plate at both ends of the sweep |
 
 ## Set-up
 
@@ -80,6 +81,7 @@ off. SIGNOFF OPEN means that everything that failed is on the open list in signo
 |---|---|
 | `python checks/centroid.py GDS --match GATE:SD1,SD2 --match ... --tol-um T` | area-weighted centroid of each matched device and the bounding area of each cell, traced from the GDS alone with gdstk |
 | `python -m osstank.crossings FILE --wanted F1:F2` | every zero of Im(Y) in an ngspice .ac result (wrdata), with its real part and sense, poles of Y apart; passes when exactly one rising crossing lies in the wanted window with a negative real part and every other crossing has a positive one |
+| `python -m osstank.cv LOG ... [--curve NAME] [--flat FRACTION]` | every C-V curve that a bench log prints as `c_..._ff_vXpY = number` (VTUNE X.Y V). It fails when a step runs against the curve's direction by more than 0.1 % of its Cmax - Cmin, when a curve does not move, and on a garbled or repeated line, a missing point, fewer than three points or no curve |
 
 osstank/waveform.py measures a transient's cycle frequencies, its final frequency and swing, and
 the band-change time (the BAND edge to the first time after which every cycle stays within 1 % of
