@@ -26,6 +26,14 @@ vpin_gn gn pin_gn dc 0
 
 xvar pin_gp pin_gn tune vdd varactor_array
 
+* Coupling capacitor alone, driven from PLUS, from MINUS and from both, for its two plates to ground
+vmim_plus mim_plus 0 dc 0 ac 1
+xmim_plus mim_plus 0 cmim_array
+vmim_minus mim_minus 0 dc 0 ac 1
+xmim_minus 0 mim_minus cmim_array
+vmim_both mim_both 0 dc 0 ac 1
+xmim_both mim_both mim_both cmim_array
+
 .control
 set num_threads=1
 echo "vbias_v = $&vbias_v"
@@ -56,9 +64,7 @@ foreach point v0p0 v0p1 v0p2 v0p3 v0p4 v0p5 v0p6 v0p7 v0p8 v0p9 v1p0 v1p1 v1p2
     alter vtank_{$half} acmag = 1
     ac lin 3 2.4e9 4.9e9
     let z_half = v({$half})/i(vpin_{$half})
-    let z_cmim = (v(tank_{$half})-v({$half}))/i(vtop_{$half})
     let y_bias = (i(vtop_{$half})-i(vpin_{$half}))/v({$half})
-    let y_plate = (-i(vtank_{$half})-i(vtop_{$half}))/v(tank_{$half})
     let z_tank = v(tank_{$half})/(-i(vtank_{$half}))
 
     * Read C as -1/(w Im Z) and Q as -Im Z / Re Z
@@ -81,17 +87,26 @@ foreach point v0p0 v0p1 v0p2 v0p3 v0p4 v0p5 v0p6 v0p7 v0p8 v0p9 v1p0 v1p1 v1p2
     echo "cs_{$half}_4g9_ff_{$point} = $&shown_cs_4g9"
     echo "q_{$half}_4g9_{$point} = $&shown_q_4g9"
 
-    * Print the coupling capacitor, the bias resistor, the tank-side plate and the half's ESR at both ends
+    * Print the half's ESR and the bias resistor's capacitance at both ends
     if const.index = 0 or const.index = 12
       let shown_esr = real(z_half[2])
-      echo "esr_{$half}_4g9_ohm_{$point} = $&shown_esr"
-      let shown_cmim = real(-1e15/(2*pi*frequency[0]*imag(z_cmim[0])))
       let shown_bias = real(1e15*imag(y_bias[0])/(2*pi*frequency[0]))
-      let shown_plate = real(1e15*imag(y_plate[0])/(2*pi*frequency[0]))
-      echo "mim_{$half}_2g4_ff_{$point} = $&shown_cmim"
+      echo "esr_{$half}_4g9_ohm_{$point} = $&shown_esr"
       echo "bias_{$half}_2g4_ff_{$point} = $&shown_bias"
-      echo "plate_{$half}_2g4_ff_{$point} = $&shown_plate"
     end
+  end
+
+  * Split the lone coupling capacitor into its series part and its plates once
+  if const.index = 0
+    let y_plus = real(imag(-i(vmim_plus))/(2*pi*frequency)*1e15)
+    let y_minus = real(imag(-i(vmim_minus))/(2*pi*frequency)*1e15)
+    let y_both = real(imag(-i(vmim_both))/(2*pi*frequency)*1e15)
+    let mim_series = (y_plus[0]+y_minus[0]-y_both[0])/2
+    let mim_plus_plate = y_plus[0]-mim_series
+    let mim_minus_plate = y_minus[0]-mim_series
+    echo "mim_series_2g4_ff = $&mim_series"
+    echo "mim_plus_plate_2g4_ff = $&mim_plus_plate"
+    echo "mim_minus_plate_2g4_ff = $&mim_minus_plate"
   end
 
   let const.index = const.index+1

@@ -62,21 +62,50 @@ class Device:
     w_um: float
     l_um: float
     ng: int
+    pre_layout: int = 1
+
+
+def _um(text):
+    scale = {"u": 1.0, "n": 1e-3}
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text) * 1e6
+
+
+def net(node):
+    # Extraction splits a net into NET__piece nodes
+    return node.split("__")[0].upper()
+
+
+def subcircuit(netlist_text, name):
+    found = re.search(rf"^\.subckt {name} .*?^\.ends", netlist_text, re.M | re.S | re.I)
+    if found is None:
+        raise RuntimeError(f"no subcircuit {name}")
+    return found.group(0)
 
 
 def devices(netlist_text):
-    # sg13_lv_pmos instances of the committed netlist, with their gate net
+    # sg13_lv_pmos instances with their gate net, from a drawn or an extracted netlist
     found = []
     for line in netlist_text.splitlines():
         match = INSTANCE.match(line.strip())
         if not match:
             continue
         options = dict(re.findall(r"(\w+)=(\S+)", match["rest"]))
-        scale = {"u": 1.0, "n": 1e-3}
-        w_um = float(options["w"][:-1]) * scale[options["w"][-1]] if options["w"][-1] in scale else float(options["w"]) * 1e6
-        l_um = float(options["l"][:-1]) * scale[options["l"][-1]] if options["l"][-1] in scale else float(options["l"]) * 1e6
-        found.append(Device(match["g"].upper(), w_um, l_um, int(options.get("ng", 1))))
+        found.append(Device(net(match["g"]), _um(options["w"]), _um(options["l"]), int(options.get("ng", 1)),
+                            int(options.get("pre_layout", 1))))
     return found
+
+
+def wiring_ff(netlist_text, gate):
+    # Sum the extracted capacitors from the pieces of one net to any other net
+    total = 0.0
+    for line in netlist_text.splitlines():
+        fields = line.split()
+        if len(fields) < 4 or not fields[0].upper().startswith("C"):
+            continue
+        nets = {net(fields[1]), net(fields[2])}
+        if gate in nets and len(nets) == 2:
+            total += float(fields[3]) * 1e15
+    return total
 
 
 def finger_ff(card, device, state):
@@ -115,11 +144,18 @@ def finger_ff(card, device, state):
     return 1e15 * (series * area + overlap + fringe + gate_bulk)
 
 
-def hand_ff(corner, gate, state):
-    card = model_card(corner)
-    found = [device for device in devices((ROOT / "cells" / "varactor_array.spice").read_text()) if device.gate == gate]
-    assert found, f"cells/varactor_array.spice: no sg13_lv_pmos with its gate on {gate}"
-    return sum(device.ng * finger_ff(card, device, state) for device in found)
+def hand_ff(corner, netlist_text, gate, state):
+    # Each extracted finger at its own pre_layout, plus the extracted wiring on the gate net
+    found = [device for device in devices(netlist_text) if device.gate == gate]
+    assert found, f"no sg13_lv_pmos with its gate on {gate}"
+    cards = {flag: model_card(corner, flag) for flag in {device.pre_layout for device in found}}
+    intrinsic = sum(device.ng * finger_ff(cards[device.pre_layout], device, state) for device in found)
+    return intrinsic + wiring_ff(netlist_text, gate)
+
+
+def extracted(run_folder, corner):
+    path = run_folder / "varactor_cv" / "spec" / "varactor_cv" / corner / "cells.spice"
+    return subcircuit(path.read_text(), "varactor_array")
 
 
 def series_ff(first, second):
@@ -151,12 +187,23 @@ def test_bench_biases_the_gates_as_the_hand_values_do(figures):
 
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("half", HALVES)
-def test_cmax_against_the_oxide(figures, corner, half):
+def test_extracted_gate_area_is_the_drawn_one(run_folder, figures, corner, half):
+    def area(text):
+        return sum(device.w_um * device.l_um for device in devices(text) if device.gate == half.upper())
+    drawn = area(subcircuit((ROOT / "cells" / "varactor_array.spice").read_text(), "varactor_array"))
+    print(f"{corner} {half}: drawn gate {drawn:.2f} um2, extracted wiring {wiring_ff(extracted(run_folder, corner), half.upper()):.2f} fF")
+    assert drawn == pytest.approx(build.CELLS["varactor_array"][1].gate_area_um2)
+    assert area(extracted(run_folder, corner)) == pytest.approx(drawn)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("half", HALVES)
+def test_cmax_against_the_oxide(run_folder, figures, corner, half):
     # The oxide value is an upper bound. Poly depletion and the inversion layer's depth take about
     # 30 % of it at 1 V of gate drive (mos_cap_array reads 12.3 against 17.3 fF/um2), so the bench
     # must lie between 0.60 and 0.90 of it; a factor of 2 either way falls outside
     values = figures[corner]
-    hand = hand_ff(corner, half.upper(), "inversion")
+    hand = hand_ff(corner, extracted(run_folder, corner), half.upper(), "inversion")
     for band in BANDS:
         ratio = _ratio(f"{corner} {half} Cmax {band}", values[f"c_{half}_{band}_max_ff"], hand)
         assert 0.60 <= ratio <= 0.90
@@ -164,11 +211,11 @@ def test_cmax_against_the_oxide(figures, corner, half):
 
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("half", HALVES)
-def test_cmin_against_depletion_and_overlap(figures, corner, half):
-    # The depletion layer's value rests on the card's flat-band voltage and bulk doping alone, and
-    # the extraction adds the gate's wiring, so the bench must lie within 25 % of it
+def test_cmin_against_depletion_and_overlap(run_folder, figures, corner, half):
+    # The depletion layer's value rests on the card's flat-band voltage and bulk doping alone, so
+    # the bench must lie within 25 % of it
     values = figures[corner]
-    hand = hand_ff(corner, half.upper(), "depletion")
+    hand = hand_ff(corner, extracted(run_folder, corner), half.upper(), "depletion")
     for band in BANDS:
         ratio = _ratio(f"{corner} {half} Cmin {band}", values[f"c_{half}_{band}_min_ff"], hand)
         assert 0.75 <= ratio <= 1.25
@@ -187,24 +234,25 @@ def test_halves_match_at_every_point(figures, corner):
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("half", HALVES)
 def test_series_capacitance_is_the_coupling_capacitor_in_series(figures, corner, half):
-    # The tank sees its plate to ground beside the coupling capacitor in series with the half and
-    # the bias resistor's own capacitance
+    # The tank sees the MINUS plate to ground beside the series part of the coupling capacitor,
+    # which meets the half, the bias resistor's own capacitance and the PLUS plate
     values = figures[corner]
     for point in ("v0p0", "v1p2"):
-        mim = values[f"mim_{half}_2g4_ff_{point}"]
-        hand = values[f"plate_{half}_2g4_ff_{point}"] + series_ff(
-            mim, values[f"c_{half}_2g4_ff_{point}"] + values[f"bias_{half}_2g4_ff_{point}"])
+        gate_node = (values[f"c_{half}_2g4_ff_{point}"] + values[f"bias_{half}_2g4_ff_{point}"]
+                     + values["mim_plus_plate_2g4_ff"])
+        hand = values["mim_minus_plate_2g4_ff"] + series_ff(values["mim_series_2g4_ff"], gate_node)
         ratio = _ratio(f"{corner} {half} series at {point}", values[f"cs_{half}_2g4_ff_{point}"], hand)
-        assert 0.99 <= ratio <= 1.01
+        assert 0.995 <= ratio <= 1.005
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("half", HALVES)
-def test_coupling_capacitor_is_the_cmim_hand_value(figures, corner, half):
-    # Same limit as the cmim bench: the plates' wiring adds 0.5 to 1.5 %, a swapped corner 10 %
+def test_coupling_capacitor_is_the_cmim_hand_value(figures, corner):
+    # Driven from PLUS with MINUS grounded as in the cmim bench, and held to the same 3 %
+    values = figures[corner]
     hand = hand_c_pf(build.CELLS["cmim_array"][1], corner) * 1e3
-    ratio = _ratio(f"{corner} {half} coupling capacitor", figures[corner][f"mim_{half}_2g4_ff_v0p0"], hand)
-    assert 0.97 <= ratio <= 1.03
+    measured = values["mim_series_2g4_ff"] + values["mim_plus_plate_2g4_ff"]
+    assert 0.97 <= _ratio(f"{corner} coupling capacitor", measured, hand) <= 1.03
+    assert 0 < values["mim_plus_plate_2g4_ff"] < values["mim_minus_plate_2g4_ff"]
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -250,9 +298,15 @@ def test_card_reads_the_corner_factors():
 def test_netlist_reader_takes_each_gate():
     text = "\n".join([".subckt varactor_array GP GN VTUNE VDD",
                       "XP1 VTUNE GP VTUNE VDD sg13_lv_pmos w=4u l=0.3u ng=2",
-                      "XN1 VTUNE GN VTUNE VDD sg13_lv_pmos w=2.0u l=300n ng=1",
+                      "XN1 VTUNE__a1 GN__b2 VTUNE VDD sg13_lv_pmos w=2.0u l=300n pre_layout=0",
                       "XD1 VTUNE VDD VTUNE VDD sg13_lv_pmos w=2u l=0.3u ng=1", ".ends"])
-    assert devices(text) == [Device("GP", 4.0, 0.3, 2), Device("GN", 2.0, 0.3, 1), Device("VDD", 2.0, 0.3, 1)]
+    assert devices(text) == [Device("GP", 4.0, 0.3, 2), Device("GN", 2.0, 0.3, 1, 0), Device("VDD", 2.0, 0.3, 1)]
+
+
+def test_wiring_sum_takes_the_pieces_of_one_net_to_others():
+    text = "\n".join(["C0 GP__a1 GN__b1 1e-15", "C1 VTUNE__x GP 2e-15", "C2 GP__a1 GP__a2 4e-15",
+                      "C3 GN VDD 8e-15", "R0 GP GN 5"])
+    assert wiring_ff(text, "GP") == pytest.approx(3.0)
 
 
 def finger_deck(corner, folder):
