@@ -13,6 +13,7 @@ from osstank.tech import load
 from test_cmim_array import hand_c_pf
 
 ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "cv"
 MODELS = load().root / "libs.tech" / "ngspice" / "models"
 HALVES = ("gp", "gn")
 BANDS = ("2g4", "4g9")
@@ -341,3 +342,26 @@ def test_hand_finger_against_the_kit_model_alone(tmp_path, corner):
     depleted = _ratio(f"{corner} finger at VTUNE 0", model["c_finger_v0p0"], finger_ff(card, finger, "depletion"))
     assert 0.60 <= inverted <= 0.90
     assert 0.75 <= depleted <= 1.25
+
+
+def test_slope_check_catches_the_review_wiring(tmp_path):
+    # DR-5: with S, D and the n-well on VTUNE and the gate at 0.6 V the kit's device falls from
+    # 26.3 fF at VTUNE 0 to 19.7 fF at 0.7 V and rises to 60.1 fF; in inversion mode it only rises
+    print("running ngspice on both wirings at tt", flush=True)
+    (tmp_path / ".spiceinit").write_text(f"set ng_nomodcheck\nosdi {MODELS.parent / 'osdi' / 'psp103.osdi'}\n")
+    lines = (CASES / "wiring.sp").read_text().splitlines()
+    deck = tmp_path / "wiring.sp"
+    deck.write_text("\n".join([lines[0], f".lib {MODELS / 'cornerMOSlv.lib'} mos_tt", *lines[1:]]) + "\n")
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout[-1000:] + done.stderr[-1000:]
+    log = tmp_path / "wiring.log"
+    log.write_text(done.stdout)
+    verdicts = {verdict.curve.name: verdict for verdict in (cv.judge(curve) for curve in cv.read_log(log))}
+    for verdict in verdicts.values():
+        print(cv.report(verdict))
+    tied = verdicts["c_tied_2g4_ff"]
+    assert verdicts["c_inversion_2g4_ff"].passed
+    assert not tied.passed
+    assert tied.direction == "rising"
+    assert [step.from_v for step in tied.reversals] == pytest.approx([0.1 * index for index in range(7)])
+    assert tied.curve.c_ff.index(tied.curve.c_min_ff) == 7
