@@ -367,6 +367,120 @@ The earlier cut with two 8 pF capacitors fails the first rule. Its switch-on tan
 resonance at 1.67 GHz with 3.1 mS of loss, against 5.6 mS at the high band, and the VCO both
 started and ended there (tank_case1.sp, vco_band_on.sp and vco_band_change.sp in studies/review2).
 
+C-V bench
+---------
+
+The C-V bench (benches/varactor_cv.sp) holds the extracted varactor_array as the core will. Each
+half's gate is fed from its tank node through a 3 pF cmim_array, with MINUS (the bottom plate) on
+the tank and PLUS on the gate, and is held at VBIAS (0.2 V) through a 30 kohm rppd_array. VDD is
+1.2 V, and VTUNE runs from 0 to 1.2 V in steps of 0.1 V. Each half is driven alone while the other
+half's tank node stays at AC ground. A 0 V probe in series with the varactor's gate pin gives the
+half's own capacitance, so the bias resistor and the capacitor's plates are not counted. The
+current into the tank node gives the series capacitance that the tank sees, plate included.
+
+These figures come from `signoff sim signoff/lc_vco.toml varactor_cv --corner tt,ss,ff` at 27 C.
+C is read as -1 / (w Im Z), and it is the same at 2.4 and 4.9 GHz to 0.01 %, so the table gives
+2.4 GHz. The hand values come from `pytest -s tests/test_varactor_cv.py`.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+     - hand (tt, ss, ff)
+   * - GP half, Cmax (VTUNE 1.2 V)
+     - 551.1 fF
+     - 537.6 fF
+     - 565.0 fF
+     - 735.1, 710.5, 761.8 fF (oxide value, ratio 0.750, 0.757, 0.742)
+   * - GP half, Cmin (VTUNE 0)
+     - 221.2 fF
+     - 218.0 fF
+     - 224.5 fF
+     - 226.2, 222.9, 229.9 fF (depletion value, ratio 0.978, 0.978, 0.976)
+   * - GP half, Cmax / Cmin
+     - 2.491
+     - 2.465
+     - 2.517
+     -
+   * - GN half, Cmax
+     - 550.4 fF
+     - 536.9 fF
+     - 564.4 fF
+     - 734.4, 709.8, 761.1 fF (ratio 0.749, 0.756, 0.742)
+   * - GN half, Cmin
+     - 220.5 fF
+     - 217.4 fF
+     - 223.8 fF
+     - 225.5, 222.2, 229.2 fF (ratio 0.978, 0.978, 0.976)
+   * - GN half, Cmax / Cmin
+     - 2.496
+     - 2.470
+     - 2.522
+     -
+   * - series C seen by the tank, GP, VTUNE 0 and 1.2 V
+     - 234.0 to 492.3 fF
+     - 232.6 to 489.2 fF
+     - 235.1 to 493.9 fF
+     - within 0.03 % of the series formula
+   * - series C ratio, GP
+     - 2.104
+     - 2.103
+     - 2.101
+     -
+   * - coupling capacitor, series part and plates
+     - 3005 fF, 6.9 fF (PLUS), 20.5 fF (MINUS)
+     - 3303 fF
+     - 2707 fF
+     - PLUS driven: 3012, 3310, 2714 fF against 2998, 3296, 2700 fF
+   * - Q at 4.9 GHz and VTUNE 1.2 V, GP and GN
+     - 12.7, 15.9
+     - 13.0, 16.3
+     - 12.4, 15.5
+     - extracted wiring only
+   * - series resistance at 4.9 GHz and VTUNE 1.2 V, GP and GN
+     - 4.64, 3.72 ohm
+     - 4.64, 3.72 ohm
+     - 4.65, 3.72 ohm
+     - extracted wiring only
+
+The hand values take each extracted finger (2 x 0.3 um, pre_layout=0) from the sg13_lv_pmos model
+card at its corner and add the extracted capacitance from the gate net to every other net (63.7 fF
+on GP and 63.0 fF on GN, of which 26 fF is GP to GN). In inversion the finger counts its oxide
+capacitance over the CV length and width of PSP 103, its overlap on both sides and the outer
+fringe. Poly depletion and the depth of the inversion layer take about a quarter of the oxide
+value at 1 V of gate drive, so Cmax must lie between 0.60 and 0.90 of it. One finger of the kit's
+model alone gives 0.735 at tt with the same formula. At VTUNE 0 the area under the gate is in deep
+depletion. The gate sits 1.89 V from the flat band in PSP's frame, which puts the surface at
+1.60 V, and inversion with the source at 0 V needs 2.11 V. Cmin is therefore the oxide in series
+with the depletion layer plus the same overlap, fringe and wiring, held within 25 %.
+
+The slope check reads the bench's log and fails when the slope of C against VTUNE changes sign
+(DR-5). A step that moves by no more than 0.1 % of the curve's Cmax - Cmin counts as flat, which is
+about 0.33 fF here. Every curve rises at every step at all three corners
+(`python -m osstank.cv LOG`, run on each corner's log by `pytest tests/test_varactor_cv.py`). The
+review's failing wiring, with S, D and the n-well on VTUNE and the gate at 0.6 V, falls from 26.3
+to 19.7 fF over the first 0.7 V on the kit's 10 x 0.5 um device and fails the check in the same
+test.
+
+GP and GN agree within 0.32 % at every point. The series capacitance is 20.5 fF higher than the
+half's share because the MINUS plate sits on the tank node. The tank thus sees 117 to 246 fF
+differentially at tt, a swing of 129 fF, where the band switch study's ideal varactor swung
+154 fF. The extracted cell holds 51 fF less at the top than the unit study's 602 fF, because it
+has 76 fingers a half and extraction writes pre_layout=0, with which the model drops 30 nm of the
+CV length and a third of the overlap. It holds 11 fF more at the bottom, where the wiring
+outweighs what pre_layout=0 drops.
+
+The model is quasi-static and Magic's extraction holds no resistance inside a device, so the Q in
+the table counts only the extracted gate and tune wiring. Behind the coupling capacitor the GP half
+then loads the tank with about 0.49 mS differentially at 4.9 GHz and VTUNE 1.2 V. The channel and
+poly terms of the varactor's own hand count come on top of that. GP reads 0.9 ohm more than GN.
+The two GN spines run side by side in the middle of the cell, while the two GP spines run at its
+edges, and the GP port is labelled on one of them, so half of the GP fingers are fed through the
+gate rails from the other edge.
+
 Spiral and its model
 --------------------
 
