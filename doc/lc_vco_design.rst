@@ -474,8 +474,9 @@ CV length and a third of the overlap. It holds 11 fF more at the bottom, where t
 outweighs what pre_layout=0 drops.
 
 The model is quasi-static and Magic's extraction holds no resistance inside a device, so the Q in
-the table counts only the extracted gate and tune wiring. Behind the coupling capacitor the GP half
-then loads the tank with about 0.49 mS differentially at 4.9 GHz and VTUNE 1.2 V. The channel and
+the table counts only the extracted gate and tune wiring. Behind the coupling capacitors the two
+halves then load the tank with about 0.44 mS differentially at 4.9 GHz and VTUNE 1.2 V
+(w^2 C^2 R of each side's series part, the two sides in series). The channel and
 poly terms of the varactor's own hand count come on top of that. GP reads 0.9 ohm more than GN.
 The two GN spines run side by side in the middle of the cell, while the two GP spines run at its
 edges, and the GP port is labelled on one of them, so half of the GP fingers are fed through the
