@@ -7,6 +7,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 MIN_POINTS = 3
+
+# A step that moves by no more than this fraction of Cmax - Cmin counts as flat. It sits far above
+# the six digits that ngspice prints and far below the review's failing case (16 % of the swing).
 FLAT_FRACTION = 1e-3
 POINT = re.compile(r"^(?P<curve>cs?_\w+?_ff)_v(?P<whole>\d+)p(?P<tenth>\d)\s*=\s*(?P<value>\S+)\s*$")
 LOOKS_LIKE_POINT = re.compile(r"^cs?_\S*_v\d")
