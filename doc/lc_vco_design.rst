@@ -466,9 +466,11 @@ to 19.7 fF over the first 0.7 V on the kit's 10 x 0.5 um device and fails the ch
 test.
 
 GP and GN agree within 0.32 % at every point. The series capacitance is 20.5 fF higher than the
-half's share because the MINUS plate sits on the tank node. The tank thus sees 117 to 246 fF
+half's share because the MINUS plate sits on the tank node. Half of it gives 117 to 246 fF
 differentially at tt, a swing of 129 fF, where the band switch study's ideal varactor swung
-154 fF. The extracted cell holds 51 fF less at the top than the unit study's 602 fF, because it
+154 fF. The bench holds the other half at AC ground, so the 26 fF from GP to GN counts once in
+each half. In differential drive it counts twice, which adds about 11 fF at both ends of the
+sweep and leaves the swing as it is. The extracted cell holds 51 fF less at the top than the unit study's 602 fF, because it
 has 76 fingers a half and extraction writes pre_layout=0, with which the model drops 30 nm of the
 CV length and a third of the overlap. It holds 11 fF more at the bottom, where the wiring
 outweighs what pre_layout=0 drops.
