@@ -52,6 +52,8 @@ let c_gn_4g9 = vector(points)
 let cs_gn_2g4 = vector(points)
 let cs_gn_4g9 = vector(points)
 let q_gn_4g9 = vector(points)
+let c_diff_2g4 = vector(points)
+let c_diff_4g9 = vector(points)
 
 * Sweep VTUNE from 0 to 1.2 V; ngspice gives a single point for lin 2, so take 2.4, 3.65 and 4.9 GHz
 foreach point v0p0 v0p1 v0p2 v0p3 v0p4 v0p5 v0p6 v0p7 v0p8 v0p9 v1p0 v1p1 v1p2
@@ -96,6 +98,21 @@ foreach point v0p0 v0p1 v0p2 v0p3 v0p4 v0p5 v0p6 v0p7 v0p8 v0p9 v1p0 v1p1 v1p2
     end
   end
 
+  * Drive both tank nodes in antiphase for the capacitance between them
+  alter vtank_gp acmag = 1
+  alter vtank_gn acmag = 1
+  alter vtank_gn acphase = 180
+  ac lin 3 2.4e9 4.9e9
+  let z_diff = (v(tank_gp)-v(tank_gn))/(-i(vtank_gp))
+  let c_diff = real(-1e15/(2*pi*frequency*imag(z_diff)))
+  let const.c_diff_2g4[const.index] = c_diff[0]
+  let const.c_diff_4g9[const.index] = c_diff[2]
+  let shown_diff_2g4 = c_diff[0]
+  let shown_diff_4g9 = c_diff[2]
+  echo "c_diff_2g4_ff_{$point} = $&shown_diff_2g4"
+  echo "c_diff_4g9_ff_{$point} = $&shown_diff_4g9"
+  alter vtank_gn acphase = 0
+
   * Split the lone coupling capacitor into its series part and its plates once
   if const.index = 0
     let y_plus = real(imag(-i(vmim_plus))/(2*pi*frequency)*1e15)
@@ -115,7 +132,7 @@ end
 
 * Extremes and ratios of each curve
 setplot const
-foreach curve c_gp_2g4 c_gp_4g9 cs_gp_2g4 cs_gp_4g9 c_gn_2g4 c_gn_4g9 cs_gn_2g4 cs_gn_4g9
+foreach curve c_gp_2g4 c_gp_4g9 cs_gp_2g4 cs_gp_4g9 c_gn_2g4 c_gn_4g9 cs_gn_2g4 cs_gn_4g9 c_diff_2g4 c_diff_4g9
   let shown_max = vecmax({$curve})
   let shown_min = vecmin({$curve})
   let shown_ratio = shown_max/shown_min

@@ -376,7 +376,8 @@ the tank and PLUS on the gate, and is held at VBIAS (0.2 V) through a 30 kohm rp
 1.2 V, and VTUNE runs from 0 to 1.2 V in steps of 0.1 V. Each half is driven alone while the other
 half's tank node stays at AC ground. A 0 V probe in series with the varactor's gate pin gives the
 half's own capacitance, so the bias resistor and the capacitor's plates are not counted. The
-current into the tank node gives the series capacitance that the tank sees, plate included.
+current into the tank node gives the series capacitance that the tank sees, plate included, and a
+third run drives both tank nodes in antiphase.
 
 These figures come from `signoff sim signoff/lc_vco.toml varactor_cv --corner tt,ss,ff` at 27 C.
 C is read as -1 / (w Im Z), and it is the same at 2.4 and 4.9 GHz to 0.01 %, so the table gives
@@ -430,6 +431,16 @@ C is read as -1 / (w Im Z), and it is the same at 2.4 and 4.9 GHz to 0.01 %, so 
      - 2.103
      - 2.101
      -
+   * - C between the tank nodes in antiphase, VTUNE 0 and 1.2 V
+     - 128.3 to 255.5 fF
+     - 127.7 to 254.2 fF
+     - 128.6 to 255.8 fF
+     - within 0.22 % of both sides in series, GP to GN coupling counted twice
+   * - differential ratio
+     - 1.991
+     - 1.990
+     - 1.989
+     -
    * - coupling capacitor, series part and plates
      - 3005 fF, 6.9 fF (PLUS), 20.5 fF (MINUS)
      - 3303 fF
@@ -466,11 +477,10 @@ to 19.7 fF over the first 0.7 V on the kit's 10 x 0.5 um device and fails the ch
 test.
 
 GP and GN agree within 0.32 % at every point. The series capacitance is 20.5 fF higher than the
-half's share because the MINUS plate sits on the tank node. Half of it gives 117 to 246 fF
-differentially at tt, a swing of 129 fF, where the band switch study's ideal varactor swung
-154 fF. The bench holds the other half at AC ground, so the 26 fF from GP to GN counts once in
-each half. In differential drive it counts twice, which adds about 11 fF at both ends of the
-sweep and leaves the swing as it is. The extracted cell holds 51 fF less at the top than the unit study's 602 fF, because it
+half's share because the MINUS plate sits on the tank node. Driven in antiphase, the tank nodes
+see 128.3 to 255.5 fF at tt, a swing of 127 fF, where the band switch study's ideal varactor swung
+154 fF. That drive counts the 26 fF from GP to GN twice, while each single-ended half counts it
+once, so half of the series capacitance reads about 10 fF low at both ends. The extracted cell holds 51 fF less at the top than the unit study's 602 fF, because it
 has 76 fingers a half and extraction writes pre_layout=0, with which the model drops 30 nm of the
 CV length and a third of the overlap. It holds 11 fF more at the bottom, where the wiring
 outweighs what pre_layout=0 drops.

@@ -96,15 +96,15 @@ def devices(netlist_text):
     return found
 
 
-def wiring_ff(netlist_text, gate):
-    # Sum the extracted capacitors from the pieces of one net to any other net
+def wiring_ff(netlist_text, gate, other=None):
+    # Sum the extracted capacitors from the pieces of one net to any other net, or to one other net
     total = 0.0
     for line in netlist_text.splitlines():
         fields = line.split()
         if len(fields) < 4 or not fields[0].upper().startswith("C"):
             continue
         nets = {net(fields[1]), net(fields[2])}
-        if gate in nets and len(nets) == 2:
+        if gate in nets and len(nets) == 2 and (other is None or other in nets):
             total += float(fields[3]) * 1e15
     return total
 
@@ -247,6 +247,24 @@ def test_series_capacitance_is_the_coupling_capacitor_in_series(figures, corner,
 
 
 @pytest.mark.parametrize("corner", CORNERS)
+def test_differential_capacitance_counts_the_gp_to_gn_coupling_twice(run_folder, figures, corner):
+    # In antiphase the extracted GP to GN capacitance hangs on each gate node twice over, once of
+    # which the single-ended halves already hold; the two sides then meet in series
+    values = figures[corner]
+    cross = wiring_ff(extracted(run_folder, corner), "GP", "GN")
+    assert cross > 0, "no extracted capacitance between GP and GN"
+    for point in ("v0p0", "v1p2"):
+        sides = []
+        for half in HALVES:
+            gate_node = (values[f"c_{half}_2g4_ff_{point}"] + values[f"bias_{half}_2g4_ff_{point}"]
+                         + values["mim_plus_plate_2g4_ff"] + cross)
+            sides.append(values["mim_minus_plate_2g4_ff"] + series_ff(values["mim_series_2g4_ff"], gate_node))
+        hand = series_ff(*sides)
+        ratio = _ratio(f"{corner} differential at {point}", values[f"c_diff_2g4_ff_{point}"], hand)
+        assert 0.995 <= ratio <= 1.005
+
+
+@pytest.mark.parametrize("corner", CORNERS)
 def test_coupling_capacitor_is_the_cmim_hand_value(figures, corner):
     # Driven from PLUS with MINUS grounded as in the cmim bench, and held to the same 3 %
     values = figures[corner]
@@ -279,7 +297,7 @@ def test_slope_never_changes_sign(run_folder, corner):
     verdicts = [cv.judge(curve) for curve in cv.read_log(log)]
     for verdict in verdicts:
         print(cv.report(verdict))
-    assert len(verdicts) == 2 * 2 * len(BANDS)
+    assert len(verdicts) == (2 * len(HALVES) + 1) * len(BANDS)
     assert all(verdict.direction == "rising" for verdict in verdicts)
     assert all(verdict.passed for verdict in verdicts), cv.worst_of(verdicts)
 
@@ -308,6 +326,7 @@ def test_wiring_sum_takes_the_pieces_of_one_net_to_others():
     text = "\n".join(["C0 GP__a1 GN__b1 1e-15", "C1 VTUNE__x GP 2e-15", "C2 GP__a1 GP__a2 4e-15",
                       "C3 GN VDD 8e-15", "R0 GP GN 5"])
     assert wiring_ff(text, "GP") == pytest.approx(3.0)
+    assert wiring_ff(text, "GP", "GN") == pytest.approx(1.0)
 
 
 def finger_deck(corner, folder):

@@ -51,7 +51,7 @@ holds every figure to a hand calculation from the kit's data.
 | rppd.sp | DC resistance of both rppd arrays, and the capacitance of rppd_array to VSS at 2.4 GHz |
 | mos_cap.sp | C and series resistance of mos_cap_array at 2.4 and 4.9 GHz with GATE 1.2 V below TAP and at TAP, each term of the added series resistor, a sectioned ladder of one finger, and the n-well junction at 1.2 V |
 | switch.sp | band_switch at the switch's real bias (switch nodes at VSS when on, at VDD when off): R_on at 2.4 and 4.9 GHz against the kit's model alone, each blocking capacitor's C in both states, the node capacitance to ground and the capacitance across the off switch, the switch node's DC voltage lifted by gate leakage, with the capacitors' channel and poly resistance added outside each tap |
-| varactor_cv.sp | varactor_array behind a 3 pF cmim_array and a 30 kohm rppd_array to VBIAS (0.2 V) a side. Each half's C and the series C that the tank sees at 2.4 and 4.9 GHz over VTUNE from 0 to 1.2 V in 0.1 V steps, their Cmax, Cmin and ratio, each half's Q and ESR at 4.9 GHz, and the coupling capacitor, bias resistor and tank-side plate at both ends of the sweep |
+| varactor_cv.sp | varactor_array behind a 3 pF cmim_array and a 30 kohm rppd_array to VBIAS (0.2 V) a side. Each half's C, the series C that the tank sees and the C between the tank nodes in antiphase at 2.4 and 4.9 GHz over VTUNE from 0 to 1.2 V in 0.1 V steps, their Cmax, Cmin and ratio, each half's Q and ESR at 4.9 GHz, and the coupling capacitor, bias resistor and tank-side plate at both ends of the sweep |
 
 ## Set-up
 
