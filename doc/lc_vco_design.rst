@@ -567,9 +567,9 @@ half's own capacitance, so the bias resistor and the capacitor's plates are not 
 current into the tank node gives the series capacitance that the tank sees, plate included, and a
 third run drives both tank nodes in antiphase.
 
-These figures come from `signoff sim signoff/lc_vco.toml varactor_cv --corner tt,ss,ff` at 27 C.
-C is read as -1 / (w Im Z), and it is the same at 2.4 and 4.9 GHz to 0.01 %, so the table gives
-2.4 GHz. The hand values come from `pytest -s tests/test_varactor_cv.py`.
+These figures come from `signoff sim signoff/lc_vco.toml varactor_cv --corner tt,ss,ff` at 27 C
+on the 80-finger cell. C is read as -1 / (w Im Z), and it is the same at 2.4 and 4.9 GHz to
+0.01 %, so the table gives 2.4 GHz. The hand values come from `pytest -s tests/test_varactor_cv.py`.
 
 .. list-table::
    :header-rows: 1
@@ -580,54 +580,54 @@ C is read as -1 / (w Im Z), and it is the same at 2.4 and 4.9 GHz to 0.01 %, so 
      - ff
      - hand (tt, ss, ff)
    * - GP half, Cmax (VTUNE 1.2 V)
-     - 551.1 fF
-     - 537.6 fF
-     - 565.0 fF
-     - 735.1, 710.5, 761.8 fF (oxide value, ratio 0.750, 0.757, 0.742)
+     - 568.8 fF
+     - 554.5 fF
+     - 583.5 fF
+     - 762.4, 736.4, 790.4 fF (oxide value, ratio 0.746, 0.753, 0.738)
    * - GP half, Cmin (VTUNE 0)
-     - 221.2 fF
-     - 218.0 fF
-     - 224.5 fF
-     - 226.2, 222.9, 229.9 fF (depletion value, ratio 0.978, 0.978, 0.976)
+     - 221.6 fF
+     - 218.2 fF
+     - 225.0 fF
+     - 226.7, 223.2, 230.5 fF (depletion value, ratio 0.977, 0.978, 0.976)
    * - GP half, Cmax / Cmin
-     - 2.491
-     - 2.465
-     - 2.517
+     - 2.567
+     - 2.541
+     - 2.593
      -
    * - GN half, Cmax
-     - 550.4 fF
-     - 536.9 fF
-     - 564.4 fF
-     - 734.4, 709.8, 761.1 fF (ratio 0.749, 0.756, 0.742)
+     - 567.8 fF
+     - 553.5 fF
+     - 582.5 fF
+     - 761.3, 735.4, 789.4 fF (ratio 0.746, 0.753, 0.738)
    * - GN half, Cmin
      - 220.5 fF
-     - 217.4 fF
-     - 223.8 fF
-     - 225.5, 222.2, 229.2 fF (ratio 0.978, 0.978, 0.976)
+     - 217.2 fF
+     - 224.0 fF
+     - 225.7, 222.2, 229.5 fF (ratio 0.977, 0.978, 0.976)
    * - GN half, Cmax / Cmin
-     - 2.496
-     - 2.470
-     - 2.522
+     - 2.574
+     - 2.548
+     - 2.601
      -
    * - series C seen by the tank, GP, VTUNE 0 and 1.2 V
-     - 234.0 to 492.3 fF
-     - 232.6 to 489.2 fF
-     - 235.1 to 493.9 fF
-     - within 0.03 % of the series formula
+     - 234.2 to 504.8 fF
+     - 232.7 to 501.6 fF
+     - 235.5 to 506.3 fF
+     - within 0.02 % of the series formula
    * - series C ratio, GP
-     - 2.104
-     - 2.103
-     - 2.101
+     - 2.155
+     - 2.156
+     - 2.150
      -
    * - C between the tank nodes in antiphase, VTUNE 0 and 1.2 V
-     - 128.3 to 255.5 fF
-     - 127.7 to 254.2 fF
-     - 128.6 to 255.8 fF
-     - within 0.22 % of both sides in series, GP to GN coupling counted twice
+     - 124.7 to 258.6 fF
+     - 124.0 to 257.2 fF
+     - 125.2 to 259.1 fF
+     - within 0.23 % of both sides in series, GP to GN coupling counted twice
    * - differential ratio
-     - 1.991
-     - 1.990
-     - 1.989
+     - 2.074
+     - 2.074
+     - 2.069
      -
    * - coupling capacitor, series part and plates
      - 3005 fF, 6.9 fF (PLUS), 20.5 fF (MINUS)
@@ -635,19 +635,19 @@ C is read as -1 / (w Im Z), and it is the same at 2.4 and 4.9 GHz to 0.01 %, so 
      - 2707 fF
      - PLUS driven: 3012, 3310, 2714 fF against 2998, 3296, 2700 fF
    * - Q at 4.9 GHz and VTUNE 1.2 V, GP and GN
-     - 12.7, 15.9
-     - 13.0, 16.3
-     - 12.4, 15.5
+     - 32.7, 45.1
+     - 33.6, 46.3
+     - 31.9, 43.9
      - extracted wiring only
    * - series resistance at 4.9 GHz and VTUNE 1.2 V, GP and GN
-     - 4.64, 3.72 ohm
-     - 4.64, 3.72 ohm
-     - 4.65, 3.72 ohm
+     - 1.75, 1.27 ohm
+     - 1.74, 1.27 ohm
+     - 1.75, 1.27 ohm
      - extracted wiring only
 
 The hand values take each extracted finger (2 x 0.3 um, pre_layout=0) from the sg13_lv_pmos model
-card at its corner and add the extracted capacitance from the gate net to every other net (63.7 fF
-on GP and 63.0 fF on GN, of which 26 fF is GP to GN). In inversion the finger counts its oxide
+card at its corner and add the extracted capacitance from the gate net to every other net (55.6 fF
+on GP and 54.6 fF on GN, of which 17.6 fF is GP to GN). In inversion the finger counts its oxide
 capacitance over the CV length and width of PSP 103, its overlap on both sides and the outer
 fringe. Poly depletion and the depth of the inversion layer take about a quarter of the oxide
 value at 1 V of gate drive, so Cmax must lie between 0.60 and 0.90 of it. One finger of the kit's
@@ -658,29 +658,26 @@ with the depletion layer plus the same overlap, fringe and wiring, held within 2
 
 The slope check reads the bench's log and fails when the slope of C against VTUNE changes sign
 (DR-5). A step that moves by no more than 0.1 % of the curve's Cmax - Cmin counts as flat, which is
-about 0.33 fF here. Every curve rises at every step at all three corners
+about 0.35 fF for a half here. Every curve rises at every step at all three corners
 (`python -m osstank.cv LOG`, run on each corner's log by `pytest tests/test_varactor_cv.py`). The
 review's failing wiring, with S, D and the n-well on VTUNE and the gate at 0.6 V, falls from 26.3
 to 19.7 fF over the first 0.7 V on the kit's 10 x 0.5 um device and fails the check in the same
 test.
 
-GP and GN agree within 0.32 % at every point. The series capacitance is 20.5 fF higher than the
+GP and GN agree within 0.47 % at every point. The series capacitance is 20.5 fF higher than the
 half's share because the MINUS plate sits on the tank node. Driven in antiphase, the tank nodes
-see 128.3 to 255.5 fF at tt, a swing of 127 fF, where the band switch study's ideal varactor swung
-154 fF. That drive counts the 26 fF from GP to GN twice, while each single-ended half counts it
-once, so half of the series capacitance reads about 10 fF low at both ends. The extracted cell holds 51 fF less at the top than the unit study's 602 fF, because it
-has 76 fingers a half and extraction writes pre_layout=0, with which the model drops 30 nm of the
-CV length and a third of the overlap. It holds 11 fF more at the bottom, where the wiring
-outweighs what pre_layout=0 drops.
+see 124.7 to 258.6 fF at tt, a swing of 134 fF, where the band switch study's ideal varactor swung
+154 fF. That drive counts the GP to GN coupling twice, while each single-ended half counts it
+once, so half of the series capacitance reads 6 to 8 fF low.
 
 The model is quasi-static and Magic's extraction holds no resistance inside a device, so the Q in
-the table counts only the extracted gate and tune wiring. Behind the coupling capacitors the two
-halves then load the tank with about 0.44 mS differentially at 4.9 GHz and VTUNE 1.2 V
-(w^2 C^2 R of each side's series part, the two sides in series). The channel and
-poly terms of the varactor's own hand count come on top of that. GP reads 0.9 ohm more than GN.
-The two GN spines run side by side in the middle of the cell, while the two GP spines run at its
-edges, and the GP port is labelled on one of them, so half of the GP fingers are fed through the
-gate rails from the other edge.
+the table counts only the extracted gate and tune wiring. Behind the coupling capacitors that
+wiring loads the tank with about 0.16 mS differentially at 4.9 GHz and VTUNE 1.2 V at tt
+(w^2 C^2 R of each side's series part, the two sides in series). The channel and poly terms of
+the section "Varactor" come on top of it. GP reads 0.48 ohm more than GN. The two GN spines run
+side by side in the middle of the cell, while the two GP spines run at its edges, and the GP port
+is labelled on one of them, so half of the GP fingers are fed through the gate rails from the
+other edge.
 
 Spiral and its model
 --------------------
