@@ -292,7 +292,7 @@ def test_q_at_4g9_is_positive(figures, corner):
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_slope_never_changes_sign(run_folder, corner):
+def test_slope_never_changes_sign(run_folder, figures, corner):
     log = run_folder / "varactor_cv" / "spec" / "varactor_cv" / corner / "run.log"
     verdicts = [cv.judge(curve) for curve in cv.read_log(log)]
     for verdict in verdicts:
