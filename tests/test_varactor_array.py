@@ -7,6 +7,7 @@ from dataclasses import replace
 from fractions import Fraction
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from osstank import build, netlist
@@ -135,12 +136,38 @@ def test_ports_are_labelled_on_metal_in_order():
     result = varactor_array.build(canvas, build.CELLS["varactor_array_small"][1], "varactor_array_small")
     assert [port.name for port in result.ports] == list(varactor_array.PORTS)
     texts = {}
-    for layer in ("Metal1", "Metal3"):
+    for layer in ("Metal1", "Metal3", "Metal4"):
         for shape in result.cell.shapes(canvas.index(layer, "text")).each():
             texts[shape.text.string] = layer
-    assert texts == {"GP": "Metal3", "GN": "Metal3", "VTUNE": "Metal3", "VDD": "Metal1"}
+    assert texts == {"GP": "Metal4", "GN": "Metal4", "VTUNE": "Metal3", "VDD": "Metal1"}
     assert result.figures["nwell_pieces"] == 1
     assert result.figures["gate_area_um2"] == pytest.approx(8 * 2.0 * 0.3)
+
+
+def test_half_turn_takes_gp_onto_gn():
+    # Turn the cell half about its centre; the pins of VTUNE and VDD and the PCell's substrate marker may move
+    canvas = Canvas(TECH)
+    cell = varactor_array.build(canvas, FIRST_CUT, "varactor_array").cell
+    box = cell.bbox()
+    turn = db.Trans(2, False, box.left + box.right, box.bottom + box.top)
+    allowed = {canvas.index("Metal1", "pin"), canvas.index("Metal3", "pin"), canvas.index("Substrate")}
+    moved = []
+    for index in canvas.layout.layer_indexes():
+        region = db.Region(cell.begin_shapes_rec(index)).merged()
+        if index not in allowed and not (region ^ region.transformed(turn)).is_empty():
+            moved.append(str(canvas.layout.get_info(index)))
+    print(f"layers that the half turn moves: {moved or 'none'}")
+    assert moved == []
+
+    # Find GP's text where GN's is after the turn
+    texts = {}
+    for index in canvas.layout.layer_indexes():
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                texts[shape.text.string] = db.Point(shape.text.x, shape.text.y)
+    print(f"GP at {texts['GP']}, GN at {texts['GN']}")
+    assert turn * texts["GP"] == texts["GN"]
+    assert texts["GP"] != texts["GN"]
 
 
 def test_nwell_by_hand():

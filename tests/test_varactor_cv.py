@@ -21,6 +21,7 @@ POINTS = tuple(f"v{index // 10}p{index % 10}" for index in range(13))
 VDD_V = 1.2
 VBIAS_V = 0.2
 VTUNE_LOW_V = 0.0
+ESR_MISMATCH_MAX = 0.10
 
 # Physical constants, SI
 EPSILON_0 = 8.8542e-12
@@ -230,6 +231,37 @@ def test_halves_match_at_every_point(figures, corner):
                 for band in BANDS for point in POINTS)
     print(f"{corner}: largest GP to GN difference {100 * worst[0]:.3f} % at {worst[1]} {worst[2]}")
     assert worst[0] <= 0.01
+
+
+def esr_mismatch(values, point):
+    # The larger half's ESR at 4.9 GHz over the smaller one's, less 1, whichever half is larger
+    gp, gn = values[f"esr_gp_4g9_ohm_{point}"], values[f"esr_gn_4g9_ohm_{point}"]
+    if not (gp > 0 and gn > 0):
+        raise ValueError(f"ESR at {point} not positive: GP {gp}, GN {gn}")
+    return max(gp, gn) / min(gp, gn) - 1
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_halves_match_in_series_resistance(figures, corner):
+    # Unequal loss in the halves turns differential swing into common mode
+    values = figures[corner]
+    for point in ("v0p0", "v1p2"):
+        mismatch = esr_mismatch(values, point)
+        print(f"{corner} at {point}: ESR GP {values[f'esr_gp_4g9_ohm_{point}']:.4g} ohm, "
+              f"GN {values[f'esr_gn_4g9_ohm_{point}']:.4g} ohm, {100 * mismatch:.2f} % apart")
+        assert mismatch <= ESR_MISMATCH_MAX
+
+
+def test_esr_mismatch_in_both_orders():
+    # Just inside and just past the limit with either half the larger, then a missing and a garbled input
+    for gp, gn in ((1.099, 1.0), (1.0, 1.099), (1.101, 1.0), (1.0, 1.101)):
+        mismatch = esr_mismatch({"esr_gp_4g9_ohm_v1p2": gp, "esr_gn_4g9_ohm_v1p2": gn}, "v1p2")
+        print(f"GP {gp}, GN {gn}: {100 * mismatch:.2f} %")
+        assert (mismatch <= ESR_MISMATCH_MAX) == (max(gp, gn) < 1.1)
+    with pytest.raises(KeyError):
+        esr_mismatch({"esr_gp_4g9_ohm_v1p2": 1.0}, "v1p2")
+    with pytest.raises(ValueError, match="not positive"):
+        esr_mismatch({"esr_gp_4g9_ohm_v1p2": 1.0, "esr_gn_4g9_ohm_v1p2": -1.0}, "v1p2")
 
 
 @pytest.mark.parametrize("corner", CORNERS)

@@ -34,6 +34,18 @@ RAIL_H = 0.8
 RAIL_SPACE = 0.6
 RAIL_CLEAR = 0.4
 
+# Order the spines so that a half turn about the cell's centre takes each GP spine onto a GN spine. The
+# earlier order GP, VTUNE, GN, GN, VTUNE, GP fed GP's far spine only through the gate rails, which left
+# GP with 1.75 ohm at 4.9 GHz against 1.27 ohm on GN
+SPINE_ORDER = ("VTUNE", "GP", "GN", "GP", "GN", "VTUNE")
+
+# Join each gate net's spines with a Metal4 strap across the middle of the array, GP's below the centre and
+# GN's above it. Each spine is doubled in Metal4 from its strap to the array's outer edge, because the
+# Via3 under a 3 um strap alone held the series resistance at 1.19 ohm instead of 1.04 ohm
+STRAP_LAYER = "Metal4"
+STRAP_H = 3.0
+STRAP_SPACE = 0.6
+
 
 @dataclass(frozen=True)
 class VaractorArrayParams:
@@ -242,8 +254,11 @@ def build(canvas, params, name="varactor_array"):
     for pair, (low, high) in enumerate(gaps):
         rail_y = {"GP": round(low + rail_clear, 6), "GN": round(low + rail_clear + RAIL_H + rail_space, 6)}
         sequence = "D" * params.dummies + columns(params)[pair] + "D" * params.dummies
+
+        # Contact the dummies at GP's height in even gaps and at GN's in odd ones, the half turn's image
+        dummy_net = "GP" if pair % 2 == 0 else "GN"
         for x, half in zip(gate_x, sequence):
-            net = "GP" if half == "D" else GATE_NETS[half]
+            net = dummy_net if half == "D" else GATE_NETS[half]
             contact_y = round(rail_y[net] + (RAIL_H - stacked) / 2, 6)
             contacts = [Box(x - cont / 2, contact_y, x + cont / 2, contact_y + cont),
                         Box(x - cont / 2, contact_y + cont + cont_space, x + cont / 2, contact_y + stacked)]
@@ -259,7 +274,7 @@ def build(canvas, params, name="varactor_array"):
             canvas.cut_array(cell, "Via1", rail.grown(-0.05, -0.05))
             rails[net].append(rail)
         if params.dummies:
-            y1 = rail_y["GP"]
+            y1 = rail_y[dummy_net]
             dummy_stubs.append((y1, round(y1 + RAIL_H, 6)))
 
         # Keep the gap p-type, merged with the rows' implant
@@ -292,23 +307,42 @@ def build(canvas, params, name="varactor_array"):
     well = Box(activ.x1 - margin, tap_rails[0][0] - margin, row_x2 + margin, tap_rails[-1][1] + margin)
     canvas.rect(cell, "NWell", well)
 
-    # Run six Metal3 spines across the rows, mirrored about the centre: GP, VTUNE, GN, GN, VTUNE, GP
+    # Run six Metal3 spines across the rows, the right three placed as the left three's mirror images
     spine_w = spine_width_um(params, tech)
     span = (active[0], active[-1])
-    order = ("GP", "VTUNE", "GN", "GN", "VTUNE", "GP")
+    middle_x = (span[0] + span[1]) / 2
     spines = {"GP": [], "GN": [], "VTUNE": []}
     bottom, top = tap_rails[0][0], tap_rails[-1][1]
-    for index, net in enumerate(order):
-        centre = span[0] + (span[1] - span[0]) * (2 * index + 1) / 12
+    placed = []
+    for index in range(len(SPINE_ORDER) // 2):
+        centre = span[0] + (span[1] - span[0]) * (2 * index + 1) / (2 * len(SPINE_ORDER))
         x1 = _snap_down(tech, centre - spine_w / 2)
-        spine = canvas.rect(cell, "Metal3", Box(x1, bottom, round(x1 + spine_w, 6), top))
+        placed.append((x1, round(x1 + spine_w, 6)))
+    placed += [(round(2 * middle_x - x2, 6), round(2 * middle_x - x1, 6)) for x1, x2 in reversed(placed)]
+    for (x1, x2), net in zip(placed, SPINE_ORDER):
+        spine = canvas.rect(cell, "Metal3", Box(x1, bottom, x2, top))
         spines[net].append(spine)
         lands = tune_straps if net == "VTUNE" else rails[net]
         for land in lands:
             canvas.cut_array(cell, "Via2", Box(spine.x1, land.y1, spine.x2, land.y2).grown(-0.05))
 
-    # Label each port on its first spine or bar
-    ports = [canvas.label(cell, "Metal3", net, spines[net][0]) for net in ("GP", "GN", "VTUNE")]
+    # Strap each gate net's spines together and double them outwards in Metal4
+    middle_y = (bottom + top) / 2
+    low_y2 = _snap_down(tech, middle_y - STRAP_SPACE / 2)
+    low = (round(low_y2 - STRAP_H, 6), low_y2)
+    straps = {}
+    for net, (y1, y2) in {"GP": low, "GN": (round(2 * middle_y - low[1], 6), round(2 * middle_y - low[0], 6))}.items():
+        joined = spines[net]
+        strap = canvas.rect(cell, STRAP_LAYER, Box(joined[0].x1, y1, joined[-1].x2, y2))
+        for spine in joined:
+            doubled = Box(spine.x1, bottom, spine.x2, y2) if net == "GP" else Box(spine.x1, y1, spine.x2, top)
+            canvas.rect(cell, STRAP_LAYER, doubled)
+            canvas.cut_array(cell, "Via3", doubled.grown(-0.05))
+        straps[net] = strap
+
+    # Label the gate ports on their straps, VTUNE on its first spine and VDD on the left bar
+    ports = [canvas.label(cell, STRAP_LAYER, net, straps[net]) for net in ("GP", "GN")]
+    ports.append(canvas.label(cell, "Metal3", "VTUNE", spines["VTUNE"][0]))
     ports.append(canvas.label(cell, "Metal1", "VDD", bars[0]))
 
     # Measure the merged n-well and the gate area of each half
