@@ -508,10 +508,10 @@ from VTUNE 0 to 1.2 V (DR-5). The n-well junction sits on VDD, not on the tank.
      - layer
      - connection
    * - GP
-     - Metal3
+     - Metal4
      - gates of half A, from the OUTP coupling capacitor
    * - GN
-     - Metal3
+     - Metal4
      - gates of half B, from the OUTN coupling capacitor
    * - VTUNE
      - Metal3
@@ -569,7 +569,7 @@ allows, and the C-V then falls slightly in its last step at tt and ff for gates 
 longer. At 0.2 V the peak is 1.45 V and C rises at every step at all three corners.
 
 The gate length is 0.3 um, between the range that the tuning needs and the high band's loss
-budget. The halves hold 80 fingers each, which puts Cmax at 0.586 pF on the extracted cell at tt,
+budget. The halves hold 80 fingers each, which puts Cmax at 0.593 pF on the extracted cell at tt,
 so the 3 pF coupling capacitor stays 5.1 times larger.
 
 Drawn cell
@@ -581,10 +581,19 @@ gate and one pad of two contacts, on the GP or the GN rail in that gap. The colu
 along a pair, and the second pair swaps A and B, so the two halves share one centroid in both
 axes. Every source and drain column is strapped to a Metal2 bar over its row (VTUNE). An ntap1
 strip lies below and above each pair, and Metal1 bars at both ends join the strips and the dummy
-gates to VDD. Six Metal3 spines (GP, VTUNE, GN, GN, VTUNE, GP) cross the rows, mirrored about the
-centre. The rails are 0.8 um tall and 0.6 um apart, with 0.4 um to the rows. In earlier layouts
-(from their `signoff extract` netlists) rails at the minimum spacing held 26 fF from GP to GN, and
-0.4 um rails, which take only two Via2 where a spine crosses them, gave 4.5 ohm of wiring a half.
+gates to VDD. The rails are 0.8 um tall and 0.6 um apart, with 0.4 um to the rows. In earlier
+layouts (from their `signoff extract` netlists) rails at the minimum spacing held 26 fF from GP to
+GN, and 0.4 um rails, which take only two Via2 where a spine crosses them, gave 4.5 ohm of wiring a
+half.
+
+Six Metal3 spines cross the rows in the order VTUNE, GP, GN, GP, GN, VTUNE. Each gate's two spines
+are joined by a Metal4 strap 3 um tall across the middle of the array, GP's below the centre and
+GN's above it, and each spine is doubled in Metal4 from its strap to the outer edge of the array.
+The dummies are contacted at GP's height in the lower gap and at GN's in the upper one. A half turn
+about the centre of the cell therefore takes every shape onto its own layer again and A onto B, and
+the GP port, labelled at the middle of its strap, lands on the GN port. The two gates see the same
+wiring from their ports, and no finger lies more than 5/12 of the row along its rail from a spine.
+tests/test_varactor_array.py turns the drawn cell and compares it layer by layer.
 
 .. list-table::
    :header-rows: 1
@@ -626,39 +635,45 @@ results/array_cv.txt).
      - ss
      - ff
    * - C a half, VTUNE 0
-     - 0.239 pF
-     - 0.236 pF
+     - 0.246 pF
      - 0.243 pF
+     - 0.249 pF
    * - C a half, VTUNE 1.2 V
-     - 0.586 pF
-     - 0.572 pF
-     - 0.601 pF
+     - 0.593 pF
+     - 0.579 pF
+     - 0.608 pF
    * - ratio
-     - 2.45
-     - 2.42
-     - 2.48
+     - 2.41
+     - 2.39
+     - 2.44
    * - tank capacitance from the varactor
-     - 0.111 to 0.245 pF
-     - 0.109 to 0.240 pF
-     - 0.112 to 0.250 pF
+     - 0.114 to 0.248 pF
+     - 0.112 to 0.243 pF
+     - 0.115 to 0.253 pF
    * - series resistance a half at Cmax (wiring, channel, poly)
-     - 4.60 ohm (1.51, 2.89, 0.19)
-     - 4.89 ohm (1.51, 3.18, 0.19)
-     - 4.27 ohm (1.51, 2.57, 0.19)
+     - 3.88 ohm (0.79, 2.89, 0.19)
+     - 4.16 ohm (0.79, 3.18, 0.19)
+     - 3.55 ohm (0.79, 2.57, 0.19)
    * - Q at Cmax, 4.9 GHz
-     - 12.1
-     - 11.6
-     - 12.7
+     - 14.1
+     - 13.5
+     - 15.0
    * - loss added to the tank at 4.9 GHz
-     - 0.524 mS
-     - 0.534 mS
-     - 0.507 mS
+     - 0.450 mS
+     - 0.464 mS
+     - 0.430 mS
 
-The schematic gives a ratio of 3.19 at tt. The extracted cell holds Cmax within 0.7 % of it but
-Cmin 29 to 32 % higher. Its wiring holds 72 fF a half in antiphase (19 fF to VTUNE, 18 fF to VDD
-and 18 fF to the other gate, which counts twice), and none of it tunes. The extracted devices
+The schematic gives a ratio of 3.19 at tt. The extracted cell holds Cmax within 2 % of it but
+Cmin 32 to 36 % higher. Its wiring holds 80 fF a half in antiphase (20 fF to VTUNE, 18 fF to VDD
+and 21 fF to the other gate, which counts twice), and none of it tunes. The extracted devices
 carry pre_layout=0, with which the model leaves part of the overlap and fringe capacitance to the
-extraction, so the two differences do not simply add. The halves agree within 0.15 %.
+extraction, so the two differences do not simply add. The halves agree within 0.001 %.
+
+The present spines and straps add 3.4 fF from GP to GN. Against the earlier order of the spines
+(section "C-V bench"), run through the same study at commit 55caca0, the antiphase ratio falls
+from 2.45 to 2.41 at tt, while the swing between the tank nodes stays within 0.4 fF because the
+added capacitance sits at both ends of the range. In return the wiring in antiphase falls from
+1.51 to 0.79 ohm a half.
 
 As a second method for Q, the kit's rfmode 1 (non-quasi-static channel with its gate network) on
 one finger at VTUNE 1.2 V gives Q of 22.1, 21.3 and 23.4 at tt, ss and ff, against 16.1, 15.2 and
@@ -669,15 +684,15 @@ capacitance than rfmode 0.
 Open points
 ~~~~~~~~~~~
 
-* At ss and its largest capacitance the varactor adds 0.534 mS to the high band's loss at
-  4.9 GHz, about 0.51 mS at 4.80 GHz. The band switch study allowed 0.5 mS for varactor and buffer
-  together (2 kohm) and reached 5.04 mS at 4.80 GHz, so about 0.15 mS of the 5.2 mS ceiling is
-  left for the buffer.
+* At ss and its largest capacitance the varactor adds 0.464 mS to the high band's loss at
+  4.9 GHz, about 0.45 mS at 4.80 GHz. The band switch study allowed 0.5 mS for varactor and buffer
+  together (2 kohm) and reached 5.04 mS at 4.80 GHz, so about 0.2 mS of the 5.2 mS ceiling is left
+  for the buffer.
 * The sign-off benches see the extracted wiring only. A bench that needs the varactor's loss
   must add the channel and poly terms (3.09, 3.38 and 2.76 ohm a half at tt, ss and ff) in
   series with each half and state it.
 * The cmim_array measures 2.714 pF at ff, 4.5 times the varactor's Cmax there.
-* The tank spread study decides whether 0.111 to 0.245 pF covers both bands' windows at every
+* The tank spread study decides whether 0.114 to 0.248 pF covers both bands' windows at every
   corner with the other capacitance of the tank fixed.
 
 C-V bench
@@ -705,54 +720,44 @@ on the 80-finger cell. C is read as -1 / (w Im Z), and it is the same at 2.4 and
      - ff
      - hand (tt, ss, ff)
    * - GP half, Cmax (VTUNE 1.2 V)
-     - 568.8 fF
-     - 554.5 fF
-     - 583.5 fF
-     - 762.4, 736.4, 790.4 fF (oxide value, ratio 0.746, 0.753, 0.738)
+     - 572.0 fF
+     - 557.8 fF
+     - 586.7 fF
+     - 765.6, 739.7, 793.7 fF (oxide value, ratio 0.747, 0.754, 0.739)
    * - GP half, Cmin (VTUNE 0)
-     - 221.6 fF
-     - 218.2 fF
-     - 225.0 fF
-     - 226.7, 223.2, 230.5 fF (depletion value, ratio 0.977, 0.978, 0.976)
+     - 224.8 fF
+     - 221.4 fF
+     - 228.2 fF
+     - 230.0, 226.5, 233.8 fF (depletion value, ratio 0.977, 0.978, 0.976)
    * - GP half, Cmax / Cmin
-     - 2.567
-     - 2.541
-     - 2.593
+     - 2.545
+     - 2.519
+     - 2.571
      -
-   * - GN half, Cmax
-     - 567.8 fF
-     - 553.5 fF
-     - 582.5 fF
-     - 761.3, 735.4, 789.4 fF (ratio 0.746, 0.753, 0.738)
-   * - GN half, Cmin
-     - 220.5 fF
-     - 217.2 fF
-     - 224.0 fF
-     - 225.7, 222.2, 229.5 fF (ratio 0.977, 0.978, 0.976)
-   * - GN half, Cmax / Cmin
-     - 2.574
-     - 2.548
-     - 2.601
-     -
+   * - GN half, Cmax, Cmin and ratio
+     - equal to GP
+     - equal to GP
+     - equal to GP
+     - equal to GP
    * - series C seen by the tank, GP, VTUNE 0 and 1.2 V
-     - 234.2 to 504.8 fF
-     - 232.7 to 501.6 fF
-     - 235.5 to 506.3 fF
-     - within 0.02 % of the series formula
+     - 237.0 to 507.0 fF
+     - 235.5 to 503.9 fF
+     - 238.2 to 508.4 fF
+     - within 0.01 % of the series formula
    * - series C ratio, GP
-     - 2.155
-     - 2.156
-     - 2.150
+     - 2.139
+     - 2.140
+     - 2.135
      -
    * - C between the tank nodes in antiphase, VTUNE 0 and 1.2 V
-     - 124.7 to 258.6 fF
-     - 124.0 to 257.2 fF
-     - 125.2 to 259.1 fF
-     - within 0.23 % of both sides in series, GP to GN coupling counted twice
+     - 127.5 to 260.9 fF
+     - 126.9 to 259.6 fF
+     - 128.0 to 261.3 fF
+     - within 0.06 % of both sides in series, GP to GN coupling counted twice
    * - differential ratio
-     - 2.074
-     - 2.074
-     - 2.069
+     - 2.046
+     - 2.046
+     - 2.042
      -
    * - coupling capacitor, series part and plates
      - 3005 fF, 6.9 fF (PLUS), 20.5 fF (MINUS)
@@ -760,19 +765,24 @@ on the 80-finger cell. C is read as -1 / (w Im Z), and it is the same at 2.4 and
      - 2707 fF
      - PLUS driven: 3012, 3310, 2714 fF against 2998, 3296, 2700 fF
    * - Q at 4.9 GHz and VTUNE 1.2 V, GP and GN
-     - 32.7, 45.1
-     - 33.6, 46.3
-     - 31.9, 43.9
+     - 54.5, 54.5
+     - 56.0, 56.1
+     - 52.9, 53.0
      - extracted wiring only
    * - series resistance at 4.9 GHz and VTUNE 1.2 V, GP and GN
-     - 1.75, 1.27 ohm
-     - 1.74, 1.27 ohm
-     - 1.75, 1.27 ohm
+     - 1.042, 1.042 ohm
+     - 1.039, 1.039 ohm
+     - 1.046, 1.045 ohm
+     - extracted wiring only
+   * - series resistance at 4.9 GHz and VTUNE 0, GP and GN
+     - 0.841, 0.841 ohm
+     - 0.838, 0.838 ohm
+     - 0.844, 0.844 ohm
      - extracted wiring only
 
 The hand values take each extracted finger (2 x 0.3 um, pre_layout=0) from the sg13_lv_pmos model
-card at its corner and add the extracted capacitance from the gate net to every other net (55.6 fF
-on GP and 54.6 fF on GN, of which 17.6 fF is GP to GN). In inversion the finger counts its oxide
+card at its corner and add the extracted capacitance from the gate net to every other net (58.8 fF
+on each gate, of which 21.0 fF is GP to GN). In inversion the finger counts its oxide
 capacitance over the CV length and width of PSP 103, its overlap on both sides and the outer
 fringe. Poly depletion and the depth of the inversion layer take about a quarter of the oxide
 value at 1 V of gate drive, so Cmax must lie between 0.60 and 0.90 of it. One finger of the kit's
@@ -789,20 +799,25 @@ review's failing wiring, with S, D and the n-well on VTUNE and the gate at 0.6 V
 to 19.7 fF over the first 0.7 V on the kit's 10 x 0.5 um device and fails the check in the same
 test.
 
-GP and GN agree within 0.47 % at every point. The series capacitance is 20.5 fF higher than the
+GP and GN agree within 0.001 % at every point. The series capacitance is 20.5 fF higher than the
 half's share because the MINUS plate sits on the tank node. Driven in antiphase, the tank nodes
-see 124.7 to 258.6 fF at tt, a swing of 134 fF, where the band switch study's ideal varactor swung
+see 127.5 to 260.9 fF at tt, a swing of 133 fF, where the band switch study's ideal varactor swung
 154 fF. That drive counts the GP to GN coupling twice, while each single-ended half counts it
-once, so half of the series capacitance reads 6 to 8 fF low.
+once, so half of the series capacitance reads 7 to 9 fF low.
 
 The model is quasi-static and Magic's extraction holds no resistance inside a device, so the Q in
 the table counts only the extracted gate and tune wiring. Behind the coupling capacitors that
-wiring loads the tank with about 0.16 mS differentially at 4.9 GHz and VTUNE 1.2 V at tt
+wiring loads the tank with about 0.12 mS differentially at 4.9 GHz and VTUNE 1.2 V at tt
 (w^2 C^2 R of each side's series part, the two sides in series). The channel and poly terms of
-the section "Varactor" come on top of it. GP reads 0.48 ohm more than GN. The two GN spines run
-side by side in the middle of the cell, while the two GP spines run at its edges, and the GP port
-is labelled on one of them, so half of the GP fingers are fed through the gate rails from the
-other edge.
+the section "Varactor" come on top of it. Each half's figure also holds the path to the VTUNE
+port, which the antiphase drive of the section "Varactor" mostly leaves out.
+
+The two halves must read the same series resistance within 10 % at both ends of the sweep at
+every corner, because a difference turns the differential swing into common mode. The earlier
+order of the spines (GP, VTUNE, GN, GN, VTUNE, GP, each port on its first spine) fed half of the
+GP fingers through the gate rails from the far edge. The same bench at commit 55caca0 read 1.75
+ohm on GP against 1.27 ohm on GN at VTUNE 1.2 V (38 % apart at every corner), and
+test_halves_match_in_series_resistance in tests/test_varactor_cv.py fails there.
 
 Spiral and its model
 --------------------

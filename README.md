@@ -29,7 +29,7 @@ parameter and the rule.
 | band_switch_small | the same generator with a 50 um switch, 1.5 pF capacitors and 4 kohm resistors | TP, TN, BAND, BANDB, VSS |
 | tail_mirror | 1:8 tail mirror of sg13_lv_nmos units of 4 fingers of 5 x 1 um in one row, DBBBBABBBBD with the diode-connected reference at the centre, closed p+ guard ring | IREF, IOUT (Metal3), VSS (Metal1) |
 | tail_mirror_small | the same generator at 1:2, 2 fingers of 2 x 0.5 um a unit | IREF, IOUT, VSS |
-| varactor_array | inversion-mode varactor pair: two halves of 80 sg13_lv_pmos fingers of 2 x 0.3 um in one n-well on VDD, S and D on VTUNE, four rows in ABBA columns with the second pair swapped, two dummy columns at each row end (gates on VDD), 0.24 to 0.59 pF a half on the extracted cell at tt | GP, GN, VTUNE (Metal3), VDD (Metal1) |
+| varactor_array | inversion-mode varactor pair: two halves of 80 sg13_lv_pmos fingers of 2 x 0.3 um in one n-well on VDD, S and D on VTUNE, four rows in ABBA columns with the second pair swapped, two dummy columns at each row end (gates on VDD), Metal3 spines VTUNE, GP, GN, GP, GN, VTUNE with each gate's pair joined by a Metal4 strap, so that a half turn takes GP's wiring onto GN's. 0.25 to 0.59 pF and 1.04 ohm at 4.9 GHz a half on the extracted cell at tt (`python3 array_cv.py` in studies/varactor_unit, `signoff sim signoff/lc_vco.toml varactor_cv --corner tt,ss,ff -j 1`) | GP, GN (Metal4), VTUNE (Metal3), VDD (Metal1) |
 | varactor_array_small | the same generator with 8 fingers a half in one pair of rows | GP, GN, VTUNE, VDD |
 
 The first-cut xpair has 5 um by 0.13 um fingers, 32 a device (160 um each), and 2 dummies a side.
