@@ -58,8 +58,11 @@ First review
        tuning slope changed sign.
      - blocks requirement 1
      - The n-well is on VDD and VTUNE drives S and D (inversion mode).
-     - Not built yet. The C-V bench at three corners, which fails on a slope change, comes in
-       step 4.
+     - The C-V bench (`signoff sim signoff/lc_vco.toml varactor_cv --corner tt,ss,ff`) with the
+       slope check osstank.cv, run on every corner by tests/test_varactor_cv.py: C rises at
+       every 0.1 V step from 0 to 1.2 V at tt, ss and ff. The same test runs the review's wiring
+       on the kit's device (26.3 fF at VTUNE 0, 19.7 fF at 0.7 V, 60.1 fF at 1.2 V with the gate
+       at 0.6 V), and the check fails it.
    * - DR-6
      - With the PDK inductor PCell's 30 um keep-out and two rings, a 240 um spiral takes
        96100 um2 before any core.
@@ -191,23 +194,6 @@ The two rows marked S came out of those runs.
      - The swing bench prints the pair's largest drain voltage, and the low band gets amplitude
        control or less current.
      - Not built yet (step 8). Listed in the pending row swing_low.
-   * - S-3
-     - Found by the band switch study. While BAND is low the switch nodes sit at VDD with the
-       low band's swing on them, so the switch's gate sees up to 1.43 V from its drain and
-       source at ss (1.42 V at ff).
-     - device stress, within the model's 1.6 V (VGD_MAX of sg13_lv_nmos)
-     - The swing bench prints the switch's largest gate-to-drain voltage beside the pair's
-       drain voltage. A lower BANDB in the off state would cut it, at the cost of less reverse
-       bias on the switch's junctions.
-     - `python3 transient.py --real` in studies/band_switch (column gate). The swing bench
-       (step 8) is not built yet.
-   * - S-4
-     - Found by the band switch study. xpair ties its sources to its p+ ring, which contacts the
-       substrate, so a tail between the sources and VSS would be shorted in the core.
-     - blocks the core assembly
-     - xpair takes a source net apart from its ring before lc_vco_core is assembled.
-     - Not mended yet (step 7). The study drives the ring from its ideal tail and says so.
-
 Review of the band switch rules
 -------------------------------
 
@@ -382,3 +368,87 @@ changes up at ss, tt and ff and down at ss, the switch-on mode near 0.8 GHz (14.
 ss and ff with skin effect in the coil), the switch-off modes up to 30 GHz, and the area of two
 64 pF capacitors (about 20000 um2). It did not run a supply-ramp start, a real varactor or tail
 mirror, extraction, other temperatures, or the metal grid's resistance across the arrays.
+
+Findings of the design work
+---------------------------
+
+The design work itself found these cases. Each names the run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S-3
+     - Found by the band switch study. While BAND is low the switch nodes sit at VDD with the
+       low band's swing on them, so the switch's gate sees up to 1.43 V from its drain and
+       source at ss (1.42 V at ff).
+     - device stress, within the model's 1.6 V (VGD_MAX of sg13_lv_nmos)
+     - The swing bench prints the switch's largest gate-to-drain voltage beside the pair's
+       drain voltage. A lower BANDB in the off state would cut it, at the cost of less reverse
+       bias on the switch's junctions.
+     - `python3 transient.py --real` in studies/band_switch (column gate). The swing bench
+       (step 8) is not built yet.
+   * - S-4
+     - Found by the band switch study. xpair ties its sources to its p+ ring, which contacts the
+       substrate, so a tail between the sources and VSS would be shorted in the core.
+     - blocks the core assembly
+     - xpair takes a source net apart from its ring before lc_vco_core is assembled.
+     - Not mended yet (step 7). The study drives the ring from its ideal tail and says so.
+       tail_mirror now exists, and its IOUT has no source net of xpair to reach until then.
+   * - V-1
+     - Found by the varactor's unit study. Each half's channel (R_sq l^2 / (12 A)), poly and
+       gate contacts give the varactor a loss that neither the kit's model nor the extraction
+       holds. With 0.5 um gates it was 1.0 to 1.26 mS of the high band's tank loss, and the
+       first drawn cell at 0.3 um still cost 0.534 mS at 4.9 GHz at ss, against the 0.5 mS that
+       the band switch study allowed for varactor and buffer together.
+     - costs start-up margin
+     - The gate is 0.3 um long and 2 um wide, and each half's two gate spines are joined by a
+       Metal4 strap. The array now costs 0.464 mS at ss (0.450 mS tt, 0.430 mS ff). The
+       start-up bench must add the channel and poly terms (3.09, 3.38 and 2.76 ohm a half at
+       tt, ss and ff) beside each half, as the band switch study adds the blocking capacitors'.
+     - `python3 array_cv.py` in studies/varactor_unit. The start-up bench (step 8) is not built
+       yet. Listed in the pending row startup_high.
+   * - V-2
+     - Found by the C-V bench. In the first drawn varactor_array the gate spines ran GP, VTUNE,
+       GN, GN, VTUNE, GP, and GP's second spine was fed through the gate rails across the whole
+       row. The halves read 1.75 and 1.27 ohm at 4.9 GHz (38 % apart), which turns differential
+       swing into common mode.
+     - costs loss and balance
+     - The spines run VTUNE, GP, GN, GP, GN, VTUNE, so a half turn maps GP's wiring onto GN's,
+       and Metal4 straps join each gate's spines. Both halves read 1.04 ohm at every corner.
+     - test_halves_match_in_series_resistance in tests/test_varactor_cv.py (it fails on the old
+       cell by 37.6 to 38.4 %) and test_half_turn_takes_gp_onto_gn in
+       tests/test_varactor_array.py.
+   * - V-3
+     - Found by the C-V bench. The gate nets of the drawn varactor carry about 59 fF of wiring a
+       half (21 fF of it GP to GN), which cuts each half's ratio from 3.19 on the schematic to
+       2.52 to 2.57 extracted.
+     - costs tuning range
+     - The tank spread runs on the extracted cell, so the ratio it judges holds this wiring.
+     - `signoff sim signoff/lc_vco.toml varactor_cv --corner tt,ss,ff` and
+       tests/test_varactor_cv.py (Cmin against the model card plus the extracted wiring).
+   * - V-4
+     - Found by the varactor's unit study. With the gates at 0 V and 0.45 V peak of swing on them
+       at VTUNE 1.2 V, the varactor sees 1.65 V across its oxide, above the 1.6 V (VGS_MAX,
+       VGB_MAX) of the sg13_lv_pmos model, and its C-V dips in the last step at tt and ff.
+     - device stress, tuning slope
+     - The gates are biased at VBIAS 0.2 V (1.45 V peak). Nothing in the core generates
+       VBIAS yet.
+     - `python3 unit_cv.py` in studies/varactor_unit. The VBIAS source comes with the core
+       (step 7), listed in the pending row of lc_vco_core.
+   * - T-1
+     - Found by the tail mirror's sizing. At l 0.5 um the 1:8 mirror's output leaves 5 % of its
+       current at 0.45 V at ss, where the pair's sources sit. The first cut at l 1 um reaches
+       0.389 V, a margin of 61 mV at DC, with only about 1.5 kohm of output resistance, and the
+       sources dip at twice the oscillation frequency.
+     - costs current and swing
+     - The first cut has 4 fingers of 5 x 1 um a unit. A 1.5 um gate gains 30 mV of compliance
+       for a row 36 % longer, and it is the fallback if the start-up or swing bench shows the
+       tail leaving saturation.
+     - `signoff sim signoff/lc_vco.toml tail_mirror --corner tt,ss,ff` and
+       tests/test_tail_mirror_bench.py. The swing and start-up benches (step 8) are not built yet.
