@@ -1,0 +1,170 @@
+# Tank spread set-up: the switched tank with the varactor branch
+import argparse
+import json
+import sys
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent.parent
+sys.path.insert(0, str(ROOT / "studies" / "band_switch"))
+sys.path.insert(0, str(ROOT))
+
+import common  # noqa: E402
+import netlists  # noqa: E402
+
+RUNS = ROOT / "build" / "study" / "tank_spread"
+RESULTS = HERE / "results"
+EXTRACTED = ROOT / "build" / "extracted"
+REDUCED = common.RUNS / "reduce" / "reduced.json"
+
+# Every run of this study, the band switch study's helpers included, goes in its own folder
+common.RUNS = RUNS
+
+# Coils: the band switch study's chosen split and the plan's first cut
+COILS = {
+    "chosen": {"l_outer": 2.0154e-9, "l_inner": 1.0077e-9, "k_coil": 0.55},
+    "first_cut": {"l_outer": 2.19e-9, "l_inner": 1.22e-9, "k_coil": 0.6},
+}
+BANDS = {"high": "on", "low": "off"}
+EDGES_HZ = {"high": (4.80e9, 5.00e9), "low": (2.40e9, 2.48e9)}
+WINDOWS_HZ = {"high": (3.9e9, 6.1e9), "low": (1.9e9, 3.1e9)}
+VTUNE_V = tuple(round(0.1 * step, 1) for step in range(13))
+TAIL_A = 2.6e-3
+
+# The varactor's bias and coupling as in the core
+BIAS_OHM_CELL = "rppd_array"
+COUPLING_CELL = "cmim_array"
+REAL_CELLS = ("varactor_array", COUPLING_CELL, BIAS_OHM_CELL, "band_switch", "xpair")
+STANDIN_CELLS = (COUPLING_CELL, BIAS_OHM_CELL, "band_switch", "xpair")
+VARACTOR_PORTS = "GP GN VTUNE VDD"
+
+
+@dataclass(frozen=True)
+class StandIn:
+    finger_w_um: float
+    gate_l_um: float
+    fingers_per_half: int
+    vbias_v: float
+
+    def refuse(self):
+        # Keep the stand-in inside what the kit's device and the varactor generator can draw
+        if not 0.15 <= self.finger_w_um <= 5.0:
+            raise ValueError(f"finger_w_um {self.finger_w_um:g}: the varactor's fingers are 0.15 to 5 um wide")
+        if not 0.13 <= self.gate_l_um <= 0.5:
+            raise ValueError(f"gate_l_um {self.gate_l_um:g}: the varactor's gate is 0.13 to 0.5 um long")
+        if self.fingers_per_half < 1:
+            raise ValueError(f"fingers_per_half {self.fingers_per_half}: at least one finger a half")
+        if not 0.0 <= self.vbias_v <= 1.2:
+            raise ValueError(f"vbias_v {self.vbias_v:g}: VBIAS lies between VSS and VDD")
+        return self
+
+
+# Varactor size decided for the cell (each half)
+DECIDED = StandIn(finger_w_um=2.0, gate_l_um=0.3, fingers_per_half=78, vbias_v=0.2)
+
+
+def options(description, extra=None):
+    # Parse --standin or --real, the stand-in's size and the coil
+    parser = argparse.ArgumentParser(description=description)
+    which = parser.add_mutually_exclusive_group(required=True)
+    which.add_argument("--standin", dest="variant", action="store_const", const="standin",
+                       help="varactor of kit sg13_lv_pmos instances at the given size")
+    which.add_argument("--real", dest="variant", action="store_const", const="real",
+                       help="varactor_array as signoff extracts it")
+    parser.add_argument("--finger-w-um", type=float, default=DECIDED.finger_w_um)
+    parser.add_argument("--gate-l-um", type=float, default=DECIDED.gate_l_um)
+    parser.add_argument("--fingers-per-half", type=int, default=DECIDED.fingers_per_half)
+    parser.add_argument("--vbias", type=float, default=DECIDED.vbias_v)
+    parser.add_argument("--tag", default="", help="name of a trial; its runs and tables are kept apart")
+    if extra:
+        extra(parser)
+    args = parser.parse_args()
+    args.standin = StandIn(args.finger_w_um, args.gate_l_um, args.fingers_per_half, args.vbias).refuse()
+    if args.variant == "real" and args.standin != DECIDED:
+        parser.error("the stand-in's size options apply to --standin only")
+    args.name = args.variant + (f"_{args.tag}" if args.tag else "")
+    args.command = "python3 " + " ".join([Path(sys.argv[0]).name] + sys.argv[1:])
+    return args
+
+
+def describe(args):
+    if args.variant == "real":
+        return f"varactor_array as signoff extracts it, VBIAS {args.vbias:g} V"
+    size = args.standin
+    return (f"stand-in varactor: sg13_lv_pmos, {size.fingers_per_half} fingers of {size.finger_w_um:g} x "
+            f"{size.gate_l_um:g} um a half, VBIAS {size.vbias_v:g} V")
+
+
+def extracted(cells):
+    paths = {cell: EXTRACTED / f"{cell}.spice" for cell in cells}
+    missing = [str(path) for path in paths.values() if not path.is_file()]
+    if missing:
+        raise RuntimeError(f"missing {', '.join(missing)}; run make extract in studies/tank_spread")
+    return paths
+
+
+def varactor_lines(args, paths=None):
+    # Define varactor_array GP GN VTUNE VDD: the extracted cell, or one kit instance a half
+    if args.variant == "real":
+        path = (paths or extracted(REAL_CELLS))["varactor_array"]
+        header = next((line for line in path.read_text().splitlines() if line.lower().startswith(".subckt")), "")
+        if header.split()[1:] != ["varactor_array", *VARACTOR_PORTS.split()]:
+            raise RuntimeError(f"{path}: no '.subckt varactor_array {VARACTOR_PORTS}' line, found {header!r}")
+        return [f".include {path}"]
+    size = args.standin
+    device = f"sg13_lv_pmos w={size.finger_w_um * size.fingers_per_half:g}u l={size.gate_l_um:g}u ng={size.fingers_per_half}"
+    return [f".subckt varactor_array {VARACTOR_PORTS}",
+            f"XA VTUNE GP VTUNE VDD {device}",
+            f"XB VTUNE GN VTUNE VDD {device}",
+            ".ends"]
+
+
+def varactor_branch():
+    # Each half behind its coupling capacitor (MINUS on the tank) and held at VBIAS by its resistor
+    return ["XCP gp outp cmim_array", "XCN gn outn cmim_array",
+            "XRP gp vbias 0 rppd_array", "XRN gn vbias 0 rppd_array",
+            "Xvar gp gn vtune vdd varactor_array"]
+
+
+def cells_of(args):
+    return REAL_CELLS if args.variant == "real" else STANDIN_CELLS
+
+
+def switch_resistance(corner, state):
+    # Series resistance outside each tap that neither model nor extraction holds, as the band switch study adds it
+    import transient
+    drawn = netlists.drawn("real")
+    r_sq = transient.channel_sheet(corner, transient.drawn_values("real"))
+    return netlists.added_resistance(drawn, r_sq, state), r_sq
+
+
+def run_folder(name):
+    return common.run_folder(name)
+
+
+def save(name, data):
+    path = RUNS / f"{name}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data, indent=1))
+    return path
+
+
+def load(name, target):
+    path = RUNS / f"{name}.json"
+    if not path.is_file():
+        raise RuntimeError(f"{path} is missing; run make -C studies/tank_spread {target}")
+    return json.loads(path.read_text())
+
+
+def write_table(name, script, command, lines):
+    RESULTS.mkdir(exist_ok=True)
+    path = RESULTS / f"{name}.txt"
+    head = [f"# written by studies/tank_spread/{script} ({command})"]
+    path.write_text("\n".join(head + list(lines)) + "\n")
+    print(f"wrote {path.relative_to(ROOT)}", flush=True)
+    return path
+
+
+def size_record(args):
+    return {"variant": args.variant, "standin": asdict(args.standin), "vbias_v": args.vbias}
