@@ -3,11 +3,11 @@ import concurrent.futures
 import json
 import time
 
-import common
-import netlists
-import tank
-import transient
-from osstank import crossings, waveform
+import tank  # sets the paths of the band switch study and the project
+import common  # noqa: E402
+import netlists  # noqa: E402
+import transient  # noqa: E402
+from osstank import crossings, waveform  # noqa: E402
 
 CORNER = "ss"
 STOP_S = {"high": 1.0e-6, "low": 1.0e-6}

@@ -1,11 +1,11 @@
 # Tank-only .ac of the switched tank with the varactor, over VTUNE, corner and band
 import numpy as np
 
-import common
-import netlists
-import sizing
-import tank
-from osstank import crossings
+import tank  # sets the paths of the band switch study and the project
+import common  # noqa: E402
+import netlists  # noqa: E402
+import sizing  # noqa: E402
+from osstank import crossings  # noqa: E402
 
 # Grids: 241 points across the band's window (0.2 % steps), 400 a decade from 0.3 to 15 GHz at the ends
 WINDOW_POINTS = 241
@@ -65,7 +65,8 @@ def run(args):
             resistance[corner, band], r_sq = tank.switch_resistance(corner, state)
             print(f"{corner} {band}: added series resistance {resistance[corner, band]:.4f} ohm (R_sq {r_sq:.0f} ohm)",
                   flush=True)
-    for coil_name, coil in tank.COILS.items():
+    for coil_name in args.coils:
+        coil = tank.COILS[coil_name]
         for corner in common.CORNERS:
             for band in tank.BANDS:
                 folder = tank.run_folder(f"{args.name}/sweep_{coil_name}_{corner}_{band}")
@@ -168,12 +169,19 @@ def main():
     def extra(parser):
         parser.add_argument("--offsets", help="closed-loop table (closed_loop.py) whose offsets enter the centring")
         parser.add_argument("--reuse", action="store_true", help="read the Y files of the last run of this name")
+        parser.add_argument("--coils", default=",".join(tank.COILS), help="comma-separated, from "
+                            + ", ".join(tank.COILS))
 
     args = tank.options("Tank-only resonance over VTUNE, corner and band, and the fixed capacitor", extra)
+    args.coils = args.coils.split(",")
+    unknown = [name for name in args.coils if name not in tank.COILS]
+    if unknown:
+        raise SystemExit(f"unknown coil {', '.join(unknown)}; known: {', '.join(tank.COILS)}")
     if args.reuse:
         record = tank.load(f"{args.name}/sweep", "sweep")
         files = {tuple(key.split()): value for key, value in record["files"].items()}
         gates, resistance = record["gates"], record["resistance"]
+        args.coils = [name for name in tank.COILS if any(key[0] == name for key in files)]
     else:
         files, gates, resistance = run(args)
         resistance = {f"{corner} {band}": value for (corner, band), value in resistance.items()}
@@ -181,7 +189,8 @@ def main():
                                           "gates": gates, "resistance": resistance, "size": tank.size_record(args)})
     offsets = sizing.read_offsets(args.offsets) if args.offsets else {band: 0.0 for band in tank.BANDS}
 
-    for coil_name, coil in tank.COILS.items():
+    for coil_name in args.coils:
+        coil = tank.COILS[coil_name]
         print(f"centring {coil_name}", flush=True)
         least = []
         c_fix = centre(files, coil_name, offsets)

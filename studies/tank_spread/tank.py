@@ -60,8 +60,8 @@ class StandIn:
         return self
 
 
-# Varactor size decided for the cell (each half)
-DECIDED = StandIn(finger_w_um=2.0, gate_l_um=0.3, fingers_per_half=78, vbias_v=0.2)
+# Varactor size of the drawn cell (each half)
+DECIDED = StandIn(finger_w_um=2.0, gate_l_um=0.3, fingers_per_half=76, vbias_v=0.2)
 
 
 def options(description, extra=None):
