@@ -27,12 +27,12 @@ $(RUNS)/extracted.stamp: $(REDUCED)
 	cd $(ROOT) && signoff extract signoff/lc_vco.toml $(CELLS)
 	mkdir -p $(RUNS) && touch $@
 
-sweep: $(RUNS)/sweep.json
-$(RUNS)/sweep.json: sweep.py $(SHARED) $(RUNS)/extracted.stamp
+sweep: $(RUNS)/sweep_chosen.json
+$(RUNS)/sweep_chosen.json: sweep.py $(SHARED) $(RUNS)/extracted.stamp
 	$(PY) sweep.py --$(VARIANT)
 
 closed_loop: $(OFFSETS)
-$(OFFSETS): closed_loop.py $(SHARED) $(RUNS)/sweep.json
+$(OFFSETS): closed_loop.py $(SHARED) $(RUNS)/sweep_chosen.json
 	$(PY) closed_loop.py --$(VARIANT) --resonances $(CHOSEN)
 
 centred: $(RUNS)/centred.stamp

@@ -51,7 +51,7 @@ def main():
         parser.add_argument("--resonances", required=True, help="resonance table of the chosen coil (sweep.py)")
 
     args = tank.options("Varactor branch alone and the tuning it predicts", extra)
-    record = tank.load(f"{args.name}/sweep", "sweep")
+    record = tank.load(f"{args.name}/sweep_chosen", "sweep")
     files = {tuple(key.split()): value for key, value in record["files"].items()}
     found = sizing.read_resonances(args.resonances)
     c_fix = [float(line.split()[1]) * 1e-15 for line in open(args.resonances) if line.startswith("c_fix_fF")][0]

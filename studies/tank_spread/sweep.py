@@ -131,11 +131,21 @@ def load_sweep(path):
     return _CACHE[path]
 
 
+class OutsideWindow(RuntimeError):
+    def __init__(self, path, band, side):
+        super().__init__(f"{path}: the {band} band's crossing lies {'above' if side > 0 else 'below'} its window")
+        self.side = side
+
+
 def quick_crossing(sweep, imag, band):
     # The rising zero of Im(Y) inside the band's window, for the search of the fixed capacitor
     low, high = tank.WINDOWS_HZ[band]
     inside = np.nonzero((sweep.frequency >= low) & (sweep.frequency <= high))[0]
     b = imag[inside]
+    if np.all(b < 0):
+        raise OutsideWindow(sweep.path, band, +1)
+    if np.all(b > 0):
+        raise OutsideWindow(sweep.path, band, -1)
     rising = np.nonzero((b[:-1] < 0) & (b[1:] >= 0))[0]
     if len(rising) != 1:
         raise RuntimeError(f"{sweep.path}: {len(rising)} rising crossings in the {band} band's window")
@@ -147,7 +157,11 @@ def quick_crossing(sweep, imag, band):
 def centre(files, coil_name, offsets):
     # Fixed capacitor at which the worst bottom margin equals the worst top margin over both bands
     def balance(c_fix_f):
-        found, _ = resonances(files, coil_name, c_fix_f)
+        # A band above its window wants more capacitance, one below it less
+        try:
+            found, _ = resonances(files, coil_name, c_fix_f)
+        except OutsideWindow as outside:
+            return -outside.side
         study = sizing.Study(found, offsets)
         return study.worst_margin("bottom") - study.worst_margin("top")
 
@@ -165,10 +179,36 @@ def centre(files, coil_name, offsets):
     return round((low + high) / 2, 18)
 
 
+def collect(args, coil_name):
+    # Read the Y files and gate voltages that a run of this name left in its folders
+    files, gates = {}, {}
+    for corner in common.CORNERS:
+        for band in tank.BANDS:
+            folder = tank.RUNS / args.name / f"sweep_{coil_name}_{corner}_{band}"
+            log = folder / "run.log"
+            if not log.is_file():
+                raise RuntimeError(f"{log} is missing; run sweep.py without --collect")
+            text = log.read_text(errors="replace")
+            runs = {}
+            for vtune in tank.VTUNE_V:
+                grids = ("window", "span") if vtune in (tank.VTUNE_V[0], tank.VTUNE_V[-1]) else ("window",)
+                for grid in grids:
+                    path = folder / f"y_{grid}_{vtune:.1f}.txt"
+                    if not path.is_file():
+                        raise RuntimeError(f"{path} is missing; the run did not finish")
+                    runs[f"{grid} {vtune:.1f}"] = str(path)
+            files[coil_name, corner, band] = runs
+            figures = common.figures(text, str(log))
+            gates[f"{coil_name} {corner} {band}"] = [figures[f"gate_v_{int(round(vtune * 10))}"] for vtune in tank.VTUNE_V]
+    return files, gates
+
+
 def main():
     def extra(parser):
         parser.add_argument("--offsets", help="closed-loop table (closed_loop.py) whose offsets enter the centring")
         parser.add_argument("--reuse", action="store_true", help="read the Y files of the last run of this name")
+        parser.add_argument("--collect", action="store_true",
+                            help="take the Y files that an interrupted run of this name finished")
         parser.add_argument("--coils", default=",".join(tank.COILS), help="comma-separated, from "
                             + ", ".join(tank.COILS))
 
@@ -177,16 +217,27 @@ def main():
     unknown = [name for name in args.coils if name not in tank.COILS]
     if unknown:
         raise SystemExit(f"unknown coil {', '.join(unknown)}; known: {', '.join(tank.COILS)}")
+
+    # One record a coil, so that each coil can be run, collected or reused on its own
+    files, gates = {}, {}
     if args.reuse:
-        record = tank.load(f"{args.name}/sweep", "sweep")
-        files = {tuple(key.split()): value for key, value in record["files"].items()}
-        gates, resistance = record["gates"], record["resistance"]
-        args.coils = [name for name in tank.COILS if any(key[0] == name for key in files)]
+        for coil_name in args.coils:
+            record = tank.load(f"{args.name}/sweep_{coil_name}", "sweep")
+            files.update({tuple(key.split()): value for key, value in record["files"].items()})
+            gates.update(record["gates"])
     else:
-        files, gates, resistance = run(args)
-        resistance = {f"{corner} {band}": value for (corner, band), value in resistance.items()}
-        tank.save(f"{args.name}/sweep", {"files": {" ".join(key): value for key, value in files.items()},
-                                          "gates": gates, "resistance": resistance, "size": tank.size_record(args)})
+        if args.collect:
+            for coil_name in args.coils:
+                found, found_gates = collect(args, coil_name)
+                files.update(found)
+                gates.update(found_gates)
+        else:
+            files, gates, _ = run(args)
+        for coil_name in args.coils:
+            tank.save(f"{args.name}/sweep_{coil_name}",
+                      {"files": {" ".join(key): value for key, value in files.items() if key[0] == coil_name},
+                       "gates": {key: value for key, value in gates.items() if key.startswith(coil_name + " ")},
+                       "size": tank.size_record(args)})
     offsets = sizing.read_offsets(args.offsets) if args.offsets else {band: 0.0 for band in tank.BANDS}
 
     for coil_name in args.coils:
