@@ -40,6 +40,131 @@ The areas are those that `python -m osstank.build` prints. Note that OUTN is the
 its drains and gates cross the OUTP bus. That adds a little capacitance to OUTN only, which the
 imbalance study must see.
 
+Tail mirror
+-----------
+
+The tail source is tail_mirror, a 1:8 mirror of sg13_lv_nmos units of one size in one diffusion
+row. The diode-connected reference unit A (gate and drain on IREF) sits at the centre of the eight
+output units B (drains on IOUT, gates on IREF), with a 1-finger dummy at each end, so the row
+reads DBBBBABBBBD and both devices share one centroid. Every unit has an even number of fingers,
+so it begins and ends on a VSS source column that it shares with its neighbours. Sources, dummy
+gates and dummy columns go down to a Metal1 rail that joins the closed p+ guard ring (VSS). Each
+drain goes up on Metal2 to its Metal3 bus, and each unit's gates are taken on Metal1 to the IREF
+bus. IOUT is the lower bus, so the reference's drains cross it.
+
+The pattern comes from ``place.mirror_pattern``. An odd ratio cannot put the reference between
+two equal halves in one row, so it is refused with a message that names ``ratio``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - layer
+     - use
+   * - IREF
+     - Metal3
+     - bias current in, gates and the reference's drain
+   * - IOUT
+     - Metal3
+     - output current, to the pair's common source
+   * - VSS
+     - Metal1
+     - sources, dummies and the guard ring
+
+The unit was sized on the kit's model with 0.325 mA into IREF (``.venv/bin/python
+studies/tail_mirror/sizing.py``, which writes studies/tail_mirror/results.md). The pair's sources
+sit near 0.45 V at ss, so the compliance, the lowest V(IOUT) at which IOUT is within 5 % of its
+value at 0.6 V, must stay well below that. At l 0.5 um the output conductance alone takes 5 % of
+the current before the knee, and longer gates fix that.
+
+.. list-table::
+   :header-rows: 1
+
+   * - unit (5 um fingers)
+     - V(IREF) at ss (V)
+     - ratio at 0.6 V, tt
+     - compliance at ss (V)
+     - r_out at 0.45 V, ss (kohm)
+   * - 4 x 0.5 um
+     - 0.542
+     - 8.292
+     - 0.450
+     - 1.05
+   * - 4 x 0.75 um
+     - 0.567
+     - 8.169
+     - 0.415
+     - 1.32
+   * - 4 x 1 um (first cut)
+     - 0.595
+     - 8.090
+     - 0.388
+     - 1.54
+   * - 4 x 1.5 um
+     - 0.648
+     - 7.998
+     - 0.358
+     - 1.85
+
+The first cut has units of 4 fingers of 5 x 1 um (160 um at the output). A 1.5 um gate gains
+30 mV of compliance for a row that is 36 % longer, and it is the fallback if the start-up bench
+shows the tail leaving saturation at the bottom of the swing. Note that r_out is only about
+1.5 kohm at 0.45 V, which the swing and phase noise benches must see.
+
+The mirror bench (``signoff sim signoff/lc_vco.toml tail_mirror --corner tt,ss,ff -j 1``) runs the
+extracted tail_mirror with 0.325 mA into IREF and IOUT at 0.6 V, beside a pair of the kit's
+devices at the drawn sizes. The hand value of V(IREF) is V_th + 2 I/gm from the model's operating
+point, which reads high as the reference nears moderate inversion.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - V(IREF) (V)
+     - model alone (V)
+     - V_th + 2 I/gm (V)
+     - IOUT/IREF
+     - model alone
+     - compliance (V)
+   * - tt
+     - 0.5519
+     - 0.5476
+     - 0.5595
+     - 8.114
+     - 8.090
+     - 0.390
+   * - ss
+     - 0.5992
+     - 0.5950
+     - 0.6082
+     - 8.032
+     - 8.008
+     - 0.389
+   * - ff
+     - 0.5066
+     - 0.5023
+     - 0.5133
+     - 8.199
+     - 8.174
+     - 0.390
+
+V(IREF) of the cell is 4.3 mV above the model's. Of that, 3.5 mV is the drop along the VSS rail
+from the reference at the centre of the row to the ring. That figure comes from a single run at tt
+of the bench's run.sp with v() printed at the reference's extracted source nodes, which the bench
+itself does not print. The ratio is 0.3 % above the model's, probably because the output units
+nearer the ring see less of that drop.
+
+The same bench gives the capacitance at IOUT at 9.8 GHz, twice the top of the high band, with
+IOUT at 0.45 V. It is 102.2 fF at tt, 103.7 fF at ss and 100.7 fF at ff. The kit's devices alone
+give 77.0, 78.1 and 75.9 fF, and the extraction adds 23.7 fF of wiring on IOUT (14.0 fF of it to
+IREF, which the reference's gates hold at AC ground), so the cell is within 2 % of the sum. This
+capacitance sits on the pair's common source beside the pair's own.
+
+tail_mirror is 56.36 x 15.17 um (855.0 um2), and tail_mirror_small (1:2, 2 fingers of 2 x 0.5 um a
+unit) is 10.96 x 12.17 um (133.4 um2), as ``python -m osstank.build`` prints. The centroid check
+(``checks/centroid.py build/gds/tail_mirror.gds --match IREF:IREF,VSS --match IREF:IOUT,VSS
+--tol-um 0.001``) puts both centroids at (26.220, 2.500) um.
+
 Band switch
 -----------
 
@@ -366,6 +491,333 @@ at every corner, with each capacitor's C-V taken at its state's bias.
 The earlier cut with two 8 pF capacitors fails the first rule. Its switch-on tank has a second
 resonance at 1.67 GHz with 3.1 mS of loss, against 5.6 mS at the high band, and the VCO both
 started and ended there (tank_case1.sp, vco_band_on.sp and vco_band_change.sp in studies/review2).
+
+Varactor
+--------
+
+The varactor is varactor_array, two matched halves of sg13_lv_pmos fingers in one n-well, used in
+inversion mode. The n-well (the bulk) is on VDD, source and drain of both halves are on VTUNE, and
+each gate is on its coupled node behind a 3 pF coupling capacitor, held at VBIAS through its
+30 kohm bias resistor. A higher VTUNE inverts the channel, so the capacitance rises monotonically
+from VTUNE 0 to 1.2 V (DR-5). The n-well junction sits on VDD, not on the tank.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - layer
+     - connection
+   * - GP
+     - Metal4
+     - gates of half A, from the OUTP coupling capacitor
+   * - GN
+     - Metal4
+     - gates of half B, from the OUTN coupling capacitor
+   * - VTUNE
+     - Metal3
+     - sources and drains of both halves
+   * - VDD
+     - Metal1
+     - n-well ties and the dummies' gates
+
+Unit study
+~~~~~~~~~~
+
+studies/varactor_unit/unit_cv.py runs one finger with plain ngspice at tt, ss and ff over VTUNE
+in 50 mV steps and reads C from an .ac at 2.4 and 4.9 GHz. The quasi-static model holds no
+channel resistance, so Q is taken from R_sq l^2 / (12 A) with R_sq measured at the same bias,
+plus R_poly W^2 / (3 A) and one 15 ohm contact a finger. These are figures for a half sized to
+0.6 pF at VBIAS 0.2 V at ss, and the loss is the one that half adds to the tank differentially
+at 4.9 GHz (`python3 studies/varactor_unit/unit_cv.py`, results/unit_cv.txt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - l x w (um)
+     - C ratio, VTUNE 1.2 to 0
+     - Q at 4.9 GHz
+     - tank loss (mS)
+   * - 0.13 x 2
+     - 1.60
+     - 56.3
+     - 0.114
+   * - 0.25 x 2
+     - 2.56
+     - 20.3
+     - 0.316
+   * - 0.30 x 2
+     - 2.85
+     - 15.1
+     - 0.427
+   * - 0.35 x 2
+     - 3.10
+     - 11.7
+     - 0.548
+   * - 0.30 x 5
+     - 2.85
+     - 10.8
+     - 0.596
+   * - 0.50 x 5
+     - 3.69
+     - 5.2
+     - 1.257
+
+A longer gate widens the range and costs Q as l^2. At 5 um the poly term dominates at short
+gates, so the fingers are 2 um wide. VBIAS is 0.2 V. At 0 V a tank swing of 0.45 V peak on the
+gate at VTUNE 1.2 V gives 1.65 V of peak V_GS and V_GB, above the 1.6 V that the kit's model
+allows, and the C-V then falls slightly in its last step at tt and ff for gates of 0.18 um and
+longer. At 0.2 V the peak is 1.45 V and C rises at every step at all three corners.
+
+The gate length is 0.3 um, between the range that the tuning needs and the high band's loss
+budget. The halves hold 80 fingers each, which puts Cmax at 0.593 pF on the extracted cell at tt,
+so the 3 pF coupling capacitor stays 5.1 times larger.
+
+Drawn cell
+~~~~~~~~~~
+
+The fingers sit in four rows of 40, in two pairs, with two dummy columns at each row end.
+Each column's poly runs across the gap between the rows of a pair, so its two fingers share one
+gate and one pad of two contacts, on the GP or the GN rail in that gap. The columns follow ABBA
+along a pair, and the second pair swaps A and B, so the two halves share one centroid in both
+axes. Every source and drain column is strapped to a Metal2 bar over its row (VTUNE). An ntap1
+strip lies below and above each pair, and Metal1 bars at both ends join the strips and the dummy
+gates to VDD. The rails are 0.8 um tall and 0.6 um apart, with 0.4 um to the rows. In earlier
+layouts (from their `signoff extract` netlists) rails at the minimum spacing held 26 fF from GP to
+GN, and 0.4 um rails, which take only two Via2 where a spine crosses them, gave 4.5 ohm of wiring a
+half.
+
+Six Metal3 spines cross the rows in the order VTUNE, GP, GN, GP, GN, VTUNE. Each gate's two spines
+are joined by a Metal4 strap 3 um tall across the middle of the array, GP's below the centre and
+GN's above it, and each spine is doubled in Metal4 from its strap to the outer edge of the array.
+The dummies are contacted at GP's height in the lower gap and at GN's in the upper one. A half turn
+about the centre of the cell therefore takes every shape onto its own layer again and A onto B, and
+the GP port, labelled at the middle of its strap, lands on the GN port. The two gates see the same
+wiring from their ports, and no finger lies more than 5/12 of the row along its rail from a spine.
+tests/test_varactor_array.py turns the drawn cell and compares it layer by layer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - fingers a half (w x l)
+     - size (um)
+     - area (um2)
+     - n-well area and edge
+   * - varactor_array
+     - 80 (2 x 0.3 um)
+     - 31.57 x 18.94
+     - 597.9
+     - 584.1 um2, 99.56 um
+   * - varactor_array_small
+     - 8 (2 x 0.3 um)
+     - 8.45 x 10.28
+     - 86.9
+     - 79.4 um2, 36.0 um
+
+The sizes come from `python -m osstank.build`. checks/centroid.py traces both halves from the GDS
+to 48.0 um2 of gate each, with centroids 0 nm apart.
+
+Extracted figures
+~~~~~~~~~~~~~~~~~
+
+studies/varactor_unit/array_cv.py runs the cell from `signoff extract` beside its schematic, at
+VBIAS 0.2 V, with GP and GN driven in antiphase as in the tank. Its wiring resistance is taken from
+the extracted cell's Q, and the channel and in-device poly terms are added to it, because neither
+the extraction nor the quasi-static model holds them. The tank capacitance is that of both halves
+in series, each behind an ideal 3 pF (`python3 array_cv.py` in studies/varactor_unit,
+results/array_cv.txt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - C a half, VTUNE 0
+     - 0.246 pF
+     - 0.243 pF
+     - 0.249 pF
+   * - C a half, VTUNE 1.2 V
+     - 0.593 pF
+     - 0.579 pF
+     - 0.608 pF
+   * - ratio
+     - 2.41
+     - 2.39
+     - 2.44
+   * - tank capacitance from the varactor
+     - 0.114 to 0.248 pF
+     - 0.112 to 0.243 pF
+     - 0.115 to 0.253 pF
+   * - series resistance a half at Cmax (wiring, channel, poly)
+     - 3.88 ohm (0.79, 2.89, 0.19)
+     - 4.16 ohm (0.79, 3.18, 0.19)
+     - 3.55 ohm (0.79, 2.57, 0.19)
+   * - Q at Cmax, 4.9 GHz
+     - 14.1
+     - 13.5
+     - 15.0
+   * - loss added to the tank at 4.9 GHz
+     - 0.450 mS
+     - 0.464 mS
+     - 0.430 mS
+
+The schematic gives a ratio of 3.19 at tt. The extracted cell holds Cmax within 2 % of it but
+Cmin 32 to 36 % higher. Its wiring holds 80 fF a half in antiphase (20 fF to VTUNE, 18 fF to VDD
+and 21 fF to the other gate, which counts twice), and none of it tunes. The extracted devices
+carry pre_layout=0, with which the model leaves part of the overlap and fringe capacitance to the
+extraction, so the two differences do not simply add. The halves agree within 0.001 %.
+
+The present spines and straps add 3.4 fF from GP to GN. Against the earlier order of the spines
+(section "C-V bench"), run through the same study at commit 55caca0, the antiphase ratio falls
+from 2.45 to 2.41 at tt, while the swing between the tank nodes stays within 0.4 fF because the
+added capacitance sits at both ends of the range. In return the wiring in antiphase falls from
+1.51 to 0.79 ohm a half.
+
+As a second method for Q, the kit's rfmode 1 (non-quasi-static channel with its gate network) on
+one finger at VTUNE 1.2 V gives Q of 22.1, 21.3 and 23.4 at tt, ss and ff, against 16.1, 15.2 and
+17.3 from the hand terms. The hand figure is the lower one because it puts the finger's overlap
+and fringe capacitance behind the channel as well. The same mode also gives the finger 37 % more
+capacitance than rfmode 0.
+
+Open points
+~~~~~~~~~~~
+
+* At ss and its largest capacitance the varactor adds 0.464 mS to the high band's loss at
+  4.9 GHz, about 0.45 mS at 4.80 GHz. The band switch study allowed 0.5 mS for varactor and buffer
+  together (2 kohm) and reached 5.04 mS at 4.80 GHz, so about 0.2 mS of the 5.2 mS ceiling is left
+  for the buffer.
+* The sign-off benches see the extracted wiring only. A bench that needs the varactor's loss
+  must add the channel and poly terms (3.09, 3.38 and 2.76 ohm a half at tt, ss and ff) in
+  series with each half and state it.
+* The cmim_array measures 2.714 pF at ff, 4.5 times the varactor's Cmax there.
+* The tank spread study decides whether 0.114 to 0.248 pF covers both bands' windows at every
+  corner with the other capacitance of the tank fixed.
+
+C-V bench
+---------
+
+The C-V bench (benches/varactor_cv.sp) holds the extracted varactor_array as the core will. Each
+half's gate is fed from its tank node through a 3 pF cmim_array, with MINUS (the bottom plate) on
+the tank and PLUS on the gate, and is held at VBIAS (0.2 V) through a 30 kohm rppd_array. VDD is
+1.2 V, and VTUNE runs from 0 to 1.2 V in steps of 0.1 V. Each half is driven alone while the other
+half's tank node stays at AC ground. A 0 V probe in series with the varactor's gate pin gives the
+half's own capacitance, so the bias resistor and the capacitor's plates are not counted. The
+current into the tank node gives the series capacitance that the tank sees, plate included, and a
+third run drives both tank nodes in antiphase.
+
+These figures come from `signoff sim signoff/lc_vco.toml varactor_cv --corner tt,ss,ff` at 27 C
+on the 80-finger cell. C is read as -1 / (w Im Z), and it is the same at 2.4 and 4.9 GHz to
+0.01 %, so the table gives 2.4 GHz. The hand values come from `pytest -s tests/test_varactor_cv.py`.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+     - hand (tt, ss, ff)
+   * - GP half, Cmax (VTUNE 1.2 V)
+     - 572.0 fF
+     - 557.8 fF
+     - 586.7 fF
+     - 765.6, 739.7, 793.7 fF (oxide value, ratio 0.747, 0.754, 0.739)
+   * - GP half, Cmin (VTUNE 0)
+     - 224.8 fF
+     - 221.4 fF
+     - 228.2 fF
+     - 230.0, 226.5, 233.8 fF (depletion value, ratio 0.977, 0.978, 0.976)
+   * - GP half, Cmax / Cmin
+     - 2.545
+     - 2.519
+     - 2.571
+     -
+   * - GN half, Cmax, Cmin and ratio
+     - equal to GP
+     - equal to GP
+     - equal to GP
+     - equal to GP
+   * - series C seen by the tank, GP, VTUNE 0 and 1.2 V
+     - 237.0 to 507.0 fF
+     - 235.5 to 503.9 fF
+     - 238.2 to 508.4 fF
+     - within 0.01 % of the series formula
+   * - series C ratio, GP
+     - 2.139
+     - 2.140
+     - 2.135
+     -
+   * - C between the tank nodes in antiphase, VTUNE 0 and 1.2 V
+     - 127.5 to 260.9 fF
+     - 126.9 to 259.6 fF
+     - 128.0 to 261.3 fF
+     - within 0.06 % of both sides in series, GP to GN coupling counted twice
+   * - differential ratio
+     - 2.046
+     - 2.046
+     - 2.042
+     -
+   * - coupling capacitor, series part and plates
+     - 3005 fF, 6.9 fF (PLUS), 20.5 fF (MINUS)
+     - 3303 fF
+     - 2707 fF
+     - PLUS driven: 3012, 3310, 2714 fF against 2998, 3296, 2700 fF
+   * - Q at 4.9 GHz and VTUNE 1.2 V, GP and GN
+     - 54.5, 54.5
+     - 56.0, 56.1
+     - 52.9, 53.0
+     - extracted wiring only
+   * - series resistance at 4.9 GHz and VTUNE 1.2 V, GP and GN
+     - 1.042, 1.042 ohm
+     - 1.039, 1.039 ohm
+     - 1.046, 1.045 ohm
+     - extracted wiring only
+   * - series resistance at 4.9 GHz and VTUNE 0, GP and GN
+     - 0.841, 0.841 ohm
+     - 0.838, 0.838 ohm
+     - 0.844, 0.844 ohm
+     - extracted wiring only
+
+The hand values take each extracted finger (2 x 0.3 um, pre_layout=0) from the sg13_lv_pmos model
+card at its corner and add the extracted capacitance from the gate net to every other net (58.8 fF
+on each gate, of which 21.0 fF is GP to GN). In inversion the finger counts its oxide
+capacitance over the CV length and width of PSP 103, its overlap on both sides and the outer
+fringe. Poly depletion and the depth of the inversion layer take about a quarter of the oxide
+value at 1 V of gate drive, so Cmax must lie between 0.60 and 0.90 of it. One finger of the kit's
+model alone gives 0.735 at tt with the same formula. At VTUNE 0 the area under the gate is in deep
+depletion. The gate sits 1.89 V from the flat band in PSP's frame, which puts the surface at
+1.60 V, and inversion with the source at 0 V needs 2.11 V. Cmin is therefore the oxide in series
+with the depletion layer plus the same overlap, fringe and wiring, held within 25 %.
+
+The slope check reads the bench's log and fails when the slope of C against VTUNE changes sign
+(DR-5). A step that moves by no more than 0.1 % of the curve's Cmax - Cmin counts as flat, which is
+about 0.35 fF for a half here. Every curve rises at every step at all three corners
+(`python -m osstank.cv LOG`, run on each corner's log by `pytest tests/test_varactor_cv.py`). The
+review's failing wiring, with S, D and the n-well on VTUNE and the gate at 0.6 V, falls from 26.3
+to 19.7 fF over the first 0.7 V on the kit's 10 x 0.5 um device and fails the check in the same
+test.
+
+GP and GN agree within 0.001 % at every point. The series capacitance is 20.5 fF higher than the
+half's share because the MINUS plate sits on the tank node. Driven in antiphase, the tank nodes
+see 127.5 to 260.9 fF at tt, a swing of 133 fF, where the band switch study's ideal varactor swung
+154 fF. That drive counts the GP to GN coupling twice, while each single-ended half counts it
+once, so half of the series capacitance reads 7 to 9 fF low.
+
+The model is quasi-static and Magic's extraction holds no resistance inside a device, so the Q in
+the table counts only the extracted gate and tune wiring. Behind the coupling capacitors that
+wiring loads the tank with about 0.12 mS differentially at 4.9 GHz and VTUNE 1.2 V at tt
+(w^2 C^2 R of each side's series part, the two sides in series). The channel and poly terms of
+the section "Varactor" come on top of it. Each half's figure also holds the path to the VTUNE
+port, which the antiphase drive of the section "Varactor" mostly leaves out.
+
+The two halves must read the same series resistance within 10 % at both ends of the sweep at
+every corner, because a difference turns the differential swing into common mode. The earlier
+order of the spines (GP, VTUNE, GN, GN, VTUNE, GP, each port on its first spine) fed half of the
+GP fingers through the gate rails from the far edge. The same bench at commit 55caca0 read 1.75
+ohm on GP against 1.27 ohm on GN at VTUNE 1.2 V (38 % apart at every corner), and
+test_halves_match_in_series_resistance in tests/test_varactor_cv.py fails there.
 
 Spiral and its model
 --------------------

@@ -7,6 +7,7 @@ from dataclasses import replace
 from fractions import Fraction
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from osstank import build, netlist
@@ -42,11 +43,12 @@ def figures(text):
     ({"fingers_per_half": 0}, "fingers_per_half = 0 is below 1"),
     ({"fingers_per_half": 7.5}, "fingers_per_half = 7.5 is not a whole number"),
     ({"dummies": -1}, "dummies = -1 is below 0"),
-    ({"fingers_per_row": 37}, "fingers_per_row = 37 does not fill whole pairs of rows"),
+    ({"fingers_per_row": 30}, "fingers_per_row = 30 does not fill whole pairs of rows"),
     ({"fingers_per_half": 97, "fingers_per_row": 97}, "exceeds 100 gates in one PCell (pmos_maxNG)"),
     ({"pattern": "ABC"}, "pattern = 'ABC' must hold exactly the halves A and B"),
     ({"pattern": ""}, "pattern = '' must hold exactly the halves A and B"),
-    ({"pattern": "AABB"}, "pattern = 'AABB' with fingers_per_row = 38 does not give A and B a common centroid"),
+    ({"pattern": "AABB", "fingers_per_half": 60, "fingers_per_row": 20},
+     "pattern = 'AABB' with fingers_per_row = 20 does not give A and B a common centroid"),
     ({"fingers_per_half": 4, "fingers_per_row": 4}, "too narrow for Via2"),
 ])
 def test_illegal_input_is_refused(change, message):
@@ -65,24 +67,24 @@ def test_limits_themselves_are_accepted():
 
 
 def test_pattern_centroids_by_hand():
-    # 38 columns a pair: ABBA nine times and AB, then the swapped pair; both halves sit at column 18.5 and row 1.5
+    # 40 columns a pair: ABBA ten times, then the swapped pair; both halves sit at column 19.5 and row 1.5
     found = varactor_array.centroids(FIRST_CUT)
     print(f"A at {found['A']}, B at {found['B']}")
-    assert found["A"] == found["B"] == (Fraction(37, 2), Fraction(3, 2))
-    assert varactor_array.columns(FIRST_CUT) == ["ABBA" * 9 + "AB", "BAAB" * 9 + "BA"]
+    assert found["A"] == found["B"] == (Fraction(39, 2), Fraction(3, 2))
+    assert varactor_array.columns(FIRST_CUT) == ["ABBA" * 10, "BAAB" * 10]
 
-    # Take the swap away and the tail AB leaves the B sum one column larger, 1/19 of a pitch on 19 columns
-    single = replace(FIRST_CUT, fingers_per_half=38, fingers_per_row=38)
+    # With 42 columns a pair and one pair, the tail AB leaves the B sum one column larger, 1/21 of a pitch on 21 columns
+    single = replace(FIRST_CUT, fingers_per_half=42, fingers_per_row=42)
     found = varactor_array.centroids(single)
     print(f"one pair: A at {found['A']}, B at {found['B']}")
-    assert found["B"][0] - found["A"][0] == Fraction(1, 19)
+    assert found["B"][0] - found["A"][0] == Fraction(1, 21)
     assert found["A"][1] == found["B"][1]
 
 
 def test_centroid_script_agrees_with_hand(tmp_path):
-    # Gate centres: first gate at 0.49 um, pitch 0.68 um, so the halves sit 2 + 18.5 pitches in at 14.43 um.
-    # Row centres: 1 um strip, 0.33 um tap gap, 2 um rows and a 1.43 um gate gap put them at
-    # 2.33, 5.76, 9.42 and 12.85 um, whose mean is 7.59 um.
+    # Gate centres: first gate at 0.49 um, pitch 0.68 um, so the halves sit 2 + 19.5 pitches in at 15.11 um.
+    # Row centres: 1 um strip, 0.33 um tap gap, 2 um rows and a 3.0 um gate gap (two 0.8 um rails 0.6 um apart,
+    # 0.4 um from each row) put them at 2.33, 7.33, 10.99 and 15.99 um, whose mean is 9.16 um.
     build.build_cell("varactor_array", gds_folder=tmp_path, tech=TECH)
     run = subprocess.run(
         [sys.executable, str(ROOT / "checks" / "centroid.py"), str(tmp_path / "varactor_array.gds"),
@@ -96,8 +98,8 @@ def test_centroid_script_agrees_with_hand(tmp_path):
         key = f"{half}:VTUNE,VTUNE"
         assert values[f"fingers.{key}"] == FIRST_CUT.fingers_per_half
         assert values[f"gate_area_um2.{key}"] == pytest.approx(FIRST_CUT.gate_area_um2, abs=1e-3)
-        assert values[f"centroid_x_um.{key}"] == pytest.approx(14.43, abs=1e-3)
-        assert values[f"centroid_y_um.{key}"] == pytest.approx(7.59, abs=1e-3)
+        assert values[f"centroid_x_um.{key}"] == pytest.approx(15.11, abs=1e-3)
+        assert values[f"centroid_y_um.{key}"] == pytest.approx(9.16, abs=1e-3)
     assert values["offset_nm.GP:VTUNE,VTUNE~GN:VTUNE,VTUNE"] <= 1.0
 
 
@@ -134,12 +136,48 @@ def test_ports_are_labelled_on_metal_in_order():
     result = varactor_array.build(canvas, build.CELLS["varactor_array_small"][1], "varactor_array_small")
     assert [port.name for port in result.ports] == list(varactor_array.PORTS)
     texts = {}
-    for layer in ("Metal1", "Metal3"):
+    for layer in ("Metal1", "Metal3", "Metal4"):
         for shape in result.cell.shapes(canvas.index(layer, "text")).each():
             texts[shape.text.string] = layer
-    assert texts == {"GP": "Metal3", "GN": "Metal3", "VTUNE": "Metal3", "VDD": "Metal1"}
+    assert texts == {"GP": "Metal4", "GN": "Metal4", "VTUNE": "Metal3", "VDD": "Metal1"}
     assert result.figures["nwell_pieces"] == 1
     assert result.figures["gate_area_um2"] == pytest.approx(8 * 2.0 * 0.3)
+
+
+def test_half_turn_takes_gp_onto_gn():
+    # Turn the cell half about its centre; the pins of VTUNE and VDD and the PCell's substrate marker may move
+    canvas = Canvas(TECH)
+    cell = varactor_array.build(canvas, FIRST_CUT, "varactor_array").cell
+    box = cell.bbox()
+    turn = db.Trans(2, False, box.left + box.right, box.bottom + box.top)
+    allowed = {canvas.index("Metal1", "pin"), canvas.index("Metal3", "pin"), canvas.index("Substrate")}
+    moved = []
+    for index in canvas.layout.layer_indexes():
+        region = db.Region(cell.begin_shapes_rec(index)).merged()
+        if index not in allowed and not (region ^ region.transformed(turn)).is_empty():
+            moved.append(str(canvas.layout.get_info(index)))
+    print(f"layers that the half turn moves: {moved or 'none'}")
+    assert moved == []
+
+    # Find GP's text where GN's is after the turn
+    texts = {}
+    for index in canvas.layout.layer_indexes():
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                texts[shape.text.string] = db.Point(shape.text.x, shape.text.y)
+    print(f"GP at {texts['GP']}, GN at {texts['GN']}")
+    assert turn * texts["GP"] == texts["GN"]
+    assert texts["GP"] != texts["GN"]
+
+
+def test_nwell_by_hand():
+    # 44 gates give a 30.22 um diffusion, and two pairs of rows with three 1 um strips are 18.32 um tall;
+    # the well adds 0.31 um a side: 30.84 x 18.94 um
+    result = varactor_array.build(Canvas(TECH), FIRST_CUT, "varactor_array")
+    print(f"n-well {result.figures['nwell_area_um2']} um2, edge {result.figures['nwell_edge_um']} um")
+    assert result.figures["nwell_area_um2"] == pytest.approx(30.84 * 18.94, abs=1e-3)
+    assert result.figures["nwell_edge_um"] == pytest.approx(2 * (30.84 + 18.94), abs=1e-3)
+    assert result.figures["nwell_pieces"] == 1
 
 
 def test_same_parameters_give_the_same_bytes(tmp_path):

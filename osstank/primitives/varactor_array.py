@@ -20,19 +20,39 @@ SWAP = {"A": "B", "B": "A"}
 ONE_END_MAX_W_UM = 5.0
 
 # Wiring sizes in um, above the kit's minimums
-COLUMN_W = 0.29
-RAIL_H = 0.4
+COLUMN_W = 0.21
 BAR_W = 0.5
-SPINE_MAX_W = 1.0
+SPINE_MAX_W = 2.0
 VIA2_SPINE_MIN_W = 0.29
+
+# Make the gate rails tall enough for two rows of Via2 under each spine; 0.4 um rails took one row,
+# which left 4.5 ohm of extracted wiring in series with each half
+RAIL_H = 0.8
+
+# Keep the gate rails this far from each other and from the rows' straps; at the minimum spacing the
+# extracted cell held 26 fF from GP to GN and 25 fF from each gate to VTUNE, none of which tunes
+RAIL_SPACE = 0.6
+RAIL_CLEAR = 0.4
+
+# Order the spines so that a half turn about the cell's centre takes each GP spine onto a GN spine. The
+# earlier order GP, VTUNE, GN, GN, VTUNE, GP fed GP's far spine only through the gate rails, which left
+# GP with 1.75 ohm at 4.9 GHz against 1.27 ohm on GN
+SPINE_ORDER = ("VTUNE", "GP", "GN", "GP", "GN", "VTUNE")
+
+# Join each gate net's spines with a Metal4 strap across the middle of the array, GP's below the centre and
+# GN's above it. Each spine is doubled in Metal4 from its strap to the array's outer edge, because the
+# Via3 under a 3 um strap alone held the series resistance at 1.19 ohm instead of 1.04 ohm
+STRAP_LAYER = "Metal4"
+STRAP_H = 3.0
+STRAP_SPACE = 0.6
 
 
 @dataclass(frozen=True)
 class VaractorArrayParams:
     finger_w_um: float = 2.0
     gate_l_um: float = 0.3
-    fingers_per_half: int = 76
-    fingers_per_row: int = 38
+    fingers_per_half: int = 80
+    fingers_per_row: int = 40
     dummies: int = 2
     pattern: str = "ABBA"
 
@@ -109,11 +129,11 @@ def check(params, tech):
         if not _on_step(getattr(params, name), 0.01):
             raise ValueError(f"{name} = {getattr(params, name)} is not a multiple of 0.01 um (PCell contact placement)")
 
-    # Keep rows in mirrored pairs and each PCell within its finger limit
+    # Keep rows in pairs around a gate gap and each PCell within its finger limit
     if (2 * params.fingers_per_half) % (2 * params.fingers_per_row):
         raise ValueError(
             f"fingers_per_row = {params.fingers_per_row} does not fill whole pairs of rows with "
-            f"2 x {params.fingers_per_half} fingers (rows come in mirrored pairs)")
+            f"2 x {params.fingers_per_half} fingers (rows come in pairs that share a gate gap)")
     most = int(tech.defaults["pmos_maxNG"])
     if params.fingers_per_row + 2 * params.dummies > most:
         raise ValueError(
@@ -185,11 +205,11 @@ def build(canvas, params, name="varactor_array"):
     cont, poly_enclosure = tech.rule("Cnt_a"), tech.rule("Cnt_d")
     tap_w = max(tech.rule("NBL_a"), tech.device_um("ntap1_minLW"))
     tap_gap = _snap_up(tech, max(endcap + tech.rule("Gat_d"), implant_over + tech.rule("pSD_d1"), tech.rule("Act_b")))
-    rail_clear = _snap_up(tech, max(tech.rule("M1_b"), tech.rule("Mn_b"), tech.rule("Cnt_e") - (RAIL_H - cont) / 2))
-    rail_space = _snap_up(tech, max(tech.rule("M1_b"), tech.rule("Mn_b")))
+    rail_clear = _snap_up(tech, max(RAIL_CLEAR, tech.rule("M1_b"), tech.rule("Mn_b"), tech.rule("Cnt_e") - (RAIL_H - cont) / 2))
+    rail_space = _snap_up(tech, max(RAIL_SPACE, tech.rule("M1_b"), tech.rule("Mn_b")))
     gate_gap = round(2 * rail_clear + 2 * RAIL_H + rail_space, 6)
 
-    # Stack the pairs: tap strip, row, GP and GN rails, mirrored row, tap strip, ...
+    # Stack the pairs: tap strip, row, GP and GN rails, row, tap strip, ...
     tap_rails, gaps, row_y = [], [], []
     y = 0.0
     for _ in range(params.rows // 2):
@@ -212,28 +232,41 @@ def build(canvas, params, name="varactor_array"):
     for y_row in row_y:
         for x in column_x:
             strap = canvas.rect(cell, "Metal1", Box(x - half_column, y_row, x + half_column, round(y_row + w, 6)))
-            canvas.cut_array(cell, "Via1", strap.grown(-0.05))
+            canvas.cut_array(cell, "Via1", strap.grown(-tech.rule("V1_c"), -tech.rule("V1_c1")))
         tune_straps.append(canvas.rect(
             cell, "Metal2", Box(column_x[0] - half_column, y_row, column_x[-1] + half_column, round(y_row + w, 6))))
 
     # Take each column's gates across the gap to its own rail, dummies to the GP rail's height
     gate_x = [round(gates[0].center[0] + index * pitch, 6) for index in range(total)]
-    half_pad = max(l, cont + 2 * poly_enclosure) / 2
-    active = gate_x[params.dummies:params.dummies + params.fingers_per_row]
     m1_endcap = tech.rule("M1_c1")
+    half_pad = max(l, cont + 2 * poly_enclosure) / 2
+
+    # Stack two contacts on each pad; one contact serves the column's two fingers, and at 15 ohm it was a tenth of
+    # the extracted cell's series resistance
+    cont_space = tech.rule("Cnt_b")
+    stacked = round(2 * cont + cont_space, 6)
+    if stacked + 2 * poly_enclosure > RAIL_H - 2 * m1_endcap + 1e-9:
+        raise RuntimeError(f"two contacts need {stacked + 2 * poly_enclosure} um of pad, more than the {RAIL_H} um rail holds")
+
+    active = gate_x[params.dummies:params.dummies + params.fingers_per_row]
     rails = {"GP": [], "GN": []}
     dummy_stubs = []
     for pair, (low, high) in enumerate(gaps):
         rail_y = {"GP": round(low + rail_clear, 6), "GN": round(low + rail_clear + RAIL_H + rail_space, 6)}
         sequence = "D" * params.dummies + columns(params)[pair] + "D" * params.dummies
+
+        # Contact the dummies at GP's height in even gaps and at GN's in odd ones, the half turn's image
+        dummy_net = "GP" if pair % 2 == 0 else "GN"
         for x, half in zip(gate_x, sequence):
-            net = "GP" if half == "D" else GATE_NETS[half]
-            contact_y = rail_y[net] + (RAIL_H - cont) / 2
-            contact = Box(x - cont / 2, contact_y, x + cont / 2, contact_y + cont)
+            net = dummy_net if half == "D" else GATE_NETS[half]
+            contact_y = round(rail_y[net] + (RAIL_H - stacked) / 2, 6)
+            contacts = [Box(x - cont / 2, contact_y, x + cont / 2, contact_y + cont),
+                        Box(x - cont / 2, contact_y + cont + cont_space, x + cont / 2, contact_y + stacked)]
+            pad = Box(x - half_pad, contact_y - poly_enclosure, x + half_pad, contact_y + stacked + poly_enclosure)
             canvas.rect(cell, "GatPoly", Box(x - l / 2, low, x + l / 2, high))
-            canvas.rect(cell, "GatPoly", Box(x - half_pad, contact.y1 - poly_enclosure,
-                                             x + half_pad, contact.y2 + poly_enclosure))
-            canvas.rect(cell, "Cont", contact)
+            canvas.rect(cell, "GatPoly", pad)
+            for contact in contacts:
+                canvas.rect(cell, "Cont", contact)
         for net, y1 in rail_y.items():
             rail = Box(active[0] - cont / 2 - m1_endcap, y1, active[-1] + cont / 2 + m1_endcap, round(y1 + RAIL_H, 6))
             canvas.rect(cell, "Metal1", rail)
@@ -241,7 +274,7 @@ def build(canvas, params, name="varactor_array"):
             canvas.cut_array(cell, "Via1", rail.grown(-0.05, -0.05))
             rails[net].append(rail)
         if params.dummies:
-            y1 = rail_y["GP"]
+            y1 = rail_y[dummy_net]
             dummy_stubs.append((y1, round(y1 + RAIL_H, 6)))
 
         # Keep the gap p-type, merged with the rows' implant
@@ -274,23 +307,42 @@ def build(canvas, params, name="varactor_array"):
     well = Box(activ.x1 - margin, tap_rails[0][0] - margin, row_x2 + margin, tap_rails[-1][1] + margin)
     canvas.rect(cell, "NWell", well)
 
-    # Run six Metal3 spines across the rows, mirrored about the centre: GP, VTUNE, GN, GN, VTUNE, GP
+    # Run six Metal3 spines across the rows, the right three placed as the left three's mirror images
     spine_w = spine_width_um(params, tech)
     span = (active[0], active[-1])
-    order = ("GP", "VTUNE", "GN", "GN", "VTUNE", "GP")
+    middle_x = (span[0] + span[1]) / 2
     spines = {"GP": [], "GN": [], "VTUNE": []}
     bottom, top = tap_rails[0][0], tap_rails[-1][1]
-    for index, net in enumerate(order):
-        centre = span[0] + (span[1] - span[0]) * (2 * index + 1) / 12
+    placed = []
+    for index in range(len(SPINE_ORDER) // 2):
+        centre = span[0] + (span[1] - span[0]) * (2 * index + 1) / (2 * len(SPINE_ORDER))
         x1 = _snap_down(tech, centre - spine_w / 2)
-        spine = canvas.rect(cell, "Metal3", Box(x1, bottom, round(x1 + spine_w, 6), top))
+        placed.append((x1, round(x1 + spine_w, 6)))
+    placed += [(round(2 * middle_x - x2, 6), round(2 * middle_x - x1, 6)) for x1, x2 in reversed(placed)]
+    for (x1, x2), net in zip(placed, SPINE_ORDER):
+        spine = canvas.rect(cell, "Metal3", Box(x1, bottom, x2, top))
         spines[net].append(spine)
         lands = tune_straps if net == "VTUNE" else rails[net]
         for land in lands:
             canvas.cut_array(cell, "Via2", Box(spine.x1, land.y1, spine.x2, land.y2).grown(-0.05))
 
-    # Label each port on its first spine or bar
-    ports = [canvas.label(cell, "Metal3", net, spines[net][0]) for net in ("GP", "GN", "VTUNE")]
+    # Strap each gate net's spines together and double them outwards in Metal4
+    middle_y = (bottom + top) / 2
+    low_y2 = _snap_down(tech, middle_y - STRAP_SPACE / 2)
+    low = (round(low_y2 - STRAP_H, 6), low_y2)
+    straps = {}
+    for net, (y1, y2) in {"GP": low, "GN": (round(2 * middle_y - low[1], 6), round(2 * middle_y - low[0], 6))}.items():
+        joined = spines[net]
+        strap = canvas.rect(cell, STRAP_LAYER, Box(joined[0].x1, y1, joined[-1].x2, y2))
+        for spine in joined:
+            doubled = Box(spine.x1, bottom, spine.x2, y2) if net == "GP" else Box(spine.x1, y1, spine.x2, top)
+            canvas.rect(cell, STRAP_LAYER, doubled)
+            canvas.cut_array(cell, "Via3", doubled.grown(-0.05))
+        straps[net] = strap
+
+    # Label the gate ports on their straps, VTUNE on its first spine and VDD on the left bar
+    ports = [canvas.label(cell, STRAP_LAYER, net, straps[net]) for net in ("GP", "GN")]
+    ports.append(canvas.label(cell, "Metal3", "VTUNE", spines["VTUNE"][0]))
     ports.append(canvas.label(cell, "Metal1", "VDD", bars[0]))
 
     # Measure the merged n-well and the gate area of each half

@@ -27,6 +27,10 @@ parameter and the rule.
 | mos_cap_array_small | 1.5 pF, 2 rows of 25 fingers | GATE, TAP |
 | band_switch | DC-blocked sg13_lv_nmos switch of 180 fingers of 5 x 0.13 um (900 um) between two 64 pF mos_cap_array blocking capacitors, with a 20 kohm rppd bias resistor from each switch node to BANDB, closed p+ ring | TP, TN (TopMetal1, outer edges), BAND (Metal3), BANDB (Metal2), VSS (Metal1) |
 | band_switch_small | the same generator with a 50 um switch, 1.5 pF capacitors and 4 kohm resistors | TP, TN, BAND, BANDB, VSS |
+| tail_mirror | 1:8 tail mirror of sg13_lv_nmos units of 4 fingers of 5 x 1 um in one row, DBBBBABBBBD with the diode-connected reference at the centre, closed p+ guard ring | IREF, IOUT (Metal3), VSS (Metal1) |
+| tail_mirror_small | the same generator at 1:2, 2 fingers of 2 x 0.5 um a unit | IREF, IOUT, VSS |
+| varactor_array | inversion-mode varactor pair: two halves of 80 sg13_lv_pmos fingers of 2 x 0.3 um in one n-well on VDD, S and D on VTUNE, four rows in ABBA columns with the second pair swapped, two dummy columns at each row end (gates on VDD), Metal3 spines VTUNE, GP, GN, GP, GN, VTUNE with each gate's pair joined by a Metal4 strap, so that a half turn takes GP's wiring onto GN's. 0.25 to 0.59 pF and 1.04 ohm at 4.9 GHz a half on the extracted cell at tt (`python3 array_cv.py` in studies/varactor_unit, `signoff sim signoff/lc_vco.toml varactor_cv --corner tt,ss,ff -j 1`) | GP, GN (Metal4), VTUNE (Metal3), VDD (Metal1) |
+| varactor_array_small | the same generator with 8 fingers a half in one pair of rows | GP, GN, VTUNE, VDD |
 
 The first-cut xpair has 5 um by 0.13 um fingers, 32 a device (160 um each), and 2 dummies a side.
 Device A has its drain on OUTP and its gate on OUTN, and device B is its mirror image. Sources and
@@ -51,6 +55,8 @@ holds every figure to a hand calculation from the kit's data.
 | rppd.sp | DC resistance of both rppd arrays, and the capacitance of rppd_array to VSS at 2.4 GHz |
 | mos_cap.sp | C and series resistance of mos_cap_array at 2.4 and 4.9 GHz with GATE 1.2 V below TAP and at TAP, each term of the added series resistor, a sectioned ladder of one finger, and the n-well junction at 1.2 V |
 | switch.sp | band_switch at the switch's real bias (switch nodes at VSS when on, at VDD when off): R_on at 2.4 and 4.9 GHz against the kit's model alone, each blocking capacitor's C in both states, the node capacitance to ground and the capacitance across the off switch, the switch node's DC voltage lifted by gate leakage, with the capacitors' channel and poly resistance added outside each tap |
+| tail_mirror.sp | tail_mirror with 0.325 mA into IREF: IOUT over IREF at V(IOUT) 0.6 V, V(IREF), the compliance (the lowest V(IOUT) with IOUT within 5 % of its value at 0.6 V) r_out at 0.45 V and the capacitance at IOUT at 9.8 GHz, beside the kit's devices alone at the drawn sizes |
+| varactor_cv.sp | varactor_array behind a 3 pF cmim_array and a 30 kohm rppd_array to VBIAS (0.2 V) a side. Each half's C, the series C that the tank sees and the C between the tank nodes in antiphase at 2.4 and 4.9 GHz over VTUNE from 0 to 1.2 V in 0.1 V steps, their Cmax, Cmin and ratio, each half's Q and ESR at 4.9 GHz, and the coupling capacitor, bias resistor and tank-side plate at both ends of the sweep |
 
 ## Set-up
 
@@ -80,6 +86,7 @@ off. SIGNOFF OPEN means that everything that failed is on the open list in signo
 |---|---|
 | `python checks/centroid.py GDS --match GATE:SD1,SD2 --match ... --tol-um T` | area-weighted centroid of each matched device and the bounding area of each cell, traced from the GDS alone with gdstk |
 | `python -m osstank.crossings FILE --wanted F1:F2` | every zero of Im(Y) in an ngspice .ac result (wrdata), with its real part and sense, poles of Y apart; passes when exactly one rising crossing lies in the wanted window with a negative real part and every other crossing has a positive one |
+| `python -m osstank.cv LOG ... [--curve NAME] [--flat FRACTION]` | every C-V curve that a bench log prints as `c_..._ff_vXpY = number` (VTUNE X.Y V). It fails when a step runs against the curve's direction by more than 0.1 % of its Cmax - Cmin, when a curve does not move, and on a garbled or repeated line, a missing point, fewer than three points or no curve |
 
 osstank/waveform.py measures a transient's cycle frequencies, its final frequency and swing, and
 the band-change time (the BAND edge to the first time after which every cycle stays within 1 % of
@@ -92,6 +99,8 @@ the final frequency). It reports a dead run as no oscillation, never as 0 Hz.
 | studies/band_switch | the switched tank with the extracted band_switch and xpair, ideal coils and an ideal varactor: band windows and the coil split, every crossing in both switch states, the high band's loss, the switch-on mode against the pair, transients of both fresh starts and both band changes, and a nodal solve as a second method (`make` there, and `python3 transient.py --real`) |
 | studies/tank_spread | the switched tank with the extracted varactor_array behind its coupling capacitors and bias resistors: each band's resonance over VTUNE at tt, ss and ff, the fixed capacitor that centres both bands, the ratio each band needs against the ratio the varactor gives, and the closed-loop offset at ss (`make` there) |
 | studies/band_switch_wiring | the band switch's wiring resistance from Magic's extraction against the generator's count |
+| studies/tail_mirror | the tail mirror's unit on the kit's model at tt, ss and ff: V(IREF), the ratio, the compliance and r_out of each candidate unit (`.venv/bin/python studies/tail_mirror/sizing.py`) |
+| studies/varactor_unit | one varactor finger's C-V, Q and voltage stress at tt, ss and ff for each gate length, width and VBIAS (`python3 unit_cv.py`), and the extracted varactor_array's C-V and series resistance (`python3 array_cv.py`) |
 | studies/review2, studies/review3 | the runs behind the second and third review tables |
 
 ## Tools
