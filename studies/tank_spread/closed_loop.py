@@ -29,8 +29,7 @@ def circuit(args, record, band, vtune, c_fix_f):
     # The tank of the sweep on the reduced band switch and lumped pair, with the grid that "c" drops
     state = tank.BANDS[band]
     drawn = transient.drawn_values("real")
-    r_sq = transient.channel_sheet(CORNER, drawn)
-    resistance = transient.added_resistance(drawn, r_sq, record["grid_ohm"])
+    resistance = transient.added_resistance(drawn, record["r_sq_ohm"], record["grid_ohm"])
     series = resistance["grid"] + resistance["poly"] + (resistance["channel"] if state == "on" else 0.0)
     paths = tank.extracted(tank.cells_of(args))
     band_v, bandb_v = (common.VDD, 0.0) if state == "on" else (0.0, common.VDD)
@@ -99,6 +98,9 @@ def main():
 
     args = tank.options("Closed-loop transient at ss in each band against the tank-only resonance", extra)
     record = reduced_netlists()
+
+    # Measure the channel sheet once, before the runs share the process
+    record["r_sq_ohm"] = transient.channel_sheet(CORNER, transient.drawn_values("real"))
     c_fix = [float(line.split()[1]) * 1e-15 for line in open(args.resonances) if line.startswith("c_fix_fF")]
     if len(c_fix) != 1:
         raise SystemExit(f"{args.resonances}: no single c_fix_fF line")

@@ -61,7 +61,7 @@ class StandIn:
 
 
 # Varactor size of the drawn cell (each half)
-DECIDED = StandIn(finger_w_um=2.0, gate_l_um=0.3, fingers_per_half=76, vbias_v=0.2)
+DECIDED = StandIn(finger_w_um=2.0, gate_l_um=0.3, fingers_per_half=80, vbias_v=0.2)
 
 
 def options(description, extra=None):
