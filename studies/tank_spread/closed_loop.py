@@ -50,7 +50,7 @@ def circuit(args, record, band, vtune, c_fix_f):
 
 def small_signal(args, record, band, vtune, c_fix_f):
     # Wanted crossing of the same circuit's Y, judged by osstank.crossings
-    folder = tank.run_folder(f"{args.name}/closed_loop/ac_{band}")
+    folder = tank.run_folder(f"{args.name}/closed_loop/ac_{band}_{vtune:.1f}")
     lines, _ = circuit(args, record, band, vtune, c_fix_f)
     lines = [f"closed-loop netlist, small signal, band {band}, {CORNER}, VTUNE {vtune:g} V", *lines,
              "Idrv outn outp dc 0 ac 1", ".option klu", ".control", "set num_threads=1", "set wr_vecnames",
@@ -68,14 +68,14 @@ def small_signal(args, record, band, vtune, c_fix_f):
 def closed(job):
     # Fresh start from the operating point with a kick, bounded by its stop time and largest step
     args, record, band, vtune, c_fix_f = job
-    folder = tank.run_folder(f"{args.name}/closed_loop/tran_{band}")
+    folder = tank.run_folder(f"{args.name}/closed_loop/tran_{band}_{vtune:.1f}")
     lines, _ = circuit(args, record, band, vtune, c_fix_f)
-    stop = STOP_S[band]
+    stop = args.stop_us * 1e-6 if args.stop_us else STOP_S[band]
     lines = [f"closed loop, fresh start, band {band}, {CORNER}, VTUNE {vtune:g} V", *lines,
              f"Ikick outp outn {transient.KICK}", ".control", "set num_threads=1", "op",
              'echo "op_gate = $&v(gp)"', f"save {SAVED}", f"tran 1p {stop:.6g} 0 {MAX_STEP_S:g}",
              "let points = length(time)", 'echo "points = $&points"', f"write run.raw {SAVED}", ".endc"]
-    print(f"start {band} transient", flush=True)
+    print(f"start {band} transient at {vtune:g} V", flush=True)
     began = time.monotonic()
     log = common.run_ngspice(folder, lines)
     figures = common.figures(log, str(folder / "run.log"))
@@ -88,13 +88,16 @@ def closed(job):
           flush=True)
     if not result.oscillating:
         raise RuntimeError(f"{band} band at {CORNER}: {result.describe()}")
-    return band, result, figures, (gate_low, gate_high)
+    return band, vtune, stop, result, figures, (gate_low, gate_high)
 
 
 def main():
     def extra(parser):
         parser.add_argument("--resonances", required=True, help="resonance table of the chosen coil (sweep.py)")
-        parser.add_argument("--vtune", type=float, default=0.6)
+        parser.add_argument("--vtune", default="0.6", help="comma-separated VTUNE values; one a band feeds sizing.py")
+        parser.add_argument("--bands", default=",".join(tank.BANDS))
+        parser.add_argument("--stop-us", type=float, help="shorter stop time for every run")
+        parser.add_argument("--out", help="name of the table, for runs beside the one that sizing.py reads")
 
     args = tank.options("Closed-loop transient at ss in each band against the tank-only resonance", extra)
     record = reduced_netlists()
@@ -106,12 +109,14 @@ def main():
         raise SystemExit(f"{args.resonances}: no single c_fix_fF line")
     c_fix_f = c_fix[0]
 
-    # Small signal of the same netlist, then both transients at once
+    # Small signal of the same netlist, then two transients at a time
+    points = [(band, float(vtune)) for band in args.bands.split(",") for vtune in args.vtune.split(",")]
     small = {}
-    for band in tank.BANDS:
-        small[band] = small_signal(args, record, band, args.vtune, c_fix_f)
-        print(f"{band}: small-signal crossing {small[band].wanted.frequency_hz / 1e9:.4f} GHz", flush=True)
-    jobs = [(args, record, band, args.vtune, c_fix_f) for band in tank.BANDS]
+    for band, vtune in points:
+        small[band, vtune] = small_signal(args, record, band, vtune, c_fix_f)
+        print(f"{band} at {vtune:g} V: small-signal crossing {small[band, vtune].wanted.frequency_hz / 1e9:.4f} GHz",
+              flush=True)
+    jobs = [(args, record, band, vtune, c_fix_f) for band, vtune in points]
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         runs = list(pool.map(closed, jobs))
 
@@ -123,15 +128,15 @@ def main():
              f"# corner {CORNER}, one ngspice thread a run",
              f"{'band':<5} {'corner':<6} {'vtune_V':>7} {'f_ac_GHz':>9} {'f_closed_GHz':>12} {'offset_%':>8}"]
     notes = []
-    for band, result, figures, gate in runs:
-        f_ac = small[band].wanted.frequency_hz
-        lines.append(f"{band:<5} {CORNER:<6} {args.vtune:7.1f} {f_ac / 1e9:9.5f} {result.frequency_hz / 1e9:12.5f} "
+    for band, vtune, stop, result, figures, gate in runs:
+        f_ac = small[band, vtune].wanted.frequency_hz
+        lines.append(f"{band:<5} {CORNER:<6} {vtune:7.1f} {f_ac / 1e9:9.5f} {result.frequency_hz / 1e9:12.5f} "
                      f"{(result.frequency_hz / f_ac - 1) * 100:8.3f}")
-        notes.append(f"# {band}: swing {result.amplitude_vpp:.3f} Vpp differential, stop {STOP_S[band] * 1e6:g} us, "
+        notes.append(f"# {band} at {vtune:g} V: swing {result.amplitude_vpp:.3f} Vpp differential, stop {stop * 1e6:g} us, "
                      f"{figures['points']:.0f} points; varactor gate DC {figures['op_gate']:.3f} V, V_GS "
-                     f"{gate[0] - args.vtune:.3f} to {gate[1] - args.vtune:.3f} V in the second half; Re(Y) at f_ac "
-                     f"{small[band].wanted.real_s * 1e3:.3f} mS")
-    tank.write_table(f"closed_loop_{args.name}", "closed_loop.py", args.command, lines + notes)
+                     f"{gate[0] - vtune:.3f} to {gate[1] - vtune:.3f} V in the second half; Re(Y) at f_ac "
+                     f"{small[band, vtune].wanted.real_s * 1e3:.3f} mS")
+    tank.write_table(args.out or f"closed_loop_{args.name}", "closed_loop.py", args.command, lines + notes)
 
 
 if __name__ == "__main__":
