@@ -24,11 +24,11 @@ def deck(args, corner):
              ".control", "set num_threads=1"]
     for vtune in tank.VTUNE_V:
         step = int(round(vtune * 10))
-        lines += [f"alter vtune dc = {vtune:g}", "op", f"ac lin 2 {BAND_HZ['low']:g} {BAND_HZ['high']:g}",
-                  "let y = -i(voutp)/(v(outp)-v(outn))", "let c = imag(y)/(2*pi*real(frequency))",
-                  "let g = real(y)"]
-        for index, band in enumerate(("low", "high")):
-            lines += [f"let c_{band}_{step} = c[{index}]", f"let g_{band}_{step} = g[{index}]",
+        lines += [f"alter vtune dc = {vtune:g}", "op", f"ac lin 3 {BAND_HZ['low']:g} {BAND_HZ['high']:g}",
+                  "let yb = -i(voutp)/(v(outp)-v(outn))", "let cb = imag(yb)/(2*pi*real(frequency))",
+                  "let gb = real(yb)"]
+        for index, band in ((0, "low"), (2, "high")):
+            lines += [f"let c_{band}_{step} = cb[{index}]", f"let g_{band}_{step} = gb[{index}]",
                       f'echo "c_{band}_{step} = $&c_{band}_{step}"', f'echo "g_{band}_{step} = $&g_{band}_{step}"']
         lines.append("destroy")
     lines.append(".endc")
