@@ -819,6 +819,246 @@ GP fingers through the gate rails from the far edge. The same bench at commit 55
 ohm on GP against 1.27 ohm on GN at VTUNE 1.2 V (38 % apart at every corner), and
 test_halves_match_in_series_resistance in tests/test_varactor_cv.py fails there.
 
+Tank spread
+-----------
+
+The tank spread puts the drawn varactor into the switched tank of the band switch study and asks
+whether its range holds both bands at every corner once the closed-loop offset is counted (DR-2,
+B-4). The tank is the band switch study's network with the ideal varactor replaced by the
+varactor branch of the core. The ideal parts stay in the study.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - in the study
+   * - spiral
+     - ideal coupled coils (studies/band_switch/coil.inc), Q 15 a section at 5 GHz, on the chosen
+       split (outer 2.015 nH, inner 1.008 nH, k 0.55) and, as a reference, the plan's first cut
+       (2.19 nH, 1.22 nH, k 0.6)
+   * - band switch
+     - band_switch as signoff extracts it (rc), with the capacitors' channel and poly resistance
+       and the n-well junctions added as in the band switch study
+   * - varactor
+     - varactor_array as signoff extracts it (rc), each half behind a 3 pF cmim_array with MINUS
+       on the tank side, and each gate held at VBIAS (0.2 V) by a 30 kohm rppd_array, both
+       extracted
+   * - pair
+     - xpair as signoff extracts it, on an ideal 2.6 mA tail into its VSS port
+   * - fixed capacitor
+     - one ideal capacitor from OUTP to OUTN
+
+The ideal coils hold no capacitance of their own and there is no buffer yet, so the fixed
+capacitor stands for the spiral's winding and substrate capacitance, the buffer's input
+capacitance and a trim that takes the rest. It has one value for all corners and both bands,
+chosen so that the worst bottom-edge margin over both bands and all corners equals the worst
+top-edge margin. When the spiral and the buffer exist, the trim is what is left of it, and if
+their capacitance exceeds it the coil must shrink instead.
+
+For each band, corner and VTUNE from 0 to 1.2 V in 0.1 V steps, `sweep.py` finds the wanted
+rising crossing of Im(Y_tank + Y_pair) with osstank.crossings on 241 points across the band's
+window (3.9 to 6.1 GHz high, 1.9 to 3.1 GHz low), and at VTUNE 0 and 1.2 V also from 0.3 to
+15 GHz at 400 points a decade. All 90 sets pass the crossing rules, the least real part of an
+unwanted crossing is 8.95 mS (ss, low band, VTUNE 0), and the wanted crossing on the two grids
+agrees within 0.001 %. `sizing.py` then judges the ranges. A band holds at a corner when its
+lowest frequency is at or below the bottom edge and its highest at or above the top edge, after
+the closed-loop offset. The ratio a band needs is its own ratio (1.0417 high, 1.0333 low) times
+the largest fastest-to-slowest corner ratio at one VTUNE.
+
+Tank-only ranges
+~~~~~~~~~~~~~~~~
+
+Without the offsets the fixed capacitor is 309.3 fF, and both bands hold at every corner with at
+least 1.71 % at each edge. The ranges are nearly the same at the three corners. ss runs about
+0.25 % above tt and ff about 0.4 % below it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - band
+     - tt
+     - ss
+     - ff
+     - least margin
+   * - high
+     - 4.706 to 5.105 GHz
+     - 4.718 to 5.118 GHz
+     - 4.690 to 5.085 GHz
+     - 1.71 % (top, ff)
+   * - low
+     - 2.356 to 2.532 GHz
+     - 2.360 to 2.535 GHz
+     - 2.351 to 2.526 GHz
+     - 1.71 % (bottom, ss)
+
+Runs: `python3 sweep.py --real --coils chosen`, then `python3 sizing.py
+results/resonance_chosen_real.txt --no-offsets` (the sweep's table before the offsets enter).
+
+The tuning is steep in the middle and flat at both ends. At tt in the high band, VTUNE 0 to
+0.5 V moves the frequency by only 0.26 %, 0.6 to 0.7 V moves it by 4.1 % (about 2.0 GHz/V), and
+0.9 to 1.2 V by 0.37 %. The loop's gain therefore changes by more than ten times over VTUNE, and
+the corners shift the steep part sideways. That shift, not a change of range, sets the corner
+spread at a fixed VTUNE (3.4 % in the high band and 2.8 % in the low band, both at 0.6 V).
+
+Closed-loop offset
+~~~~~~~~~~~~~~~~~~
+
+`closed_loop.py` runs each band from a fresh start at ss and VTUNE 0.6 V, with the operating
+point and a 1 mA kick of 20 ps, a largest step of 2.5 ps and a stop time of 1 us, one ngspice
+thread a run. The band switch and the pair are the reduced netlists of the band switch study's
+transients, and the offset is taken against the .ac crossing of the same netlist, which reads
+0.26 to 0.28 % above the rc sweep.
+
+.. list-table::
+   :header-rows: 1
+
+   * - band
+     - .ac crossing
+     - closed loop
+     - offset
+     - swing (differential)
+     - varactor V_GS
+   * - high
+     - 5.0953 GHz
+     - 5.1822 GHz
+     - +1.71 %
+     - 0.865 Vpp
+     - -0.59 to -0.19 V
+   * - low
+     - 2.5258 GHz
+     - 2.4238 GHz
+     - -4.04 %
+     - 3.290 Vpp
+     - -1.22 to +0.33 V
+
+Run: `python3 closed_loop.py --real --resonances results/resonance_chosen_real.txt`. The runs
+were made on the cell of the first merge (76 fingers a half, fixed capacitor 311.7 fF) and the
+offsets are carried to the 80-finger cell.
+
+The band switch study found +2.0 to +2.3 % and -0.2 to -1.1 % with an ideal varactor and 2 kohm
+of load.
+The low band's offset is four times larger here. Its swing puts 1.55 V peak to peak on each
+varactor gate, which sweeps the steep part of the C-V every cycle, so the average capacitance
+lies well above the small-signal value at 0.6 V. The tank in this study has no buffer load and
+lacks the varactor's channel and poly resistance (0.46 mS at ss, section "Varactor"), so its
+swing, and with it the low band's offset, is larger than the core's will be.
+
+Needed and given ratios
+~~~~~~~~~~~~~~~~~~~~~~~
+
+With the offsets, the fixed capacitor is 289.1 fF, and neither band holds at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - band
+     - needed
+     - given (least, at ff)
+     - range after the offset, ss
+     - worst margins
+   * - high
+     - 1.0779
+     - 1.0868
+     - 4.854 to 5.277 GHz
+     - bottom -1.11 % (ss), top +4.86 % (ff)
+   * - low
+     - 1.0626
+     - 1.0758
+     - 2.288 to 2.462 GHz
+     - bottom +4.90 % (ss), top -1.11 % (ff)
+
+Runs: `python3 sweep.py --real --reuse --coils chosen --offsets results/closed_loop_real.txt`,
+then `python3 sizing.py results/resonance_chosen_real.txt --offsets results/closed_loop_real.txt`
+(results/sizing_chosen_real.txt).
+
+Each band's range is wide enough on its own, by 0.8 % in the high band and 1.2 % in the low
+band. The two bands no longer sit where one fixed capacitor can place both: after the offsets the
+low band needs to move 5.7 % up against the high band, and the coil split was chosen tank-only.
+The varactor misses by 1.11 % at the high band's bottom edge and at the low band's top edge.
+
+The plan's first cut (2.19 nH, 1.22 nH, k 0.6, run on the 76-finger cell) already misses
+tank-only by 2.4 to 2.7 % and with the offsets by 5.2 to 5.5 % at the same two edges
+(results/sizing_first_cut_real.txt), as the band switch study's windows predicted.
+
+Resized stand-ins
+~~~~~~~~~~~~~~~~~
+
+`resize.py` swaps a stand-in varactor (one kit sg13_lv_pmos instance a half, 2 um fingers, VBIAS
+0.2 V, the same coupling capacitors and bias resistors) into the drawn cell's sweep. It removes
+the drawn branch's admittance at VTUNE 0 and adds the stand-in's at each VTUNE, both from their
+own .ac on the sweep's grid, and centres the fixed capacitor again with the same offsets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fingers a half, l
+     - Cmax a half (tt)
+     - fixed capacitor
+     - worst margin
+     - holds
+   * - 80, 0.3 um (drawn size)
+     - 624 fF
+     - 304.2 fF
+     - -0.48 %
+     - no
+   * - 100, 0.3 um
+     - 773 fF
+     - 269.9 fF
+     - +0.38 %
+     - yes
+   * - 120, 0.3 um
+     - 922 fF
+     - 237.7 fF
+     - +1.16 %
+     - yes
+   * - 140, 0.3 um
+     - 1071 fF
+     - 207.4 fF
+     - +1.88 %
+     - yes
+   * - 80, 0.4 um
+     - 826 fF
+     - 265.9 fF
+     - +1.11 %
+     - yes
+   * - 64, 0.5 um
+     - 826 fF
+     - 270.6 fF
+     - +1.38 %
+     - yes
+
+Run: `python3 resize.py --size 100:0.3 --size 120:0.3 --size 140:0.3 --size 80:0.4 --size 64:0.5
+--offsets results/closed_loop_real.txt` (results/resize.txt).
+
+The stand-in at the drawn size misses by 0.48 % where the drawn cell misses by 1.11 %, because
+the extracted wiring holds capacitance that does not tune (section "Varactor"). Taking that
+0.63 % as the extraction's cost, 120 fingers of 0.3 um a half close the gap with about 0.5 % to
+spare, and 100 fingers do not. Every size that closes it takes Cmax above 0.6 pF, so the 3 pF
+coupling capacitor would have to grow to keep its five times, and the varactor's loss grows with
+its size (and as l squared for the longer gates) against a high-band loss budget that has about
+0.2 mS left. A smaller inner coil moves the low band up and leaves the high band, whose inductance is about
+L_outer (1 - k^2), nearly in place. By hand, 0.74 nH in place of 1.008 nH at k 0.55 lowers L_lo by
+the 11 % that the 5.7 % needs. That, or a smaller swing in the low band, closes the gap without a
+larger varactor, and the band switch study's windows, loss and switch-on mode must then be run
+again on the new split.
+
+Second method
+~~~~~~~~~~~~~
+
+`branch.py` measures the varactor branch alone (coupling capacitors, bias resistors and the
+varactor, driven in antiphase) and predicts each crossing from the sweep's VTUNE 0 tank plus the
+branch's change of capacitance. The prediction agrees with the sweep within 0.001 % at every
+corner, band and VTUNE, so the VTUNE of each step reaches the varactor and the tank is linear in
+the branch. The branch holds 127.5 to 260.8 fF at tt and 4.9 GHz, against 114 to 248 fF that the
+varactor notes give for the cell behind an ideal 3 pF. The 13 fF between them is the extracted
+coupling capacitors and bias resistors. The closed-loop runs above are the second simulation of
+the frequency itself. Run: `python3 branch.py --real --resonances
+results/resonance_chosen_real.txt` (results/branch_real.txt).
+
+Not run here: temperatures other than 27 C, mismatch, a real tail, the buffer's load, the
+varactor's channel and poly resistance in the tank, the offsets at tt and ff, and a sweep of the
+coil split against the offsets.
+
 Spiral and its model
 --------------------
 
