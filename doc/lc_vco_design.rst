@@ -943,6 +943,44 @@ lies well above the small-signal value at 0.6 V. The tank in this study has no b
 lacks the varactor's channel and poly resistance (0.46 mS at ss, section "Varactor"), so its
 swing, and with it the low band's offset, is larger than the core's will be.
 
+The offset depends on VTUNE, because the swing averages the C-V around the operating point. Two
+more low-band runs at ss, with the tank-only fixed capacitor (309.3 fF), a stop time of 0.3 us
+(which reads within 0.01 % of the 1 us runs above) and the 80-finger cell, give these offsets at
+the two ends of the range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - VTUNE
+     - .ac crossing
+     - closed loop
+     - offset
+     - swing (differential)
+     - varactor V_GS
+   * - 0 V
+     - 2.5416 GHz
+     - 2.4849 GHz
+     - -2.23 %
+     - 3.680 Vpp
+     - -0.66 to +1.07 V
+   * - 1.2 V
+     - 2.3650 GHz
+     - 2.3410 GHz
+     - -1.02 %
+     - 3.339 Vpp
+     - -1.71 to -0.27 V
+
+Run: `python3 closed_loop.py --real --resonances RESONANCES --bands low --vtune 0,1.2 --stop-us
+0.3 --out closed_loop_ends_real`, with RESONANCES the tank-only resonance table of the chosen
+coil (results/closed_loop_ends_real.txt).
+
+The low band's edges are set at the ends, where the offset is half or a quarter of the one at
+0.6 V, so the single offset that the sizing takes is pessimistic for that band. The closed-loop
+low band at ss spans 2.341 to 2.485 GHz, a ratio of 1.0615 against 1.0747 small-signal. At VTUNE
+1.2 V the varactor's gate reaches 1.71 V below its source and channel, above the 1.6 V that the
+kit's model allows (VGS_MAX), so the low band's swing must come down before VTUNE may reach its
+top.
+
 Needed and given ratios
 ~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -975,6 +1013,12 @@ Each band's range is wide enough on its own, by 0.8 % in the high band and 1.2 %
 band. The two bands no longer sit where one fixed capacitor can place both: after the offsets the
 low band needs to move 5.7 % up against the high band, and the coil split was chosen tank-only.
 The varactor misses by 1.11 % at the high band's bottom edge and at the low band's top edge.
+With the tank-only fixed capacitor and the low band's offsets from its ends instead, both bands
+hold at ss by hand, by 0.03 % at the high band's bottom edge (4.718 GHz times 1.0171) and 0.20 %
+at the low band's top edge (2.485 GHz closed loop), and the low band's top edge at ff, which is
+0.38 % lower tank-only, then misses by about 0.2 %. The drawn varactor is therefore marginal,
+between 0.2 % and 1.1 % short, and the sizing must take the offset at each end of the range
+before the margin is known.
 
 The plan's first cut (2.19 nH, 1.22 nH, k 0.6, run on the 76-finger cell) already misses
 tank-only by 2.4 to 2.7 % and with the offsets by 5.2 to 5.5 % at the same two edges
@@ -1056,8 +1100,9 @@ the frequency itself. Run: `python3 branch.py --real --resonances
 results/resonance_chosen_real.txt` (results/branch_real.txt).
 
 Not run here: temperatures other than 27 C, mismatch, a real tail, the buffer's load, the
-varactor's channel and poly resistance in the tank, the offsets at tt and ff, and a sweep of the
-coil split against the offsets.
+varactor's channel and poly resistance in the tank, the offsets at tt and ff and at the high
+band's ends, the 80-finger cell's offset at 0.6 V, and a sweep of the coil split against the
+offsets.
 
 Spiral and its model
 --------------------
