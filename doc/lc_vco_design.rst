@@ -1013,12 +1013,12 @@ Each band's range is wide enough on its own, by 0.8 % in the high band and 1.2 %
 band. The two bands no longer sit where one fixed capacitor can place both: after the offsets the
 low band needs to move 5.7 % up against the high band, and the coil split was chosen tank-only.
 The varactor misses by 1.11 % at the high band's bottom edge and at the low band's top edge.
-With the tank-only fixed capacitor and the low band's offsets from its ends instead, both bands
-hold at ss by hand, by 0.03 % at the high band's bottom edge (4.718 GHz times 1.0171) and 0.20 %
-at the low band's top edge (2.485 GHz closed loop), and the low band's top edge at ff, which is
-0.38 % lower tank-only, then misses by about 0.2 %. The drawn varactor is therefore marginal,
-between 0.2 % and 1.1 % short, and the sizing must take the offset at each end of the range
-before the margin is known.
+With the tank-only fixed capacitor and the low band's offset at VTUNE 0 on its top edge instead,
+the high band's bottom edge holds at ss by 0.03 % (4.718 GHz times 1.0171), and the low band's
+top edge misses by 0.06 % at ss and 0.43 % at ff (2.535 and 2.526 GHz times 0.9777), by hand.
+Centred again, that is about 0.2 % short at both edges. The drawn varactor is therefore between
+0.2 % and 1.1 % short, and the sizing must take the offset at each end of the range before the
+margin is known.
 
 The plan's first cut (2.19 nH, 1.22 nH, k 0.6, run on the 76-finger cell) already misses
 tank-only by 2.4 to 2.7 % and with the offsets by 5.2 to 5.5 % at the same two edges
