@@ -347,15 +347,16 @@ def main():
     source = "real" if options.real else "stand-in"
     cells = ["band_switch", "xpair"] if options.real else ["mos_cap_array", "rppd_array", "xpair"]
 
-    # Extract with rc and with c, keeping copies
+    # Extract with c and with rc, keeping copies
     if not options.skip_extract:
         if FOLDER.exists():
             shutil.rmtree(FOLDER)
         FOLDER.mkdir(parents=True)
         config, changed = study_config(FOLDER)
         print(f"study configuration {config}: {changed} cells set to parasitics \"c\"", flush=True)
-        extract_copies(cells, common.CONFIG, FOLDER, "rc")
+        # Extract with "c" first, so that build/extracted keeps the rc netlists that other runs read
         extract_copies(cells, config, FOLDER, "c")
+        extract_copies(cells, common.CONFIG, FOLDER, "rc")
     rc = {cell: FOLDER / f"{cell}_rc.spice" for cell in cells}
     c = {cell: FOLDER / f"{cell}_c.spice" for cell in cells}
     for path in [*rc.values(), *c.values()]:
