@@ -360,7 +360,13 @@ The oscillator landed in the wanted band in every transient it ran.
      - The band switch study sees the same offset on its tank: its fresh starts sit 2.25 % (ss)
        and 2.04 % (ff) above the small-signal crossing in the high band and 0.21 % and 1.13 %
        below it in the low band (`python3 transient.py --real --compare` in
-       studies/band_switch). The tank spread (step 4) is not built yet.
+       studies/band_switch). With the drawn varactor the tank spread measures +1.71 % (high
+       band) and -4.04 % (low band) at ss and VTUNE 0.6 V, and -2.23 % and -1.02 % in the low
+       band at VTUNE 0 and 1.2 V (`python3 closed_loop.py --real` in studies/tank_spread). The
+       low band's swing sweeps the varactor's steep C-V every cycle, so its offset depends on
+       VTUNE and on the swing, and it will shrink once the buffer and the varactor's own loss
+       load the tank. The sizing takes the offsets at 0.6 V (LC VCO design notes, section "Tank
+       spread").
 
 The review found these sound: the DC bias of every node (no capacitor above 1.21 V, the n-well
 junction reverse-biased by at least 0.93 V), a fresh start with BAND on at ss and ff, band
@@ -452,3 +458,23 @@ The design work itself found these cases. Each names the run that shows it.
        tail leaving saturation.
      - `signoff sim signoff/lc_vco.toml tail_mirror --corner tt,ss,ff` and
        tests/test_tail_mirror_bench.py. The swing and start-up benches (step 8) are not built yet.
+   * - V-5
+     - Found by the tank spread. In the low band at ss, with the ideal 2.6 mA tail and no buffer
+       load, the tank swings 3.3 to 3.7 Vpp differential, so each varactor gate swings about
+       1.55 V peak to peak, and at VTUNE 1.2 V the varactor's V_GS reaches -1.71 V, above the
+       1.6 V of the sg13_lv_pmos model.
+     - device stress
+     - The low band needs amplitude control or less current (as S-2), and the swing bench prints
+       the varactor's largest V_GS beside the pair's drain voltage.
+     - `python3 closed_loop.py --real --bands low --vtune 0,1.2` in studies/tank_spread. The
+       swing bench (step 8) is not built yet. Listed in the pending row swing_low.
+   * - V-6
+     - Found by the tank spread. The inversion-mode C-V is steep in the middle and flat at both
+       ends, so at tt in the high band VTUNE 0.6 to 0.7 V moves the frequency by 4.1 % (about
+       2.0 GHz/V) while 0 to 0.5 V moves it by 0.26 %. The tuning gain changes more than ten
+       times over VTUNE, and the corners shift the steep part sideways, which sets the corner
+       spread at a fixed VTUNE (3.4 % high, 2.8 % low).
+     - costs the loop's design and phase noise
+     - Not mended. Halves split into sections whose gates sit at staggered bias voltages would
+       spread the steep part over VTUNE; that is weighed when the band benches exist.
+     - `python3 sweep.py --real --coils chosen` in studies/tank_spread (the resonance table).
