@@ -71,7 +71,7 @@ RESISTOR = params_of().resistor
     ({"ring_w_um": None}, "ring_w_um = None is not a number"),
     ({"capacitor": replace(CAPACITOR, finger_w_um=5.01)}, "capacitor.finger_w_um = 5.01 is above 5.0 um"),
     ({"capacitor": replace(CAPACITOR, gate_l_um=0.12)},
-     "capacitor.gate_l_um = 0.12 is below the PDK minimum of 0.13 um (pmos_minL)"),
+     "capacitor.gate_l_um = 0.12 is below the PDK minimum of 0.13 um (pmos_minL, Gat_a)"),
     ({"capacitor": replace(CAPACITOR, capacitance_pf=-64.0)}, "capacitor.capacitance_pf = -64.0 is not positive"),
     ({"capacitor": None}, "capacitor = None is not a MosCapArrayParams"),
     ({"resistor": replace(RESISTOR, w_um=0.495)},

@@ -46,7 +46,7 @@ def first_cut():
 
 # Refusals, each just past its rule
 @pytest.mark.parametrize("change, message", [
-    ({"gate_l_um": 0.12}, "gate_l_um = 0.12 is below the PDK minimum of 0.13 um (pmos_minL)"),
+    ({"gate_l_um": 0.12}, "gate_l_um = 0.12 is below the PDK minimum of 0.13 um (pmos_minL, Gat_a)"),
     ({"gate_l_um": 10.01}, "gate_l_um = 10.01 is above the PCell maximum of 10.0 um (pmos_maxL)"),
     ({"finger_w_um": 0.14}, "finger_w_um = 0.14 is below the PDK minimum of 0.15 um (pmos_minW)"),
     ({"finger_w_um": 0.29}, "finger_w_um = 0.29 is below 0.30 um, the narrowest diffusion"),

@@ -65,10 +65,6 @@ class BandSwitchParams:
         return round(self.finger_w_um * self.fingers, 6)
 
 
-def _on_step(value, step):
-    return abs(value / step - round(value / step)) < 1e-6
-
-
 def _part(name, check, *arguments):
     # Name the part in a refusal from its own generator
     try:
@@ -82,24 +78,7 @@ def check(params, tech):
     w = number("finger_w_um", params.finger_w_um)
     l = number("gate_l_um", params.gate_l_um)
     fingers = whole("fingers", params.fingers)
-    min_w, max_w = tech.device_um("nmos_minW"), tech.device_um("nmos_maxW")
-    min_l, max_l = tech.device_um("nmos_minL"), tech.device_um("nmos_maxL")
-    contact_w = tech.rule("Cnt_a") + 2 * tech.rule("Cnt_c")
-    if w < min_w - 1e-9:
-        raise ValueError(f"finger_w_um = {w} is below the PDK minimum of {min_w} um (nmos_minW)")
-    if w < contact_w - 1e-9:
-        raise ValueError(
-            f"finger_w_um = {w} is below {contact_w:.2f} um, the narrowest diffusion that holds a source or "
-            f"drain contact (Cnt_a + 2 Cnt_c)")
-    if w > max_w + 1e-9:
-        raise ValueError(f"finger_w_um = {w} is above the PCell maximum of {max_w} um (nmos_maxW)")
-    if l < min_l - 1e-9:
-        raise ValueError(f"gate_l_um = {l} is below the PDK minimum of {min_l} um (nmos_minL, Gat_a)")
-    if l > max_l + 1e-9:
-        raise ValueError(f"gate_l_um = {l} is above the PCell maximum of {max_l} um (nmos_maxL)")
-    for name, value in (("finger_w_um", w), ("gate_l_um", l)):
-        if not _on_step(value, 0.01):
-            raise ValueError(f"{name} = {value} is not a multiple of 0.01 um (PCell contact placement)")
+    pcells.check_finger(tech, "nmos", "finger_w_um", w, "gate_l_um", l)
     if fingers % 2:
         raise ValueError(
             f"fingers = {fingers} is odd: both outer columns must be sources, so that the PCell instances "

@@ -73,10 +73,6 @@ class VaractorArrayParams:
         return round(self.fingers_per_half * self.finger_w_um * self.gate_l_um, 6)
 
 
-def _on_step(value, step):
-    return abs(value / step - round(value / step)) < 1e-6
-
-
 def columns(params):
     # Fill each pair of rows with the pattern; every other pair takes it with A and B swapped
     base = params.pattern
@@ -108,26 +104,11 @@ def check(params, tech):
     whole("fingers_per_row", params.fingers_per_row, least=2)
     whole("dummies", params.dummies, least=0)
     l, w = params.gate_l_um, params.finger_w_um
-    min_l, max_l = tech.device_um("pmos_minL"), tech.device_um("pmos_maxL")
-    min_w = tech.device_um("pmos_minW")
-    contact_w = tech.rule("Cnt_a") + 2 * tech.rule("Cnt_c")
-    if l < min_l - 1e-9:
-        raise ValueError(f"gate_l_um = {l} is below the PDK minimum of {min_l} um (pmos_minL)")
-    if l > max_l + 1e-9:
-        raise ValueError(f"gate_l_um = {l} is above the PCell maximum of {max_l} um (pmos_maxL)")
-    if w < min_w - 1e-9:
-        raise ValueError(f"finger_w_um = {w} is below the PDK minimum of {min_w} um (pmos_minW)")
-    if w < contact_w - 1e-9:
-        raise ValueError(
-            f"finger_w_um = {w} is below {contact_w:.2f} um, the narrowest diffusion that holds a "
-            f"source or drain contact (Cnt_a + 2 Cnt_c)")
+    pcells.check_finger(tech, "pmos", "finger_w_um", w, "gate_l_um", l)
     if w > ONE_END_MAX_W_UM + 1e-9:
         raise ValueError(
             f"finger_w_um = {w} is above {ONE_END_MAX_W_UM} um: each gate is contacted at one end only, and its "
             f"poly adds R_poly W_f^2 / (3 A) to the series resistance")
-    for name in ("gate_l_um", "finger_w_um"):
-        if not _on_step(getattr(params, name), 0.01):
-            raise ValueError(f"{name} = {getattr(params, name)} is not a multiple of 0.01 um (PCell contact placement)")
 
     # Keep rows in pairs around a gate gap and each PCell within its finger limit
     if (2 * params.fingers_per_half) % (2 * params.fingers_per_row):

@@ -43,28 +43,7 @@ class XpairParams:
 
 def check(params, tech):
     # Refuse what cannot be drawn, naming the parameter and the rule
-    min_w = tech.device_um("nmos_minW")
-    max_w = tech.device_um("nmos_maxW")
-    min_l = tech.device_um("nmos_minL")
-    max_l = tech.device_um("nmos_maxL")
-    contact_w = tech.rule("Cnt_a") + 2 * tech.rule("Cnt_c")
-    if params.finger_w_um < min_w - 1e-9:
-        raise ValueError(f"finger_w_um = {params.finger_w_um} is below the PDK minimum of {min_w} um (nmos_minW)")
-    if params.finger_w_um < contact_w - 1e-9:
-        raise ValueError(
-            f"finger_w_um = {params.finger_w_um} is below {contact_w:.2f} um, the narrowest diffusion "
-            f"that holds a contact (Cnt_a + 2 Cnt_c); the shared-diffusion row needs one in every column")
-    if params.finger_w_um > max_w + 1e-9:
-        raise ValueError(f"finger_w_um = {params.finger_w_um} is above the PCell maximum of {max_w} um (nmos_maxW)")
-    if params.finger_l_um < min_l - 1e-9:
-        raise ValueError(f"finger_l_um = {params.finger_l_um} is below the PDK minimum of {min_l} um (nmos_minL, Gat_a)")
-    if params.finger_l_um > max_l + 1e-9:
-        raise ValueError(f"finger_l_um = {params.finger_l_um} is above the PCell maximum of {max_l} um (nmos_maxL)")
-    # Keep sizes on a 10 nm step, which the PCell needs to place its contacts
-    for name in ("finger_w_um", "finger_l_um"):
-        value = getattr(params, name)
-        if abs(value * 100 - round(value * 100)) > 1e-6:
-            raise ValueError(f"{name} = {value} is not a multiple of 0.01 um (PCell contact placement)")
+    pcells.check_finger(tech, "nmos", "finger_w_um", params.finger_w_um, "finger_l_um", params.finger_l_um)
     if params.dummies_per_side < 0:
         raise ValueError(f"dummies_per_side = {params.dummies_per_side} is negative")
     if params.fingers_per_device <= 0 or params.fingers_per_device % UNIT_FINGERS:
@@ -83,6 +62,20 @@ def check(params, tech):
     return order
 
 
+def tie_dummy(canvas, cell, slot, pitch, gate_offset, gate_l, rail):
+    # Tie a dummy's gate and both columns to the VSS rail below the row
+    left = slot.x_um
+    for index in range(slot.fingers + 1):
+        x = left + index * pitch
+        canvas.rect(cell, "Metal1", Box(x - 0.08, rail[1] - 0.01, x + 0.08, 0.0))
+    for offset in gate_offset[:slot.fingers]:
+        gate_x = left + offset + gate_l / 2
+        pad = Box(gate_x - 0.15, rail[0] + 0.3, gate_x + 0.15, rail[1] - 0.3)
+        canvas.rect(cell, "GatPoly", Box(left + offset, pad.y1, left + offset + gate_l, 0.0))
+        canvas.rect(cell, "GatPoly", pad)
+        canvas.cut_array(cell, "Cont", pad.grown(-canvas.tech.rule("Cnt_d")))
+
+
 def build(canvas, params, name="xpair"):
     tech = canvas.tech
     order = check(params, tech)
@@ -90,16 +83,8 @@ def build(canvas, params, name="xpair"):
     w = params.finger_w_um
 
     # Measure the unit's columns and gates from the PCell itself
-    unit = pcells.nmos(canvas, w, params.finger_l_um, UNIT_FINGERS)
+    unit, column_x, pitch, gate_offset, gate_l = pcells.row_unit(canvas, "nmos", w, params.finger_l_um, UNIT_FINGERS)
     dummy = pcells.nmos(canvas, w, params.finger_l_um, DUMMY_FINGERS)
-    columns = pcells.shapes_um(canvas, unit, "Metal1")
-    gates = pcells.shapes_um(canvas, unit, "GatPoly")
-    if len(columns) != UNIT_FINGERS + 1 or len(gates) != UNIT_FINGERS:
-        raise RuntimeError(f"nmos PCell gave {len(columns)} columns and {len(gates)} gates for ng={UNIT_FINGERS}")
-    column_x = columns[0].center[0]
-    pitch = round(columns[1].center[0] - column_x, 6)
-    gate_offset = [round(gate.x1 - column_x, 6) for gate in gates]
-    gate_l = gates[0].width
 
     # Place units along the row, the first column centre at x = 0
     slots = place.place_row(order, params.dummies_per_side, UNIT_FINGERS, pitch, DUMMY_FINGERS)
@@ -122,16 +107,7 @@ def build(canvas, params, name="xpair"):
     for slot in slots:
         left = slot.x_um
         if slot.device == place.DUMMY:
-            # Tie the dummy's gate and both columns to the VSS rail
-            for index in range(slot.fingers + 1):
-                x = left + index * pitch
-                canvas.rect(cell, "Metal1", Box(x - 0.08, rail[1] - 0.01, x + 0.08, 0.0))
-            for offset in gate_offset[:slot.fingers]:
-                gate_x = left + offset + gate_l / 2
-                pad = Box(gate_x - 0.15, rail[0] + 0.3, gate_x + 0.15, rail[1] - 0.3)
-                canvas.rect(cell, "GatPoly", Box(left + offset, pad.y1, left + offset + gate_l, 0.0))
-                canvas.rect(cell, "GatPoly", pad)
-                canvas.cut_array(cell, "Cont", pad.grown(-poly_enclosure))
+            tie_dummy(canvas, cell, slot, pitch, gate_offset, gate_l, rail)
             continue
 
         drain_net, gate_net = NETS[slot.device]

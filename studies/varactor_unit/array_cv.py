@@ -57,29 +57,7 @@ def run_corner(corner, extracted):
 
 
 def parse(log, source):
-    # Collect one row per VTUNE step; a garbled or missing value fails
-    rows, row = [], None
-    for line in log.splitlines():
-        match = unit_cv.LINE.match(line)
-        if not match or match.group(1) not in NAMES + ("step",):
-            continue
-        name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise ValueError(f"{source}: {name} = {text} is not a number") from None
-        if not math.isfinite(value):
-            raise ValueError(f"{source}: {name} = {text} is not finite")
-        if name == "step":
-            row = {}
-            rows.append(row)
-        elif row is None:
-            raise ValueError(f"{source}: {name} before the first step")
-        else:
-            row[name] = value
-    if len(rows) != unit_cv.STEPS + 1 or any(set(row) != set(NAMES) for row in rows):
-        raise ValueError(f"{source}: expected {unit_cv.STEPS + 1} complete VTUNE steps, found {len(rows)}")
-    return rows
+    return unit_cv.parse(log, source, NAMES)
 
 
 def main(argv=None):

@@ -85,12 +85,12 @@ def run_one(case, rfmode=0):
     return case, parse(log, folder)
 
 
-def parse(log, source):
+def parse(log, source, names=NAMES):
     # Collect one row per VTUNE step; a garbled or missing value fails
-    rows, row = [], {}
+    rows, row = [], None
     for line in log.splitlines():
         match = LINE.match(line)
-        if not match or match.group(1) not in NAMES + ("step",):
+        if not match or match.group(1) not in names + ("step",):
             continue
         name, text = match.groups()
         try:
@@ -102,9 +102,11 @@ def parse(log, source):
         if name == "step":
             row = {}
             rows.append(row)
-            continue
-        row[name] = value
-    if len(rows) != STEPS + 1 or any(set(row) != set(NAMES) for row in rows):
+        elif row is None:
+            raise ValueError(f"{source}: {name} before the first step")
+        else:
+            row[name] = value
+    if len(rows) != STEPS + 1 or any(set(row) != set(names) for row in rows):
         raise ValueError(f"{source}: expected {STEPS + 1} complete VTUNE steps, found {len(rows)}")
     return rows
 
