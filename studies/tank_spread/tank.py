@@ -77,12 +77,16 @@ def options(description, extra=None):
     parser.add_argument("--fingers-per-half", type=int, default=DECIDED.fingers_per_half)
     parser.add_argument("--vbias", type=float, default=DECIDED.vbias_v)
     parser.add_argument("--tag", default="", help="name of a trial; its runs and tables are kept apart")
+    parser.add_argument("--varactor-cell", default="varactor_array",
+                        help="extracted cell that stands as varactor_array with --real (drawn_resize.py builds others)")
     if extra:
         extra(parser)
     args = parser.parse_args()
     args.standin = StandIn(args.finger_w_um, args.gate_l_um, args.fingers_per_half, args.vbias).refuse()
     if args.variant == "real" and args.standin != DECIDED:
         parser.error("the stand-in's size options apply to --standin only")
+    if args.variant != "real" and args.varactor_cell != "varactor_array":
+        parser.error("--varactor-cell applies to --real only")
     args.name = args.variant + (f"_{args.tag}" if args.tag else "")
     args.command = "python3 " + " ".join([Path(sys.argv[0]).name] + sys.argv[1:])
     return args
@@ -90,7 +94,7 @@ def options(description, extra=None):
 
 def describe(args):
     if args.variant == "real":
-        return f"varactor_array as signoff extracts it, VBIAS {args.vbias:g} V"
+        return f"{getattr(args, 'varactor_cell', 'varactor_array')} as signoff extracts it, VBIAS {args.vbias:g} V"
     size = args.standin
     return (f"stand-in varactor: sg13_lv_pmos, {size.fingers_per_half} fingers of {size.finger_w_um:g} x "
             f"{size.gate_l_um:g} um a half, VBIAS {size.vbias_v:g} V")
@@ -107,11 +111,16 @@ def extracted(cells):
 def varactor_lines(args, paths=None):
     # Define varactor_array GP GN VTUNE VDD: the extracted cell, or one kit instance a half
     if args.variant == "real":
-        path = (paths or extracted(REAL_CELLS))["varactor_array"]
+        cell = getattr(args, "varactor_cell", "varactor_array")
+        path = (paths or extracted(cells_of(args)))[cell]
         header = next((line for line in path.read_text().splitlines() if line.lower().startswith(".subckt")), "")
-        if header.split()[1:] != ["varactor_array", *VARACTOR_PORTS.split()]:
-            raise RuntimeError(f"{path}: no '.subckt varactor_array {VARACTOR_PORTS}' line, found {header!r}")
-        return [f".include {path}"]
+        if header.split()[1:] != [cell, *VARACTOR_PORTS.split()]:
+            raise RuntimeError(f"{path}: no '.subckt {cell} {VARACTOR_PORTS}' line, found {header!r}")
+        if cell == "varactor_array":
+            return [f".include {path}"]
+
+        # Wrap another extracted cell under the branch's name
+        return [f".include {path}", f".subckt varactor_array {VARACTOR_PORTS}", f"Xcell {VARACTOR_PORTS} {cell}", ".ends"]
     size = args.standin
     device = f"sg13_lv_pmos w={size.finger_w_um * size.fingers_per_half:g}u l={size.gate_l_um:g}u ng={size.fingers_per_half}"
     return [f".subckt varactor_array {VARACTOR_PORTS}",
@@ -128,7 +137,10 @@ def varactor_branch():
 
 
 def cells_of(args):
-    return REAL_CELLS if args.variant == "real" else STANDIN_CELLS
+    if args.variant != "real":
+        return STANDIN_CELLS
+    cell = getattr(args, "varactor_cell", "varactor_array")
+    return tuple(cell if name == "varactor_array" else name for name in REAL_CELLS)
 
 
 def switch_resistance(corner, state):

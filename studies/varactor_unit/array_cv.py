@@ -2,6 +2,7 @@
 import argparse
 import concurrent.futures
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -18,6 +19,19 @@ NAMES = ("vtune", "c_gp_ext_ff", "c_gp_sch_ff", "q_gp_ext", "c_gn_ext_ff", "c_an
          "q_antiphase_ext")
 
 
+def set_cell(name):
+    global CELL
+    CELL = name
+
+
+def fingers_of(schematic):
+    # Take the fingers a half from the generator's parameter line, which the channel and poly terms scale with
+    found = re.search(r"^\*.*\bfingers_per_half=(\d+)\b", schematic.read_text(), re.MULTILINE)
+    if not found or int(found[1]) < 1:
+        raise RuntimeError(f"{schematic}: no fingers_per_half in its parameter line")
+    return int(found[1])
+
+
 def extract(config):
     # Write build/extracted/CELL.spice with signoff's extraction
     command = ["signoff", "extract", config, CELL]
@@ -29,23 +43,28 @@ def extract(config):
     return path
 
 
-def run_corner(corner, extracted):
-    # Run the deck with the extracted cell renamed beside the committed schematic
-    folder = RUNS / corner
+def run_corner(corner, extracted, schematic):
+    # Run the deck with the extracted cell renamed beside the schematic, both under the deck's names
+    folder = RUNS / CELL / corner
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     kit = unit_cv.pdk_ngspice()
     (folder / ".spiceinit").write_text((kit / ".spiceinit").read_text() + "\nset num_threads=1\n")
     shutil.copy(HERE / "array_cv.sp", folder / "array_cv.sp")
-    renamed = extracted.read_text().replace(f".subckt {CELL} ", f".subckt {CELL}_extracted ", 1)
-    if f".subckt {CELL}_extracted " not in renamed:
+    renamed = extracted.read_text().replace(f".subckt {CELL} ", ".subckt varactor_array_extracted ", 1)
+    if ".subckt varactor_array_extracted " not in renamed:
         raise RuntimeError(f"{extracted}: no .subckt {CELL}")
     (folder / "extracted.spice").write_text(renamed)
+    text = schematic.read_text()
+    if CELL != "varactor_array":
+        text = text.replace(f".subckt {CELL} ", ".subckt varactor_array ", 1)
+    if ".subckt varactor_array " not in text:
+        raise RuntimeError(f"{schematic}: no .subckt {CELL}")
+    (folder / "schematic.spice").write_text(text)
     (folder / "run.inc").write_text(
         f".lib {kit}/models/cornerMOSlv.lib {unit_cv.CORNERS[corner]}\n.temp {unit_cv.TEMP_C}\n"
-        f".param vdd={unit_cv.VDD} vbias={VBIAS}\n.include extracted.spice\n"
-        f".include {ROOT / 'cells' / (CELL + '.spice')}\n")
+        f".param vdd={unit_cv.VDD} vbias={VBIAS}\n.include extracted.spice\n.include schematic.spice\n")
     env = dict(unit_cv.os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     run = subprocess.run(["ngspice", "-b", "array_cv.sp", "-o", "run.log"], cwd=folder, env=env,
                          capture_output=True, text=True)
@@ -85,12 +104,21 @@ def parse(log, source):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the extracted varactor_array's C-V at tt, ss and ff")
     parser.add_argument("--config", default="signoff/lc_vco.toml", help="signoff configuration that lists the cell")
+    parser.add_argument("--cell", default=CELL, help="a varactor_array variant that the configuration lists")
+    parser.add_argument("--schematic", help="its schematic netlist (default: cells/CELL.spice)")
+    parser.add_argument("--out", default="results/array_cv.txt", help="table, relative to this study")
     args = parser.parse_args(argv)
+    set_cell(args.cell)
+    schematic = Path(args.schematic) if args.schematic else ROOT / "cells" / f"{CELL}.spice"
+    if not schematic.is_absolute():
+        schematic = ROOT / schematic
+    fingers = fingers_of(schematic)
     extracted = extract(args.config)
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        results = dict(pool.map(lambda corner: run_corner(corner, extracted), unit_cv.CORNERS))
+        results = dict(pool.map(lambda corner: run_corner(corner, extracted, schematic), unit_cv.CORNERS))
 
     # Write the table: each half alone with the other gate grounded, and both in antiphase as in the tank
+    command = "python3 " + " ".join(["array_cv.py", *(argv if argv is not None else sys.argv[1:])])
     lines = [f"# written by studies/varactor_unit/array_cv.py (signoff extract of {CELL}, ngspice, "
              f"{unit_cv.TEMP_C} C, VBIAS {VBIAS} V, C at 4.9 GHz)",
              "| corner | VTUNE (V) | GP alone, extracted (fF) | GN alone, extracted (fF) | GP alone, schematic (fF) "
@@ -123,7 +151,7 @@ def main(argv=None):
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         units = dict(pool.map(unit_cv.run_one, chosen))
     omega = 2 * math.pi * unit_cv.F_HI_HZ
-    area = unit_cv.CHOSEN["fingers"] * unit_cv.CHOSEN["l"] * unit_cv.CHOSEN["w"]
+    area = fingers * unit_cv.CHOSEN["l"] * unit_cv.CHOSEN["w"]
     lines += ["", "Series resistance of a half at VTUNE 1.2 V, 4.9 GHz: the extracted wiring from the antiphase Q, plus "
               "R_sq l^2 / (12 A) and R_poly W^2 / (3 A)", "",
               "| corner | C (pF) | wiring (ohm) | R_sq (kohm) | channel (ohm) | poly in the device (ohm) | total (ohm) "
@@ -142,7 +170,9 @@ def main(argv=None):
         lines.append(f"| {corner} | {c * 1e12:.4f} | {wiring:.3f} | {r_sq / 1e3:.2f} | {channel:.3f} | {poly:.3f} "
                      f"| {total:.3f} | {1 / (omega * c * total):.1f} | {loss_ms:.3f} |")
         print(f"{corner}: series_ohm = {total:.3f}, loss_ms = {loss_ms:.3f}", flush=True)
-    out = HERE / "results" / "array_cv.txt"
+    if CELL != "varactor_array":
+        lines.insert(1, f"# command: {command}; {fingers} fingers a half")
+    out = HERE / args.out
     out.write_text("\n".join(lines) + "\n")
     print(f"wrote {out.relative_to(ROOT)}")
     return 0
