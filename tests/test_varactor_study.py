@@ -98,3 +98,12 @@ def test_array_log_is_read_and_refused():
         array_cv.parse(array_log(names=array_cv.NAMES[:-1]), "case")
     with pytest.raises(ValueError, match="is not finite"):
         array_cv.parse(array_log().replace("q_antiphase_ext = 110.0", "q_antiphase_ext = nan"), "case")
+
+
+def test_fingers_come_from_the_schematic(tmp_path):
+    print("fingers a half from the generator's parameter line, and a schematic without one")
+    assert array_cv.fingers_of(Path(__file__).parent.parent / "cells" / "varactor_array.spice") == 80
+    bare = tmp_path / "bare.spice"
+    bare.write_text(".subckt varactor_array GP GN VTUNE VDD\n.ends\n")
+    with pytest.raises(RuntimeError):
+        array_cv.fingers_of(bare)
