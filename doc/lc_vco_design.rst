@@ -1086,6 +1086,92 @@ the 11 % that the 5.7 % needs. That, or a smaller swing in the low band, closes 
 larger varactor, and the band switch study's windows, loss and switch-on mode must then be run
 again on the new split.
 
+Resized drawn cell
+~~~~~~~~~~~~~~~~~~
+
+The generator also draws the varactor at 120 fingers a half as a study variant
+(varactor_array_resize), with 2 x 0.3 um fingers, VBIAS 0.2 V and two pairs of rows of 60, so that
+the spines, straps and half-turn symmetry stay as in the 80-finger cell. It is not in the library.
+`drawn_resize.py` builds it into build/, lists it alone in a copy of the sign-off configuration
+(build/resize/lc_vco_resize.toml) and extracts it. It passes drc and lvs on that copy. The tank
+spread then runs on the extracted cell with the chosen coil and the offsets of
+results/closed_loop_real.txt, and both bands hold at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - 80 fingers (varactor_array)
+     - 120 fingers (varactor_array_resize)
+     - run
+   * - worst margin
+     - -1.11 %
+     - +0.27 %
+     - tank
+   * - given ratio, high band (least, ff)
+     - 1.0868 (needs 1.0779)
+     - 1.1171 (needs 1.0890)
+     - tank
+   * - given ratio, low band (least, ff)
+     - 1.0758 (needs 1.0626)
+     - 1.1020 (needs 1.0719)
+     - tank
+   * - fixed capacitor
+     - 289.1 fF
+     - 219.3 fF
+     - tank
+   * - Cmin to Cmax a half, tt
+     - 246 to 593 fF
+     - 360 to 881 fF
+     - C-V
+   * - 3 pF coupling capacitor over Cmax, tt (ss, ff)
+     - 5.06 (5.18, 4.94)
+     - 3.41 (3.49, 3.32)
+     - C-V
+   * - series resistance a half, ss
+     - 4.16 ohm
+     - 3.09 ohm
+     - C-V
+   * - tank loss at 4.9 GHz, ss (differential)
+     - 0.464 mS
+     - 0.654 mS
+     - C-V
+   * - cell area
+     - 598 um2
+     - 856 um2
+     - build
+
+Runs, in studies/tank_spread unless stated (results/resize_drawn_real.txt, written by `python3
+drawn_resize.py --record`):
+
+* build: `python3 drawn_resize.py`, then `signoff run build/resize/lc_vco_resize.toml --only
+  drc,lvs` from the project's root.
+* tank: `python3 sweep.py --real --tag resize --varactor-cell varactor_array_resize --coils chosen
+  --offsets results/closed_loop_real.txt`, then `python3 sizing.py
+  results/resonance_chosen_real_resize.txt --offsets results/closed_loop_real.txt`
+  (results/sizing_chosen_real_resize.txt). The 80-finger column is results/sizing_chosen_real.txt.
+* C-V: in studies/varactor_unit, `python3 array_cv.py --config build/resize/lc_vco_resize.toml
+  --cell varactor_array_resize --schematic build/resize/varactor_array_resize.spice --out
+  results/array_cv_resize.txt`. The 80-finger column is results/array_cv.txt.
+
+The drawn cell tunes by 11.7 % in the high band and 10.2 % in the low band, still short of the
+plan's 12 %. Its margin is about half of the 0.5 % that the stand-ins predicted, for two reasons.
+The wiring that does not tune grows with the rows, from 62 to 85 fF a half at VTUNE 0. The
+varactor is also a larger part of the tank, so the corners' sideways shift of its steep part moves
+the frequency further. The spread at 0.6 V grows from 3.5 to 4.5 % in the high band and from 2.8
+to 3.7 % in the low band, and the needed ratios grow with it. By hand, 1.5 times the 80-finger
+schematic's Cmax plus its extracted excess gives 886 fF against 881 fF at tt. The 80-finger loss
+at ss scaled by C_eff squared, with the channel and poly terms scaled by 1/A and the wiring kept,
+gives 0.65 mS against 0.654 mS.
+
+The 0.27 % margin does not yet make this size the answer. The offsets are the 80-finger cell's,
+and the closed loop was not run on this cell. Because the low band's offset comes from its swing
+across the C-V, and the varactor now holds more of the tank, that offset may grow. To keep the
+coupling capacitor five times Cmax it must grow to about 4.4 pF, which the sweep did not try. The
+loss rises by 0.19 mS at ss, about all of the 0.2 mS that the high band's budget had left. The
+smaller inner coil or a smaller low-band swing therefore remains the first choice, and this cell
+is the fallback if neither is taken.
+
 Second method
 ~~~~~~~~~~~~~
 
