@@ -76,3 +76,30 @@ def test_varactor_cell_is_refused_with_the_stand_in(monkeypatch):
     monkeypatch.setattr(sys, "argv", ["sweep.py", "--standin", "--varactor-cell", "varactor_array_resize"])
     with pytest.raises(SystemExit):
         tank.options("test")
+
+
+@pytest.mark.parametrize("edge", ["bottom", "top"])
+def test_record_takes_the_worse_edge_in_either_order(tmp_path, edge):
+    print(f"ss high band 0.2 % past its {edge} edge, every other edge 1 % inside")
+    import test_tank_spread as cases
+
+    f_low, f_high = sizing.EDGES_HZ["high"]
+    given = (f_low * 1.002, f_high * 1.01) if edge == "bottom" else (f_low / 1.01, f_high * 0.998)
+    table = cases.write_table(tmp_path / "resonances.txt", cases.ranges(high={"ss": given}))
+    offsets = tmp_path / "offsets.txt"
+    offsets.write_text("band corner vtune_V f_ac_GHz f_closed_GHz offset_%\n"
+                       "high ss 0.6 4.9 4.9 0.000\nlow ss 0.6 2.44 2.44 0.000\n")
+    found = drawn_resize.read_sizing(table, offsets)
+    assert found["worst"] == pytest.approx(1 / 1.002 - 1 if edge == "bottom" else -0.002)
+    assert found["passed"] is False
+    assert found["c_fix_ff"] == 350.0
+
+
+def test_record_without_a_fixed_capacitor_fails(tmp_path):
+    print("resonance table without its c_fix_fF line")
+    import test_tank_spread as cases
+
+    table = cases.write_table(tmp_path / "resonances.txt", cases.ranges())
+    table.write_text("\n".join(line for line in table.read_text().splitlines() if not line.startswith("c_fix")) + "\n")
+    with pytest.raises(sizing.TableError):
+        drawn_resize.read_sizing(table, CASES / "offsets.txt")
