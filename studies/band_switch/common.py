@@ -146,6 +146,26 @@ def variant_of(argv=None, description=""):
     return parser.parse_args(argv).variant
 
 
+def variant_and_coil(description=""):
+    # Parse --standin or --real and, for a re-split, a coil of its own in nH that replaces the chosen one
+    parser = argparse.ArgumentParser(description=description)
+    which = parser.add_mutually_exclusive_group(required=True)
+    which.add_argument("--standin", dest="variant", action="store_const", const="standin")
+    which.add_argument("--real", dest="variant", action="store_const", const="real")
+    parser.add_argument("--l-outer-nh", type=float)
+    parser.add_argument("--l-inner-nh", type=float)
+    parser.add_argument("--k-coil", type=float)
+    args = parser.parse_args()
+    given = (args.l_outer_nh, args.l_inner_nh, args.k_coil)
+    if all(value is None for value in given):
+        return args.variant, None
+    if any(value is None for value in given):
+        parser.error("a re-split takes all of --l-outer-nh, --l-inner-nh and --k-coil")
+    if not (0.1 <= args.l_outer_nh <= 10 and 0.1 <= args.l_inner_nh <= 10 and 0 < args.k_coil < 1):
+        parser.error("the coils lie between 0.1 and 10 nH and k between 0 and 1")
+    return args.variant, {"l_outer": args.l_outer_nh * 1e-9, "l_inner": args.l_inner_nh * 1e-9, "k_coil": args.k_coil}
+
+
 def variant_folder(variant, name):
     # Keep each variant's runs apart; return an empty folder with the kit's .spiceinit
     return run_folder(f"{variant}/{name}")

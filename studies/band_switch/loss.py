@@ -5,6 +5,7 @@ import common
 import crossings_sweep
 import network
 import ports
+import windows
 from osstank import crossings
 
 TARGETS_HZ = (4.80e9, 4.90e9, 5.00e9)
@@ -25,9 +26,9 @@ def in_window(f, y, state):
 
 
 def main():
-    variant = common.variant_of(description="High-band tank loss at ss, 4.80 to 5.00 GHz")
+    variant, resplit = common.variant_and_coil(description="High-band tank loss at ss, 4.80 to 5.00 GHz")
     parts = common.load_json(variant, "parts", "parts")
-    choice = common.load_json(variant, "choice", "windows")
+    choice = windows.resplit_choice(variant, resplit) if resplit else common.load_json(variant, "choice", "windows")
     jobs, total_files = crossings_sweep.whole_jobs(variant, parts, choice, "loss_total", corners=(CORNER,), states=("on",))
     tank_jobs, tank_files = crossings_sweep.whole_jobs(variant, parts, choice, "loss_tank", pair=False,
                                                        corners=(CORNER,), states=("on",))
@@ -69,7 +70,7 @@ def main():
     lines += ["", "pair/loss is the small-signal start-up margin, -Re(Y_pair) / Re(Y_tank) at the crossing (the",
               "specification's start-up row wants 2.0 at ss)",
               f"{failures} of {len(TARGETS_HZ)} points exceed {BUDGET_S[1] * 1e3:.1f} mS"]
-    common.write_table(variant, "loss", "loss.py", lines)
+    common.write_table(variant, "loss_resplit" if resplit else "loss", "loss.py", lines)
 
 
 if __name__ == "__main__":

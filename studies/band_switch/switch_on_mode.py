@@ -25,9 +25,9 @@ def mode_of(path):
 
 
 def main():
-    variant = common.variant_of(description="Switch-on mode near 0.9 GHz against (gm - gds) / 2 at ff")
+    variant, resplit = common.variant_and_coil(description="Switch-on mode near 0.9 GHz against (gm - gds) / 2 at ff")
     parts = common.load_json(variant, "parts", "parts")
-    choice = common.load_json(variant, "choice", "windows")
+    choice = windows.resplit_choice(variant, resplit) if resplit else common.load_json(variant, "choice", "windows")
     coil = choice["coil"]
 
     # Check the skin coil's resistance against the skin formula
@@ -85,7 +85,10 @@ def main():
                          f"{total.frequency_hz / 1e9:11.4f} {total.real_s * 1e3:14.3f}  {'PASS' if passed else 'FAIL'}")
             print(lines[-1], flush=True)
     lines += ["", f"{failures} of {2 * len(windows.SCALES)} cases below {RULE} times the pair"]
-    common.write_table(variant, "switch_on_mode", "switch_on_mode.py", lines)
+    if resplit:
+        lines.insert(0, f"# re-split: l_outer {coil['l_outer'] * 1e9:.4f} nH, l_inner {coil['l_inner'] * 1e9:.4f} nH, "
+                        f"k {coil['k_coil']:.2f}, nominal varactor {choice['nominal_f'] * 1e12:.4f} pF")
+    common.write_table(variant, "switch_on_mode_resplit" if resplit else "switch_on_mode", "switch_on_mode.py", lines)
 
 
 if __name__ == "__main__":

@@ -68,6 +68,12 @@ def hold_band(blocks, ratio, coupling, c_ref_f, corner="tt"):
     return coil
 
 
+def resplit_choice(variant, coil):
+    # Choice record of a re-split: its coil and its nominal varactor, union bottom / 0.9 as main() takes it
+    _, low, _ = band_windows(Blocks(variant), coil)
+    return {"coil": coil, "nominal_f": low / 0.9}
+
+
 def split_coil(ratio, coupling, scale):
     l_outer = common.COIL["l_outer"] * scale
     return {"l_outer": l_outer, "l_inner": l_outer * ratio, "k_coil": coupling}

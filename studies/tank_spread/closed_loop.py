@@ -34,7 +34,7 @@ def circuit(args, record, band, vtune, c_fix_f):
     paths = tank.extracted(tank.cells_of(args))
     band_v, bandb_v = (common.VDD, 0.0) if state == "on" else (0.0, common.VDD)
     well = f"ab={drawn['nwell_area_um2'] * 1e-12:.6g} pb={drawn['nwell_edge_um'] * 1e-6:.6g}"
-    lines = [*common.model_lines(CORNER), *common.coil_lines(**tank.COILS["chosen"]),
+    lines = [*common.model_lines(CORNER), *common.coil_lines(**tank.COILS[args.coil]),
              f".include {record['band_switch']}", f".include {record['xpair_lumped']}",
              f".include {paths[tank.COUPLING_CELL]}", f".include {paths[tank.BIAS_OHM_CELL]}",
              *tank.varactor_lines(args, paths),
@@ -98,8 +98,10 @@ def main():
         parser.add_argument("--bands", default=",".join(tank.BANDS))
         parser.add_argument("--stop-us", type=float, help="shorter stop time for every run")
         parser.add_argument("--out", help="name of the table, for runs beside the one that sizing.py reads")
+        tank.coil_options(parser)
 
     args = tank.options("Closed-loop transient at ss in each band against the tank-only resonance", extra)
+    args.coil = tank.resplit_coil(args) or "chosen"
     record = reduced_netlists()
 
     # Measure the channel sheet once, before the runs share the process
@@ -120,7 +122,11 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         runs = list(pool.map(closed, jobs))
 
-    lines = [f"# {tank.describe(args)}; chosen coil; fixed capacitor {c_fix_f * 1e15:.2f} fF from {args.resonances}",
+    coil = tank.COILS[args.coil]
+    coil_text = "chosen coil" if args.coil == "chosen" else (
+        f"re-split coil (l_outer {coil['l_outer'] * 1e9:.4f} nH, l_inner {coil['l_inner'] * 1e9:.4f} nH, "
+        f"k {coil['k_coil']:.2f})")
+    lines = [f"# {tank.describe(args)}; {coil_text}; fixed capacitor {c_fix_f * 1e15:.2f} fF from {args.resonances}",
              f"# netlist: band_switch reduced (\"c\", devices merged, grid resistance added) and xpair lumped, as the",
              "# band switch study's transients; the rest as in sweep.py",
              f"# f_ac: wanted crossing of this netlist's Y (pair biased, .ac); f_closed: fresh start from the operating point",

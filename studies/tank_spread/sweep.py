@@ -209,11 +209,15 @@ def main():
         parser.add_argument("--reuse", action="store_true", help="read the Y files of the last run of this name")
         parser.add_argument("--collect", action="store_true",
                             help="take the Y files that an interrupted run of this name finished")
-        parser.add_argument("--coils", default=",".join(tank.COILS), help="comma-separated, from "
-                            + ", ".join(tank.COILS))
+        parser.add_argument("--coils", help="comma-separated, from " + ", ".join(tank.COILS)
+                            + " (default all of them, or the re-split alone)")
+        tank.coil_options(parser)
 
     args = tank.options("Tank-only resonance over VTUNE, corner and band, and the fixed capacitor", extra)
-    args.coils = args.coils.split(",")
+    resplit = tank.resplit_coil(args)
+    if resplit and args.coils:
+        raise SystemExit("give either --coils or the coil options of a re-split")
+    args.coils = [resplit] if resplit else (args.coils or ",".join(tank.COILS)).split(",")
     unknown = [name for name in args.coils if name not in tank.COILS]
     if unknown:
         raise SystemExit(f"unknown coil {', '.join(unknown)}; known: {', '.join(tank.COILS)}")

@@ -88,6 +88,34 @@ def options(description, extra=None):
     return args
 
 
+def coil_options(parser):
+    # A coil split of its own beside the named ones, in nH
+    parser.add_argument("--l-outer-nh", type=float, help="outer coil of a re-split, with --l-inner-nh")
+    parser.add_argument("--l-inner-nh", type=float, help="inner coil of a re-split, with --l-outer-nh")
+    parser.add_argument("--k-coil", type=float, default=COILS["chosen"]["k_coil"],
+                        help="coupling of a re-split (default that of the chosen coil)")
+
+
+def resplit_coil(args):
+    # Name the re-split that the coil options give and add it to COILS; None when they give none
+    if args.l_outer_nh is None and args.l_inner_nh is None:
+        return None
+    if args.l_outer_nh is None or args.l_inner_nh is None:
+        raise SystemExit("give both --l-outer-nh and --l-inner-nh")
+    for option, value in (("--l-outer-nh", args.l_outer_nh), ("--l-inner-nh", args.l_inner_nh)):
+        if not 0.1 <= value <= 10:
+            raise SystemExit(f"{option} {value:g}: the study's coils lie between 0.1 and 10 nH")
+    if not 0 < args.k_coil < 1:
+        raise SystemExit(f"--k-coil {args.k_coil:g}: the coupling lies between 0 and 1")
+    name = resplit_name(args.l_outer_nh, args.l_inner_nh, args.k_coil)
+    COILS[name] = {"l_outer": args.l_outer_nh * 1e-9, "l_inner": args.l_inner_nh * 1e-9, "k_coil": args.k_coil}
+    return name
+
+
+def resplit_name(l_outer_nh, l_inner_nh, k_coil):
+    return f"resplit_o{l_outer_nh:.4f}_i{l_inner_nh:.4f}_k{k_coil:.3f}".replace(".", "p")
+
+
 def describe(args):
     if args.variant == "real":
         return f"varactor_array as signoff extracts it, VBIAS {args.vbias:g} V"

@@ -1,0 +1,107 @@
+# Coil re-split: the pick of the largest worst margin and the coil options
+import argparse
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "studies" / "tank_spread"))
+import resplit  # noqa: E402
+import sizing  # noqa: E402
+import tank  # noqa: E402
+
+CASES = Path(__file__).parent / "cases" / "tank_spread"
+NO_OFFSET = {"high": 0.0, "low": 0.0}
+
+
+def linear(low_hz, high_hz):
+    return [(vtune, high_hz - (high_hz - low_hz) * vtune / 1.2) for vtune in sizing.VTUNE_V]
+
+
+def table(path, room_high, room_low):
+    # Every corner covers the high band by room_high and the low band by room_low at both edges
+    lines = ["c_fix_fF 300.00", "corner band   vtune_V     f_GHz  Re(Y)_mS"]
+    for corner in sizing.CORNERS:
+        for band, room in (("high", room_high), ("low", room_low)):
+            f_low, f_high = sizing.EDGES_HZ[band]
+            rows = linear(f_low / (1 + room), f_high * (1 + room))
+            lines += [f"{corner:<6} {band:<5} {vtune:7.1f} {f_hz / 1e9:9.5f} {-3.0:9.3f}" for vtune, f_hz in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def split(path, l_inner_nh=0.8):
+    return resplit.Split(2.0e-9, l_inner_nh * 1e-9, 0.55, path, NO_OFFSET)
+
+
+def test_worst_is_the_least_margin(tmp_path):
+    print("high band 2 % of room, low band 0.5 %")
+    found = split(table(tmp_path / "a.txt", 0.02, 0.005))
+    assert found.worst() == pytest.approx(0.005, rel=1e-3)
+    assert found.c_fix_ff == pytest.approx(300.0)
+    assert found.study.passed()
+
+
+def test_just_past_an_edge_is_a_negative_worst(tmp_path):
+    print("low band 0.01 % short at both edges")
+    found = split(table(tmp_path / "a.txt", 0.02, -1e-4))
+    assert found.worst() < 0
+    assert not found.study.passed()
+
+
+@pytest.mark.parametrize("first, second", [(0.004, 0.012), (0.012, 0.004)])
+def test_pick_takes_the_larger_worst_margin_in_either_order(tmp_path, first, second):
+    print(f"worst margins {first * 100:g} % then {second * 100:g} %")
+    splits = [split(table(tmp_path / "a.txt", 0.02, first), 0.75),
+              split(table(tmp_path / "b.txt", 0.02, second), 0.85)]
+    picked = resplit.pick(splits)
+    assert picked.worst() == pytest.approx(max(first, second), rel=1e-3)
+    assert picked.l_inner == pytest.approx((0.75 if first > second else 0.85) * 1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(-0.01, -0.003), (-0.003, -0.01)])
+def test_pick_among_failing_splits_takes_the_least_short(tmp_path, first, second):
+    print(f"two failing splits, {first * 100:g} % and {second * 100:g} %")
+    splits = [split(table(tmp_path / "a.txt", 0.02, first)), split(table(tmp_path / "b.txt", 0.02, second))]
+    assert resplit.pick(splits).worst() == pytest.approx(-0.003, rel=1e-2)
+
+
+@pytest.mark.parametrize("name", ["garbled.txt", "short_row.txt", "missing_vtune.txt", "empty.txt", "absent.txt"])
+def test_unreadable_table_gives_no_figures(name):
+    print(f"a split whose resonance table is {name}")
+    broken = split(CASES / name)
+    assert broken.worst() is None
+    assert broken.error
+
+
+def test_garbled_fixed_capacitor_gives_no_figures(tmp_path):
+    print("a table whose c_fix_fF line is not a number")
+    path = table(tmp_path / "a.txt", 0.02, 0.02)
+    path.write_text(path.read_text().replace("c_fix_fF 300.00", "c_fix_fF 3O0.00"))
+    assert split(path).worst() is None
+
+
+def test_pick_never_takes_a_split_without_figures(tmp_path):
+    print("a failed sweep beside a split with figures, and failed sweeps alone")
+    good = split(table(tmp_path / "a.txt", 0.02, -0.02))
+    failed = resplit.Split(2.0e-9, 0.8e-9, 0.55, error="sweep.py exit 1")
+    assert resplit.pick([failed, good]) is good
+    with pytest.raises(RuntimeError):
+        resplit.pick([failed])
+
+
+@pytest.mark.parametrize("outer, inner, k, message", [
+    (2.0, None, 0.55, "both"), (None, 0.8, 0.55, "both"), (2.0, 0.05, 0.55, "--l-inner-nh"),
+    (12.0, 0.8, 0.55, "--l-outer-nh"), (2.0, 0.8, 1.0, "--k-coil"), (2.0, 0.8, 0.0, "--k-coil")])
+def test_coil_options_refuse_a_coil_out_of_range(outer, inner, k, message):
+    print(f"re-split {outer} nH, {inner} nH, k {k}")
+    with pytest.raises(SystemExit, match=message):
+        tank.resplit_coil(argparse.Namespace(l_outer_nh=outer, l_inner_nh=inner, k_coil=k))
+
+
+def test_coil_options_name_and_add_the_split():
+    print("re-split 1.9 nH, 0.8 nH, k 0.55")
+    name = tank.resplit_coil(argparse.Namespace(l_outer_nh=1.9, l_inner_nh=0.8, k_coil=0.55))
+    assert name.startswith("resplit_") and " " not in name
+    assert tank.COILS[name] == {"l_outer": pytest.approx(1.9e-9), "l_inner": pytest.approx(0.8e-9), "k_coil": 0.55}
+    assert tank.resplit_coil(argparse.Namespace(l_outer_nh=None, l_inner_nh=None, k_coil=0.55)) is None
