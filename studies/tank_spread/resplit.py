@@ -93,7 +93,7 @@ def table(splits, picked, offsets_path, command):
              "# margins in %, as sizing.py gives them (bottom edge over lowest frequency - 1, highest over top edge - 1)",
              f"{'Li_nH':>6} {'Lo_nH':>7} {'k':>5} {'c_fix_fF':>8} {'hi_bot':>6} {'hi_top':>6} {'lo_bot':>6} "
              f"{'lo_top':>6} {'hi_given':>8} {'hi_need':>7} {'lo_given':>8} {'lo_need':>7} {'worst':>6}  verdict"]
-    for split in splits:
+    for split in sorted(splits, key=lambda split: split.l_inner):
         head = f"{split.l_inner * 1e9:6.4f} {split.l_outer * 1e9:7.4f} {split.k_coil:5.2f}"
         if split.study is None:
             lines.append(f"{head} no figures: {split.error}")
