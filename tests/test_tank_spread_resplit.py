@@ -3,9 +3,11 @@ import argparse
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "studies" / "tank_spread"))
+import loss_drawn  # noqa: E402
 import resplit  # noqa: E402
 import sizing  # noqa: E402
 import tank  # noqa: E402
@@ -105,3 +107,51 @@ def test_coil_options_name_and_add_the_split():
     assert name.startswith("resplit_") and " " not in name
     assert tank.COILS[name] == {"l_outer": pytest.approx(1.9e-9), "l_inner": pytest.approx(0.8e-9), "k_coil": 0.55}
     assert tank.resplit_coil(argparse.Namespace(l_outer_nh=None, l_inner_nh=None, k_coil=0.55)) is None
+
+
+def pair_flat(f_hz):
+    return -8.6e-3
+
+
+def crossings_rows(descending):
+    # Loss rising 0.5 mS a 100 MHz downwards from 4.6 mS at 5.0 GHz, pair at -8.6 mS
+    f_hz = np.linspace(5.2e9, 4.7e9, 13)
+    rows = np.column_stack([f_hz, 4.6e-3 + (5.0e9 - f_hz) * 5e-12 - 8.6e-3])
+    return rows if descending else rows[::-1]
+
+
+@pytest.mark.parametrize("descending", [True, False])
+def test_drawn_loss_interpolates_in_either_order(descending):
+    print(f"crossings {'falling' if descending else 'rising'} over VTUNE")
+    found = loss_drawn.losses(crossings_rows(descending), pair_flat)
+    assert [target for target, _, _ in found] == list(loss_drawn.TARGETS_HZ)
+    assert [loss for _, loss, _ in found] == pytest.approx([5.6e-3, 5.1e-3, 4.6e-3])
+    assert found[0][2] == pytest.approx(8.6e-3)
+
+
+@pytest.mark.parametrize("step, passed", [(-1e-9, True), (0.0, True), (1e-9, False)])
+def test_drawn_loss_budget_edge(step, passed):
+    print(f"loss {step:+g} S from 5.2 mS")
+    assert loss_drawn.within(5.2e-3 + step) is passed
+
+
+def test_drawn_loss_target_outside_the_sweep_fails():
+    print("crossings from 4.85 to 5.2 GHz cannot give 4.80 GHz")
+    rows = crossings_rows(True)
+    with pytest.raises(ValueError, match="outside"):
+        loss_drawn.losses(rows[rows[:, 0] >= 4.85e9], pair_flat)
+
+
+@pytest.mark.parametrize("name", ["garbled.txt", "short_row.txt", "empty.txt", "absent.txt"])
+def test_drawn_loss_unreadable_table_fails(name):
+    print(f"reading {name}")
+    with pytest.raises(sizing.TableError):
+        loss_drawn.read_total(CASES / name)
+
+
+def test_drawn_loss_reads_the_ss_high_rows(tmp_path):
+    print("the ss high-band rows of a whole table")
+    rows = loss_drawn.read_total(table(tmp_path / "a.txt", 0.02, 0.02))
+    assert rows.shape == (13, 2)
+    assert rows[0, 0] == pytest.approx(5.00e9 * 1.02, rel=1e-5)
+    assert rows[:, 1] == pytest.approx(-3.0e-3)
