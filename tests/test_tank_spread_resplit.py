@@ -155,3 +155,18 @@ def test_drawn_loss_reads_the_ss_high_rows(tmp_path):
     assert rows.shape == (13, 2)
     assert rows[0, 0] == pytest.approx(5.00e9 * 1.02, rel=1e-5)
     assert rows[:, 1] == pytest.approx(-3.0e-3)
+
+
+@pytest.mark.parametrize("shift", [0.01, -0.01])
+def test_prediction_recentres_both_bands(tmp_path, shift):
+    print(f"both bands with 2 % of room, the low band moved {shift * 100:+g} %")
+    found = sizing.read_resonances(table(tmp_path / "a.txt", 0.02, 0.02))
+    assert resplit.predicted_worst(found, NO_OFFSET, 0.0) == pytest.approx(0.02, rel=1e-3)
+    assert resplit.predicted_worst(found, NO_OFFSET, shift) == pytest.approx(0.015, rel=0.02)
+
+
+def test_prediction_past_the_room_is_negative(tmp_path):
+    print("both bands with 1 % of room, the low band moved 2.1 %")
+    found = sizing.read_resonances(table(tmp_path / "a.txt", 0.01, 0.01))
+    assert resplit.predicted_worst(found, NO_OFFSET, 0.021) < 0
+    assert resplit.predicted_worst(found, NO_OFFSET, 0.019) > 0

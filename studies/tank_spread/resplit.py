@@ -53,6 +53,38 @@ def hold_outer(blocks, l_inner, k_coil, c_ref, f_hold_hz):
     return l_outer
 
 
+def band_shift(blocks, coil, c_ref):
+    # Low band's crossing over the high band's at tt, both on the reference varactor
+    found = {}
+    for state in ("on", "off"):
+        grid = network.window_grid(state)
+        wanted = network.wanted(grid, blocks.total(grid, "tt", state, c_ref, **coil), state)
+        if wanted is None:
+            raise RuntimeError(f"no wanted crossing with the switch {state} for l_inner {coil['l_inner'] * 1e9:.4f} nH")
+        found[state] = wanted.frequency_hz
+    return found["off"] / found["on"]
+
+
+def predicted_worst(found, offsets, shift):
+    # Worst margin of a measured table with the low band moved by shift and both bands re-centred together
+    moved = {key: [(vtune, f_hz * (1 + shift if key[1] == "low" else 1)) for vtune, f_hz in rows]
+             for key, rows in found.items()}
+
+    def study(scale):
+        return sizing.Study({key: [(v, f * scale) for v, f in rows] for key, rows in moved.items()}, offsets)
+
+    low, high = 0.8, 1.25
+    for _ in range(60):
+        middle = (low + high) / 2
+        balance = study(middle)
+        if balance.worst_margin("bottom") > balance.worst_margin("top"):
+            low = middle
+        else:
+            high = middle
+    centred = study((low + high) / 2)
+    return min(centred.worst_margin("bottom"), centred.worst_margin("top"))
+
+
 class Split:
     def __init__(self, l_outer, l_inner, k_coil, resonances=None, offsets=None, error=None):
         self.l_outer, self.l_inner, self.k_coil = l_outer, l_inner, k_coil
@@ -76,6 +108,14 @@ class Split:
         if self.study is None:
             return None
         return min(self.study.worst_margin("bottom"), self.study.worst_margin("top"))
+
+
+def swept_shift(found, reference):
+    # Low over high band at tt and VTUNE 0.6 V of a swept table, against the same ratio of the reference table
+    def ratio(table):
+        middle = dict(table["tt", "low"])[0.6] / dict(table["tt", "high"])[0.6]
+        return middle
+    return ratio(found) / ratio(reference)
 
 
 def pick(splits):
@@ -120,6 +160,9 @@ def main():
         parser.add_argument("--k-coil", type=float, default=tank.COILS["chosen"]["k_coil"])
         parser.add_argument("--offsets", required=True, help="closed-loop table whose offsets enter every split")
         parser.add_argument("--reuse", action="store_true", help="re-centre on the Y files of the last sweeps")
+        parser.add_argument("--predict-nh", default="", help="comma-separated inner coils to predict without a sweep")
+        parser.add_argument("--reference", default="results/resonance_chosen_real.txt",
+                            help="swept table of the chosen coil that the predictions move")
 
     args = tank.options("Re-split the coil and judge each split with sizing.py", extra)
     offsets = sizing.read_offsets(args.offsets)
@@ -160,6 +203,24 @@ def main():
 
     picked = pick(splits)
     lines = table(splits, picked, args.offsets, args.command)
+
+    # Predict every split from the chosen coil's swept table and the two-port shift of the low band
+    reference = sizing.read_resonances(args.reference)
+    base = band_shift(blocks, chosen, c_ref)
+    swept = {round(split.l_inner * 1e9, 4): split for split in splits}
+    predict = sorted({round(float(text), 4) for text in args.predict_nh.split(",") if text} | set(swept))
+    lines += ["", f"prediction: the low band of {args.reference} moved by the two-port shift (low over high band at",
+              "tt on the reference varactor, against the chosen coil), re-centred together; swept: the figures above",
+              f"{'Li_nH':>6} {'Lo_nH':>7} {'shift_%':>7} {'pred_worst':>10} {'swept_worst':>11} {'swept_shift_%':>13}"]
+    for l_inner_nh in predict:
+        l_outer = hold_outer(blocks, l_inner_nh * 1e-9, args.k_coil, c_ref, F_HOLD_HZ)
+        coil = {"l_outer": l_outer, "l_inner": l_inner_nh * 1e-9, "k_coil": args.k_coil}
+        shift = band_shift(blocks, coil, c_ref) / base - 1
+        text = f"{l_inner_nh:6.4f} {l_outer * 1e9:7.4f} {shift * 100:7.2f} {predicted_worst(reference, offsets, shift) * 100:10.2f}"
+        split = swept.get(l_inner_nh)
+        if split is not None and split.study is not None:
+            text += f" {split.worst() * 100:11.2f} {(swept_shift(split.study.found, reference) - 1) * 100:13.2f}"
+        lines.append(text)
     lines.insert(0, f"# {tank.describe(args)}; reference varactor {c_ref * 1e12:.4f} pF, chosen coil held at "
                     f"{check * 1e9:.4f} nH against {chosen['l_outer'] * 1e9:.4f} nH")
     tank.write_table(f"resplit_{args.name}", "resplit.py", args.command, lines)
