@@ -1104,6 +1104,118 @@ varactor's channel and poly resistance in the tank, the offsets at tt and ff and
 band's ends, the 80-finger cell's offset at 0.6 V, and a sweep of the coil split against the
 offsets.
 
+Coil re-split
+~~~~~~~~~~~~~
+
+A smaller inner coil moves the low band up against the high band, whose inductance stays close to
+L_outer (1 - k^2) while the switch is on. `resplit.py` takes each inner coil at k 0.55 and finds
+the outer coil that keeps the high band at 4.90 GHz at tt on the band switch study's reference
+varactor (0.5014 pF) in the two-port network of windows.py. For the chosen inner coil this returns
+2.0154 nH, the chosen outer coil. A split is then swept by `sweep.py`, centred by its own fixed
+capacitor with the offsets of results/closed_loop_real.txt as they stand, and judged by
+`sizing.py`.
+
+A sweep of one split takes about 25 minutes on two ngspice threads, so only the 0.80 nH split was
+swept. Every other split is predicted. The prediction moves the low band of the chosen coil's swept
+table by the two-port shift of the low band against the high band, and centres both bands again
+together.
+
+.. list-table::
+   :header-rows: 1
+
+   * - inner coil
+     - outer coil
+     - low band moved (two-port)
+     - worst margin, predicted
+     - worst margin, swept
+   * - 0.70 nH
+     - 2.0280 nH
+     - +8.77 %
+     - +0.57 %
+     - not swept
+   * - 0.75 nH
+     - 2.0256 nH
+     - +7.16 %
+     - +1.31 %
+     - not swept
+   * - 0.80 nH
+     - 2.0234 nH
+     - +5.64 %
+     - +1.64 %
+     - +1.57 %
+   * - 0.85 nH
+     - 2.0212 nH
+     - +4.18 %
+     - +0.93 %
+     - not swept
+   * - 0.90 nH
+     - 2.0192 nH
+     - +2.79 %
+     - +0.26 %
+     - not swept
+   * - 0.95 nH
+     - 2.0174 nH
+     - +1.46 %
+     - -0.39 %
+     - not swept
+   * - 1.0077 nH (chosen)
+     - 2.0154 nH
+     - 0
+     - -1.11 %
+     - -1.11 % (results/sizing_chosen_real.txt)
+
+Runs: `python3 resplit.py --real --l-inner-nh 0.80 --offsets results/closed_loop_real.txt`, then
+the same with `--reuse --predict-nh 0.70,0.75,0.85,0.90,0.95,1.0077` for the predictions
+(results/resplit_real.txt).
+
+The worst margin peaks near a move of 6 %, close to the 5.75 % between the two offsets, and falls
+on both sides. 0.80 nH is picked. With
+ideal coils and the switch taken as a short or an open, 0.80 nH moves the low band by +4.3 % by
+hand (L_lo from 4.591 to 4.223 nH). The two-port gives +5.64 %, because it holds the switch's
+off-state capacitance and the junctions, which the hand figure leaves out. The swept
+tables give +6.08 % at tt and VTUNE 0.6 V, with the fixed capacitors of the two splits differing.
+
+With the 0.80 nH split, both bands hold at every corner, so the rule holds on the picked split.
+
+.. list-table::
+   :header-rows: 1
+
+   * - band
+     - needed
+     - given (least, at ff)
+     - worst bottom margin
+     - worst top margin
+   * - high
+     - 1.0757
+     - 1.0811
+     - +1.57 % (ss)
+     - +1.57 % (ff)
+   * - low
+     - 1.0620
+     - 1.0740
+     - +1.85 % (ss)
+     - +1.67 % (ff)
+
+The fixed capacitor is 337.5 fF against 289.1 fF on the chosen split, all 90 sets pass the
+crossing rules, and the least real part of an unwanted crossing is 10.49 mS (ss, high band,
+VTUNE 1.2 V). The larger fixed capacitor dilutes the varactor, so the high band's given ratio
+drops from 1.0868 to 1.0811, which still exceeds the 1.0757 needed
+(results/sizing_resplit_o2p0234_i0p8000_k0p550_real.txt).
+
+The switch-on mode moves up with the smaller inner coil, from 0.89 to 1.01 GHz with the skin-effect
+coil at ff, and its tank loss stays above the rule of 1.2 times the pair's -Re(Y_pair) at every
+varactor setting from 0.90 to 1.20 of the split's nominal (0.5147 pF). The least ratio is 2.058
+with the skin-effect coil (2.538 with the fixed-Q coil), against 2.011 on the chosen split. The
+coil's inductance A to B reads 4.2229 nH in ngspice, equal to the hand figure above. Run (in
+studies/band_switch): `python3 switch_on_mode.py --real --l-outer-nh 2.0234 --l-inner-nh 0.80
+--k-coil 0.55` (results/switch_on_mode_resplit_real.txt). The coil options were added to
+switch_on_mode.py and loss.py for this run. They replace the chosen split and its nominal
+varactor (union bottom over 0.9, as windows.py takes it) and write their own table.
+
+LOSS
+
+CLOSEDLOOP
+
 Spiral and its model
 --------------------
 

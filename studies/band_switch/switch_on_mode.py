@@ -52,7 +52,7 @@ def main():
     op = parts["corners"][CORNER]["on"]
     half_op = (op["pair_gm_ms"] - op["pair_gds_ms"]) / 2e3
 
-    lines = ["# whole network at ff, switch on, chosen split, varactor 0.90 to 1.20 of the nominal; Y_tank from a",
+    lines = [f"# whole network at ff, switch on, {'re-split' if resplit else 'chosen split'}, varactor 0.90 to 1.20 of the nominal; Y_tank from a",
              "# run without the pair; the mode is the rising crossing of Y_tank between 0.4 and 1.9 GHz",
              f"# pair: -Re(Y_pair) of the extracted pair at the mode (two-port run), and (gm - gds)/2 = "
              f"{half_op * 1e3:.3f} mS from the .op of one drawn device (gm {op['pair_gm_ms']:.3f} mS, "
