@@ -65,6 +65,14 @@ def band_shift(blocks, coil, c_ref):
     return found["off"] / found["on"]
 
 
+def edge_loss(blocks, coil):
+    # High band's tank loss at ss with the varactor at the 4.80 GHz edge
+    import windows
+    edges, _, _ = windows.band_windows(blocks, coil)
+    _, loss, _ = windows.high_band_loss(blocks, coil, edges["ss", "on"]["c_bottom"])
+    return loss
+
+
 def predicted_worst(found, offsets, shift):
     # Worst margin of a measured table with the low band moved by shift and both bands re-centred together
     moved = {key: [(vtune, f_hz * (1 + shift if key[1] == "low" else 1)) for vtune, f_hz in rows]
@@ -210,13 +218,17 @@ def main():
     swept = {round(split.l_inner * 1e9, 4): split for split in splits}
     predict = sorted({round(float(text), 4) for text in args.predict_nh.split(",") if text} | set(swept))
     lines += ["", f"prediction: the low band of {args.reference} moved by the two-port shift (low over high band at",
-              "tt on the reference varactor, against the chosen coil), re-centred together; swept: the figures above",
-              f"{'Li_nH':>6} {'Lo_nH':>7} {'shift_%':>7} {'pred_worst':>10} {'swept_worst':>11} {'swept_shift_%':>13}"]
+              "tt on the reference varactor, against the chosen coil), re-centred together; swept: the figures above;",
+              "loss: two-port Re(Y_tank) at ss with the ideal varactor at the 4.80 GHz edge, as windows.py gives it",
+              f"{'Li_nH':>6} {'Lo_nH':>7} {'shift_%':>7} {'pred_worst':>10} {'loss_mS':>7} {'swept_worst':>11} "
+              f"{'swept_shift_%':>13}"]
     for l_inner_nh in predict:
         l_outer = hold_outer(blocks, l_inner_nh * 1e-9, args.k_coil, c_ref, F_HOLD_HZ)
         coil = {"l_outer": l_outer, "l_inner": l_inner_nh * 1e-9, "k_coil": args.k_coil}
         shift = band_shift(blocks, coil, c_ref) / base - 1
-        text = f"{l_inner_nh:6.4f} {l_outer * 1e9:7.4f} {shift * 100:7.2f} {predicted_worst(reference, offsets, shift) * 100:10.2f}"
+        loss = edge_loss(blocks, coil)
+        text = (f"{l_inner_nh:6.4f} {l_outer * 1e9:7.4f} {shift * 100:7.2f} "
+                f"{predicted_worst(reference, offsets, shift) * 100:10.2f} {loss * 1e3:7.3f}")
         split = swept.get(l_inner_nh)
         if split is not None and split.study is not None:
             text += f" {split.worst() * 100:11.2f} {(swept_shift(split.study.found, reference) - 1) * 100:13.2f}"
