@@ -1212,7 +1212,24 @@ studies/band_switch): `python3 switch_on_mode.py --real --l-outer-nh 2.0234 --l-
 switch_on_mode.py and loss.py for this run. They replace the chosen split and its nominal
 varactor (union bottom over 0.9, as windows.py takes it) and write their own table.
 
-LOSS
+The high band's tank loss at ss does not hold on the picked split. `loss.py` (ideal varactor
+with 2 kohm for the varactor's and the buffer's loss, as in the band switch study) reads 5.369 mS
+at 4.80 GHz against the 5.2 mS limit, 5.133 mS at 4.90 GHz and 4.914 mS at 5.00 GHz, against
+5.036, 4.821 and 4.621 mS on the chosen split. With the switch on, the smaller inner coil reflects
+more of the switch's resistance into the outer coil. Run (in studies/band_switch): `python3 loss.py
+--real --l-outer-nh 2.0234 --l-inner-nh 0.80 --k-coil 0.55` (results/loss_resplit_real.txt).
+
+The loss was also taken with the drawn varactor branch, from the swept table itself. At each
+VTUNE the pair's Re(Y_pair) from the band switch study's two-port is taken off Re(Y) at the
+crossing, and the result is interpolated to the target. It reads 4.941, 4.692 and 4.454 mS at
+4.80, 4.90 and 5.00 GHz. This figure holds neither the buffer's load nor the varactor's channel
+and poly resistance (0.46 mS at ss, section "Varactor"), and with the latter alone it reaches
+about 5.40 mS at 4.80 GHz, so the drawn branch confirms the miss. Run: `python3 loss_drawn.py
+results/resonance_resplit_o2p0234_i0p8000_k0p550_real.txt --out loss_drawn_resplit_real`
+(results/loss_drawn_resplit_real.txt). The loss column of results/resplit_real.txt repeats the
+two-port's figure for every split and matches loss.py at 0.80 nH and on the chosen split. It
+rises by 0.08 to 0.12 mS for each 0.05 nH taken off the inner coil, so the loss holds only from
+about 0.90 nH up (5.190 mS), where the predicted worst margin is +0.26 %.
 
 CLOSEDLOOP
 
