@@ -1233,6 +1233,13 @@ about 0.90 nH up (5.190 mS), where the predicted worst margin is +0.26 %.
 
 CLOSEDLOOP
 
+On the picked split the sizing rule holds with the offsets as they stand, and the switch-on mode
+holds, but the high band's loss at ss misses its limit at 4.80 GHz by 0.17 mS. A split near
+0.90 nH is predicted to meet the loss and the sizing together with little to spare, and it must
+be swept before it replaces the chosen split. The prediction assumes that the offsets carry over
+unchanged, and the loss budget assumes the band switch study's 2 kohm for the varactor and the
+buffer.
+
 Spiral and its model
 --------------------
 
