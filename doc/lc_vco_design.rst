@@ -1169,11 +1169,11 @@ the same with `--reuse --predict-nh 0.70,0.75,0.85,0.90,0.95,1.0077` for the pre
 (results/resplit_real.txt).
 
 The worst margin peaks near a move of 6 %, close to the 5.75 % between the two offsets, and falls
-on both sides. 0.80 nH is picked. With
-ideal coils and the switch taken as a short or an open, 0.80 nH moves the low band by +4.3 % by
-hand (L_lo from 4.591 to 4.223 nH). The two-port gives +5.64 %, because it holds the switch's
-off-state capacitance and the junctions, which the hand figure leaves out. The swept
-tables give +6.08 % at tt and VTUNE 0.6 V, with the fixed capacitors of the two splits differing.
+on both sides. 0.80 nH is picked. With ideal coils and the switch taken as a short or an open,
+0.80 nH moves the low band by +4.3 % by hand (L_lo from 4.591 to 4.223 nH). The two-port gives
++5.64 %, because it holds the switch's off-state capacitance and the junctions, which the hand
+figure leaves out. The swept tables give +6.08 % at tt and VTUNE 0.6 V, although the two splits
+have different fixed capacitors.
 
 With the 0.80 nH split, both bands hold at every corner, so the rule holds on the picked split.
 
