@@ -1231,7 +1231,19 @@ two-port's figure for every split and matches loss.py at 0.80 nH and on the chos
 rises by 0.08 to 0.12 mS for each 0.05 nH taken off the inner coil, so the loss holds only from
 about 0.90 nH up (5.190 mS), where the predicted worst margin is +0.26 %.
 
-CLOSEDLOOP
+One closed-loop low-band run at ss and VTUNE 0.6 V on the picked split (stop 0.3 us, fixed
+capacitor 337.5 fF) reads 2.5194 GHz against a .ac crossing of 2.6314 GHz, an offset of -4.26 %
+against the -4.04 % carried over, with a swing of 3.373 Vpp. Run: `python3 closed_loop.py --real
+--resonances results/resonance_resplit_o2p0234_i0p8000_k0p550_real.txt --bands low --stop-us 0.3
+--l-outer-nh 2.0234 --l-inner-nh 0.80 --k-coil 0.55 --out closed_loop_resplit_real`
+(results/closed_loop_resplit_real.txt). The 0.22 % difference was taken into the sizing, with the
+high band's offset kept from results/closed_loop_real.txt (results/closed_loop_resplit_offsets_real.txt,
+rows copied unchanged). On the same fixed capacitor both bands still hold, and the worst margin
+drops to +1.44 % at the low band's top edge at ff. Run: `python3 sizing.py
+results/resonance_resplit_o2p0234_i0p8000_k0p550_real.txt --offsets
+results/closed_loop_resplit_offsets_real.txt --out
+results/sizing_resplit_o2p0234_i0p8000_k0p550_lowoffset_real.txt`. The high band's offset was not
+run again on the new split.
 
 On the picked split the sizing rule holds with the offsets as they stand, and the switch-on mode
 holds, but the high band's loss at ss misses its limit at 4.80 GHz by 0.17 mS. A split near
