@@ -36,8 +36,15 @@ First review
      - The corner spread is measured with a tank-only .ac run at ss and ff, and the varactor is
        sized for at least 12 % a band at every corner, with the switch's off capacitance in the
        low band.
-     - Not built yet. The tank spread run and varactor sizing come in step 4, the four band rows
-       in step 8.
+     - The tank spread (`make` in studies/tank_spread; LC VCO design notes, section "Tank
+       spread") measures the corner spread at one VTUNE as 3.5 % (high band) and 2.8 % (low
+       band), so each band needs a ratio of 1.078 and 1.063 with the closed-loop offsets, and
+       the drawn varactor gives 1.087 and 1.076 (8.7 % and 7.6 %, short of the 12 % that the fix
+       asked for, but enough). On the chosen coil split no single fixed capacitor places both
+       bands: the high band's bottom and the low band's top miss by 1.11 %. A 120-finger varactor
+       (+0.27 %) and a 0.80 nH inner coil (+1.57 %) each place them, at a cost in loss (the
+       second fails the 5.2 mS limit at 4.80 GHz). Listed in the pending rows high_band_bottom
+       and low_band_top. The four band rows come in step 8.
    * - DR-3
      - A change of 0.05 in k moves the high band by about 2.3 % and the low band by 1.8 %, and
        k was a free parameter.

@@ -1187,8 +1187,8 @@ results/resonance_chosen_real.txt` (results/branch_real.txt).
 
 Not run here: temperatures other than 27 C, mismatch, a real tail, the buffer's load, the
 varactor's channel and poly resistance in the tank, the offsets at tt and ff and at the high
-band's ends, the 80-finger cell's offset at 0.6 V, and a sweep of the coil split against the
-offsets.
+band's ends, and the 80-finger cell's offset at 0.6 V. Only one coil split besides the chosen
+one was swept (section "Coil re-split").
 
 Coil re-split
 ~~~~~~~~~~~~~
@@ -1337,6 +1337,41 @@ holds, but the high band's loss at ss misses its limit at 4.80 GHz by 0.17 mS. A
 be swept before it replaces the chosen split. The prediction assumes that the offsets carry over
 unchanged, and the loss budget assumes the band switch study's 2 kohm for the varactor and the
 buffer.
+
+Where the tank spread stands
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Three attempts were made to hold both bands at every corner with the closed-loop offsets. None
+meets every rule yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - worst band-edge margin
+     - high band's loss at 4.80 GHz, ss
+     - what it costs
+   * - drawn varactor_array (80 fingers a half) on the chosen split
+     - -1.11 % (fails)
+     - 5.04 mS (band switch study, 2 kohm for varactor and buffer)
+     - tunes 8.7 % (high band) and 7.6 % (low band), short of the plan's 12 %
+   * - varactor at 120 fingers a half, drawn, on the chosen split
+     - +0.27 %
+     - about 0.19 mS more than the 80-finger cell
+     - 43 % more area, coupling capacitor only 3.4 times Cmax, offsets not run again
+   * - drawn 80-finger varactor on a 0.80 nH inner coil (outer 2.023 nH)
+     - +1.57 % (+1.44 % with its own low-band offset)
+     - 5.369 mS (fails the 5.2 mS limit)
+     - the switch's resistance counts more with a smaller inner coil
+
+Each band's range on its own covers what the corner spread and the offsets need on every split
+tried. What fails is placing both bands with one fixed capacitor on the chosen split, and the
+cheapest mend (a smaller inner coil) spends the high band's loss budget, which the 160 um xpair
+already cannot meet with a margin of 2 (1.71 at 4.80 GHz). The rows low_band_top and
+high_band_bottom therefore stay open with these figures, and the spiral step takes the split as a
+joint choice of loss and placement: a split near 0.90 nH (predicted +0.26 % and 5.19 mS, not
+swept), a coil Q above 15, or a smaller low-band swing (which shrinks the -4 % offset) are the
+levers left.
 
 Spiral and its model
 --------------------
