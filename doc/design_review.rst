@@ -115,7 +115,10 @@ First review
        Step 2 took 350 to 495 s on 8 cores and 355 to 465 s under taskset -c 0,1 over its last
        commits, most of it the extraction and bench of the 64 pF capacitor, once in pytest and
        once in signoff. The fault
-       pair_off_centroid remakes only the GDS.
+       pair_off_centroid remakes only the GDS. Step 3 took 713 s under taskset -c 2-7 and
+       769 s under taskset -c 0,1, run at the same time. Step 4 took 707 s on 8 cores, and
+       739 s under taskset -c 2-7 and 770 s under taskset -c 0,1 at the same time, about 15
+       core-minutes of user time, most of it the benches in pytest at one job.
    * - DR-11
      - Step 1 needed placement that came only in step 4, and the ring VCO came after the
        stretch studies.
