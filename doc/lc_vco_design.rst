@@ -1015,7 +1015,8 @@ low band needs to move 5.7 % up against the high band, and the coil split was ch
 The varactor misses by 1.11 % at the high band's bottom edge and at the low band's top edge.
 With the tank-only fixed capacitor and the low band's offset at VTUNE 0 on its top edge instead,
 the high band's bottom edge holds at ss by 0.03 % (4.718 GHz times 1.0171), and the low band's
-top edge misses by 0.06 % at ss and 0.43 % at ff (2.535 and 2.526 GHz times 0.9777), by hand.
+top edge misses by 0.06 % at ss and 0.43 % at ff (2.535 and 2.526 GHz times 0.9777), taking
+the frequencies of results/resonance_chosen_real.txt and the offsets of results/closed_loop_ends_real.txt.
 Centred again, that is about 0.2 % short at both edges. The drawn varactor is therefore between
 0.2 % and 1.1 % short, and the sizing must take the offset at each end of the range before the
 margin is known.
@@ -1256,7 +1257,7 @@ the same with `--reuse --predict-nh 0.70,0.75,0.85,0.90,0.95,1.0077` for the pre
 
 The worst margin peaks near a move of 6 %, close to the 5.75 % between the two offsets, and falls
 on both sides. 0.80 nH is picked. With ideal coils and the switch taken as a short or an open,
-0.80 nH moves the low band by +4.3 % by hand (L_lo from 4.591 to 4.223 nH). The two-port gives
+0.80 nH moves the low band by +4.3 % in closed form (L_lo from 4.591 to 4.223 nH). The two-port gives
 +5.64 %, because it holds the switch's off-state capacitance and the junctions, which the hand
 figure leaves out. The swept tables give +6.08 % at tt and VTUNE 0.6 V, although the two splits
 have different fixed capacitors.

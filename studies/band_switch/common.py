@@ -135,23 +135,25 @@ def run_decks(jobs, workers=2):
         return dict(pool.map(one, jobs))
 
 
-def variant_of(argv=None, description=""):
-    # Parse --standin or --real
+def _variant_parser(description):
+    # Take --standin or --real, one of them
     parser = argparse.ArgumentParser(description=description)
     which = parser.add_mutually_exclusive_group(required=True)
     which.add_argument("--standin", dest="variant", action="store_const", const="standin",
                        help="band_switch composed from the extracted arrays and a kit switch")
     which.add_argument("--real", dest="variant", action="store_const", const="real",
                        help="band_switch as extracted from its own layout")
-    return parser.parse_args(argv).variant
+    return parser
+
+
+def variant_of(argv=None, description=""):
+    # Parse --standin or --real
+    return _variant_parser(description).parse_args(argv).variant
 
 
 def variant_and_coil(description=""):
     # Parse --standin or --real and, for a re-split, a coil of its own in nH that replaces the chosen one
-    parser = argparse.ArgumentParser(description=description)
-    which = parser.add_mutually_exclusive_group(required=True)
-    which.add_argument("--standin", dest="variant", action="store_const", const="standin")
-    which.add_argument("--real", dest="variant", action="store_const", const="real")
+    parser = _variant_parser(description)
     parser.add_argument("--l-outer-nh", type=float)
     parser.add_argument("--l-inner-nh", type=float)
     parser.add_argument("--k-coil", type=float)
