@@ -1,5 +1,7 @@
 # SG13_dev PCells from standalone klayout.db
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -14,10 +16,17 @@ def library(tech):
     for path in tech.pcell_paths():
         if path not in sys.path:
             sys.path.append(path)
+    # Give the library a temporary folder of this process: it writes its preprocessed modules to fixed names
+    # there, and two builds at once (the fault lanes of signoff) read each other's half-written files
+    shared_tempdir = tempfile.tempdir
+    tempfile.tempdir = tempfile.mkdtemp(prefix="osstank-pcells-")
     try:
         import sg13g2_pycell_lib  # noqa: F401
     except ImportError as error:
         raise RuntimeError(f"cannot load the {LIBRARY_NAME} PCells from {tech.pcell_paths()}: {error}")
+    finally:
+        shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+        tempfile.tempdir = shared_tempdir
     found = db.Library.library_by_name(LIBRARY_NAME)
     if found is None:
         raise RuntimeError(f"sg13g2_pycell_lib loaded but registered no {LIBRARY_NAME} library")
