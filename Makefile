@@ -24,12 +24,12 @@ spice: venv
 	$(PY) -m osstank.build --only spice
 
 pytest: venv
-	$(PY) -m pytest -q
+	$(PY) -m pytest -v -s
 
 # Run pytest and every sign-off configuration, print the open list, then fail if either failed
 test: all
 	@status=0; \
-	$(PY) -m pytest -q || status=1; \
+	$(PY) -m pytest -v -s || status=1; \
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "== signoff/pending"; grep -v '^#' signoff/pending | grep -v '^$$'; \
 	exit $$status

@@ -1,11 +1,7 @@
-band_switch R_on, blocking and node capacitance at the real bias, and the switch node's DC voltage
-* Drawn values come from models/band_switch.lib, which signoff includes.
-* The taps sit at VDD as the centre-tapped spiral holds them. Switch on: BAND at VDD, BANDB at 0,
-* so the switch nodes sit at VSS. Switch off: BAND at 0, BANDB at VDD, so they sit at VDD.
-* States and drives change by alter, not alterparam: each reset re-reads thousands of devices.
+band_switch at its real bias
 .param vdd=1.2
 
-* Drawn capacitor and switch
+* Drawn capacitor and switch, from models/band_switch.lib
 .param wf={band_switch_capacitor_finger_w_um}
 .param lg={band_switch_capacitor_gate_l_um}
 .param agate={band_switch_capacitor_gate_area_um2}
@@ -20,8 +16,8 @@ band_switch R_on, blocking and node capacitance at the real bias, and the switch
 .csparam esr_poly_ohm={rpoly*wf*wf/(3*agate)}
 .csparam vdd_v={vdd}
 
-* Switch cell: taps fed from VDD through feeds that are open at RF, then the resistors that
-* stand for the capacitors' channel and poly (set below from the measured R_sq)
+* Switch cell with its taps on VDD, as the centre tap holds them; the feeds are open at RF, and
+* raddp and raddn stand for the capacitors' channel and poly (set below from the measured R_sq)
 vband band 0 dc {vdd}
 vbandb bandb 0 dc 0
 vfeed feed 0 dc {vdd}
@@ -58,7 +54,9 @@ bref rrefnode 0 v=0.005/abs(i(vrefd))
 .control
 set num_threads=1
 
-* On state: R_sq and the model's R_on at the operating point, then the added resistors
+* Change states and drives by alter, not alterparam, because each reset re-reads thousands of devices
+
+* On state (BAND high, BANDB low, switch nodes at VSS): R_sq and the model's R_on at the operating point, then the added resistors
 op
 let r_sq = v(rsqnode)
 let r_on_model = v(rrefnode)
@@ -118,7 +116,7 @@ ac lin 1 2.4e9 2.4e9
 let c_node_on = $c_block_on_v*1000*real(v(tp)/v(xdut.sp)-1)
 echo "c_node_on_2g4_ff = $&c_node_on"
 
-* Off state: BAND low, switch nodes and the reference at VDD, poly term only
+* Off state (BAND low, BANDB high, switch nodes and the reference at VDD), poly term only
 alter vband dc = 0
 alter vbandb dc = $&vdd_v
 alter vrefg dc = 0

@@ -1,11 +1,17 @@
 # osstank
 
-osstank draws layout primitives for the IHP SG13G2 PDK and builds two oscillators from them. The
-central block is a dual-band cross-coupled NMOS LC VCO with a bottom tail source. Its single
-spiral gives the low band (2.40 to 2.48 GHz) with every turn in the tank and the high band (4.80
-to 5.00 GHz) when a DC-blocked sg13_lv_nmos switch shorts the inner turns. A current-starved ring
-VCO beside it is the wide-range calibration clock. The supply is 1.2 V, and every row of the
-specification holds at the tt, ss and ff corners after extraction.
+osstank draws layout primitives for the IHP SG13G2 PDK, and its goal is two oscillators built
+from them. The central block is to be a dual-band cross-coupled NMOS LC VCO with a bottom tail
+source. Its single spiral gives the low band (2.40 to 2.48 GHz) with every turn in the tank and
+the high band (4.80 to 5.00 GHz) when a DC-blocked sg13_lv_nmos switch shorts the inner turns. A
+current-starved ring VCO beside it is to be the wide-range calibration clock. The supply is
+1.2 V, and every row of the specification must hold at the tt, ss and ff corners after
+extraction.
+
+Today the library holds the 14 primitive cells listed below, each signed off in DRC, LVS and
+extraction, and three planted faults that signoff catches. The spiral, the LC VCO core, the whole
+LC VCO and the ring VCO are not built yet, so every row of the specification is still open.
+signoff/pending lists each open row with its reason, and `make test` prints it.
 
 Every primitive is a Python generator. A parameter dataclass is checked against the kit's rules,
 drawn into build/gds/CELL.gds with IHP's SG13_dev PCells for the transistors, and netlisted into
@@ -47,7 +53,9 @@ Each bench is a plain ngspice deck in benches/ that instantiates the cells by na
 its figures as `name = number`. signoff supplies the models, the corner and the extracted
 netlists, so you run a bench with `signoff sim signoff/lc_vco.toml BENCH --corner tt,ss,ff`, or
 with `--schematic` on the netlists in cells/. pytest runs each bench this way at tt, ss and ff and
-holds every figure to a hand calculation from the kit's data.
+holds every figure to a hand calculation from the kit's data. `signoff run` runs only the benches
+that a row of the specification uses, and no row uses these yet, so its log lists them as not
+run. Their figures come from pytest alone.
 
 | bench | figures |
 |---|---|
@@ -63,22 +71,25 @@ holds every figure to a hand calculation from the kit's data.
 On a machine with the tools below, these two commands are the whole set-up:
 
     make          # creates .venv if it is missing, then builds every cell
-    make test     # pytest, then signoff on signoff/lc_vco.toml, then prints signoff/pending
+    make test     # builds every cell, runs pytest, then signoff on signoff/lc_vco.toml, then prints signoff/pending
 
-`make` also writes models/mos_cap_array.lib, the drawn values (gate area, fingers, n-well area and
-edge, and the PDK's poly and contact resistance) that the capacitor bench reads through the
-include of signoff/lc_vco.toml.
+`make` also writes models/mos_cap_array.lib and models/band_switch.lib, the drawn values that the
+capacitor and switch benches read through the include of signoff/lc_vco.toml (gate area,
+fingers, n-well area and edge, the switch's width and fingers, and the PDK's poly and contact
+resistance).
 
-`make test` fails when pytest fails or when signoff ends in FAIL or ERROR.
+`make test` shows each test by name as it runs, with the figures that it prints, and fails when
+pytest fails or when signoff ends in FAIL or ERROR. CI (`.ci/run`) checks the tools and calls
+`make test`.
 
 ## Sign-off
 
-The project is signed off by `signoff`, a command installed on the machine (read `signoff help`).
-It runs the kit's DRC, LVS with Magic and netgen, parasitic extraction, the testbenches at every
-corner, and the planted faults. The project configures it in signoff/lc_vco.toml, which includes
-the locked specification in signoff/lc_vco.limits.toml. Only a last line of SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that everything that failed is on the open list in signoff/pending, which
-`make test` prints.
+The project needs `signoff`, a sign-off command installed on the machine (read `signoff help`).
+It runs the kit's DRC, LVS with Magic and netgen, parasitic extraction, the benches that the
+specification's rows use at every corner, and the planted faults. The project configures it in
+signoff/lc_vco.toml, which includes the locked specification in signoff/lc_vco.limits.toml. Only
+a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
+the open list in signoff/pending, which `make test` prints. Today's runs end SIGNOFF OPEN.
 
 ## Own checks
 
@@ -112,6 +123,6 @@ the final frequency). It reports a dead run as no oscillation, never as 0 Hz.
 | Magic and netgen | extraction and LVS, called by signoff |
 | KLayout | the kit's DRC deck, and klayout.db for drawing |
 | IHP SG13G2 PDK | under PDK_ROOT (ihp-sg13g2) |
-| Python 3.11 | numpy, scipy, klayout, gdstk, spicelib, matplotlib and pytest, installed into .venv from PyPI |
+| Python 3.11 | numpy, scipy, klayout, gdstk, spicelib and pytest, installed into .venv from PyPI |
 
 Every package that the project names is served by PyPI, so none is replaced.
