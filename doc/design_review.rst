@@ -220,6 +220,7 @@ The two rows marked S came out of those runs.
      - The swing bench prints the pair's largest drain voltage, and the low band gets amplitude
        control or less current.
      - Not built yet (step 9). Listed in the pending row swing_low.
+
 Review of the band switch rules
 -------------------------------
 
