@@ -47,3 +47,10 @@ def bench_figures(bench, out_folder, schematic=False):
             raise RuntimeError(f"signoff sim {bench} left no log at {log}")
         figures[corner] = parse_figures(log.read_text(), str(log))
     return figures
+
+
+def hand_ratio(name, value, hand):
+    # Print a bench figure beside its hand value and return their ratio
+    ratio = value / hand
+    print(f"{name}: bench {value:.5g}, hand {hand:.5g}, ratio {ratio:.4f}")
+    return ratio

@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from benches import CORNERS, bench_figures
+from benches import CORNERS, bench_figures, hand_ratio
 from osstank.build import CELLS, build_cell
 
 
@@ -44,26 +44,20 @@ def coupling_ff(netlist_text, first, second):
     return total
 
 
-def _ratio(name, value, hand):
-    ratio = value / hand
-    print(f"{name}: bench {value:.5g}, hand {hand:.5g}, ratio {ratio:.4f}")
-    return ratio
-
-
 @pytest.mark.parametrize("corner", CORNERS)
 def test_series_resistance_is_the_model_plus_the_wiring(figures, drawn, corner):
     # Each side adds the drawn wiring and the device's contacts (hand count) and a capacitor's grid
     values = figures[corner]
     extracted = values["r_cell_on_4g9_ohm"] - 2 * values["esr_added_on_ohm"]
     hand = values["r_on_model_ohm"] + 2 * (drawn["wiring_ohm"] + drawn["contact_ohm"] + CAPACITOR_GRID_OHM)
-    assert 0.95 <= _ratio(f"{corner} series resistance TP to TN", extracted, hand) <= 1.08
+    assert 0.95 <= hand_ratio(f"{corner} series resistance TP to TN", extracted, hand) <= 1.08
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_r_on_between_its_probes_lies_between_the_model_and_the_cell(figures, corner):
     # The SP and SN probes sit somewhere on their plates, so part of the wiring counts as R_on
     values = figures[corner]
-    _ratio(f"{corner} R_on at 4.9 GHz", values["r_on_4g9_ohm"], values["r_on_model_ohm"])
+    hand_ratio(f"{corner} R_on at 4.9 GHz", values["r_on_4g9_ohm"], values["r_on_model_ohm"])
     assert values["r_on_model_ohm"] <= values["r_on_4g9_ohm"]
     assert values["r_on_4g9_ohm"] <= values["r_cell_on_4g9_ohm"] - 2 * values["esr_added_on_ohm"]
     assert values["r_on_2g4_ohm"] == pytest.approx(values["r_on_4g9_ohm"], rel=0.02)
@@ -77,7 +71,7 @@ def test_blocking_capacitance_is_gate_area_times_the_model(figures, corner, stat
     name = "on_2g4" if state == "on" else "off_2g4"
     area = CELLS["band_switch"][1].capacitor.gate_area_um2
     hand = area * values[f"cpa_{state}_ff_um2"] / 1000
-    assert low <= _ratio(f"{corner} C_block {state}", values[f"c_block_{name}_pf"], hand) <= high
+    assert low <= hand_ratio(f"{corner} C_block {state}", values[f"c_block_{name}_pf"], hand) <= high
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -86,7 +80,7 @@ def test_node_capacitance_is_near_the_model_alone(figures, corner, state):
     # The reference device takes the model's default diffusion areas with pre_layout=1, and the
     # extraction the drawn shared diffusions with pre_layout=0, so the on state may read lower
     values = figures[corner]
-    ratio = _ratio(f"{corner} C_node {state}", values[f"c_node_{state}_2g4_ff"],
+    ratio = hand_ratio(f"{corner} C_node {state}", values[f"c_node_{state}_2g4_ff"],
                    values[f"c_node_model_{state}_2g4_ff"])
     assert 0.9 <= ratio <= 1.5
 
@@ -99,7 +93,7 @@ def test_off_switch_is_its_two_nodes_in_series_and_the_wiring_across(figures, ru
     across = coupling_ff(netlist.read_text(), "sp", "sn")
     assert across > 0, f"{netlist}: no capacitor between SP and SN"
     hand = values["c_node_off_2g4_ff"] / 2 + across
-    assert 0.95 <= _ratio(f"{corner} C across the off switch", values["c_switch_off_2g4_ff"], hand) <= 1.05
+    assert 0.95 <= hand_ratio(f"{corner} C across the off switch", values["c_switch_off_2g4_ff"], hand) <= 1.05
 
 
 def test_coupling_sum_reads_both_orders_and_skips_other_nets():
@@ -114,7 +108,7 @@ def test_leakage_lifts_the_node_through_its_resistor(figures, drawn, corner):
     values = figures[corner]
     resistor_kohm = drawn[f"resistor_nominal_{corner}_kohm"]
     hand = values["i_gate_cap_ua"] * resistor_kohm
-    assert 0.8 <= _ratio(f"{corner} switch node on", values["v_node_on_mv"], hand) <= 1.1
+    assert 0.8 <= hand_ratio(f"{corner} switch node on", values["v_node_on_mv"], hand) <= 1.1
 
 
 @pytest.mark.parametrize("corner", CORNERS)

@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from benches import CORNERS, bench_figures
+from benches import CORNERS, bench_figures, hand_ratio
 from osstank.build import CELLS
 
 RATIO = CELLS["tail_mirror"][1].ratio
@@ -55,15 +55,9 @@ def wiring_ff(netlist_text, net):
     return total
 
 
-def _ratio(name, value, hand):
-    ratio = value / hand
-    print(f"{name}: bench {value:.5g}, hand {hand:.5g}, ratio {ratio:.4f}")
-    return ratio
-
-
 @pytest.mark.parametrize("corner", CORNERS)
 def test_current_ratio_is_n_within_three_percent(figures, corner):
-    assert 0.97 <= _ratio(f"{corner} IOUT/IREF at 0.6 V", figures[corner]["ratio_06"], RATIO) <= 1.03
+    assert 0.97 <= hand_ratio(f"{corner} IOUT/IREF at 0.6 V", figures[corner]["ratio_06"], RATIO) <= 1.03
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -71,8 +65,8 @@ def test_reference_voltage_is_the_study_value(figures, corner):
     # The bench's own model pair must repeat the study, and the cell add only its VSS rail's drop
     values = figures[corner]
     hand = STUDY[corner][0]
-    assert 0.998 <= _ratio(f"{corner} V(IREF) of the model pair", values["v_iref_model_v"], hand) <= 1.002
-    assert 0.98 <= _ratio(f"{corner} V(IREF) of the cell", values["v_iref_v"], hand) <= 1.02
+    assert 0.998 <= hand_ratio(f"{corner} V(IREF) of the model pair", values["v_iref_model_v"], hand) <= 1.002
+    assert 0.98 <= hand_ratio(f"{corner} V(IREF) of the cell", values["v_iref_v"], hand) <= 1.02
     rise_mv = (values["v_iref_v"] - values["v_iref_model_v"]) * 1000
     print(f"{corner}: the cell's V(IREF) sits {rise_mv:.2f} mV above the model's")
     assert 0 < rise_mv < 10
@@ -82,12 +76,12 @@ def test_reference_voltage_is_the_study_value(figures, corner):
 def test_reference_voltage_against_the_square_law(figures, corner):
     # V_th + 2 I/gm reads a little high, since the reference sits near moderate inversion
     hand = STUDY[corner][3]
-    assert 0.95 <= _ratio(f"{corner} V(IREF) against V_th + 2 I/gm", figures[corner]["v_iref_v"], hand) <= 1.0
+    assert 0.95 <= hand_ratio(f"{corner} V(IREF) against V_th + 2 I/gm", figures[corner]["v_iref_v"], hand) <= 1.0
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_ratio_of_the_model_pair_is_the_study_value(figures, corner):
-    assert 0.998 <= _ratio(f"{corner} model IOUT/IREF", figures[corner]["ratio_06_model"], STUDY[corner][1]) <= 1.002
+    assert 0.998 <= hand_ratio(f"{corner} model IOUT/IREF", figures[corner]["ratio_06_model"], STUDY[corner][1]) <= 1.002
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -108,7 +102,7 @@ def test_output_capacitance_is_the_model_plus_the_wiring(figures, run_folder, co
     wiring = wiring_ff(netlist.read_text(), "IOUT")
     hand = values["c_iout_model_9g8_ff"] + wiring
     print(f"{corner}: IOUT wiring {wiring:.2f} fF")
-    assert 0.95 <= _ratio(f"{corner} C at IOUT at 9.8 GHz", values["c_iout_9g8_ff"], hand) <= 1.05
+    assert 0.95 <= hand_ratio(f"{corner} C at IOUT at 9.8 GHz", values["c_iout_9g8_ff"], hand) <= 1.05
 
 
 def test_wiring_sum_reads_both_ends_and_skips_other_nets():

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from benches import CORNERS, bench_figures, parse_figures
+from benches import CORNERS, bench_figures, hand_ratio, parse_figures
 from osstank import build, cv
 from osstank.tech import load
 from test_cmim_array import hand_c_pf
@@ -164,12 +164,6 @@ def series_ff(first, second):
     return first * second / (first + second)
 
 
-def _ratio(name, measured, hand):
-    ratio = measured / hand
-    print(f"{name}: bench {measured:.4g}, hand {hand:.4g}, ratio {ratio:.4f}")
-    return ratio
-
-
 # Bench
 
 @pytest.fixture(scope="module")
@@ -207,7 +201,7 @@ def test_cmax_against_the_oxide(run_folder, figures, corner, half):
     values = figures[corner]
     hand = hand_ff(corner, extracted(run_folder, corner), half.upper(), "inversion")
     for band in BANDS:
-        ratio = _ratio(f"{corner} {half} Cmax {band}", values[f"c_{half}_{band}_max_ff"], hand)
+        ratio = hand_ratio(f"{corner} {half} Cmax {band}", values[f"c_{half}_{band}_max_ff"], hand)
         assert 0.60 <= ratio <= 0.90
 
 
@@ -219,7 +213,7 @@ def test_cmin_against_depletion_and_overlap(run_folder, figures, corner, half):
     values = figures[corner]
     hand = hand_ff(corner, extracted(run_folder, corner), half.upper(), "depletion")
     for band in BANDS:
-        ratio = _ratio(f"{corner} {half} Cmin {band}", values[f"c_{half}_{band}_min_ff"], hand)
+        ratio = hand_ratio(f"{corner} {half} Cmin {band}", values[f"c_{half}_{band}_min_ff"], hand)
         assert 0.75 <= ratio <= 1.25
 
 
@@ -274,7 +268,7 @@ def test_series_capacitance_is_the_coupling_capacitor_in_series(figures, corner,
         gate_node = (values[f"c_{half}_2g4_ff_{point}"] + values[f"bias_{half}_2g4_ff_{point}"]
                      + values["mim_plus_plate_2g4_ff"])
         hand = values["mim_minus_plate_2g4_ff"] + series_ff(values["mim_series_2g4_ff"], gate_node)
-        ratio = _ratio(f"{corner} {half} series at {point}", values[f"cs_{half}_2g4_ff_{point}"], hand)
+        ratio = hand_ratio(f"{corner} {half} series at {point}", values[f"cs_{half}_2g4_ff_{point}"], hand)
         assert 0.995 <= ratio <= 1.005
 
 
@@ -292,7 +286,7 @@ def test_differential_capacitance_counts_the_gp_to_gn_coupling_twice(run_folder,
                          + values["mim_plus_plate_2g4_ff"] + cross)
             sides.append(values["mim_minus_plate_2g4_ff"] + series_ff(values["mim_series_2g4_ff"], gate_node))
         hand = series_ff(*sides)
-        ratio = _ratio(f"{corner} differential at {point}", values[f"c_diff_2g4_ff_{point}"], hand)
+        ratio = hand_ratio(f"{corner} differential at {point}", values[f"c_diff_2g4_ff_{point}"], hand)
         assert 0.995 <= ratio <= 1.005
 
 
@@ -302,7 +296,7 @@ def test_coupling_capacitor_is_the_cmim_hand_value(figures, corner):
     values = figures[corner]
     hand = hand_c_pf(build.CELLS["cmim_array"][1], corner) * 1e3
     measured = values["mim_series_2g4_ff"] + values["mim_plus_plate_2g4_ff"]
-    assert 0.97 <= _ratio(f"{corner} coupling capacitor", measured, hand) <= 1.03
+    assert 0.97 <= hand_ratio(f"{corner} coupling capacitor", measured, hand) <= 1.03
     assert 0 < values["mim_plus_plate_2g4_ff"] < values["mim_minus_plate_2g4_ff"]
 
 
@@ -389,8 +383,8 @@ def test_hand_finger_against_the_kit_model_alone(tmp_path, corner):
     model = parse_figures(done.stdout, f"finger at {corner}")
     card = model_card(corner)
     finger = Device("GP", 2.0, 0.3, 1)
-    inverted = _ratio(f"{corner} finger at VTUNE 1.2", model["c_finger_v1p2"], finger_ff(card, finger, "inversion"))
-    depleted = _ratio(f"{corner} finger at VTUNE 0", model["c_finger_v0p0"], finger_ff(card, finger, "depletion"))
+    inverted = hand_ratio(f"{corner} finger at VTUNE 1.2", model["c_finger_v1p2"], finger_ff(card, finger, "inversion"))
+    depleted = hand_ratio(f"{corner} finger at VTUNE 0", model["c_finger_v0p0"], finger_ff(card, finger, "depletion"))
     assert 0.60 <= inverted <= 0.90
     assert 0.75 <= depleted <= 1.25
 
