@@ -75,6 +75,7 @@ def run(path, low, high):
     ("short_line.txt", "short_line.txt:4:", "expected 3 columns"),
     ("nan.txt", "nan.txt:4:", "not finite"),
     ("not_increasing.txt", "not_increasing.txt:4:", "does not increase"),
+    ("zero_frequency.txt", "zero_frequency.txt:2:", "frequency 0 Hz is not positive"),
     ("few_points.txt", "few_points.txt", "3 points"),
 ])
 def test_bad_input_names_file_and_line(name, where, what):
@@ -222,6 +223,21 @@ def test_zero_sample_is_the_crossing(tmp_path):
     assert verdict.passed
 
 
+@pytest.mark.parametrize("low, high, wanted", [(1.5e9, 1.6e9, True), (1.4e9, 1.5e9, True),
+                                               (1.5e9 * (1 + 1e-9), 1.6e9, False), (1.4e9, 1.5e9 * (1 - 1e-9), False)])
+def test_crossing_on_the_window_edge_is_inside(tmp_path, low, high, wanted):
+    # The rising crossing falls on the 1.5 GHz sample exactly
+    f = np.linspace(1e9, 2e9, 11)
+    path = write_sweep(tmp_path / "edge.txt", f, -2e-3 + 1j * (f - 1.5e9) * 1e-12)
+    found, _, verdict = run(path, low, high)
+    print(f"crossing at {found[0].frequency_hz:.10g} Hz, window {low:.10g} to {high:.10g} Hz: {verdict.reasons}")
+    assert found[0].frequency_hz == 1.5e9
+    assert verdict.passed is wanted
+    assert (verdict.wanted is found[0]) is wanted
+    if not wanted:
+        assert verdict.reasons[0] == f"no rising crossing in {low / 1e9:.3f} to {high / 1e9:.3f} GHz"
+
+
 def test_empty_window_is_refused():
     with pytest.raises(ValueError, match="empty"):
         crossings.judge([], 5e9, 4e9)
@@ -233,23 +249,31 @@ def cli(*args):
     done = subprocess.run([sys.executable, "-m", "osstank.crossings", *map(str, args)], cwd=ROOT,
                           capture_output=True, text=True)
     print(done.stdout, done.stderr)
-    return done.returncode, done.stdout.strip().splitlines()
+    return done.returncode, done.stdout.strip().splitlines(), done.stderr
 
 
 def test_cli_pass_fail_and_unreadable(tmp_path):
     zeros = foster_zeros()
     window = f"{zeros[1] * 0.95:.6g}:{zeros[1] * 1.05:.6g}"
-    status, lines = cli(foster_sweep(tmp_path, (1e-6, -1e-3, 1e-3), name="pass.txt"), "--wanted", window)
+    status, lines, _ = cli(foster_sweep(tmp_path, (1e-6, -1e-3, 1e-3), name="pass.txt"), "--wanted", window)
     assert (status, lines[-1]) == (0, "CROSSINGS PASS")
-    status, lines = cli(foster_sweep(tmp_path, (-1e-6, -1e-3, 1e-3), name="fail.txt"), "--wanted", window)
+    status, lines, _ = cli(foster_sweep(tmp_path, (-1e-6, -1e-3, 1e-3), name="fail.txt"), "--wanted", window)
     assert (status, lines[-1]) == (1, "CROSSINGS FAIL")
-    status, lines = cli(CASES / "garbled.txt", "--wanted", window)
+    status, lines, _ = cli(CASES / "garbled.txt", "--wanted", window)
     assert (status, lines[-1]) == (2, "CROSSINGS FAIL")
     assert "garbled.txt:4:" in lines[0]
-    status, lines = cli(tmp_path / "absent.txt", "--wanted", window)
-    assert status == 2
+    status, lines, _ = cli(tmp_path / "absent.txt", "--wanted", window)
+    assert (status, lines) == (2, [f"unreadable: {tmp_path / 'absent.txt'}: no such file", "CROSSINGS FAIL"])
 
 
-def test_cli_refuses_bad_window(tmp_path):
-    status, _ = cli(CASES / "garbled.txt", "--wanted", "5e9:4e9")
+@pytest.mark.parametrize("window", ["5e9:4e9", "5e9:5e9", "0:5e9"])
+def test_cli_refuses_bad_window(tmp_path, window):
+    # The sweep passes with a good window, so only the window can fail it
+    zeros = foster_zeros()
+    path = foster_sweep(tmp_path, (1e-6, -1e-3, 1e-3))
+    status, lines, _ = cli(path, "--wanted", f"{zeros[1] * 0.95:.6g}:{zeros[1] * 1.05:.6g}")
+    assert (status, lines[-1]) == (0, "CROSSINGS PASS")
+    status, lines, errors = cli(path, "--wanted", window)
     assert status == 2
+    assert lines == []
+    assert f"argument --wanted: window '{window}' needs 0 < F_LOW < F_HIGH" in errors
