@@ -118,7 +118,7 @@ def judge(curve, flat_fraction=FLAT_FRACTION):
     if not moving:
         return Verdict(curve, "flat", flat_ff, ())
 
-    # Take the direction from the larger of the summed rises and falls
+    # Take the direction from the larger of the summed rises and falls, rising on a tie
     rise = sum(step[2] for step in moving if step[2] > 0)
     fall = -sum(step[2] for step in moving if step[2] < 0)
     direction = "rising" if rise >= fall else "falling"

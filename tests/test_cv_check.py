@@ -70,6 +70,30 @@ def test_tolerance_is_a_fraction_of_the_swing():
         judged("flat_past.log", flat_fraction=1.0)
 
 
+@pytest.mark.parametrize("fraction", [-1e-3, -0.0001])
+def test_negative_flat_fraction_is_refused(fraction):
+    print(f"judging rising.log with a flat fraction of {fraction:g}")
+    curve = cv.read_log(CASES / "rising.log")[0]
+    assert cv.judge(curve, flat_fraction=0.0).passed
+    with pytest.raises(ValueError) as error:
+        cv.judge(curve, flat_fraction=fraction)
+    print(error.value)
+    assert str(error.value) == f"flat fraction {fraction:g} must lie in [0, 1)"
+
+
+@pytest.mark.parametrize("values, from_v", [((100.0, 200.0, 100.0), 0.1), ((200.0, 100.0, 200.0), 0.0)])
+def test_equal_rise_and_fall_count_as_rising(values, from_v):
+    # A tie between the summed rises and falls is called rising, so the fall is the reversal
+    verdict = cv.judge(cv.Curve("c_gp_2g4_ff", (0.0, 0.1, 0.2), values))
+    print(f"{values}: {verdict.direction}, reversals {verdict.reversals}")
+    assert verdict.direction == "rising"
+    assert not verdict.passed
+    assert len(verdict.reversals) == 1
+    assert (verdict.worst.from_v, verdict.worst.to_v) == pytest.approx((from_v, from_v + 0.1))
+    assert verdict.worst.step_ff == -100.0
+    assert verdict.worst.fraction == 1.0
+
+
 def test_curve_that_does_not_move_fails():
     (verdict,) = judged("no_tuning.log")
     assert verdict.direction == "flat"
@@ -161,7 +185,11 @@ def test_cli_pass_fail_and_unreadable(tmp_path):
     assert lines[-2].startswith("worst: c_gn_2g4_ff -10.0000 fF from 0.5 to 0.6 V")
     status, lines = cli(CASES / "garbled.log")
     assert (status, lines[-1]) == (2, "CV SLOPE FAIL")
-    assert cli(tmp_path / "absent.log")[0] == 2
-    assert cli(CASES / "falling.log", "--curve", "c_gp_2g4_ff")[0] == 2
+    absent = tmp_path / "absent.log"
+    assert cli(absent) == (2, [f"unreadable: {absent}: no such file", "CV SLOPE FAIL"])
+    status, lines = cli(CASES / "falling.log", "--curve", "c_gp_2g4_ff")
+    assert (status, lines) == (2, ["unreadable: no curve named c_gp_2g4_ff (found c_gp_4g9_ff)", "CV SLOPE FAIL"])
     assert cli(CASES / "flat_past.log", "--flat", "2e-3")[0] == 0
+    status, lines = cli(CASES / "rising.log", "--flat", "-0.001")
+    assert (status, lines) == (2, ["unreadable: flat fraction -0.001 must lie in [0, 1)", "CV SLOPE FAIL"])
     assert cli(CASES / "no_tuning.log")[0] == 1
