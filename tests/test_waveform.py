@@ -86,6 +86,20 @@ def test_settling_ends_at_the_last_excursion_whatever_its_size(early, late):
     assert settle.time_s == pytest.approx(32e-9, abs=0.2e-9)
 
 
+def test_excursion_before_the_edge_does_not_count():
+    print("a 5 % excursion from 8 to 9.5 ns, before the band edge at 10 ns")
+    time, value = oscillator(lambda t: np.where((t >= 8e-9) & (t < 9.5e-9), 5.25e9, 5e9), 40e-9)
+    result = measured(time, value)
+    ends, frequencies = waveform.cycle_frequencies(result.crossings_s)
+    outside = ends[np.abs(frequencies / 5e9 - 1) > 0.01]
+    print(f"cycles out of the 1 % bound end from {outside.min() * 1e9:.2f} to {outside.max() * 1e9:.2f} ns")
+    assert 8e-9 < outside.max() < 10e-9
+    settle = waveform.settling(result, 10e-9)
+    print(f"settling: {settle.describe()}")
+    assert settle.settled
+    assert settle.time_s == 0.0
+
+
 def test_settling_against_a_reference():
     print("a 5 GHz record judged against 5.04 and 5.06 GHz references")
     time, value = oscillator(5e9, 40e-9)
@@ -151,6 +165,26 @@ def test_flat_line_has_too_few_cycles():
     assert "cycles" in result.reason
 
 
+@pytest.mark.parametrize("crossings, oscillating", [(CYCLES + 1, True), (CYCLES, False)])
+def test_exactly_the_required_cycles_and_one_fewer(crossings, oscillating):
+    # A 5 GHz sine whose rising crossings fall at 51 ps plus whole periods, between samples
+    period, delay = 200e-12, 51e-12
+    stop = delay + (crossings - 1) * period + 49e-12
+    time = np.arange(0.0, stop + STEP / 2, STEP)
+    value = 0.4 * np.sin(2 * math.pi * (time - delay) / period)
+    print(f"a record of {stop * 1e9:.3f} ns holding {crossings} rising crossings, {CYCLES} cycles needed")
+    result = measured(time, value)
+    print(f"measured: {result.describe()}, {result.cycles} cycles")
+    assert len(result.crossings_s) == crossings
+    assert result.cycles == crossings - 1
+    assert result.oscillating is oscillating
+    if oscillating:
+        assert result.frequency_hz == pytest.approx(5e9, rel=1e-6)
+    else:
+        assert result.reason == f"{CYCLES - 1} cycles, {CYCLES} needed"
+        assert result.frequency_hz is None
+
+
 def test_floor_just_either_side():
     print("a 5 GHz sine at 0.1 Vpp, with the floor just under and just over")
     time, value = oscillator(5e9, 20e-9, amplitude=0.05)
@@ -209,9 +243,9 @@ def test_wrdata_file_by_index_and_name(tmp_path):
 
 def test_missing_files_fail(tmp_path):
     print("reading files that do not exist")
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(FileNotFoundError, match="no raw file .*none.raw"):
         waveform.read_raw(tmp_path / "none.raw", "v(outp)")
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(FileNotFoundError, match="no wrdata file .*none.txt"):
         waveform.read_wrdata(tmp_path / "none.txt")
 
 
@@ -222,7 +256,7 @@ def test_garbled_raw_fails(tmp_path):
     (tmp_path / "noise.raw").write_bytes(np.random.default_rng(1).bytes(4000))
     write_raw(tmp_path / "other.raw", time, {"v(x)": value})
     for name in ("cut.raw", "noise.raw"):
-        with pytest.raises(ValueError):
+        with pytest.raises(ValueError, match=f"{name}: unreadable raw file"):
             waveform.read_raw(tmp_path / name, "v(outp)")
     with pytest.raises(ValueError, match="no trace v\\(outp\\)"):
         waveform.read_raw(tmp_path / "other.raw", "v(outp)")
