@@ -324,12 +324,21 @@ def test_bad_inputs_fail_in_one_line(tmp_path, case, arguments, expected):
     assert expected in lines[0]
 
 
+def test_negative_tolerance_is_refused(tmp_path):
+    print("checking: --tol-um 0 passes on the ABBA pair, and --tol-um -0.001 is refused as a bad argument")
+    path = layouts.abba_pair(tmp_path)
+    assert_pass(run_check(path, *PAIR, "--tol-um", "0"))
+    result = run_check(path, *PAIR, "--tol-um", "-0.001")
+    assert result.returncode == 2
+    assert fail_lines(result) == ["CENTROID FAIL: bad arguments: --tol-um -0.001 is negative"]
+
+
 def test_empty_file_and_folder_fail(tmp_path):
     print("checking: an empty file and a folder fail")
     empty = tmp_path / "zero.gds"
     empty.write_bytes(b"")
     assert "is empty" in fail_lines(run_check(empty, *PAIR))[0]
-    fail_lines(run_check(tmp_path, *PAIR))
+    assert fail_lines(run_check(tmp_path, *PAIR)) == [f"CENTROID FAIL: {tmp_path} is a folder, not a GDS file"]
 
 
 def test_via_touching_at_an_edge_does_not_join(tmp_path):
