@@ -30,7 +30,11 @@ def repeat_pattern(base, units_per_device):
     if len(set(counts.values())) != 1:
         raise ValueError(f"pattern '{base}' gives its devices unequal counts {counts}")
     per_base = counts[devices[0]]
-    if units_per_device < per_base or units_per_device % per_base:
+    if units_per_device < per_base:
+        raise ValueError(
+            f"{units_per_device} units per device are fewer than the {per_base} that pattern '{base}' "
+            f"gives each device")
+    if units_per_device % per_base:
         raise ValueError(
             f"{units_per_device} units per device cannot fill pattern '{base}', "
             f"which needs a multiple of {per_base}")

@@ -48,6 +48,16 @@ def test_bad_patterns_are_refused():
         place.centroid_x_um(place.place_row("ABBA", 0, 2, 1.0), "C")
 
 
+@pytest.mark.parametrize("units", [0, -2, 1])
+def test_repeat_refuses_fewer_units_than_one_pattern(units):
+    print(f"repeating ABBA for {units} units per device, and for 2")
+    assert place.repeat_pattern("ABBA", 2) == "ABBA"
+    with pytest.raises(ValueError) as error:
+        place.repeat_pattern("ABBA", units)
+    print(error.value)
+    assert str(error.value) == f"{units} units per device are fewer than the 2 that pattern 'ABBA' gives each device"
+
+
 def test_one_to_eight_mirror_puts_the_reference_at_the_centre():
     # Pitch 1, 4-finger units, 1-finger dummies: D 0, B 1 5 9 13, A 17, B 21 25 29 33, D 37, row 38 wide
     print("placing the 1:8 mirror DBBBBABBBBD with four-finger units")
