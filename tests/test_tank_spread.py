@@ -36,6 +36,14 @@ def write_table(path, found):
     return path
 
 
+def shown(capsys):
+    # Return what the test printed so far, and print it again past the capture
+    out = capsys.readouterr().out
+    with capsys.disabled():
+        print(out, end="")
+    return out
+
+
 def test_every_band_holds_with_room():
     print("both bands covered by 1 % at every corner")
     study = sizing.Study(ranges(), NO_OFFSET)
@@ -81,6 +89,19 @@ def test_spread_takes_the_wider_corner_pair_in_either_order(fast, slow):
     assert study.spread("low")[0] == pytest.approx(1.0)
 
 
+@pytest.mark.parametrize("at_low, at_high, vtune", [(1.03, 1.01, 0.0), (1.01, 1.03, 1.2)])
+def test_spread_takes_the_worst_vtune_in_either_order(at_low, at_high, vtune):
+    print(f"ff above ss by {at_low - 1:.0%} at 0 V and by {at_high - 1:.0%} at 1.2 V in the high band")
+    found = ranges()
+    found["ff", "high"] = [(v, f_hz * (at_low + (at_high - at_low) * v / 1.2)) for v, f_hz in found["ss", "high"]]
+    study = sizing.Study(found, NO_OFFSET)
+    spread, at_v = study.spread("high")
+    print(f"spread {spread:.5f} at {at_v:.1f} V")
+    assert spread == pytest.approx(1.03)
+    assert at_v == vtune
+    assert study.needed("high") == pytest.approx(5.00 / 4.80 * 1.03)
+
+
 @pytest.mark.parametrize("narrow, wide", [("ss", "ff"), ("ff", "ss")])
 def test_least_given_ratio_in_either_order(narrow, wide):
     print(f"{narrow} tunes less than {wide} in the low band")
@@ -123,13 +144,38 @@ def test_command_passes_and_fails(tmp_path):
     assert sizing.main([str(bad), "--offsets", str(CASES / "offsets.txt")]) == 1
 
 
-@pytest.mark.parametrize("name", ["garbled.txt", "short_row.txt", "missing_vtune.txt", "no_header.txt",
-                                  "off_grid.txt", "empty.txt", "absent.txt"])
-def test_unreadable_resonance_table_fails(name):
+@pytest.mark.parametrize("name, message", [
+    ("garbled.txt", "garbled.txt:5: '5.04x00' is not a number"),
+    ("short_row.txt", "short_row.txt:3: expected 5 columns, found 4"),
+    ("missing_vtune.txt", "missing_vtune.txt: tt high lacks VTUNE 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1, 1.1, 1.2"),
+    ("no_header.txt", "no_header.txt:2: row before the header line"),
+    ("off_grid.txt", "off_grid.txt:3: VTUNE 0.05 V is not on the 0.1 V grid from 0 to 1.2 V"),
+    ("empty.txt", "empty.txt: empty table"),
+    ("absent.txt", "absent.txt: no such table"),
+])
+def test_unreadable_resonance_table_fails(name, message, capsys):
     print(f"reading {name}")
-    with pytest.raises(sizing.TableError):
+    with pytest.raises(sizing.TableError) as error:
         sizing.read_resonances(CASES / name)
+    print(error.value)
+    assert message in str(error.value)
     assert sizing.main([str(CASES / name), "--no-offsets"]) == 2
+    assert f"unreadable: {error.value}" in shown(capsys).splitlines()
+
+
+@pytest.mark.parametrize("vtune", ["0.65", "1.3"])
+def test_full_table_with_one_row_off_the_grid_fails(tmp_path, vtune, capsys):
+    print(f"a full resonance table with one more tt high row at {vtune} V")
+    path = write_table(tmp_path / "one_off.txt", ranges())
+    lines = path.read_text().splitlines() + [f"tt     high  {vtune:>7} {4.9:9.5f} {-3.0:9.3f}"]
+    path.write_text("\n".join(lines) + "\n")
+    message = f"{path}:{len(lines)}: VTUNE {vtune} V is not on the 0.1 V grid from 0 to 1.2 V"
+    with pytest.raises(sizing.TableError) as error:
+        sizing.read_resonances(path)
+    print(error.value)
+    assert str(error.value) == message
+    assert sizing.main([str(path), "--no-offsets"]) == 2
+    assert f"unreadable: {message}" in shown(capsys).splitlines()
 
 
 def test_duplicate_row_fails(tmp_path):
@@ -148,11 +194,38 @@ def test_offsets_are_read_from_the_frequencies():
     assert offsets["low"] == pytest.approx(2.42 / 2.44 - 1)
 
 
-@pytest.mark.parametrize("name", ["offsets_one_band.txt", "offsets_mismatch.txt", "offsets_garbled.txt",
-                                  "empty.txt", "absent.txt"])
-def test_unreadable_offsets_fail(name, tmp_path):
+@pytest.mark.parametrize("name, message", [
+    ("offsets_one_band.txt", "offsets_one_band.txt: no closed-loop row for low"),
+    ("offsets_mismatch.txt", "offsets_mismatch.txt:3: offset -2.041 % does not match 5 / 4.9 GHz"),
+    ("offsets_garbled.txt", "offsets_garbled.txt:3: 'nan' is not finite"),
+    ("empty.txt", "empty.txt: empty table"),
+    ("absent.txt", "absent.txt: no such table"),
+])
+def test_unreadable_offsets_fail(name, message, tmp_path, capsys):
     print(f"reading offsets from {name}")
-    with pytest.raises(sizing.TableError):
+    with pytest.raises(sizing.TableError) as error:
         sizing.read_offsets(CASES / name)
+    print(error.value)
+    assert message in str(error.value)
     good = write_table(tmp_path / "good.txt", ranges())
     assert sizing.main([str(good), "--offsets", str(CASES / name)]) == 2
+    assert f"unreadable: {error.value}" in shown(capsys).splitlines()
+
+
+@pytest.mark.parametrize("delta, accepted", [(0.0099, True), (-0.0099, True), (0.0101, False), (-0.0101, False)])
+def test_printed_offset_just_inside_and_just_outside_its_tolerance(tmp_path, delta, accepted):
+    # The high band moves from 4.9 to 5.0 GHz, so its offset is 2.0408 %; the printed figure may differ by 0.01 %
+    exact = (5.0 / 4.9 - 1) * 100
+    printed = round(exact + delta, 4)
+    print(f"printed offset {printed:.4f} % against {exact:.6f} %, {abs(printed - exact):.6f} apart")
+    path = tmp_path / "offsets.txt"
+    path.write_text("band  corner vtune_V  f_ac_GHz f_closed_GHz offset_%\n"
+                    f"high  ss         0.6   4.90000      5.00000   {printed:.4f}\n"
+                    "low   ss         0.6   2.44000      2.42000   -0.820\n")
+    if accepted:
+        assert sizing.read_offsets(path)["high"] == pytest.approx(exact / 100)
+        return
+    with pytest.raises(sizing.TableError) as error:
+        sizing.read_offsets(path)
+    print(error.value)
+    assert str(error.value) == f"{path}:2: offset {printed:g} % does not match 5 / 4.9 GHz"
