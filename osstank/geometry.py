@@ -78,6 +78,11 @@ class Canvas:
         self.layout.dbu = DBU_UM
         self.layout.technology_name = "sg13g2"
 
+        # Create every kit layer up front in number order. The GDS writer orders layers by index, and the
+        # kit's PCells otherwise bring theirs in the order that their process-wide library first drew them
+        for number, datatype in sorted(set(tech.layers.values())):
+            self.layout.layer(number, datatype)
+
     def index(self, name, purpose="drawing"):
         number, datatype = self.tech.layer(name, purpose)
         return self.layout.layer(number, datatype)

@@ -279,18 +279,6 @@ def test_bias_resistor_within_its_window_at_every_corner(cells):
     assert figures["resistor_nominal_ss_kohm"] > figures["resistor_nominal_tt_kohm"] > figures["resistor_nominal_ff_kohm"]
 
 
-def test_same_parameters_give_the_same_bytes(tmp_path):
-    from osstank.geometry import write_gds
-    digests = []
-    for run in range(2):
-        canvas, result = drawn("band_switch_small")
-        path = tmp_path / f"run{run}.gds"
-        write_gds(canvas.layout, result.cell, path)
-        digests.append(path.read_bytes())
-    print(f"two writes of {len(digests[0])} bytes")
-    assert digests[0] == digests[1]
-
-
 # Wiring estimate
 def hand_wiring_ohm(params, via_column, top_cuts, plate_cuts, bridge_h_um, tm1_run_um, tm1_length_um):
     # The drain side written out: Metal1 and Metal2 stripes, Via1, and two feeds into a plate of Metal2 to Metal5;

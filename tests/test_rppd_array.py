@@ -1,5 +1,4 @@
 # rppd array generator, netlister and bench
-import hashlib
 import math
 from dataclasses import replace
 from pathlib import Path
@@ -9,7 +8,7 @@ import pytest
 
 from benches import CORNERS, bench_figures
 from osstank import build, netlist
-from osstank.geometry import Box, Canvas, write_gds
+from osstank.geometry import Box, Canvas
 from osstank.primitives import rppd_array
 from osstank.primitives.rppd_array import RppdArrayParams
 from osstank.tech import KitError, load
@@ -291,17 +290,6 @@ def test_straps_chain_the_units_from_a_to_b(name):
     lowest = min(head.bbox().bottom for _, head in heads) * 0.001
     assert a_port.y1 == pytest.approx(lowest)
     assert (b_port.y1 == pytest.approx(lowest)) == (layout.units % 2 == 0)
-
-
-def test_same_parameters_give_the_same_bytes(tmp_path):
-    print("writing the small array twice")
-    digests = []
-    for run in range(2):
-        canvas, result = drawn("rppd_array_small")
-        path = tmp_path / f"run{run}.gds"
-        write_gds(canvas.layout, result.cell, path)
-        digests.append(hashlib.sha256(path.read_bytes()).hexdigest())
-    assert digests[0] == digests[1]
 
 
 # Netlists

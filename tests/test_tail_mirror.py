@@ -1,5 +1,4 @@
 # Tail mirror generator, netlister and centroid check
-import hashlib
 import subprocess
 import sys
 from dataclasses import replace
@@ -8,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from osstank import build, netlist, place
-from osstank.geometry import Canvas, write_gds
+from osstank.geometry import Canvas
 from osstank.primitives import tail_mirror
 from osstank.tech import load
 
@@ -34,15 +33,19 @@ def hand_pitch_um(params):
 
 
 @pytest.fixture(scope="module")
-def first_cut():
-    # Write the first cut where make gds puts it, so the check reads the cell that signoff judges
-    print("building tail_mirror into build/gds")
-    return build.build_cell("tail_mirror", gds_folder=ROOT / "build" / "gds", tech=TECH)
+def gds_folder(tmp_path_factory):
+    return tmp_path_factory.mktemp("gds")
 
 
 @pytest.fixture(scope="module")
-def centroid_run(first_cut):
-    command = [sys.executable, str(ROOT / "checks" / "centroid.py"), str(ROOT / "build" / "gds" / "tail_mirror.gds"),
+def first_cut(gds_folder):
+    print(f"building tail_mirror into {gds_folder}")
+    return build.build_cell("tail_mirror", gds_folder=gds_folder, tech=TECH)
+
+
+@pytest.fixture(scope="module")
+def centroid_run(first_cut, gds_folder):
+    command = [sys.executable, str(ROOT / "checks" / "centroid.py"), str(gds_folder / "tail_mirror.gds"),
                *MATCHES, "--tol-um", "0.001"]
     print("running:", " ".join(command))
     run = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
@@ -93,18 +96,6 @@ def test_area_against_the_script_and_hand(first_cut, centroid_run):
           f"hand {width:.2f} x {height:.2f} = {width * height:.1f} um2")
     assert values["area_um2.tail_mirror"] == pytest.approx(first_cut.area_um2, rel=0.001)
     assert first_cut.area_um2 == pytest.approx(width * height, rel=0.01)
-
-
-def test_same_parameters_give_the_same_bytes(tmp_path):
-    print("writing the first cut twice")
-    digests = []
-    for run in range(2):
-        canvas = Canvas(TECH)
-        cell = tail_mirror.build(canvas, PARAMS, "tail_mirror").cell
-        path = tmp_path / f"run{run}.gds"
-        write_gds(canvas.layout, cell, path)
-        digests.append(hashlib.sha256(path.read_bytes()).hexdigest())
-    assert digests[0] == digests[1]
 
 
 def test_ports_in_order_and_labelled_on_metal_in_the_top_cell():

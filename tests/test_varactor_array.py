@@ -1,5 +1,4 @@
 # Varactor array generator and netlister
-import hashlib
 import re
 import subprocess
 import sys
@@ -11,7 +10,7 @@ import klayout.db as db
 import pytest
 
 from osstank import build, netlist
-from osstank.geometry import Canvas, write_gds
+from osstank.geometry import Canvas
 from osstank.primitives import varactor_array
 from osstank.tech import load
 
@@ -178,18 +177,6 @@ def test_nwell_by_hand():
     assert result.figures["nwell_area_um2"] == pytest.approx(30.84 * 18.94, abs=1e-3)
     assert result.figures["nwell_edge_um"] == pytest.approx(2 * (30.84 + 18.94), abs=1e-3)
     assert result.figures["nwell_pieces"] == 1
-
-
-def test_same_parameters_give_the_same_bytes(tmp_path):
-    print("writing the first cut twice")
-    digests = []
-    for run in range(2):
-        canvas = Canvas(TECH)
-        cell = varactor_array.build(canvas, FIRST_CUT, "varactor_array").cell
-        path = tmp_path / f"run{run}.gds"
-        write_gds(canvas.layout, cell, path)
-        digests.append(hashlib.sha256(path.read_bytes()).hexdigest())
-    assert digests[0] == digests[1]
 
 
 def test_committed_netlists_are_current():

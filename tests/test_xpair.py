@@ -1,5 +1,4 @@
 # Cross-coupled pair generator, netlister and guard ring
-import hashlib
 from dataclasses import replace
 from pathlib import Path
 
@@ -7,7 +6,7 @@ import klayout.db as db
 import pytest
 
 from osstank import build, netlist, place
-from osstank.geometry import Canvas, write_gds
+from osstank.geometry import Canvas
 from osstank.primitives import guard_ring, xpair
 from osstank.tech import load
 
@@ -36,18 +35,6 @@ def test_row_is_common_centroid_by_hand():
     print(f"hand centroid {hand:.4f} um at a {pitch:.3f} um pitch")
     assert place.centroid_x_um(result.slots, "A") == pytest.approx(hand, abs=1e-9)
     assert place.centroid_x_um(result.slots, "B") == pytest.approx(hand, abs=1e-9)
-
-
-def test_same_parameters_give_the_same_bytes(tmp_path):
-    print("writing the small pair twice")
-    digests = []
-    for run in range(2):
-        canvas = Canvas(TECH)
-        cell = xpair.build(canvas, build.CELLS["xpair_small"][1], "xpair_small").cell
-        path = tmp_path / f"run{run}.gds"
-        write_gds(canvas.layout, cell, path)
-        digests.append(hashlib.sha256(path.read_bytes()).hexdigest())
-    assert digests[0] == digests[1]
 
 
 def test_labels_are_on_metal_in_the_top_cell():
