@@ -24,3 +24,14 @@ def whole(name, value, least=1):
     if value < least:
         raise ValueError(f"{name} = {value} is below {least}")
     return int(value)
+
+
+def text(name, value):
+    # Refuse white space, which would split a net name in a netlist
+    if not isinstance(value, str):
+        raise ValueError(f"{name} = {value!r} is not text")
+    if not value:
+        raise ValueError(f"{name} = {value!r} is empty")
+    if any(character.isspace() for character in value):
+        raise ValueError(f"{name} = {value!r} holds white space")
+    return value

@@ -142,10 +142,10 @@ def test_committed_netlists_equal_the_generated_ones(tmp_path):
     ({"finger_l_um": 10.01}, "finger_l_um = 10.01 is above the PCell maximum"),
     ({"finger_l_um": 1.005}, "finger_l_um = 1.005 is not a multiple of 0.01"),
     ({"fingers_per_unit": 3}, "fingers_per_unit = 3 must be a positive even number"),
-    ({"fingers_per_unit": 0}, "fingers_per_unit = 0 must be a positive even number"),
+    ({"fingers_per_unit": 0}, "fingers_per_unit = 0 is below 1"),
     ({"ratio": 7}, "ratio = 7 is odd"),
     ({"ratio": 1}, "ratio = 1 must be a whole number of at least 2"),
-    ({"dummies_per_side": -1}, "dummies_per_side = -1 is negative"),
+    ({"dummies_per_side": -1}, "dummies_per_side = -1 is below 0"),
     ({"ring_w_um": 0.77}, "ring_w_um = 0.77 is below the ptap1 minimum"),
 ])
 def test_illegal_input_is_refused(change, message):

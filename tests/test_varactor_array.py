@@ -45,7 +45,7 @@ def figures(text):
     ({"fingers_per_row": 30}, "fingers_per_row = 30 does not fill whole pairs of rows"),
     ({"fingers_per_half": 97, "fingers_per_row": 97}, "exceeds 100 gates in one PCell (pmos_maxNG)"),
     ({"pattern": "ABC"}, "pattern = 'ABC' must hold exactly the halves A and B"),
-    ({"pattern": ""}, "pattern = '' must hold exactly the halves A and B"),
+    ({"pattern": ""}, "pattern = '' is empty"),
     ({"pattern": "AABB", "fingers_per_half": 60, "fingers_per_row": 20},
      "pattern = 'AABB' with fingers_per_row = 20 does not give A and B a common centroid"),
     ({"fingers_per_half": 4, "fingers_per_row": 4}, "too narrow for Via2"),

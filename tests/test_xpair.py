@@ -55,7 +55,7 @@ def test_labels_are_on_metal_in_the_top_cell():
     ({"finger_w_um": 1.005}, "finger_w_um = 1.005 is not a multiple of 0.01"),
     ({"fingers_per_device": 6}, "fingers_per_device = 6: 3 units per device cannot fill pattern 'ABBA'"),
     ({"fingers_per_device": 5}, "fingers_per_device = 5 must be a positive multiple of 2"),
-    ({"dummies_per_side": -1}, "dummies_per_side = -1 is negative"),
+    ({"dummies_per_side": -1}, "dummies_per_side = -1 is below 0"),
     ({"pattern": "AABB"}, "pattern = 'AABB' does not give A and B a common centroid"),
     ({"pattern": "ABCA"}, "pattern = 'ABCA' must hold exactly the devices A and B"),
 ])

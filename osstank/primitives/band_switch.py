@@ -83,8 +83,7 @@ def check(params, tech):
         raise ValueError(
             f"fingers = {fingers} is odd: both outer columns must be sources, so that the PCell instances "
             f"share source columns and the drains all face the TP side")
-    number("ring_w_um", params.ring_w_um)
-    guard_ring.check(guard_ring.GuardRingParams(1.0, 1.0, params.ring_w_um), tech)
+    guard_ring.check_width(params.ring_w_um, tech)
 
     # Check each part with its own generator's rules
     if not isinstance(params.capacitor, mos_cap_array.MosCapArrayParams):

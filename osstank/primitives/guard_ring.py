@@ -6,6 +6,7 @@ import klayout.db as db
 from .. import pcells
 from ..built import finish
 from ..geometry import Box, dbu
+from ..values import number, text
 
 
 @dataclass(frozen=True)
@@ -16,20 +17,28 @@ class GuardRingParams:
     net: str = "VSS"
 
 
-def check(params, tech):
+def check_width(ring_w_um, tech):
+    ring_w = number("ring_w_um", ring_w_um)
     minimum = tech.device_um("ptap1_minLW")
-    if params.ring_w_um < minimum - 1e-9:
-        raise ValueError(f"ring_w_um = {params.ring_w_um} is below the ptap1 minimum of {minimum} um (ptap1_minLW)")
+    if ring_w < minimum - 1e-9:
+        raise ValueError(f"ring_w_um = {ring_w} is below the ptap1 minimum of {minimum} um (ptap1_minLW)")
+    if not tech.on_grid(ring_w):
+        raise ValueError(f"ring_w_um = {ring_w} is off the {tech.grid_um} um grid")
+    return ring_w
+
+
+def check(params, tech):
+    check_width(params.ring_w_um, tech)
+    text("net", params.net)
+
     # Keep the inner opening wider than one contact pitch, so the side taps hold a contact
     smallest = tech.rule("Cnt_a") + 2 * tech.rule("Cnt_c")
     for name in ("inner_w_um", "inner_h_um"):
-        value = getattr(params, name)
+        value = number(name, getattr(params, name))
         if value < smallest:
             raise ValueError(f"{name} = {value} is below {smallest:.2f} um, the smallest tap that holds a contact (Cnt_a, Cnt_c)")
         if not tech.on_grid(value):
             raise ValueError(f"{name} = {value} is off the {tech.grid_um} um grid")
-    if not tech.on_grid(params.ring_w_um):
-        raise ValueError(f"ring_w_um = {params.ring_w_um} is off the {tech.grid_um} um grid")
 
 
 def draw(canvas, parent, params, origin=(0.0, 0.0)):

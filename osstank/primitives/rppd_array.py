@@ -128,12 +128,14 @@ def check(params, tech, model=None):
     min_l, max_l = tech.device_um("rppd_minL"), tech.device_um("rppd_maxL")
     w = _length("w_um", params.w_um, tech, tech.device_um("rppd_minW"), tech.device_um("rppd_maxW"),
                 "rppd_minW, Rppd_a", "rppd_maxW")
-    ring_w = number("ring_w_um", params.ring_w_um)
-    guard_ring.check(guard_ring.GuardRingParams(1.0, 1.0, ring_w), tech)
+    guard_ring.check_width(params.ring_w_um, tech)
 
     # Take the count as given, or round it from the wanted unit length
-    if (params.units is None) == (params.unit_l_um is None):
-        raise ValueError("give exactly one of units and unit_l_um")
+    if params.units is None and params.unit_l_um is None:
+        raise ValueError("units = None and unit_l_um = None: give exactly one of them")
+    if params.units is not None and params.unit_l_um is not None:
+        raise ValueError(
+            f"unit_l_um = {params.unit_l_um!r} is given with units = {params.units!r}: give exactly one of them")
     if params.units is None:
         wanted = _length("unit_l_um", params.unit_l_um, tech, min_l, max_l, "rppd_minL", "rppd_maxL")
         units = max(1, round(target * 1e3 / model.unit_ohm(wanted, w)))

@@ -7,6 +7,7 @@ from .. import pcells, place
 from ..built import finish
 from ..geometry import Box, dbu
 from ..netlist import header, um
+from ..values import positive, whole
 from . import guard_ring
 from .xpair import tie_dummy
 
@@ -43,15 +44,16 @@ class TailMirrorParams:
 
 def check(params, tech):
     # Refuse what cannot be drawn, naming the parameter and the rule
-    pcells.check_finger(tech, "nmos", "finger_w_um", params.finger_w_um, "finger_l_um", params.finger_l_um)
-    if isinstance(params.fingers_per_unit, bool) or not isinstance(params.fingers_per_unit, int) \
-            or params.fingers_per_unit <= 0 or params.fingers_per_unit % 2:
+    w = positive("finger_w_um", params.finger_w_um)
+    l = positive("finger_l_um", params.finger_l_um)
+    pcells.check_finger(tech, "nmos", "finger_w_um", w, "finger_l_um", l)
+    fingers = whole("fingers_per_unit", params.fingers_per_unit)
+    if fingers % 2:
         raise ValueError(
-            f"fingers_per_unit = {params.fingers_per_unit} must be a positive even number, so that every "
+            f"fingers_per_unit = {fingers} must be a positive even number, so that every "
             f"unit ends on source columns that it shares with its neighbours")
-    if isinstance(params.dummies_per_side, bool) or not isinstance(params.dummies_per_side, int) \
-            or params.dummies_per_side < 0:
-        raise ValueError(f"dummies_per_side = {params.dummies_per_side} is negative or not a whole number")
+    whole("dummies_per_side", params.dummies_per_side, least=0)
+    guard_ring.check_width(params.ring_w_um, tech)
     return place.mirror_pattern(params.ratio)
 
 

@@ -9,7 +9,7 @@ from .. import pcells
 from ..built import finish
 from ..geometry import Box, dbu
 from ..netlist import header, um
-from ..values import positive, whole
+from ..values import positive, text, whole
 
 PORTS = ("GP", "GN", "VTUNE", "VDD")
 MODEL = "sg13_lv_pmos"
@@ -122,7 +122,7 @@ def check(params, tech):
             f"{most} gates in one PCell (pmos_maxNG)")
 
     # Need one common centroid of the two halves
-    if not params.pattern or set(params.pattern) != {"A", "B"}:
+    if set(text("pattern", params.pattern)) != {"A", "B"}:
         raise ValueError(f"pattern = '{params.pattern}' must hold exactly the halves A and B")
     counts = {half: sum(sequence.count(half) for sequence in columns(params)) for half in "AB"}
     if counts["A"] != counts["B"]:

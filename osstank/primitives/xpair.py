@@ -7,6 +7,7 @@ from .. import pcells, place
 from ..built import finish
 from ..geometry import Box, dbu
 from ..netlist import header, um
+from ..values import positive, text, whole
 from . import guard_ring
 
 # Device A drives OUTP from gate OUTN; device B is its mirror image
@@ -43,14 +44,17 @@ class XpairParams:
 
 def check(params, tech):
     # Refuse what cannot be drawn, naming the parameter and the rule
-    pcells.check_finger(tech, "nmos", "finger_w_um", params.finger_w_um, "finger_l_um", params.finger_l_um)
-    if params.dummies_per_side < 0:
-        raise ValueError(f"dummies_per_side = {params.dummies_per_side} is negative")
-    if params.fingers_per_device <= 0 or params.fingers_per_device % UNIT_FINGERS:
+    w = positive("finger_w_um", params.finger_w_um)
+    l = positive("finger_l_um", params.finger_l_um)
+    pcells.check_finger(tech, "nmos", "finger_w_um", w, "finger_l_um", l)
+    whole("dummies_per_side", params.dummies_per_side, least=0)
+    fingers = whole("fingers_per_device", params.fingers_per_device)
+    if fingers % UNIT_FINGERS:
         raise ValueError(
-            f"fingers_per_device = {params.fingers_per_device} must be a positive multiple of "
+            f"fingers_per_device = {fingers} must be a positive multiple of "
             f"{UNIT_FINGERS}, the fingers of one source-drain-source unit")
-    if set(params.pattern) != set(NETS):
+    guard_ring.check_width(params.ring_w_um, tech)
+    if set(text("pattern", params.pattern)) != set(NETS):
         raise ValueError(f"pattern = '{params.pattern}' must hold exactly the devices A and B")
     try:
         order = place.repeat_pattern(params.pattern, params.units_per_device)
