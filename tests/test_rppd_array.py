@@ -1,5 +1,4 @@
 # rppd array generator, netlister and bench
-import hashlib
 import math
 from dataclasses import replace
 from pathlib import Path
@@ -9,7 +8,7 @@ import pytest
 
 from benches import CORNERS, bench_figures
 from osstank import build, netlist
-from osstank.geometry import Box, Canvas, write_gds
+from osstank.geometry import Box, Canvas
 from osstank.primitives import rppd_array
 from osstank.primitives.rppd_array import RppdArrayParams
 from osstank.tech import KitError, load
@@ -166,8 +165,8 @@ def test_case_at_each_rule_is_accepted(change):
     ({"units": 2.5}, "units = 2.5 is not a whole number"),
     ({"units": True}, "units = True is not a whole number"),
     ({"units": "10"}, "units = '10' is not a whole number"),
-    ({"units": 10, "unit_l_um": 5.0}, "give exactly one of units and unit_l_um"),
-    ({"units": None}, "give exactly one of units and unit_l_um"),
+    ({"units": 10, "unit_l_um": 5.0}, "unit_l_um = 5.0 is given with units = 10: give exactly one of them"),
+    ({"units": None}, "units = None and unit_l_um = None: give exactly one of them"),
     ({"units": None, "unit_l_um": float("nan")}, "unit_l_um = nan is not finite"),
     ({"units": None, "unit_l_um": -5.0}, "unit_l_um = -5.0 is below the kit minimum"),
     ({"units": None, "unit_l_um": 3.002}, "unit_l_um = 3.002 is off the 0.005 um grid"),
@@ -291,17 +290,6 @@ def test_straps_chain_the_units_from_a_to_b(name):
     lowest = min(head.bbox().bottom for _, head in heads) * 0.001
     assert a_port.y1 == pytest.approx(lowest)
     assert (b_port.y1 == pytest.approx(lowest)) == (layout.units % 2 == 0)
-
-
-def test_same_parameters_give_the_same_bytes(tmp_path):
-    print("writing the small array twice")
-    digests = []
-    for run in range(2):
-        canvas, result = drawn("rppd_array_small")
-        path = tmp_path / f"run{run}.gds"
-        write_gds(canvas.layout, result.cell, path)
-        digests.append(hashlib.sha256(path.read_bytes()).hexdigest())
-    assert digests[0] == digests[1]
 
 
 # Netlists

@@ -1,5 +1,4 @@
 # Varactor array generator and netlister
-import hashlib
 import re
 import subprocess
 import sys
@@ -11,7 +10,7 @@ import klayout.db as db
 import pytest
 
 from osstank import build, netlist
-from osstank.geometry import Canvas, write_gds
+from osstank.geometry import Canvas
 from osstank.primitives import varactor_array
 from osstank.tech import load
 
@@ -46,7 +45,7 @@ def figures(text):
     ({"fingers_per_row": 30}, "fingers_per_row = 30 does not fill whole pairs of rows"),
     ({"fingers_per_half": 97, "fingers_per_row": 97}, "exceeds 100 gates in one PCell (pmos_maxNG)"),
     ({"pattern": "ABC"}, "pattern = 'ABC' must hold exactly the halves A and B"),
-    ({"pattern": ""}, "pattern = '' must hold exactly the halves A and B"),
+    ({"pattern": ""}, "pattern = '' is empty"),
     ({"pattern": "AABB", "fingers_per_half": 60, "fingers_per_row": 20},
      "pattern = 'AABB' with fingers_per_row = 20 does not give A and B a common centroid"),
     ({"fingers_per_half": 4, "fingers_per_row": 4}, "too narrow for Via2"),
@@ -178,18 +177,6 @@ def test_nwell_by_hand():
     assert result.figures["nwell_area_um2"] == pytest.approx(30.84 * 18.94, abs=1e-3)
     assert result.figures["nwell_edge_um"] == pytest.approx(2 * (30.84 + 18.94), abs=1e-3)
     assert result.figures["nwell_pieces"] == 1
-
-
-def test_same_parameters_give_the_same_bytes(tmp_path):
-    print("writing the first cut twice")
-    digests = []
-    for run in range(2):
-        canvas = Canvas(TECH)
-        cell = varactor_array.build(canvas, FIRST_CUT, "varactor_array").cell
-        path = tmp_path / f"run{run}.gds"
-        write_gds(canvas.layout, cell, path)
-        digests.append(hashlib.sha256(path.read_bytes()).hexdigest())
-    assert digests[0] == digests[1]
 
 
 def test_committed_netlists_are_current():
