@@ -1,26 +1,23 @@
 # Ratioed NMOS tail mirror
 from dataclasses import dataclass
 
-import klayout.db as db
-
-from .. import pcells, place
+from .. import nmos_row, pcells, place
 from ..built import finish
-from ..geometry import Box, dbu
 from ..netlist import header, um
-from . import guard_ring
-from .xpair import tie_dummy
 
 # Device A is the diode-connected reference, B the output units
 NETS = {place.REFERENCE: ("IREF", "IREF"), place.OUTPUT: ("IOUT", "IREF")}
 PORTS = ("IREF", "IOUT", "VSS")
-DUMMY_FINGERS = 1
+DUMMY_FINGERS = nmos_row.DUMMY_FINGERS
 
-# Wiring sizes in um, above the kit's minimums
+# Wiring sizes in um
 STRAP_W = 0.29
 BUS_W = 1.5
 BUS_SPACE = 0.6
 RAIL_W = 1.5
 RING_CLEARANCE = 1.0
+WIRING = nmos_row.Wiring(strap_w=STRAP_W, bus_w=BUS_W, bus_space=BUS_SPACE, rail_w=RAIL_W,
+                         ring_clearance=RING_CLEARANCE)
 
 
 @dataclass(frozen=True)
@@ -56,91 +53,11 @@ def check(params, tech):
 
 
 def build(canvas, params, name="tail_mirror"):
-    tech = canvas.tech
-    pattern = check(params, tech)
+    pattern = check(params, canvas.tech)
     cell = canvas.layout.create_cell(name)
-    w = params.finger_w_um
-    fingers = params.fingers_per_unit
-
-    # Measure the unit's columns and gates from the PCell itself
-    unit, column_x, pitch, gate_offset, gate_l = pcells.row_unit(canvas, "nmos", w, params.finger_l_um, fingers)
-    dummy = pcells.nmos(canvas, w, params.finger_l_um, DUMMY_FINGERS)
-
-    # Place units along the row, the first column centre at x = 0
-    slots = place.place_row(pattern, params.dummies_per_side, fingers, pitch, DUMMY_FINGERS)
-    for slot in slots:
-        pcell = dummy if slot.device == place.DUMMY else unit
-        origin = slot.x_um - column_x
-        cell.insert(db.CellInstArray(pcell.cell_index(), db.Trans(dbu(origin), 0)))
-
-    # Stack the rows above the diffusion: poly bar, gate jog, IOUT bus, IREF bus
-    half = STRAP_W / 2
-    bar = (w + 0.12, w + 0.52)
-    jog = (w + 0.19, w + 0.45)
-    low_bus = (jog[1] + 0.6, jog[1] + 0.6 + BUS_W)
-    high_bus = (low_bus[1] + BUS_SPACE, low_bus[1] + BUS_SPACE + BUS_W)
-    rail = (-0.4 - RAIL_W, -0.4)
-    bus_y = {"IOUT": low_bus, "IREF": high_bus}
-    cont = tech.rule("Cnt_a")
-    poly_enclosure = tech.rule("Cnt_d")
-
-    for slot in slots:
-        left = slot.x_um
-        if slot.device == place.DUMMY:
-            tie_dummy(canvas, cell, slot, pitch, gate_offset, gate_l, rail)
-            continue
-
-        drain_net, gate_net = NETS[slot.device]
-
-        # Sources down to the rail
-        for index in range(0, fingers + 1, 2):
-            x = left + index * pitch
-            canvas.rect(cell, "Metal1", Box(x - 0.08, rail[1] - 0.01, x + 0.08, 0.0))
-
-        # Drains up on Metal2 to their bus
-        for index in range(1, fingers, 2):
-            drain_x = left + index * pitch
-            strap = Box(drain_x - half, 0.0, drain_x + half, w)
-            top = bus_y[drain_net]
-            canvas.rect(cell, "Metal1", strap)
-            canvas.rect(cell, "Metal2", Box(strap.x1, 0.0, strap.x2, top[1]))
-            canvas.cut_array(cell, "Via1", strap.grown(-0.05))
-            canvas.cut_array(cell, "Via2", Box(strap.x1, top[0], strap.x2, top[1]).grown(-0.05))
-
-        # Gates joined by a poly bar, contacted at its left end
-        bar_box = Box(left + gate_offset[0], bar[0], left + gate_offset[-1] + gate_l, bar[1])
-        canvas.rect(cell, "GatPoly", bar_box)
-        contact_x = bar_box.x1 + poly_enclosure
-        contact = Box(contact_x, bar[0] + 0.12, contact_x + cont, bar[0] + 0.12 + cont)
-        canvas.rect(cell, "Cont", contact)
-
-        # Gate over to the unit's left source column and up to its bus
-        gate_x = left
-        canvas.rect(cell, "Metal1", Box(gate_x - half, jog[0], contact.x2 + 0.05, jog[1]))
-        top = bus_y[gate_net]
-        canvas.rect(cell, "Metal1", Box(gate_x - half, jog[0], gate_x + half, top[1]))
-        canvas.via_stack(cell, Box(gate_x - half, top[0], gate_x + half, top[1]), "Metal1", "Metal3")
-
-    # Size the ring around the row and its wiring
-    row_left = slots[0].x_um - 0.15
-    row_right = slots[-1].x_um + slots[-1].fingers * pitch + 0.15
-    content = Box(row_left, rail[0], row_right, high_bus[1])
-    ring = guard_ring.GuardRingParams(
-        inner_w_um=tech.snap(content.width + 2 * RING_CLEARANCE),
-        inner_h_um=tech.snap(content.height + 2 * RING_CLEARANCE),
-        ring_w_um=params.ring_w_um)
-    inner, outer, vss = guard_ring.draw(
-        canvas, cell, ring, origin=(tech.snap(content.x1 - RING_CLEARANCE), tech.snap(content.y1 - RING_CLEARANCE)))
-
-    # Join the rail to the ring's sides
-    canvas.rect(cell, "Metal1", Box(inner.x1, rail[0], inner.x2, rail[1]))
-
-    # Run both buses across the ring to the cell's edges, labelled there
-    ports = {"VSS": vss}
-    for net in ("IOUT", "IREF"):
-        y1, y2 = bus_y[net]
-        canvas.rect(cell, "Metal3", Box(outer.x1, y1, outer.x2, y2))
-        ports[net] = canvas.label(cell, "Metal3", net, Box(outer.x1, y1, outer.x1 + BUS_W, y2))
+    slots, pitch, ports = nmos_row.draw(
+        canvas, cell, pattern, params.dummies_per_side, params.fingers_per_unit, params.finger_w_um,
+        params.finger_l_um, NETS, ("IOUT", "IREF"), WIRING, params.ring_w_um)
 
     centres = place.centroids_um(slots)
     figures = {
