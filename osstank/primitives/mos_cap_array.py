@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from .. import pcells
+from .. import pcells, pmos_rows
 from ..built import finish
 from ..geometry import CUT_ABOVE, Box, dbu
 from ..netlist import header, um
@@ -85,7 +85,7 @@ def check(params, tech):
 
 
 def finger_pitch_um(params, tech):
-    return round(params.gate_l_um + 2 * tech.rule("Cnt_f") + tech.rule("Cnt_a"), 6)
+    return pmos_rows.finger_pitch_um(params.gate_l_um, tech)
 
 
 def well_width_um(params, tech):
@@ -95,7 +95,7 @@ def well_width_um(params, tech):
 
 
 def spine_width_um(well_w, tech):
-    return _snap_down(tech, (well_w - tech.rule("TM1_b")) / 2)
+    return tech.snap_down((well_w - tech.rule("TM1_b")) / 2)
 
 
 def row_instances(params, tech):
@@ -104,14 +104,6 @@ def row_instances(params, tech):
     count = math.ceil(params.fingers_per_row / most)
     base, extra = divmod(params.fingers_per_row, count)
     return [base + 1] * extra + [base] * (count - extra)
-
-
-def _snap_up(tech, value_um):
-    return round(math.ceil(value_um / tech.grid_um - 1e-6) * tech.grid_um, 6)
-
-
-def _snap_down(tech, value_um):
-    return round(math.floor(value_um / tech.grid_um + 1e-6) * tech.grid_um, 6)
 
 
 def _via_groups(canvas, cell, cut, box):
@@ -145,7 +137,7 @@ def _spine_pieces(tech, spine):
     count = math.ceil((spine.width + space) / (limit + space) - 1e-9)
     if count == 1:
         return [spine], []
-    strip_w = _snap_down(tech, (spine.width - (count - 1) * space) / count)
+    strip_w = tech.snap_down((spine.width - (count - 1) * space) / count)
     strips = []
     for k in range(count):
         x1 = round(spine.x1 + k * (strip_w + space), 6)
@@ -158,7 +150,7 @@ def _spine_pieces(tech, spine):
     offset = 0.0
     while centre + offset + half <= spine.y2 + 1e-9:
         for y in ((centre,) if offset == 0 else (centre + offset, centre - offset)):
-            low = _snap_down(tech, y - half)
+            low = tech.snap_down(y - half)
             bridges.append(Box(spine.x1, low, spine.x2, round(low + BRIDGE_H_UM, 6)))
         offset += BRIDGE_PITCH_UM
     return strips, bridges
@@ -173,44 +165,21 @@ def build(canvas, params, name="mos_cap_array"):
     variants = {size: pcells.pmos(canvas, w, l, size) for size in sorted(set(sizes))}
 
     # Measure columns, gates and implant from the PCell itself
-    probe = variants[sizes[0]]
-    columns = pcells.shapes_um(canvas, probe, "Metal1")
-    gates = pcells.shapes_um(canvas, probe, "GatPoly")
-    activ = pcells.shapes_um(canvas, probe, "Activ")
-    implant = pcells.shapes_um(canvas, probe, "pSD")
-    if len(columns) != sizes[0] + 1 or len(gates) != sizes[0] or len(activ) != 1 or len(implant) != 1:
-        raise RuntimeError(f"pmos PCell gave {len(columns)} columns and {len(gates)} gates for ng={sizes[0]}")
-    activ, implant = activ[0], implant[0]
-    if abs(activ.x1) > 1e-9 or abs(activ.y1) > 1e-9:
-        raise RuntimeError(f"pmos PCell diffusion does not start at the origin: {activ}")
-    pitch = round(columns[1].center[0] - columns[0].center[0], 6)
-    if abs(pitch - finger_pitch_um(params, tech)) > 1e-6:
-        raise RuntimeError(f"pmos PCell finger pitch {pitch} um differs from l + 2 Cnt_f + Cnt_a")
-    row_x2 = round(params.fingers_per_row * pitch + activ.width - sizes[0] * pitch, 6)
-    endcap = round(activ.y1 - gates[0].y1, 6)
-    implant_over = round(activ.y1 - implant.y1, 6)
-    column_top = round(columns[0].y2 - activ.y2, 6)
+    shapes = pmos_rows.measure(canvas, variants[sizes[0]], sizes[0], l)
+    columns, gates, pitch = shapes.columns, shapes.gates, shapes.pitch
+    row_x2 = shapes.row_end_um(params.fingers_per_row)
 
     # Size the gaps between rows from the kit's rules
     cont, cont_space = tech.rule("Cnt_a"), tech.rule("Cnt_b")
     poly_enclosure, m1_endcap = tech.rule("Cnt_d"), tech.rule("M1_c1")
-    tap_w = max(tech.rule("NBL_a"), tech.device_um("ntap1_minLW"))
-    tap_gap = _snap_up(tech, max(endcap + tech.rule("Gat_d"), implant_over + tech.rule("pSD_d1"), tech.rule("Act_b")))
-    contact_low = _snap_up(tech, max(column_top + tech.rule("M1_b") + m1_endcap, tech.rule("Cnt_e")))
+    tap_w = pmos_rows.tap_width_um(tech)
+    tap_gap = pmos_rows.tap_gap_um(tech, shapes)
+    contact_low = tech.snap_up(max(shapes.column_top_um + tech.rule("M1_b") + m1_endcap, tech.rule("Cnt_e")))
     contact_space = max(cont_space, 2 * poly_enclosure + tech.rule("Gat_b"))
     gate_gap = round(2 * contact_low + 2 * cont + contact_space, 6)
 
     # Stack the rows: tap rail, row, gate rail, row, tap rail, ...
-    tap_rails, gate_rails, row_y = [], [], []
-    y = 0.0
-    for _ in range(params.rows // 2):
-        tap_rails.append((y, round(y + tap_w, 6)))
-        lower = round(y + tap_w + tap_gap, 6)
-        upper = round(lower + w + gate_gap, 6)
-        row_y += [lower, upper]
-        gate_rails.append((round(lower + w, 6), upper))
-        y = round(upper + w + tap_gap, 6)
-    tap_rails.append((y, round(y + tap_w, 6)))
+    tap_rails, gate_rails, row_y = pmos_rows.stack(params.rows // 2, tap_w, tap_gap, w, gate_gap)
 
     # Place the rows, neighbouring instances sharing their end columns
     for y_row in row_y:
@@ -238,22 +207,18 @@ def build(canvas, params, name="mos_cap_array"):
                    gate_x[-1] + half_cont + m1_endcap, high - contact_low + m1_endcap)
         gate_metal.append(canvas.rect(cell, "Metal1", rail))
 
-        # Keep the gate rail p-type, merged with the rows' implant
-        canvas.rect(cell, "pSD", Box(implant.x1, low, row_x2 - activ.x2 + implant.x2, high))
+        pmos_rows.gap_implant(canvas, cell, shapes, row_x2, (low, high))
 
     # Tie source, drain and well to an n+ strip between each pair of rows
-    strip = pcells.ntap1(canvas, row_x2, tap_w)
+    pmos_rows.place_taps(canvas, cell, row_x2, tap_w, tap_rails)
     tap_metal = []
     for index, (low, high) in enumerate(tap_rails):
-        cell.insert(db.CellInstArray(strip.cell_index(), db.Trans(0, dbu(low))))
         below = low - tap_gap if index > 0 else low
         above = high + tap_gap if index < len(tap_rails) - 1 else high
         tap_metal.append(canvas.rect(cell, "Metal1", Box(columns[0].x1, below, row_x2 - columns[0].x1, above)))
 
     # Cover rows and strips with one n-well
-    margin = tech.rule("NW_c")
-    well = Box(activ.x1 - margin, tap_rails[0][0] - margin, row_x2 + margin, tap_rails[-1][1] + margin)
-    canvas.rect(cell, "NWell", well)
+    well = pmos_rows.cover_well(canvas, cell, shapes, row_x2, tap_rails)
 
     # Strap every rail on Metal2 to Metal5 across the whole well, each strap reaching halfway to its neighbours
     if abs(well.width - well_width_um(params, tech)) > 1e-6:
@@ -267,8 +232,8 @@ def build(canvas, params, name="mos_cap_array"):
     edges = [well.y1] + [(lower[0] + upper[0]) / 2 for lower, upper in zip(rails, rails[1:])] + [well.y2]
     straps = {"TAP": [], "GATE": []}
     for index, (_, net, rail) in enumerate(rails):
-        low = edges[index] if index == 0 else _snap_up(tech, edges[index] + gap / 2)
-        high = edges[index + 1] if index == len(rails) - 1 else _snap_down(tech, edges[index + 1] - gap / 2)
+        low = edges[index] if index == 0 else tech.snap_up(edges[index] + gap / 2)
+        high = edges[index + 1] if index == len(rails) - 1 else tech.snap_down(edges[index + 1] - gap / 2)
         strap = Box(well.x1, low, well.x2, high)
         for metal in STRAP_METALS:
             canvas.rect(cell, metal, strap)
@@ -281,8 +246,8 @@ def build(canvas, params, name="mos_cap_array"):
     # Feed each net from TopMetal1 over its half of the well, landing on its own straps only, labelled at its middle
     spine_w = spine_width_um(well.width, tech)
     middle = well.center[0]
-    tap_x2 = _snap_down(tech, middle - tech.rule("TM1_b") / 2)
-    gate_x1 = _snap_up(tech, middle + tech.rule("TM1_b") / 2)
+    tap_x2 = tech.snap_down(middle - tech.rule("TM1_b") / 2)
+    gate_x1 = tech.snap_up(middle + tech.rule("TM1_b") / 2)
     spines = {"TAP": Box(round(tap_x2 - spine_w, 6), well.y1, tap_x2, well.y2),
               "GATE": Box(gate_x1, well.y1, round(gate_x1 + spine_w, 6), well.y2)}
     ports = []
@@ -295,17 +260,13 @@ def build(canvas, params, name="mos_cap_array"):
             canvas.rect(cell, "TopMetal1", piece)
         ports.append(canvas.label(cell, "TopMetal1", net, bridges[0] if bridges else strips[0]))
 
-    # Measure the merged n-well that the junction model needs
-    nwell = db.Region(cell.begin_shapes_rec(canvas.index("NWell"))).merged()
     figures = {
         "gate_area_um2": params.gate_area_um2,
         "fingers": params.fingers,
         "rows": params.rows,
         "instances": params.rows * len(sizes),
         "gate_capacitance_pf": round(params.gate_area_um2 * params.cap_per_area_ff_um2 / 1000, 4),
-        "nwell_area_um2": round(nwell.area() * canvas.layout.dbu ** 2, 4),
-        "nwell_edge_um": round(nwell.perimeter() * canvas.layout.dbu, 4),
-        "nwell_pieces": nwell.count(),
+        **pmos_rows.well_figures(canvas, cell),
     }
     return finish(cell, ports, figures=figures)
 

@@ -5,7 +5,7 @@ from fractions import Fraction
 
 import klayout.db as db
 
-from .. import pcells
+from .. import pcells, pmos_rows
 from ..built import finish
 from ..geometry import Box, dbu
 from ..netlist import header, um
@@ -141,20 +141,12 @@ def check(params, tech):
 
 
 def finger_pitch_um(params, tech):
-    return round(params.gate_l_um + 2 * tech.rule("Cnt_f") + tech.rule("Cnt_a"), 6)
+    return pmos_rows.finger_pitch_um(params.gate_l_um, tech)
 
 
 def spine_width_um(params, tech):
     pitch = (params.fingers_per_row - 1) * finger_pitch_um(params, tech) / 6
-    return min(SPINE_MAX_W, _snap_down(tech, pitch - tech.rule("Mn_b") - 0.01))
-
-
-def _snap_up(tech, value_um):
-    return round(math.ceil(value_um / tech.grid_um - 1e-6) * tech.grid_um, 6)
-
-
-def _snap_down(tech, value_um):
-    return round(math.floor(value_um / tech.grid_um + 1e-6) * tech.grid_um, 6)
+    return min(SPINE_MAX_W, tech.snap_down(pitch - tech.rule("Mn_b") - 0.01))
 
 
 def build(canvas, params, name="varactor_array"):
@@ -166,41 +158,20 @@ def build(canvas, params, name="varactor_array"):
     row_cell = pcells.pmos(canvas, w, l, total)
 
     # Measure columns, gates and implant from the PCell itself
-    metal = pcells.shapes_um(canvas, row_cell, "Metal1")
-    gates = pcells.shapes_um(canvas, row_cell, "GatPoly")
-    activ = pcells.shapes_um(canvas, row_cell, "Activ")
-    implant = pcells.shapes_um(canvas, row_cell, "pSD")
-    if len(metal) != total + 1 or len(gates) != total or len(activ) != 1 or len(implant) != 1:
-        raise RuntimeError(f"pmos PCell gave {len(metal)} columns and {len(gates)} gates for ng={total}")
-    activ, implant = activ[0], implant[0]
-    if abs(activ.x1) > 1e-9 or abs(activ.y1) > 1e-9:
-        raise RuntimeError(f"pmos PCell diffusion does not start at the origin: {activ}")
-    pitch = round(metal[1].center[0] - metal[0].center[0], 6)
-    if abs(pitch - finger_pitch_um(params, tech)) > 1e-6:
-        raise RuntimeError(f"pmos PCell finger pitch {pitch} um differs from l + 2 Cnt_f + Cnt_a")
-    row_x2 = activ.x2
-    endcap = round(activ.y1 - gates[0].y1, 6)
-    implant_over = round(activ.y1 - implant.y1, 6)
+    shapes = pmos_rows.measure(canvas, row_cell, total, l)
+    metal, gates, pitch = shapes.columns, shapes.gates, shapes.pitch
+    row_x2 = shapes.row_end_um(total)
 
     # Size the gaps from the kit's rules
     cont, poly_enclosure = tech.rule("Cnt_a"), tech.rule("Cnt_d")
-    tap_w = max(tech.rule("NBL_a"), tech.device_um("ntap1_minLW"))
-    tap_gap = _snap_up(tech, max(endcap + tech.rule("Gat_d"), implant_over + tech.rule("pSD_d1"), tech.rule("Act_b")))
-    rail_clear = _snap_up(tech, max(RAIL_CLEAR, tech.rule("M1_b"), tech.rule("Mn_b"), tech.rule("Cnt_e") - (RAIL_H - cont) / 2))
-    rail_space = _snap_up(tech, max(RAIL_SPACE, tech.rule("M1_b"), tech.rule("Mn_b")))
+    tap_w = pmos_rows.tap_width_um(tech)
+    tap_gap = pmos_rows.tap_gap_um(tech, shapes)
+    rail_clear = tech.snap_up(max(RAIL_CLEAR, tech.rule("M1_b"), tech.rule("Mn_b"), tech.rule("Cnt_e") - (RAIL_H - cont) / 2))
+    rail_space = tech.snap_up(max(RAIL_SPACE, tech.rule("M1_b"), tech.rule("Mn_b")))
     gate_gap = round(2 * rail_clear + 2 * RAIL_H + rail_space, 6)
 
     # Stack the pairs: tap strip, row, GP and GN rails, row, tap strip, ...
-    tap_rails, gaps, row_y = [], [], []
-    y = 0.0
-    for _ in range(params.rows // 2):
-        tap_rails.append((y, round(y + tap_w, 6)))
-        lower = round(y + tap_w + tap_gap, 6)
-        upper = round(lower + w + gate_gap, 6)
-        row_y += [lower, upper]
-        gaps.append((round(lower + w, 6), upper))
-        y = round(upper + w + tap_gap, 6)
-    tap_rails.append((y, round(y + tap_w, 6)))
+    tap_rails, gaps, row_y = pmos_rows.stack(params.rows // 2, tap_w, tap_gap, w, gate_gap)
 
     # Place one PCell a row
     for y_row in row_y:
@@ -258,18 +229,15 @@ def build(canvas, params, name="varactor_array"):
             y1 = rail_y[dummy_net]
             dummy_stubs.append((y1, round(y1 + RAIL_H, 6)))
 
-        # Keep the gap p-type, merged with the rows' implant
-        canvas.rect(cell, "pSD", Box(implant.x1, low, row_x2 - activ.x2 + implant.x2, high))
+        pmos_rows.gap_implant(canvas, cell, shapes, row_x2, (low, high))
 
     # Tie the well with an n+ strip between each pair of rows
-    strip = pcells.ntap1(canvas, row_x2, tap_w)
-    for low, _ in tap_rails:
-        cell.insert(db.CellInstArray(strip.cell_index(), db.Trans(0, dbu(low))))
+    pmos_rows.place_taps(canvas, cell, row_x2, tap_w, tap_rails)
 
     # Join the strips and the dummy gates to a Metal1 bar outside each end of the rows (VDD)
     bar_space = max(tech.rule("M1_b"), tech.rule("M1_e"))
-    left_x2 = _snap_down(tech, column_x[0] - half_column - bar_space)
-    right_x1 = _snap_up(tech, column_x[-1] + half_column + bar_space)
+    left_x2 = tech.snap_down(column_x[0] - half_column - bar_space)
+    right_x1 = tech.snap_up(column_x[-1] + half_column + bar_space)
     bars = [Box(round(left_x2 - BAR_W, 6), tap_rails[0][0], left_x2, tap_rails[-1][1]),
             Box(right_x1, tap_rails[0][0], round(right_x1 + BAR_W, 6), tap_rails[-1][1])]
     for bar in bars:
@@ -284,9 +252,7 @@ def build(canvas, params, name="varactor_array"):
             canvas.rect(cell, "Metal1", Box(inner_right, y1, bars[1].x2, y2))
 
     # Cover rows and strips with one n-well
-    margin = tech.rule("NW_c")
-    well = Box(activ.x1 - margin, tap_rails[0][0] - margin, row_x2 + margin, tap_rails[-1][1] + margin)
-    canvas.rect(cell, "NWell", well)
+    pmos_rows.cover_well(canvas, cell, shapes, row_x2, tap_rails)
 
     # Run six Metal3 spines across the rows, the right three placed as the left three's mirror images
     spine_w = spine_width_um(params, tech)
@@ -297,7 +263,7 @@ def build(canvas, params, name="varactor_array"):
     placed = []
     for index in range(len(SPINE_ORDER) // 2):
         centre = span[0] + (span[1] - span[0]) * (2 * index + 1) / (2 * len(SPINE_ORDER))
-        x1 = _snap_down(tech, centre - spine_w / 2)
+        x1 = tech.snap_down(centre - spine_w / 2)
         placed.append((x1, round(x1 + spine_w, 6)))
     placed += [(round(2 * middle_x - x2, 6), round(2 * middle_x - x1, 6)) for x1, x2 in reversed(placed)]
     for (x1, x2), net in zip(placed, SPINE_ORDER):
@@ -309,7 +275,7 @@ def build(canvas, params, name="varactor_array"):
 
     # Strap each gate net's spines together and double them outwards in Metal4
     middle_y = (bottom + top) / 2
-    low_y2 = _snap_down(tech, middle_y - STRAP_SPACE / 2)
+    low_y2 = tech.snap_down(middle_y - STRAP_SPACE / 2)
     low = (round(low_y2 - STRAP_H, 6), low_y2)
     straps = {}
     for net, (y1, y2) in {"GP": low, "GN": (round(2 * middle_y - low[1], 6), round(2 * middle_y - low[0], 6))}.items():
@@ -326,16 +292,12 @@ def build(canvas, params, name="varactor_array"):
     ports.append(canvas.label(cell, "Metal3", "VTUNE", spines["VTUNE"][0]))
     ports.append(canvas.label(cell, "Metal1", "VDD", bars[0]))
 
-    # Measure the merged n-well and the gate area of each half
-    nwell = db.Region(cell.begin_shapes_rec(canvas.index("NWell"))).merged()
     figures = {
         "gate_area_um2": params.gate_area_um2,
         "fingers_per_half": params.fingers_per_half,
         "dummy_fingers": params.dummy_fingers,
         "rows": params.rows,
-        "nwell_area_um2": round(nwell.area() * canvas.layout.dbu ** 2, 4),
-        "nwell_edge_um": round(nwell.perimeter() * canvas.layout.dbu, 4),
-        "nwell_pieces": nwell.count(),
+        **pmos_rows.well_figures(canvas, cell),
     }
     return finish(cell, ports, figures=figures)
 

@@ -1,5 +1,6 @@
 # IHP SG13G2 process data
 import json
+import math
 import os
 import xml.etree.ElementTree as ElementTree
 from dataclasses import dataclass, field
@@ -55,6 +56,12 @@ class Tech:
 
     def snap(self, value_um):
         return round(round(value_um / self.grid_um) * self.grid_um, 6)
+
+    def snap_up(self, value_um):
+        return round(math.ceil(value_um / self.grid_um - 1e-6) * self.grid_um, 6)
+
+    def snap_down(self, value_um):
+        return round(math.floor(value_um / self.grid_um + 1e-6) * self.grid_um, 6)
 
     def on_grid(self, value_um):
         return abs(value_um / self.grid_um - round(value_um / self.grid_um)) < 1e-6
