@@ -7,7 +7,7 @@ import klayout.db as db
 
 from .. import pcells
 from ..built import finish
-from ..geometry import STACK, Box, dbu
+from ..geometry import Box, dbu
 from ..netlist import header, um
 from ..tech import layer_data
 from ..values import number, whole
@@ -109,14 +109,6 @@ def instance_sizes(params, tech):
     return [2 * (base + 1)] * extra + [2 * base] * (count - extra)
 
 
-def _snap_down(tech, value):
-    return round(math.floor(value / tech.grid_um + 1e-6) * tech.grid_um, 6)
-
-
-def _snap_up(tech, value):
-    return round(math.ceil(value / tech.grid_um - 1e-6) * tech.grid_um, 6)
-
-
 def _cuts(canvas, cell, cut, box, size, space):
     # Fill a box with a centred array of cuts at the given space, and return the count
     tech = canvas.tech
@@ -163,19 +155,6 @@ class Frame:
 
 def _region(canvas, cell, layer):
     return db.Region(cell.begin_shapes_rec(canvas.index(layer))).merged()
-
-
-def _gate_straps(canvas, capacitor, spine):
-    # Find the capacitor's GATE straps: the Metal5 pieces fed by TopVia1 under its GATE spine
-    cuts = db.Region(capacitor.cell.begin_shapes_rec(canvas.index("TopVia1"))) & db.Region(spine.to_db())
-    straps = _region(canvas, capacitor.cell, "Metal5")
-    return sorted((Box.from_db(piece.bbox()) for piece in straps.interacting(cuts).each()), key=lambda box: box.y1)
-
-
-def _last_strip_w(tech, spine, height):
-    # Width of the spine's strip nearest the switch, as the capacitor's generator splits it
-    strips, _ = mos_cap_array._spine_pieces(tech, Box(spine.x1, 0.0, spine.x2, height))
-    return strips[-1].width
 
 
 def _ring_frame(canvas, resistor):
@@ -239,7 +218,7 @@ def build(canvas, params, name="band_switch"):
     frame = _ring_frame(canvas, resistor)
     ring_reach = ring.y2 - w + WELL_CLEARANCE_UM
     resistor_reach = frame.width + RESISTOR_GAP_UM / 2 + WELL_CLEARANCE_UM - w / 2
-    reach = _snap_up(tech, max(landing + PLATE_GAP_UM, ring_reach, resistor_reach))
+    reach = tech.snap_up(max(landing + PLATE_GAP_UM, ring_reach, resistor_reach))
     plate_w = round(reach - PLATE_GAP_UM - metal_gap, 6)
 
     # Stack the resistors' rings at the bottom, the switch's ring above them
@@ -313,14 +292,13 @@ def build(canvas, params, name="band_switch"):
     right = db.Trans(db.Trans.M90, 0, 0) * left
     for trans_cap in (left, right):
         cell.insert(db.CellInstArray(capacitor.cell.cell_index(), trans_cap))
-    gate_spine = capacitor.port("GATE").box
-    spine = Box(gate_spine.x1, cap_box.y1, gate_spine.x2, cap_box.y2)
-    strip_w = _last_strip_w(tech, spine, cap_box.height)
-    straps = _gate_straps(canvas, capacitor, spine)
+    spine = mos_cap_array.gate_spine(capacitor)
+    strip_w = mos_cap_array.spine_pieces(tech, spine)[0][-1].width
+    straps = mos_cap_array.gate_straps(canvas, capacitor)
 
     # Extend each GATE spine over its plate on TopMetal1, no wider than the capacitor's own strips may grow
-    limit = tech.rule("Slt_c") - mos_cap_array.SLIT_MARGIN_UM
-    tm1_reach = min(landing - metal_gap, _snap_down(tech, limit - strip_w - (cap_box.x2 - spine.x2) - metal_gap))
+    limit = mos_cap_array.strip_limit_um(tech)
+    tm1_reach = min(landing - metal_gap, tech.snap_down(limit - strip_w - (cap_box.x2 - spine.x2) - metal_gap))
     if tm1_reach < top_m5 + top_size + top_tm1:
         raise RuntimeError(f"{name}: the capacitor's {strip_w} um strip leaves no room for TopVia1 within the slit limit")
     top_cuts, bridge_h = {}, {}

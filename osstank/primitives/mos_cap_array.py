@@ -130,9 +130,14 @@ def _top_vias(canvas, cell, box):
         x = round(x + VIA_GROUP_PITCH_UM, 6)
 
 
-def _spine_pieces(tech, spine):
+def strip_limit_um(tech):
+    # Widest TopMetal1 strip drawn without a slit
+    return tech.rule("Slt_c") - SLIT_MARGIN_UM
+
+
+def spine_pieces(tech, spine):
     # Split a spine wider than TopMetal1's slit limit into strips, joined by bridges too short to need a slit
-    limit = tech.rule("Slt_c") - SLIT_MARGIN_UM
+    limit = strip_limit_um(tech)
     space = tech.rule("TM1_b")
     count = math.ceil((spine.width + space) / (limit + space) - 1e-9)
     if count == 1:
@@ -154,6 +159,20 @@ def _spine_pieces(tech, spine):
             bridges.append(Box(spine.x1, low, spine.x2, round(low + BRIDGE_H_UM, 6)))
         offset += BRIDGE_PITCH_UM
     return strips, bridges
+
+
+def gate_spine(built):
+    # GATE spine over the whole height of a built array
+    label = built.port("GATE").box
+    return Box(label.x1, built.box.y1, label.x2, built.box.y2)
+
+
+def gate_straps(canvas, built):
+    # Find the GATE straps of a built array: the Metal5 pieces fed by TopVia1 under its GATE spine
+    spine = gate_spine(built)
+    cuts = db.Region(built.cell.begin_shapes_rec(canvas.index("TopVia1"))) & db.Region(spine.to_db())
+    straps = db.Region(built.cell.begin_shapes_rec(canvas.index("Metal5"))).merged()
+    return sorted((Box.from_db(piece.bbox()) for piece in straps.interacting(cuts).each()), key=lambda box: box.y1)
 
 
 def build(canvas, params, name="mos_cap_array"):
@@ -252,7 +271,7 @@ def build(canvas, params, name="mos_cap_array"):
               "GATE": Box(gate_x1, well.y1, round(gate_x1 + spine_w, 6), well.y2)}
     ports = []
     for net in ("GATE", "TAP"):
-        strips, bridges = _spine_pieces(tech, spines[net])
+        strips, bridges = spine_pieces(tech, spines[net])
         for strip in strips:
             for strap in straps[net]:
                 _top_vias(canvas, cell, Box(strip.x1, strap.y1, strip.x2, strap.y2))
