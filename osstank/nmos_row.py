@@ -23,11 +23,11 @@ PAD_INSET = 0.3
 
 @dataclass(frozen=True)
 class Wiring:
-    strap_w: float
-    bus_w: float
-    bus_space: float
-    rail_w: float
-    ring_clearance: float
+    bus_w_um: float
+    rail_w_um: float
+    strap_w_um: float = 0.29
+    bus_space_um: float = 0.6
+    ring_clearance_um: float = 1.0
 
 
 def _source_strap(canvas, cell, x, rail):
@@ -68,13 +68,13 @@ def draw(canvas, cell, pattern, dummies_per_side, unit_fingers, finger_w_um, fin
 
     # Size the tracks above and below the diffusion
     cont, poly_enclosure, m1_endcap = tech.rule("Cnt_a"), tech.rule("Cnt_d"), tech.rule("M1_c1")
-    half = wiring.strap_w / 2
+    half = wiring.strap_w_um / 2
     contact_y = w + JOG_SPACE + m1_endcap
     jog = (w + JOG_SPACE, contact_y + cont + m1_endcap)
     bar = (contact_y - (BAR_H - cont) / 2, contact_y + cont + (BAR_H - cont) / 2)
-    low_bus = (jog[1] + wiring.bus_space, jog[1] + wiring.bus_space + wiring.bus_w)
-    high_bus = (low_bus[1] + wiring.bus_space, low_bus[1] + wiring.bus_space + wiring.bus_w)
-    rail = (-RAIL_SPACE - wiring.rail_w, -RAIL_SPACE)
+    low_bus = (jog[1] + wiring.bus_space_um, jog[1] + wiring.bus_space_um + wiring.bus_w_um)
+    high_bus = (low_bus[1] + wiring.bus_space_um, low_bus[1] + wiring.bus_space_um + wiring.bus_w_um)
+    rail = (-RAIL_SPACE - wiring.rail_w_um, -RAIL_SPACE)
     bus_y = dict(zip(buses, (low_bus, high_bus)))
 
     for slot in slots:
@@ -112,7 +112,7 @@ def draw(canvas, cell, pattern, dummies_per_side, unit_fingers, finger_w_um, fin
         canvas.via_stack(cell, Box(left - half, top[0], left + half, top[1]), "Metal1", "Metal3")
 
     # Ring the diffusion, rail and buses
-    clearance = wiring.ring_clearance
+    clearance = wiring.ring_clearance_um
     row_right = slots[-1].x_um + slots[-1].fingers * pitch + column_x
     content = Box(slots[0].x_um - column_x, rail[0], row_right, high_bus[1])
     ring = guard_ring.GuardRingParams(
@@ -130,5 +130,5 @@ def draw(canvas, cell, pattern, dummies_per_side, unit_fingers, finger_w_um, fin
     for net in buses:
         y1, y2 = bus_y[net]
         canvas.rect(cell, "Metal3", Box(outer.x1, y1, outer.x2, y2))
-        ports[net] = canvas.label(cell, "Metal3", net, Box(outer.x1, y1, outer.x1 + wiring.bus_w, y2))
+        ports[net] = canvas.label(cell, "Metal3", net, Box(outer.x1, y1, outer.x1 + wiring.bus_w_um, y2))
     return slots, pitch, ports

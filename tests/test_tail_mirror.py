@@ -85,10 +85,11 @@ def test_area_against_the_script_and_hand(first_cut, centroid_run):
     values = figures(centroid_run.stdout)
     pitch = hand_pitch_um(PARAMS)
     gates = 2 * PARAMS.dummies_per_side + (PARAMS.ratio + 1) * PARAMS.fingers_per_unit
-    side = 2 * (tail_mirror.RING_CLEARANCE + PARAMS.ring_w_um)
+    wiring = tail_mirror.WIRING
+    side = 2 * (wiring.ring_clearance_um + PARAMS.ring_w_um)
     width = gates * pitch + 0.3 + side
-    height = (PARAMS.finger_w_um + 0.45 + 0.6 + 2 * tail_mirror.BUS_W + tail_mirror.BUS_SPACE
-              + 0.4 + tail_mirror.RAIL_W + side)
+    height = (PARAMS.finger_w_um + 0.45 + 0.6 + 2 * wiring.bus_w_um + wiring.bus_space_um
+              + 0.4 + wiring.rail_w_um + side)
     print(f"area: generator {first_cut.area_um2:.3f}, script {values['area_um2.tail_mirror']:.3f}, "
           f"hand {width:.2f} x {height:.2f} = {width * height:.1f} um2")
     assert values["area_um2.tail_mirror"] == pytest.approx(first_cut.area_um2, rel=0.001)

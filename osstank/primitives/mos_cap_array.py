@@ -84,14 +84,11 @@ def check(params, tech):
             f"{SPINE_MIN_W_UM:.2f} um spines and the TopMetal1 space between them (TM1_b = {tech.rule('TM1_b')} um)")
 
 
-def finger_pitch_um(params, tech):
-    return pmos_rows.finger_pitch_um(params.gate_l_um, tech)
-
-
 def well_width_um(params, tech):
     # Columns at the finger pitch, a contacted diffusion at each end, the n-well around them
     column = tech.rule("Cnt_a") + 2 * tech.rule("Cnt_c")
-    return round(params.fingers_per_row * finger_pitch_um(params, tech) + column + 2 * tech.rule("NW_c"), 6)
+    pitch = pmos_rows.finger_pitch_um(params.gate_l_um, tech)
+    return round(params.fingers_per_row * pitch + column + 2 * tech.rule("NW_c"), 6)
 
 
 def spine_width_um(well_w, tech):

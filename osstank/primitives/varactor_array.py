@@ -140,12 +140,8 @@ def check(params, tech):
             f"too narrow for Via2 (Vn_a + 2 x 0.05 um) with Metal3 space Mn_b between six spines")
 
 
-def finger_pitch_um(params, tech):
-    return pmos_rows.finger_pitch_um(params.gate_l_um, tech)
-
-
 def spine_width_um(params, tech):
-    pitch = (params.fingers_per_row - 1) * finger_pitch_um(params, tech) / 6
+    pitch = (params.fingers_per_row - 1) * pmos_rows.finger_pitch_um(params.gate_l_um, tech) / 6
     return min(SPINE_MAX_W, tech.snap_down(pitch - tech.rule("Mn_b") - 0.01))
 
 

@@ -10,15 +10,7 @@ NETS = {"A": ("OUTP", "OUTN"), "B": ("OUTN", "OUTP")}
 PORTS = ("OUTP", "OUTN", "VSS")
 UNIT_FINGERS = 2
 DUMMY_FINGERS = nmos_row.DUMMY_FINGERS
-
-# Wiring sizes in um
-STRAP_W = 0.29
-BUS_W = 1.0
-BUS_SPACE = 0.6
-RAIL_W = 1.0
-RING_CLEARANCE = 1.0
-WIRING = nmos_row.Wiring(strap_w=STRAP_W, bus_w=BUS_W, bus_space=BUS_SPACE, rail_w=RAIL_W,
-                         ring_clearance=RING_CLEARANCE)
+WIRING = nmos_row.Wiring(bus_w_um=1.0, rail_w_um=1.0)
 
 
 @dataclass(frozen=True)
