@@ -5,6 +5,7 @@ import klayout.db as db
 
 from . import pcells, place
 from .geometry import CUT_ENCLOSURE_UM, Box, dbu
+from .netlist import um
 from .primitives import guard_ring
 
 DUMMY_FINGERS = 1
@@ -132,3 +133,14 @@ def draw(canvas, cell, pattern, dummies_per_side, unit_fingers, finger_w_um, fin
         canvas.rect(cell, "Metal3", Box(outer.x1, y1, outer.x2, y2))
         ports[net] = canvas.label(cell, "Metal3", net, Box(outer.x1, y1, outer.x1 + wiring.bus_w_um, y2))
     return slots, pitch, ports
+
+
+def dummy_lines(finger_w_um, finger_l_um, dummies_per_side):
+    # Tie every terminal of the dummies to VSS, one instance a side
+    lines = []
+    for side in ("L", "R"):
+        if dummies_per_side:
+            fingers = dummies_per_side * DUMMY_FINGERS
+            lines.append(f"XMD{side} VSS VSS VSS VSS sg13_lv_nmos "
+                         f"w={um(finger_w_um * fingers)} l={um(finger_l_um)} ng={fingers}")
+    return lines

@@ -8,7 +8,6 @@ from ..netlist import header, um
 # Device A is the diode-connected reference, B the output units
 NETS = {place.REFERENCE: ("IREF", "IREF"), place.OUTPUT: ("IOUT", "IREF")}
 PORTS = ("IREF", "IOUT", "VSS")
-DUMMY_FINGERS = nmos_row.DUMMY_FINGERS
 WIRING = nmos_row.Wiring(bus_w_um=1.5, rail_w_um=1.5)
 
 
@@ -70,12 +69,6 @@ def netlist_lines(cell, params, tech):
                  f"w={um(params.unit_w_um)} l={um(params.finger_l_um)} ng={params.fingers_per_unit}")
     lines.append(f"XMB IOUT IREF VSS VSS sg13_lv_nmos "
                  f"w={um(params.output_w_um)} l={um(params.finger_l_um)} ng={params.fingers_per_unit * params.ratio}")
-
-    # Tie every terminal of the dummies to VSS
-    for side in ("L", "R"):
-        if params.dummies_per_side:
-            fingers = params.dummies_per_side * DUMMY_FINGERS
-            lines.append(f"XMD{side} VSS VSS VSS VSS sg13_lv_nmos "
-                         f"w={um(params.finger_w_um * fingers)} l={um(params.finger_l_um)} ng={fingers}")
+    lines += nmos_row.dummy_lines(params.finger_w_um, params.finger_l_um, params.dummies_per_side)
     lines.append(".ends")
     return lines

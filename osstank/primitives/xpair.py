@@ -9,7 +9,6 @@ from ..netlist import header, um
 NETS = {"A": ("OUTP", "OUTN"), "B": ("OUTN", "OUTP")}
 PORTS = ("OUTP", "OUTN", "VSS")
 UNIT_FINGERS = 2
-DUMMY_FINGERS = nmos_row.DUMMY_FINGERS
 WIRING = nmos_row.Wiring(bus_w_um=1.0, rail_w_um=1.0)
 
 
@@ -70,12 +69,6 @@ def netlist_lines(cell, params, tech):
     for device, (drain, gate) in sorted(NETS.items()):
         lines.append(f"XM{device} {drain} {gate} VSS VSS sg13_lv_nmos "
                      f"w={um(params.device_w_um)} l={um(params.finger_l_um)} ng={params.fingers_per_device}")
-
-    # Tie every terminal of the dummies to VSS
-    for side in ("L", "R"):
-        if params.dummies_per_side:
-            fingers = params.dummies_per_side * DUMMY_FINGERS
-            lines.append(f"XMD{side} VSS VSS VSS VSS sg13_lv_nmos "
-                         f"w={um(params.finger_w_um * fingers)} l={um(params.finger_l_um)} ng={fingers}")
+    lines += nmos_row.dummy_lines(params.finger_w_um, params.finger_l_um, params.dummies_per_side)
     lines.append(".ends")
     return lines
