@@ -10,20 +10,19 @@ from .primitives import guard_ring
 
 DUMMY_FINGERS = 1
 
-# Gate jog's space above the diffusion; it must clear the ends of the columns below it by M1_b
+# Keep the gate jog at least M1_b above the diffusion, because it reaches over the ends of the drain straps
 JOG_SPACE = 0.19
 BAR_H = 0.4
 
-# VSS rail below the diffusion, the source straps reaching into it
+# VSS rail and dummy pads below the diffusion
 RAIL_SPACE = 0.4
 RAIL_OVERLAP = 0.01
-
-# Dummy gate pads sit inside the rail by this inset on both sides
 PAD_INSET = 0.3
 
 
 @dataclass(frozen=True)
 class Wiring:
+    # Wiring sizes in um
     bus_w_um: float
     rail_w_um: float
     strap_w_um: float = 0.29
@@ -53,7 +52,7 @@ def _tie_dummy(canvas, cell, slot, pitch, gate_offset, gate_l, rail):
 
 def draw(canvas, cell, pattern, dummies_per_side, unit_fingers, finger_w_um, finger_l_um, nets, buses, wiring,
          ring_w_um):
-    # Draw the row into cell; nets maps each device to its drain and gate nets, buses names the lower and upper bus
+    # Draw the row into cell, with each device's drain and gate nets and the lower bus first in buses
     tech = canvas.tech
     w = finger_w_um
 

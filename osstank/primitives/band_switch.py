@@ -17,36 +17,29 @@ PORTS = ("TP", "TN", "BAND", "BANDB", "VSS")
 MODEL = "sg13_lv_nmos"
 GENERATOR = "osstank.primitives.band_switch"
 
-# Stripes over the diffusion stop at Metal2 and are as narrow as Via1 allows, because every metal there adds
-# drain-source capacitance across the off switch. In Magic's extraction of the 900 um switch (band switch
-# wiring study) Metal1 to Metal5 stripes of 0.27 um put 895 fF between SP and SN, and these put 264 fF, for
-# about 7 mohm more a side. The plates beside the diffusion hold every metal up to Metal5
+# Keep the stripes over the diffusion on Metal1 and Metal2 and as narrow as Via1 allows, because every metal
+# there adds drain-source capacitance across the off switch
 STRIPE_W_UM = 0.21
 STRIPE_METALS = ("Metal2",)
 PLATE_METALS = ("Metal2", "Metal3", "Metal4", "Metal5")
 STRIPE_CUTS = ("Via1", "Via2", "Via3", "Via4")
 
-# Gap from the ends of the other net's stripes to a plate
+# Plate gap and wire widths
 PLATE_GAP_UM = 0.3
-
-# Gate contacts sit on a poly bar past each end of the fingers, under a Metal1 rail; the rails meet in a bar
-# beyond the first column, wider than M1_e_w, so it keeps M1_e from the column
 JOIN_W_UM = 0.5
 BAND_W_UM = 0.5
 
-# Clearances from the switch to its ring, and from any p+ ring to a capacitor's n-well
+# Ring, well and resistor clearances
 RING_CLEARANCE_UM = 1.0
 WELL_CLEARANCE_UM = 0.6
-
-# Space between the two resistors' rings, and between them and the switch's ring
 RESISTOR_GAP_UM = 0.5
 
-# Keep cut spaces above Magic's merge distance (Via1 to Via4 merge at 0.22 um, TopVia1 at 0.42 um), so that its
+# Space cuts wider than Magic's merge distance (0.22 um for Via1 to Via4, 0.42 um for TopVia1), so that its
 # resistance extraction sees every cut where it is drawn
 STRIPE_CUT_SPACE_UM = 0.23
 TOP_CUT_SPACE_UM = 0.45
 
-# TopVia1 columns wanted over each plate; fewer are drawn if the TopMetal1 strip would need a slit
+# TopVia1 columns over each plate
 TOP_CUT_COLUMNS = 3
 
 
@@ -101,7 +94,7 @@ def check(params, tech):
 
 
 def instance_sizes(params, tech):
-    # Split the fingers into PCell instances of at most nmos_maxNG gates, each an even count
+    # Split into even PCell instances
     most = int(tech.defaults["nmos_maxNG"]) // 2
     pairs = params.fingers // 2
     count = math.ceil(pairs / most)
@@ -110,7 +103,7 @@ def instance_sizes(params, tech):
 
 
 def _cuts(canvas, cell, cut, box, size, space):
-    # Fill a box with a centred array of cuts at the given space, and return the count
+    # Centre cuts in a box and count them
     tech = canvas.tech
     columns = int((box.width + space + 1e-9) // (size + space))
     rows = int((box.height + space + 1e-9) // (size + space))
@@ -127,7 +120,7 @@ def _cuts(canvas, cell, cut, box, size, space):
 
 
 def _plate_cuts(canvas, cell, box):
-    # Join the plate's metals through arrays at the wide-array space, which Magic keeps as single cuts
+    # Space the plate's cuts at Vn_b1, which Magic keeps as single cuts
     tech = canvas.tech
     size, space = tech.rule("Vn_a"), tech.rule("Vn_b1")
     inner = box.grown(-tech.rule("Mn_c1"))
@@ -135,14 +128,14 @@ def _plate_cuts(canvas, cell, box):
 
 
 def _strip_labels(canvas, built):
-    # Drop a part's own port labels; its ports are inner nets of the switch
+    # Drop the part's labels, because its ports are inner nets of the switch
     for port in built.ports:
         for purpose in ("text", "pin"):
             built.cell.shapes(canvas.index(port.layer, purpose)).clear()
 
 
 class Frame:
-    # Map the switch's own frame (fingers along y, as the PCell draws them) into the cell
+    # Switch's frame, fingers along y as the PCell draws them
     def __init__(self, trans):
         self.trans = trans
 
@@ -158,7 +151,7 @@ def _region(canvas, cell, layer):
 
 
 def _ring_frame(canvas, resistor):
-    # Outer box of a resistor's ring, from its merged Metal1 frame
+    # Find the resistor's ring box
     vss = resistor.port("VSS").box
     for piece in _region(canvas, resistor.cell, "Metal1").each():
         box = Box.from_db(piece.bbox())
@@ -174,13 +167,13 @@ def build(canvas, params, name="band_switch"):
     w, l = params.finger_w_um, params.gate_l_um
     stripe = STRIPE_W_UM
 
-    # Draw the parts with their own generators, as subcells
+    # Draw capacitor and resistor subcells
     capacitor = mos_cap_array.build(canvas, params.capacitor, f"{name}_capacitor")
     resistor = rppd_array.build(canvas, params.resistor, f"{name}_resistor")
     for part in (capacitor, resistor):
         _strip_labels(canvas, part)
 
-    # Measure the switch's columns and gates from the PCell itself
+    # Measure the switch PCell
     variants = {size: pcells.nmos(canvas, w, l, size) for size in sorted(set(sizes))}
     probe = variants[sizes[0]]
     columns = pcells.shapes_um(canvas, probe, "Metal1")
@@ -198,20 +191,23 @@ def build(canvas, params, name="band_switch"):
     gate_x = [round(gates[0].center[0] + k * pitch, 6) for k in range(params.fingers)]
     row_x2 = round(params.fingers * pitch + activ.width - sizes[0] * pitch, 6)
 
-    # Size the gate bars and rails from the kit's rules, in the switch's own frame
+    # Size gate bars and rails
     cont, poly_enclosure, m1_endcap = tech.rule("Cnt_a"), tech.rule("Cnt_d"), tech.rule("M1_c1")
     contact_low = max(tech.rule("M1_b") + m1_endcap, tech.rule("Cnt_e"))
     bar = (round(contact_low - poly_enclosure, 6), round(contact_low + cont + poly_enclosure, 6))
     rail = (round(contact_low - m1_endcap, 6), round(contact_low + cont + m1_endcap, 6))
+
+    # Keep the rails' join M1_e from the first column, because it is wider than M1_e_w
     join_x2 = round(column_x[0] - stripe / 2 - tech.rule("M1_e"), 6)
     join_x1 = round(join_x2 - JOIN_W_UM, 6)
+
+    # Size the ring
     content = Box(join_x1, -bar[1], row_x2, w + bar[1])
     inner = content.grown(RING_CLEARANCE_UM)
     inner = Box(tech.snap(inner.x1), tech.snap(inner.y1), tech.snap(inner.x2), tech.snap(inner.y2))
     ring = inner.grown(params.ring_w_um)
 
-    # Choose the distance from the diffusion's edge to each capacitor: room for the ring, the plate's TopVia1
-    # columns and the resistors beside each other below the switch
+    # Set the capacitors' distance
     metal_gap = tech.rule("Mn_f")
     top_size, top_m5, top_tm1 = tech.rule("TV1_a"), tech.rule("TV1_c"), tech.rule("TV1_d")
     landing = metal_gap + top_m5 + TOP_CUT_COLUMNS * top_size + (TOP_CUT_COLUMNS - 1) * TOP_CUT_SPACE_UM + top_tm1
@@ -221,19 +217,19 @@ def build(canvas, params, name="band_switch"):
     reach = tech.snap_up(max(landing + PLATE_GAP_UM, ring_reach, resistor_reach))
     plate_w = round(reach - PLATE_GAP_UM - metal_gap, 6)
 
-    # Stack the resistors' rings at the bottom, the switch's ring above them
+    # Put the switch above the resistors
     resistor_box = resistor.box
     switch_y = round(resistor_box.height + RESISTOR_GAP_UM - ring.x1, 6)
     trans = db.Trans(db.Trans.R90, dbu(w / 2), dbu(switch_y))
     switch = Frame(trans)
 
-    # Place the PCell instances, neighbours sharing their end columns
+    # Place switch instances
     start = 0
     for size in sizes:
         cell.insert(db.CellInstArray(variants[size].cell_index(), trans * db.Trans(dbu(start * pitch), 0)))
         start += size
 
-    # Widen each column and stack Metal2 to Metal5 over it; drains run to the TP side, sources to the TN side
+    # Stripe drains to SP, sources to SN
     via_column = 0
     for k, x in enumerate(column_x):
         drain = k % 2 == 1
@@ -250,7 +246,7 @@ def build(canvas, params, name="band_switch"):
             if cut == "Via1":
                 via_column = placed
 
-    # Join the gates by a contacted poly bar past each end of the fingers, under a Metal1 rail
+    # Contact gates at both ends
     for sign in (1, -1):
         def across(low, high):
             return (w + low, w + high) if sign > 0 else (-high, -low)
@@ -262,9 +258,11 @@ def build(canvas, params, name="band_switch"):
             switch.rect(canvas, cell, "Cont", Box(x - cont / 2, contact[0], x + cont / 2, contact[1]))
         metal = across(*rail)
         switch.rect(canvas, cell, "Metal1", Box(join_x1, metal[0], round(gate_x[-1] + cont / 2 + m1_endcap, 6), metal[1]))
+
+    # Join the rails beyond the first column
     switch.rect(canvas, cell, "Metal1", Box(join_x1, -rail[1], join_x2, w + rail[1]))
 
-    # Take BAND up to Metal3 on the join, clear of the first column's stripes
+    # Stack BAND up to Metal3
     band_x2 = round(column_x[0] - stripe / 2 - tech.rule("Mn_b"), 6)
     band_stack = switch.box(Box(join_x1, w / 2 - BAND_W_UM, band_x2, w / 2 + BAND_W_UM))
     canvas.via_stack(cell, band_stack, "Metal1", "Metal3")
@@ -276,7 +274,7 @@ def build(canvas, params, name="band_switch"):
         inner_w_um=round(inner_box.width, 6), inner_h_um=round(inner_box.height, 6), ring_w_um=params.ring_w_um),
         origin=(inner_box.x1, inner_box.y1))
 
-    # Lay a plate of Metal2 to Metal5 along each side over the ring's length, where one net's stripes end
+    # Lay SP and SN plates
     plates = {"SP": switch.box(Box(ring.x1, w + PLATE_GAP_UM, ring.x2, w + PLATE_GAP_UM + plate_w)),
               "SN": switch.box(Box(ring.x1, -(PLATE_GAP_UM + plate_w), ring.x2, -PLATE_GAP_UM))}
     plate_cuts = {}
@@ -285,7 +283,7 @@ def build(canvas, params, name="band_switch"):
             canvas.rect(cell, metal, plate)
         plate_cuts[net] = _plate_cuts(canvas, cell, plate)
 
-    # Place the capacitors beside the plates, GATE spines facing the switch; the TN one is a mirror image
+    # Place capacitors, GATE spines inward
     edge = round(w / 2 + reach, 6)
     cap_box = capacitor.box
     left = db.Trans(dbu(-edge - cap_box.x2), dbu(-cap_box.y1))
@@ -296,7 +294,8 @@ def build(canvas, params, name="band_switch"):
     strip_w = mos_cap_array.spine_pieces(tech, spine)[0][-1].width
     straps = mos_cap_array.gate_straps(canvas, capacitor)
 
-    # Extend each GATE spine over its plate on TopMetal1, no wider than the capacitor's own strips may grow
+    # Extend each GATE spine over its plate on TopMetal1. Keep the extension and the spine's last strip within
+    # the slit limit together, because they merge into one TopMetal1 shape
     limit = mos_cap_array.strip_limit_um(tech)
     tm1_reach = min(landing - metal_gap, tech.snap_down(limit - strip_w - (cap_box.x2 - spine.x2) - metal_gap))
     if tm1_reach < top_m5 + top_size + top_tm1:
@@ -319,7 +318,7 @@ def build(canvas, params, name="band_switch"):
         canvas.rect(cell, "TopMetal1", extension)
         top_cuts[net] = _cuts(canvas, cell, "TopVia1", cuts_box, top_size, TOP_CUT_SPACE_UM)
 
-        # Bridge the gap from each GATE strap's end to the plate on every strap metal
+        # Bridge GATE straps to the plate
         bridge_h[net] = 0.0
         for strap in straps:
             placed_strap = Frame(trans_cap).box(strap)
@@ -332,7 +331,7 @@ def build(canvas, params, name="band_switch"):
                 canvas.rect(cell, metal, bridge)
             bridge_h[net] += bridge.height
 
-    # Place the resistors side by side below the switch, A up towards the plates and B down; RN mirrors RP
+    # Place resistors, RN mirroring RP
     rp = db.Trans(db.Trans.M0, dbu(-RESISTOR_GAP_UM / 2 - frame.x2), dbu(resistor_box.y2))
     rn = db.Trans(db.Trans.M90, 0, 0) * rp
     for trans_res in (rp, rn):
@@ -340,7 +339,7 @@ def build(canvas, params, name="band_switch"):
     head_a, head_b = resistor.port("A").box, resistor.port("B").box
     via1 = tech.rule("V1_a")
 
-    # Join each A head to its plate, and both B heads to the BANDB bar along the rings' lower side
+    # Wire resistor heads
     rp_frame = Frame(rp).box(frame)
     bottom_side = Box(rp_frame.x1, rp_frame.y1, -rp_frame.x1, rp_frame.y1 + params.ring_w_um)
     bandb_x = []
@@ -358,14 +357,14 @@ def build(canvas, params, name="band_switch"):
         bandb_x += [b.x1, b.x2]
     bandb = canvas.rect(cell, "Metal2", Box(min(bandb_x), bottom_side.y1, max(bandb_x), bottom_side.y2))
 
-    # Tie the three rings together on Metal1 across their gaps
+    # Tie the rings together
     canvas.rect(cell, "Metal1", Box(rp_frame.x1, rp_frame.y2 - params.ring_w_um, -rp_frame.x1,
                                     ring_box.y1 + params.ring_w_um))
 
-    # Run BAND down the axis on Metal3 to the cell's lower edge
+    # Run BAND to the lower edge
     band = canvas.rect(cell, "Metal3", Box(-BAND_W_UM / 2, 0.0, BAND_W_UM / 2, band_stack.y2))
 
-    # Label the ports: TP and TN on the TAP spines at the outer edges, the rest along the lower edge
+    # Label ports
     tap_spine = capacitor.port("TAP").box
     ports = [canvas.label(cell, "TopMetal1", "TP", Frame(left).box(tap_spine)),
              canvas.label(cell, "TopMetal1", "TN", Frame(right).box(tap_spine)),
@@ -373,7 +372,7 @@ def build(canvas, params, name="band_switch"):
              canvas.label(cell, "Metal2", "BANDB", bandb),
              canvas.label(cell, "Metal1", "VSS", Box(rp_frame.x1, bottom_side.y1, rp_frame.x1 + 2.0, bottom_side.y2))]
 
-    # Estimate the wiring from the capacitor to the switch's columns, each side alone
+    # Estimate wiring a side
     contacts_per_column = len([shape for shape in pcells.shapes_um(canvas, probe, "Cont")
                                if abs(shape.center[0] - columns[0].center[0]) < 1e-6])
     drains = params.fingers // 2
@@ -412,7 +411,7 @@ def build(canvas, params, name="band_switch"):
 
 
 def _crossing(arrive, leave):
-    # Current through each cut level of the plate, from the shares arriving on and leaving from each metal
+    # Share through each plate cut level
     levels = {}
     for index, cut in enumerate(("Via2", "Via3", "Via4")):
         above = PLATE_METALS[index + 1:]
@@ -422,13 +421,9 @@ def _crossing(arrive, leave):
 
 def wiring_ohm(itf, finger_w_um, stripe_w_um, columns, via_column, top_cuts, plate_cuts, plate_gap_um,
                tm1_run_um, tm1_length_um, bridge_h_um, bridge_l_um):
-    # Series terms from a capacitor's inner edge to one side's columns, by hand. Two feeds reach the plate:
-    #   bridges from the capacitor's GATE straps, on Metal2 to Metal5 alike (equal sheets, so equal shares)
-    #   TopMetal1 across its run (half of it on average), then TopVia1 in parallel onto Metal5
-    # Each feed needs the plate's cuts down to the stripes' metal; a cut level carries the current that arrives
-    # above it and leaves below it, its cuts in parallel. The two feeds are taken in parallel, as if they met only
-    # at the stripes. Then each stripe crosses the gap on its upper metals and runs along the finger on Metal1
-    # as well, its current falling to zero at the far end (a third of the length), and Via1 joins each column
+    # Sum the series terms from a capacitor's inner edge to one side's columns. Note that the bridge and
+    # TopMetal1 feeds are taken in parallel as if they met only at the stripes, and that a stripe's current
+    # falls to zero at the finger's far end, so the finger counts a third of its length
     sheet = {metal: itf.conductor(metal).sheet_ohm for metal in PLATE_METALS + ("Metal1", "TopMetal1")}
     conductance = {metal: 1 / sheet[metal] for metal in PLATE_METALS}
     plate_sheet = 1 / sum(conductance.values())
@@ -459,12 +454,12 @@ def netlist_lines(cell, params, tech):
     sizes = check(params, tech)
     lines = header(cell, params)
 
-    # Write the parts' subcircuits without their own headers
+    # Write part subcircuits
     for part in (mos_cap_array.netlist_lines(f"{cell}_capacitor", params.capacitor, tech),
                  rppd_array.netlist_lines(f"{cell}_resistor", params.resistor, tech)):
         lines += [line for line in part if not line.startswith("*")]
 
-    # Write the switch one instance a PCell instance, drains on SP and sources on SN
+    # Write the switch, one instance a PCell
     lines.append(f".subckt {cell} {' '.join(PORTS)}")
     lines += [f"XCP SP TP {cell}_capacitor", f"XCN SN TN {cell}_capacitor",
               f"XRP SP BANDB VSS {cell}_resistor", f"XRN SN BANDB VSS {cell}_resistor"]
@@ -476,7 +471,7 @@ def netlist_lines(cell, params, tech):
 
 
 def model_lines(variants, itf):
-    # Write one capacitor's drawn values through the capacitor's own writer, then the switch's size
+    # Write capacitor values, then switch size
     capacitors = []
     for name, params, built in variants:
         figures = {key: built.figures[f"capacitor_{key}"] for key in ("nwell_area_um2", "nwell_edge_um")}

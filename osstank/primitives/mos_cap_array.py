@@ -6,7 +6,7 @@ import klayout.db as db
 
 from .. import pcells, pmos_rows
 from ..built import finish
-from ..geometry import CUT_ABOVE, Box, dbu
+from ..geometry import CUT_ABOVE, CUT_ENCLOSURE_UM, Box, dbu
 from ..netlist import header, um
 from ..values import positive, whole
 
@@ -14,22 +14,23 @@ PORTS = ("GATE", "TAP")
 MODEL = "sg13_lv_pmos"
 GENERATOR = "osstank.primitives.mos_cap_array"
 
-# sg13_lv_pmos at -1.2 V, tt, 27 C: 12.32 fF/um2 measured on 40 fingers of 5 um x 0.5 um (100 um2)
+# Inversion capacitance of sg13_lv_pmos at -1.2 V, tt, 27 C (12.32 fF/um2 on 40 fingers of 5 um x 0.5 um)
 INVERSION_FF_UM2 = 12.3
 
-# Longest finger whose gate may be contacted at one end only
+# Longest finger contacted at one end
 ONE_END_MAX_W_UM = 5.0
 
-# Straps run the whole row on Metal2 to Metal5; each net's spine covers one half of the well on TopMetal1 only
+# Rail straps and TopMetal1 spines
 STRAP_METALS = ("Metal2", "Metal3", "Metal4", "Metal5")
 SPINE_MIN_W_UM = 2.0
 
-# A spine wider than Slt_c less this margin is drawn as strips joined by bridges at the bridge pitch
+# Spine strips and bridges
 SLIT_MARGIN_UM = 2.0
 BRIDGE_H_UM = 10.0
 BRIDGE_PITCH_UM = 30.0
 
-# Vias along a rail go in short groups: Magic's resistance extraction joins a merged run of vias at one point
+# Put the vias along a rail in short groups, because Magic's resistance extraction joins a merged run of vias
+# at one point
 VIA_GROUP_UM = 1.5
 VIA_GROUP_PITCH_UM = 2.0
 
@@ -111,7 +112,7 @@ def _via_groups(canvas, cell, cut, box):
 
 
 def _top_vias(canvas, cell, box):
-    # Place TopVia1 in groups two cuts wide and as tall as the box, inside the Metal5 and TopMetal1 enclosures
+    # Place TopVia1 in groups two cuts wide
     tech = canvas.tech
     size, space = tech.rule("TV1_a"), tech.rule("TV1_b")
     inner = box.grown(-max(tech.rule("TV1_c"), tech.rule("TV1_d")))
@@ -133,7 +134,7 @@ def strip_limit_um(tech):
 
 
 def spine_pieces(tech, spine):
-    # Split a spine wider than TopMetal1's slit limit into strips, joined by bridges too short to need a slit
+    # Split a wide spine into strips and bridges
     limit = strip_limit_um(tech)
     space = tech.rule("TM1_b")
     count = math.ceil((spine.width + space) / (limit + space) - 1e-9)
@@ -145,7 +146,7 @@ def spine_pieces(tech, spine):
         x1 = round(spine.x1 + k * (strip_w + space), 6)
         strips.append(Box(x1, spine.y1, spine.x2 if k == count - 1 else round(x1 + strip_w, 6), spine.y2))
 
-    # Centre the first bridge on the spine, where the port's label goes, and repeat it towards both ends
+    # Repeat bridges out from the centre
     centre = spine.center[1]
     half = BRIDGE_H_UM / 2
     bridges = []
@@ -165,7 +166,7 @@ def gate_spine(built):
 
 
 def gate_straps(canvas, built):
-    # Find the GATE straps of a built array: the Metal5 pieces fed by TopVia1 under its GATE spine
+    # Find Metal5 straps under the GATE spine's TopVia1
     spine = gate_spine(built)
     cuts = db.Region(built.cell.begin_shapes_rec(canvas.index("TopVia1"))) & db.Region(spine.to_db())
     straps = db.Region(built.cell.begin_shapes_rec(canvas.index("Metal5"))).merged()
@@ -180,12 +181,12 @@ def build(canvas, params, name="mos_cap_array"):
     sizes = row_instances(params, tech)
     variants = {size: pcells.pmos(canvas, w, l, size) for size in sorted(set(sizes))}
 
-    # Measure columns, gates and implant from the PCell itself
+    # Measure the row PCell
     shapes = pmos_rows.measure(canvas, variants[sizes[0]], sizes[0], l)
     columns, gates, pitch = shapes.columns, shapes.gates, shapes.pitch
     row_x2 = shapes.row_end_um(params.fingers_per_row)
 
-    # Size the gaps between rows from the kit's rules
+    # Size the gaps
     cont, cont_space = tech.rule("Cnt_a"), tech.rule("Cnt_b")
     poly_enclosure, m1_endcap = tech.rule("Cnt_d"), tech.rule("M1_c1")
     tap_w = pmos_rows.tap_width_um(tech)
@@ -194,17 +195,17 @@ def build(canvas, params, name="mos_cap_array"):
     contact_space = max(cont_space, 2 * poly_enclosure + tech.rule("Gat_b"))
     gate_gap = round(2 * contact_low + 2 * cont + contact_space, 6)
 
-    # Stack the rows: tap rail, row, gate rail, row, tap rail, ...
+    # Stack taps, rows and gate rails
     tap_rails, gate_rails, row_y = pmos_rows.stack(params.rows // 2, tap_w, tap_gap, w, gate_gap)
 
-    # Place the rows, neighbouring instances sharing their end columns
+    # Place the rows
     for y_row in row_y:
         start = 0
         for size in sizes:
             cell.insert(db.CellInstArray(variants[size].cell_index(), db.Trans(dbu(start * pitch), dbu(y_row))))
             start += size
 
-    # Contact each finger's gate once, on its own poly pad, under the pair's Metal1 rail
+    # Contact each gate on its own pad
     gate_x = [round(gates[0].center[0] + index * pitch, 6) for index in range(params.fingers_per_row)]
     half_cont = cont / 2
     half_pad = max(l, cont + 2 * poly_enclosure) / 2
@@ -223,9 +224,10 @@ def build(canvas, params, name="mos_cap_array"):
                    gate_x[-1] + half_cont + m1_endcap, high - contact_low + m1_endcap)
         gate_metal.append(canvas.rect(cell, "Metal1", rail))
 
+        # Keep the gap p-type
         pmos_rows.gap_implant(canvas, cell, shapes, row_x2, (low, high))
 
-    # Tie source, drain and well to an n+ strip between each pair of rows
+    # Tie columns and well to tap strips
     pmos_rows.place_taps(canvas, cell, row_x2, tap_w, tap_rails)
     tap_metal = []
     for index, (low, high) in enumerate(tap_rails):
@@ -233,17 +235,17 @@ def build(canvas, params, name="mos_cap_array"):
         above = high + tap_gap if index < len(tap_rails) - 1 else high
         tap_metal.append(canvas.rect(cell, "Metal1", Box(columns[0].x1, below, row_x2 - columns[0].x1, above)))
 
-    # Cover rows and strips with one n-well
+    # Cover with one n-well
     well = pmos_rows.cover_well(canvas, cell, shapes, row_x2, tap_rails)
 
-    # Strap every rail on Metal2 to Metal5 across the whole well, each strap reaching halfway to its neighbours
+    # Strap every rail across the well
     if abs(well.width - well_width_um(params, tech)) > 1e-6:
         raise RuntimeError(f"n-well {well.width} um wide, not the {well_width_um(params, tech)} um that check() assumed")
     rails = sorted([((low + high) / 2, "TAP", metal) for (low, high), metal in zip(tap_rails, tap_metal)]
                    + [(metal.center[1], "GATE", metal) for metal in gate_metal], key=lambda rail: rail[0])
 
-    # Space the straps by Mn_f although Mn_e would do: at 0.24 um their sidewalls added 0.9 pF across the array
-    # and raised the off-state series resistance
+    # Space the straps by Mn_f although Mn_e would do, because closer sidewalls add capacitance across the
+    # array and raise the off-state series resistance
     gap = tech.rule("Mn_f")
     edges = [well.y1] + [(lower[0] + upper[0]) / 2 for lower, upper in zip(rails, rails[1:])] + [well.y2]
     straps = {"TAP": [], "GATE": []}
@@ -254,12 +256,12 @@ def build(canvas, params, name="mos_cap_array"):
         for metal in STRAP_METALS:
             canvas.rect(cell, metal, strap)
         shared = Box(max(rail.x1, strap.x1), max(rail.y1, strap.y1), min(rail.x2, strap.x2), min(rail.y2, strap.y2))
-        _via_groups(canvas, cell, "Via1", shared.grown(-0.05))
+        _via_groups(canvas, cell, "Via1", shared.grown(-CUT_ENCLOSURE_UM))
         for metal in STRAP_METALS[:-1]:
-            _via_groups(canvas, cell, CUT_ABOVE[metal], strap.grown(-0.05))
+            _via_groups(canvas, cell, CUT_ABOVE[metal], strap.grown(-CUT_ENCLOSURE_UM))
         straps[net].append(strap)
 
-    # Feed each net from TopMetal1 over its half of the well, landing on its own straps only, labelled at its middle
+    # Feed each net from its spine
     spine_w = spine_width_um(well.width, tech)
     middle = well.center[0]
     tap_x2 = tech.snap_down(middle - tech.rule("TM1_b") / 2)
@@ -292,7 +294,7 @@ def netlist_lines(cell, params, tech):
     lines = header(cell, params)
     lines.append(f".subckt {cell} {' '.join(PORTS)}")
 
-    # Write one instance a PCell instance; source, drain and body all sit on TAP
+    # Write one instance a PCell, source, drain and body on TAP
     index = 1
     for _ in range(params.rows):
         for size in row_instances(params, tech):
@@ -304,7 +306,7 @@ def netlist_lines(cell, params, tech):
 
 
 def model_lines(variants, layer_data):
-    # Write the drawn values of each variant as .param lines for the benches
+    # Write drawn values as .param lines
     poly = layer_data.conductor("GatPoly").sheet_ohm
     contact = layer_data.via("Cont")
     if contact.lower != "GatPoly":

@@ -7,7 +7,7 @@ import klayout.db as db
 
 from .. import pcells, pmos_rows
 from ..built import finish
-from ..geometry import Box, dbu
+from ..geometry import CUT_ENCLOSURE_UM, Box, dbu
 from ..netlist import header, um
 from ..values import positive, whole
 
@@ -16,32 +16,29 @@ MODEL = "sg13_lv_pmos"
 GATE_NETS = {"A": "GP", "B": "GN"}
 SWAP = {"A": "B", "B": "A"}
 
-# Longest finger whose gate may be contacted at one end only
+# Longest finger contacted at one end
 ONE_END_MAX_W_UM = 5.0
 
-# Wiring sizes in um, above the kit's minimums
+# Wiring sizes in um
 COLUMN_W = 0.21
 BAR_W = 0.5
 SPINE_MAX_W = 2.0
 VIA2_SPINE_MIN_W = 0.29
 
-# Make the gate rails tall enough for two rows of Via2 under each spine; 0.4 um rails took one row,
-# which left 4.5 ohm of extracted wiring in series with each half
+# Make the gate rails tall enough for two rows of Via2 under each spine, because a single row adds ohms of
+# wiring in series with each half
 RAIL_H = 0.8
 
-# Keep the gate rails this far from each other and from the rows' straps; at the minimum spacing the
-# extracted cell held 26 fF from GP to GN and 25 fF from each gate to VTUNE, none of which tunes
+# Space the gate rails wider than the minimum from each other and from the rows' straps, because the coupling
+# between them is capacitance that does not tune
 RAIL_SPACE = 0.6
 RAIL_CLEAR = 0.4
 
-# Order the spines so that a half turn about the cell's centre takes each GP spine onto a GN spine. The
-# earlier order GP, VTUNE, GN, GN, VTUNE, GP fed GP's far spine only through the gate rails, which left
-# GP with 1.75 ohm at 4.9 GHz against 1.27 ohm on GN
+# Order the spines so that a half turn about the cell's centre takes each GP spine onto a GN spine, which
+# gives both halves the same wiring
 SPINE_ORDER = ("VTUNE", "GP", "GN", "GP", "GN", "VTUNE")
 
-# Join each gate net's spines with a Metal4 strap across the middle of the array, GP's below the centre and
-# GN's above it. Each spine is doubled in Metal4 from its strap to the array's outer edge, because the
-# Via3 under a 3 um strap alone held the series resistance at 1.19 ohm instead of 1.04 ohm
+# Gate straps across the middle
 STRAP_LAYER = "Metal4"
 STRAP_H = 3.0
 STRAP_SPACE = 0.6
@@ -74,7 +71,7 @@ class VaractorArrayParams:
 
 
 def columns(params):
-    # Fill each pair of rows with the pattern; every other pair takes it with A and B swapped
+    # Pattern each pair, swapping A and B every other one
     base = params.pattern
     repeated = (base * math.ceil(params.fingers_per_row / len(base)))[:params.fingers_per_row]
     pairs = []
@@ -84,7 +81,7 @@ def columns(params):
 
 
 def centroids(params):
-    # Give each half's centroid in finger pitches and rows, both rows of a pair sharing the column's half
+    # Find centroids in pitches and rows
     sums = {"A": [Fraction(0), Fraction(0), 0], "B": [Fraction(0), Fraction(0), 0]}
     for pair, sequence in enumerate(columns(params)):
         for index, half in enumerate(sequence):
@@ -153,12 +150,12 @@ def build(canvas, params, name="varactor_array"):
     total = params.fingers_per_row + 2 * params.dummies
     row_cell = pcells.pmos(canvas, w, l, total)
 
-    # Measure columns, gates and implant from the PCell itself
+    # Measure the row PCell
     shapes = pmos_rows.measure(canvas, row_cell, total, l)
     metal, gates, pitch = shapes.columns, shapes.gates, shapes.pitch
     row_x2 = shapes.row_end_um(total)
 
-    # Size the gaps from the kit's rules
+    # Size the gaps
     cont, poly_enclosure = tech.rule("Cnt_a"), tech.rule("Cnt_d")
     tap_w = pmos_rows.tap_width_um(tech)
     tap_gap = pmos_rows.tap_gap_um(tech, shapes)
@@ -166,14 +163,14 @@ def build(canvas, params, name="varactor_array"):
     rail_space = tech.snap_up(max(RAIL_SPACE, tech.rule("M1_b"), tech.rule("Mn_b")))
     gate_gap = round(2 * rail_clear + 2 * RAIL_H + rail_space, 6)
 
-    # Stack the pairs: tap strip, row, GP and GN rails, row, tap strip, ...
+    # Stack taps, rows and gaps
     tap_rails, gaps, row_y = pmos_rows.stack(params.rows // 2, tap_w, tap_gap, w, gate_gap)
 
     # Place one PCell a row
     for y_row in row_y:
         cell.insert(db.CellInstArray(row_cell.cell_index(), db.Trans(0, dbu(y_row))))
 
-    # Strap every diffusion column onto a Metal2 bar over its row (VTUNE)
+    # Strap columns to VTUNE bars
     column_x = [metal[0].center[0] + index * pitch for index in range(total + 1)]
     half_column = COLUMN_W / 2
     tune_straps = []
@@ -184,13 +181,13 @@ def build(canvas, params, name="varactor_array"):
         tune_straps.append(canvas.rect(
             cell, "Metal2", Box(column_x[0] - half_column, y_row, column_x[-1] + half_column, round(y_row + w, 6))))
 
-    # Take each column's gates across the gap to its own rail, dummies to the GP rail's height
+    # Size gate pads
     gate_x = [round(gates[0].center[0] + index * pitch, 6) for index in range(total)]
     m1_endcap = tech.rule("M1_c1")
     half_pad = max(l, cont + 2 * poly_enclosure) / 2
 
-    # Stack two contacts on each pad; one contact serves the column's two fingers, and at 15 ohm it was a tenth of
-    # the extracted cell's series resistance
+    # Stack two contacts on each pad, because one pad feeds both fingers of its column and a single contact is
+    # a large share of the series resistance
     cont_space = tech.rule("Cnt_b")
     stacked = round(2 * cont + cont_space, 6)
     if stacked + 2 * poly_enclosure > RAIL_H - 2 * m1_endcap + 1e-9:
@@ -203,7 +200,7 @@ def build(canvas, params, name="varactor_array"):
         rail_y = {"GP": round(low + rail_clear, 6), "GN": round(low + rail_clear + RAIL_H + rail_space, 6)}
         sequence = "D" * params.dummies + columns(params)[pair] + "D" * params.dummies
 
-        # Contact the dummies at GP's height in even gaps and at GN's in odd ones, the half turn's image
+        # Contact gates, dummies at GP's height in even gaps and GN's in odd ones
         dummy_net = "GP" if pair % 2 == 0 else "GN"
         for x, half in zip(gate_x, sequence):
             net = dummy_net if half == "D" else GATE_NETS[half]
@@ -219,18 +216,19 @@ def build(canvas, params, name="varactor_array"):
             rail = Box(active[0] - cont / 2 - m1_endcap, y1, active[-1] + cont / 2 + m1_endcap, round(y1 + RAIL_H, 6))
             canvas.rect(cell, "Metal1", rail)
             canvas.rect(cell, "Metal2", rail)
-            canvas.cut_array(cell, "Via1", rail.grown(-0.05, -0.05))
+            canvas.cut_array(cell, "Via1", rail.grown(-CUT_ENCLOSURE_UM))
             rails[net].append(rail)
         if params.dummies:
             y1 = rail_y[dummy_net]
             dummy_stubs.append((y1, round(y1 + RAIL_H, 6)))
 
+        # Keep the gap p-type
         pmos_rows.gap_implant(canvas, cell, shapes, row_x2, (low, high))
 
-    # Tie the well with an n+ strip between each pair of rows
+    # Place n+ tap strips
     pmos_rows.place_taps(canvas, cell, row_x2, tap_w, tap_rails)
 
-    # Join the strips and the dummy gates to a Metal1 bar outside each end of the rows (VDD)
+    # Join taps and dummies to VDD bars
     bar_space = max(tech.rule("M1_b"), tech.rule("M1_e"))
     left_x2 = tech.snap_down(column_x[0] - half_column - bar_space)
     right_x1 = tech.snap_up(column_x[-1] + half_column + bar_space)
@@ -247,10 +245,10 @@ def build(canvas, params, name="varactor_array"):
             canvas.rect(cell, "Metal1", Box(bars[0].x1, y1, inner_left, y2))
             canvas.rect(cell, "Metal1", Box(inner_right, y1, bars[1].x2, y2))
 
-    # Cover rows and strips with one n-well
+    # Cover with one n-well
     pmos_rows.cover_well(canvas, cell, shapes, row_x2, tap_rails)
 
-    # Run six Metal3 spines across the rows, the right three placed as the left three's mirror images
+    # Run spines, right half mirrored
     spine_w = spine_width_um(params, tech)
     span = (active[0], active[-1])
     middle_x = (span[0] + span[1]) / 2
@@ -267,9 +265,10 @@ def build(canvas, params, name="varactor_array"):
         spines[net].append(spine)
         lands = tune_straps if net == "VTUNE" else rails[net]
         for land in lands:
-            canvas.cut_array(cell, "Via2", Box(spine.x1, land.y1, spine.x2, land.y2).grown(-0.05))
+            canvas.cut_array(cell, "Via2", Box(spine.x1, land.y1, spine.x2, land.y2).grown(-CUT_ENCLOSURE_UM))
 
-    # Strap each gate net's spines together and double them outwards in Metal4
+    # Join each gate's spines on Metal4. Double each spine in Metal4 from its strap to the array's edge, because
+    # the Via3 under the strap alone adds series resistance
     middle_y = (bottom + top) / 2
     low_y2 = tech.snap_down(middle_y - STRAP_SPACE / 2)
     low = (round(low_y2 - STRAP_H, 6), low_y2)
@@ -280,10 +279,10 @@ def build(canvas, params, name="varactor_array"):
         for spine in joined:
             doubled = Box(spine.x1, bottom, spine.x2, y2) if net == "GP" else Box(spine.x1, y1, spine.x2, top)
             canvas.rect(cell, STRAP_LAYER, doubled)
-            canvas.cut_array(cell, "Via3", doubled.grown(-0.05))
+            canvas.cut_array(cell, "Via3", doubled.grown(-CUT_ENCLOSURE_UM))
         straps[net] = strap
 
-    # Label the gate ports on their straps, VTUNE on its first spine and VDD on the left bar
+    # Label ports
     ports = [canvas.label(cell, STRAP_LAYER, net, straps[net]) for net in ("GP", "GN")]
     ports.append(canvas.label(cell, "Metal3", "VTUNE", spines["VTUNE"][0]))
     ports.append(canvas.label(cell, "Metal1", "VDD", bars[0]))
@@ -303,7 +302,7 @@ def netlist_lines(cell, params, tech):
     lines = header(cell, params)
     lines.append(f".subckt {cell} {' '.join(PORTS)}")
 
-    # Write one instance a half; source and drain on VTUNE, the well on VDD
+    # Write one instance a half
     for half, gate in GATE_NETS.items():
         lines.append(f"XM{half} VTUNE {gate} VTUNE VDD {MODEL} "
                      f"w={um(params.half_w_um)} l={um(params.gate_l_um)} ng={params.fingers_per_half}")
