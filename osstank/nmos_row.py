@@ -14,7 +14,7 @@ DUMMY_FINGERS = 1
 JOG_SPACE = 0.19
 BAR_H = 0.4
 
-# VSS rail and dummy pads below the diffusion
+# Rail and dummy pads
 RAIL_SPACE = 0.4
 RAIL_OVERLAP = 0.01
 PAD_INSET = 0.3
@@ -36,7 +36,7 @@ def _source_strap(canvas, cell, x, rail):
 
 
 def _tie_dummy(canvas, cell, slot, pitch, gate_offset, gate_l, rail):
-    # Tie a dummy's gate and both columns to the rail
+    # Tie dummies to the rail
     tech = canvas.tech
     left = slot.x_um
     for index in range(slot.fingers + 1):
@@ -56,17 +56,17 @@ def draw(canvas, cell, pattern, dummies_per_side, unit_fingers, finger_w_um, fin
     tech = canvas.tech
     w = finger_w_um
 
-    # Measure the unit from the PCell
+    # Measure the unit PCell
     unit, column_x, pitch, gate_offset, gate_l = pcells.row_unit(canvas, "nmos", w, finger_l_um, unit_fingers)
     dummy = pcells.nmos(canvas, w, finger_l_um, DUMMY_FINGERS)
 
-    # Place units, first column centre at x = 0
+    # Place units
     slots = place.place_row(pattern, dummies_per_side, unit_fingers, pitch, DUMMY_FINGERS)
     for slot in slots:
         pcell = dummy if slot.device == place.DUMMY else unit
         cell.insert(db.CellInstArray(pcell.cell_index(), db.Trans(dbu(slot.x_um - column_x), 0)))
 
-    # Size the tracks above and below the diffusion
+    # Size the tracks
     cont, poly_enclosure, m1_endcap = tech.rule("Cnt_a"), tech.rule("Cnt_d"), tech.rule("M1_c1")
     half = wiring.strap_w_um / 2
     contact_y = w + JOG_SPACE + m1_endcap
@@ -88,7 +88,7 @@ def draw(canvas, cell, pattern, dummies_per_side, unit_fingers, finger_w_um, fin
         for index in range(0, unit_fingers + 1, 2):
             _source_strap(canvas, cell, left + index * pitch, rail)
 
-        # Take drains up to their bus on Metal2
+        # Take drains to their bus
         for index in range(1, unit_fingers, 2):
             drain_x = left + index * pitch
             strap = Box(drain_x - half, 0.0, drain_x + half, w)
@@ -98,20 +98,20 @@ def draw(canvas, cell, pattern, dummies_per_side, unit_fingers, finger_w_um, fin
             canvas.cut_array(cell, "Via1", strap.grown(-CUT_ENCLOSURE_UM))
             canvas.cut_array(cell, "Via2", Box(strap.x1, top[0], strap.x2, top[1]).grown(-CUT_ENCLOSURE_UM))
 
-        # Join gates on a poly bar
+        # Join gates on poly
         bar_box = Box(left + gate_offset[0], bar[0], left + gate_offset[-1] + gate_l, bar[1])
         canvas.rect(cell, "GatPoly", bar_box)
         contact_x = bar_box.x1 + poly_enclosure
         contact = Box(contact_x, contact_y, contact_x + cont, contact_y + cont)
         canvas.rect(cell, "Cont", contact)
 
-        # Jog the gate to the left source column and up to its bus
+        # Route gate to its bus
         canvas.rect(cell, "Metal1", Box(left - half, jog[0], contact.x2 + m1_endcap, jog[1]))
         top = bus_y[gate_net]
         canvas.rect(cell, "Metal1", Box(left - half, jog[0], left + half, top[1]))
         canvas.via_stack(cell, Box(left - half, top[0], left + half, top[1]), "Metal1", "Metal3")
 
-    # Ring the diffusion, rail and buses
+    # Ring the row
     clearance = wiring.ring_clearance_um
     row_right = slots[-1].x_um + slots[-1].fingers * pitch + column_x
     content = Box(slots[0].x_um - column_x, rail[0], row_right, high_bus[1])
@@ -122,10 +122,10 @@ def draw(canvas, cell, pattern, dummies_per_side, unit_fingers, finger_w_um, fin
     inner, outer, vss = guard_ring.draw(
         canvas, cell, ring, origin=(tech.snap(content.x1 - clearance), tech.snap(content.y1 - clearance)))
 
-    # Join the rail to the ring
+    # Join rail to ring
     canvas.rect(cell, "Metal1", Box(inner.x1, rail[0], inner.x2, rail[1]))
 
-    # Run buses across the ring, labelled at its left edge
+    # Run buses across the ring
     ports = {"VSS": vss}
     for net in buses:
         y1, y2 = bus_y[net]
@@ -135,7 +135,7 @@ def draw(canvas, cell, pattern, dummies_per_side, unit_fingers, finger_w_um, fin
 
 
 def dummy_lines(finger_w_um, finger_l_um, dummies_per_side):
-    # Tie every terminal of the dummies to VSS, one instance a side
+    # Tie dummies to VSS
     lines = []
     for side in ("L", "R"):
         if dummies_per_side:

@@ -29,7 +29,7 @@ class RowShapes:
         return round(self.columns[0].y2 - self.activ.y2, 6)
 
     def row_end_um(self, fingers_per_row):
-        # Diffusion's right edge for a row of abutted PCells that share their end columns
+        # Right edge of abutted PCells
         return round(fingers_per_row * self.pitch + self.activ.width - self.fingers * self.pitch, 6)
 
 
@@ -38,7 +38,7 @@ def finger_pitch_um(gate_l_um, tech):
 
 
 def measure(canvas, pcell, fingers, gate_l_um):
-    # Measure columns, gates, diffusion and implant from the PCell
+    # Measure the row PCell
     columns = pcells.shapes_um(canvas, pcell, "Metal1")
     gates = pcells.shapes_um(canvas, pcell, "GatPoly")
     activ = pcells.shapes_um(canvas, pcell, "Activ")
@@ -64,7 +64,7 @@ def tap_gap_um(tech, shapes):
 
 
 def stack(pairs, tap_w, tap_gap, row_h, gate_gap):
-    # Stack from y = 0: tap strip, row, gate gap, row, tap strip, ...
+    # Stack taps, rows and gaps
     tap_rails, gaps, row_y = [], [], []
     y = 0.0
     for _ in range(pairs):
@@ -79,7 +79,7 @@ def stack(pairs, tap_w, tap_gap, row_h, gate_gap):
 
 
 def gap_implant(canvas, cell, shapes, row_x2, gap):
-    # Keep a gate gap p-type, merged with the rows' implant
+    # Implant a gate gap
     low, high = gap
     canvas.rect(cell, "pSD", Box(shapes.implant.x1, low, row_x2 - shapes.activ.x2 + shapes.implant.x2, high))
 
@@ -97,7 +97,7 @@ def cover_well(canvas, cell, shapes, row_x2, tap_rails):
 
 
 def well_figures(canvas, cell):
-    # Measure the merged n-well that the junction model needs
+    # Measure the merged n-well
     nwell = db.Region(cell.begin_shapes_rec(canvas.index("NWell"))).merged()
     return {
         "nwell_area_um2": round(nwell.area() * canvas.layout.dbu ** 2, 4),

@@ -103,7 +103,7 @@ def instance_sizes(params, tech):
 
 
 def _cuts(canvas, cell, cut, box, size, space):
-    # Centre cuts in a box and count them
+    # Centre and count cuts
     tech = canvas.tech
     columns = int((box.width + space + 1e-9) // (size + space))
     rows = int((box.height + space + 1e-9) // (size + space))
@@ -120,7 +120,7 @@ def _cuts(canvas, cell, cut, box, size, space):
 
 
 def _plate_cuts(canvas, cell, box):
-    # Space the plate's cuts at Vn_b1, which Magic keeps as single cuts
+    # Space the plate's cuts at Vn_b1, because Magic keeps cuts that far apart as single cuts
     tech = canvas.tech
     size, space = tech.rule("Vn_a"), tech.rule("Vn_b1")
     inner = box.grown(-tech.rule("Mn_c1"))
@@ -135,7 +135,7 @@ def _strip_labels(canvas, built):
 
 
 class Frame:
-    # Switch's frame, fingers along y as the PCell draws them
+    # Map the switch's frame
     def __init__(self, trans):
         self.trans = trans
 
@@ -217,7 +217,7 @@ def build(canvas, params, name="band_switch"):
     reach = tech.snap_up(max(landing + PLATE_GAP_UM, ring_reach, resistor_reach))
     plate_w = round(reach - PLATE_GAP_UM - metal_gap, 6)
 
-    # Put the switch above the resistors
+    # Stack switch over resistors
     resistor_box = resistor.box
     switch_y = round(resistor_box.height + RESISTOR_GAP_UM - ring.x1, 6)
     trans = db.Trans(db.Trans.R90, dbu(w / 2), dbu(switch_y))
@@ -229,7 +229,7 @@ def build(canvas, params, name="band_switch"):
         cell.insert(db.CellInstArray(variants[size].cell_index(), trans * db.Trans(dbu(start * pitch), 0)))
         start += size
 
-    # Stripe drains to SP, sources to SN
+    # Stripe columns to the plates
     via_column = 0
     for k, x in enumerate(column_x):
         drain = k % 2 == 1
@@ -259,7 +259,7 @@ def build(canvas, params, name="band_switch"):
         metal = across(*rail)
         switch.rect(canvas, cell, "Metal1", Box(join_x1, metal[0], round(gate_x[-1] + cont / 2 + m1_endcap, 6), metal[1]))
 
-    # Join the rails beyond the first column
+    # Join the gate rails
     switch.rect(canvas, cell, "Metal1", Box(join_x1, -rail[1], join_x2, w + rail[1]))
 
     # Stack BAND up to Metal3
@@ -318,7 +318,7 @@ def build(canvas, params, name="band_switch"):
         canvas.rect(cell, "TopMetal1", extension)
         top_cuts[net] = _cuts(canvas, cell, "TopVia1", cuts_box, top_size, TOP_CUT_SPACE_UM)
 
-        # Bridge GATE straps to the plate
+        # Bridge GATE straps to plate
         bridge_h[net] = 0.0
         for strap in straps:
             placed_strap = Frame(trans_cap).box(strap)
@@ -361,7 +361,7 @@ def build(canvas, params, name="band_switch"):
     canvas.rect(cell, "Metal1", Box(rp_frame.x1, rp_frame.y2 - params.ring_w_um, -rp_frame.x1,
                                     ring_box.y1 + params.ring_w_um))
 
-    # Run BAND to the lower edge
+    # Run BAND down
     band = canvas.rect(cell, "Metal3", Box(-BAND_W_UM / 2, 0.0, BAND_W_UM / 2, band_stack.y2))
 
     # Label ports
@@ -411,7 +411,7 @@ def build(canvas, params, name="band_switch"):
 
 
 def _crossing(arrive, leave):
-    # Share through each plate cut level
+    # Share each cut level
     levels = {}
     for index, cut in enumerate(("Via2", "Via3", "Via4")):
         above = PLATE_METALS[index + 1:]
@@ -459,7 +459,7 @@ def netlist_lines(cell, params, tech):
                  rppd_array.netlist_lines(f"{cell}_resistor", params.resistor, tech)):
         lines += [line for line in part if not line.startswith("*")]
 
-    # Write the switch, one instance a PCell
+    # Write switch instances
     lines.append(f".subckt {cell} {' '.join(PORTS)}")
     lines += [f"XCP SP TP {cell}_capacitor", f"XCN SN TN {cell}_capacitor",
               f"XRP SP BANDB VSS {cell}_resistor", f"XRN SN BANDB VSS {cell}_resistor"]
@@ -471,7 +471,7 @@ def netlist_lines(cell, params, tech):
 
 
 def model_lines(variants, itf):
-    # Write capacitor values, then switch size
+    # Write capacitor and switch values
     capacitors = []
     for name, params, built in variants:
         figures = {key: built.figures[f"capacitor_{key}"] for key in ("nwell_area_um2", "nwell_edge_um")}

@@ -17,7 +17,7 @@ GENERATOR = "osstank.primitives.mos_cap_array"
 # Inversion capacitance of sg13_lv_pmos at -1.2 V, tt, 27 C (12.32 fF/um2 on 40 fingers of 5 um x 0.5 um)
 INVERSION_FF_UM2 = 12.3
 
-# Longest finger contacted at one end
+# One-end gate contact limit
 ONE_END_MAX_W_UM = 5.0
 
 # Rail straps and TopMetal1 spines
@@ -50,7 +50,7 @@ class MosCapArrayParams:
 
     @property
     def rows(self):
-        # Rows come in mirrored pairs around a shared gate rail
+        # Round up to mirrored pairs
         rows = math.ceil(self.fingers_needed / self.fingers_per_row)
         return rows + rows % 2
 
@@ -86,7 +86,7 @@ def check(params, tech):
 
 
 def well_width_um(params, tech):
-    # Columns at the finger pitch, a contacted diffusion at each end, the n-well around them
+    # Columns, end diffusions and well
     column = tech.rule("Cnt_a") + 2 * tech.rule("Cnt_c")
     pitch = pmos_rows.finger_pitch_um(params.gate_l_um, tech)
     return round(params.fingers_per_row * pitch + column + 2 * tech.rule("NW_c"), 6)
@@ -97,7 +97,7 @@ def spine_width_um(well_w, tech):
 
 
 def row_instances(params, tech):
-    # Split a row into PCell instances of at most pmos_maxNG gates each
+    # Split rows within pmos_maxNG
     most = int(tech.defaults["pmos_maxNG"])
     count = math.ceil(params.fingers_per_row / most)
     base, extra = divmod(params.fingers_per_row, count)
@@ -112,7 +112,7 @@ def _via_groups(canvas, cell, cut, box):
 
 
 def _top_vias(canvas, cell, box):
-    # Place TopVia1 in groups two cuts wide
+    # Place TopVia1 groups
     tech = canvas.tech
     size, space = tech.rule("TV1_a"), tech.rule("TV1_b")
     inner = box.grown(-max(tech.rule("TV1_c"), tech.rule("TV1_d")))
@@ -129,12 +129,12 @@ def _top_vias(canvas, cell, box):
 
 
 def strip_limit_um(tech):
-    # Widest TopMetal1 strip drawn without a slit
+    # Widest TopMetal1 without slits
     return tech.rule("Slt_c") - SLIT_MARGIN_UM
 
 
 def spine_pieces(tech, spine):
-    # Split a wide spine into strips and bridges
+    # Split spine into strips
     limit = strip_limit_um(tech)
     space = tech.rule("TM1_b")
     count = math.ceil((spine.width + space) / (limit + space) - 1e-9)
@@ -146,7 +146,7 @@ def spine_pieces(tech, spine):
         x1 = round(spine.x1 + k * (strip_w + space), 6)
         strips.append(Box(x1, spine.y1, spine.x2 if k == count - 1 else round(x1 + strip_w, 6), spine.y2))
 
-    # Repeat bridges out from the centre
+    # Repeat bridges from the centre
     centre = spine.center[1]
     half = BRIDGE_H_UM / 2
     bridges = []
@@ -160,13 +160,13 @@ def spine_pieces(tech, spine):
 
 
 def gate_spine(built):
-    # GATE spine over the whole height of a built array
+    # GATE spine, full height
     label = built.port("GATE").box
     return Box(label.x1, built.box.y1, label.x2, built.box.y2)
 
 
 def gate_straps(canvas, built):
-    # Find Metal5 straps under the GATE spine's TopVia1
+    # Find straps under GATE TopVia1
     spine = gate_spine(built)
     cuts = db.Region(built.cell.begin_shapes_rec(canvas.index("TopVia1"))) & db.Region(spine.to_db())
     straps = db.Region(built.cell.begin_shapes_rec(canvas.index("Metal5"))).merged()
@@ -195,7 +195,7 @@ def build(canvas, params, name="mos_cap_array"):
     contact_space = max(cont_space, 2 * poly_enclosure + tech.rule("Gat_b"))
     gate_gap = round(2 * contact_low + 2 * cont + contact_space, 6)
 
-    # Stack taps, rows and gate rails
+    # Stack taps, rows, rails
     tap_rails, gate_rails, row_y = pmos_rows.stack(params.rows // 2, tap_w, tap_gap, w, gate_gap)
 
     # Place the rows
@@ -205,7 +205,7 @@ def build(canvas, params, name="mos_cap_array"):
             cell.insert(db.CellInstArray(variants[size].cell_index(), db.Trans(dbu(start * pitch), dbu(y_row))))
             start += size
 
-    # Contact each gate on its own pad
+    # Contact each gate once
     gate_x = [round(gates[0].center[0] + index * pitch, 6) for index in range(params.fingers_per_row)]
     half_cont = cont / 2
     half_pad = max(l, cont + 2 * poly_enclosure) / 2
@@ -227,7 +227,7 @@ def build(canvas, params, name="mos_cap_array"):
         # Keep the gap p-type
         pmos_rows.gap_implant(canvas, cell, shapes, row_x2, (low, high))
 
-    # Tie columns and well to tap strips
+    # Tie columns to tap strips
     pmos_rows.place_taps(canvas, cell, row_x2, tap_w, tap_rails)
     tap_metal = []
     for index, (low, high) in enumerate(tap_rails):
@@ -238,7 +238,7 @@ def build(canvas, params, name="mos_cap_array"):
     # Cover with one n-well
     well = pmos_rows.cover_well(canvas, cell, shapes, row_x2, tap_rails)
 
-    # Strap every rail across the well
+    # Strap every rail
     if abs(well.width - well_width_um(params, tech)) > 1e-6:
         raise RuntimeError(f"n-well {well.width} um wide, not the {well_width_um(params, tech)} um that check() assumed")
     rails = sorted([((low + high) / 2, "TAP", metal) for (low, high), metal in zip(tap_rails, tap_metal)]
@@ -261,7 +261,7 @@ def build(canvas, params, name="mos_cap_array"):
             _via_groups(canvas, cell, CUT_ABOVE[metal], strap.grown(-CUT_ENCLOSURE_UM))
         straps[net].append(strap)
 
-    # Feed each net from its spine
+    # Feed nets from spines
     spine_w = spine_width_um(well.width, tech)
     middle = well.center[0]
     tap_x2 = tech.snap_down(middle - tech.rule("TM1_b") / 2)
@@ -294,7 +294,7 @@ def netlist_lines(cell, params, tech):
     lines = header(cell, params)
     lines.append(f".subckt {cell} {' '.join(PORTS)}")
 
-    # Write one instance a PCell, source, drain and body on TAP
+    # Write one instance a PCell
     index = 1
     for _ in range(params.rows):
         for size in row_instances(params, tech):
@@ -306,7 +306,7 @@ def netlist_lines(cell, params, tech):
 
 
 def model_lines(variants, layer_data):
-    # Write drawn values as .param lines
+    # Write drawn values
     poly = layer_data.conductor("GatPoly").sheet_ohm
     contact = layer_data.via("Cont")
     if contact.lower != "GatPoly":

@@ -64,7 +64,7 @@ def netlist_lines(cell, params, tech):
     lines = header(cell, params)
     lines.append(f".subckt {cell} {' '.join(PORTS)}")
 
-    # Write one instance a device; the kit's model takes the total width and the finger count
+    # Write one instance a device
     lines.append(f"XMA IREF IREF VSS VSS sg13_lv_nmos "
                  f"w={um(params.unit_w_um)} l={um(params.finger_l_um)} ng={params.fingers_per_unit}")
     lines.append(f"XMB IOUT IREF VSS VSS sg13_lv_nmos "

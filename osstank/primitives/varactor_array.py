@@ -16,7 +16,7 @@ MODEL = "sg13_lv_pmos"
 GATE_NETS = {"A": "GP", "B": "GN"}
 SWAP = {"A": "B", "B": "A"}
 
-# Longest finger contacted at one end
+# One-end gate contact limit
 ONE_END_MAX_W_UM = 5.0
 
 # Wiring sizes in um
@@ -25,12 +25,10 @@ BAR_W = 0.5
 SPINE_MAX_W = 2.0
 VIA2_SPINE_MIN_W = 0.29
 
-# Make the gate rails tall enough for two rows of Via2 under each spine, because a single row adds ohms of
-# wiring in series with each half
+# Make the gate rails tall enough for two rows of Via2 under each spine, and space them wider than the minimum
+# from each other and from the rows' straps. A single row of Via2 adds series wiring, and the rails' coupling is
+# capacitance that does not tune
 RAIL_H = 0.8
-
-# Space the gate rails wider than the minimum from each other and from the rows' straps, because the coupling
-# between them is capacitance that does not tune
 RAIL_SPACE = 0.6
 RAIL_CLEAR = 0.4
 
@@ -71,7 +69,7 @@ class VaractorArrayParams:
 
 
 def columns(params):
-    # Pattern each pair, swapping A and B every other one
+    # Pattern pairs, alternately swapped
     base = params.pattern
     repeated = (base * math.ceil(params.fingers_per_row / len(base)))[:params.fingers_per_row]
     pairs = []
@@ -81,7 +79,7 @@ def columns(params):
 
 
 def centroids(params):
-    # Find centroids in pitches and rows
+    # Find the halves' centroids
     sums = {"A": [Fraction(0), Fraction(0), 0], "B": [Fraction(0), Fraction(0), 0]}
     for pair, sequence in enumerate(columns(params)):
         for index, half in enumerate(sequence):
@@ -200,7 +198,7 @@ def build(canvas, params, name="varactor_array"):
         rail_y = {"GP": round(low + rail_clear, 6), "GN": round(low + rail_clear + RAIL_H + rail_space, 6)}
         sequence = "D" * params.dummies + columns(params)[pair] + "D" * params.dummies
 
-        # Contact gates, dummies at GP's height in even gaps and GN's in odd ones
+        # Contact gates and dummies
         dummy_net = "GP" if pair % 2 == 0 else "GN"
         for x, half in zip(gate_x, sequence):
             net = dummy_net if half == "D" else GATE_NETS[half]
@@ -228,7 +226,7 @@ def build(canvas, params, name="varactor_array"):
     # Place n+ tap strips
     pmos_rows.place_taps(canvas, cell, row_x2, tap_w, tap_rails)
 
-    # Join taps and dummies to VDD bars
+    # Wire VDD bars
     bar_space = max(tech.rule("M1_b"), tech.rule("M1_e"))
     left_x2 = tech.snap_down(column_x[0] - half_column - bar_space)
     right_x1 = tech.snap_up(column_x[-1] + half_column + bar_space)
@@ -307,7 +305,7 @@ def netlist_lines(cell, params, tech):
         lines.append(f"XM{half} VTUNE {gate} VTUNE VDD {MODEL} "
                      f"w={um(params.half_w_um)} l={um(params.gate_l_um)} ng={params.fingers_per_half}")
 
-    # Hold the dummies off with their gates on VDD
+    # Hold dummies off
     if params.dummies:
         lines.append(f"XMD VTUNE VDD VTUNE VDD {MODEL} w={um(params.finger_w_um * params.dummy_fingers)} "
                      f"l={um(params.gate_l_um)} ng={params.dummy_fingers}")

@@ -5,7 +5,7 @@ from .. import nmos_row, pcells, place
 from ..built import finish
 from ..netlist import header, um
 
-# Device A drives OUTP from gate OUTN; device B is its mirror image
+# Device A drives OUTP from gate OUTN, and B is its mirror image
 NETS = {"A": ("OUTP", "OUTN"), "B": ("OUTN", "OUTP")}
 PORTS = ("OUTP", "OUTN", "VSS")
 UNIT_FINGERS = 2
@@ -65,7 +65,7 @@ def netlist_lines(cell, params, tech):
     lines = header(cell, params)
     lines.append(f".subckt {cell} {' '.join(PORTS)}")
 
-    # Write one instance a device; the kit's model takes the total width and the finger count
+    # Write one instance a device
     for device, (drain, gate) in sorted(NETS.items()):
         lines.append(f"XM{device} {drain} {gate} VSS VSS sg13_lv_nmos "
                      f"w={um(params.device_w_um)} l={um(params.finger_l_um)} ng={params.fingers_per_device}")
