@@ -4,9 +4,9 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from .. import pcells
+from .. import pcells, pmos_rows
 from ..built import finish
-from ..geometry import CUT_ABOVE, Box, dbu
+from ..geometry import CUT_ABOVE, CUT_ENCLOSURE_UM, Box, dbu
 from ..netlist import header, um
 from ..values import positive, whole
 
@@ -14,22 +14,23 @@ PORTS = ("GATE", "TAP")
 MODEL = "sg13_lv_pmos"
 GENERATOR = "osstank.primitives.mos_cap_array"
 
-# sg13_lv_pmos at -1.2 V, tt, 27 C: 12.32 fF/um2 measured on 40 fingers of 5 um x 0.5 um (100 um2)
+# Inversion capacitance of sg13_lv_pmos at -1.2 V, tt, 27 C (12.32 fF/um2 on 40 fingers of 5 um x 0.5 um)
 INVERSION_FF_UM2 = 12.3
 
-# Longest finger whose gate may be contacted at one end only
+# One-end gate contact limit
 ONE_END_MAX_W_UM = 5.0
 
-# Straps run the whole row on Metal2 to Metal5; each net's spine covers one half of the well on TopMetal1 only
+# Rail straps and TopMetal1 spines
 STRAP_METALS = ("Metal2", "Metal3", "Metal4", "Metal5")
 SPINE_MIN_W_UM = 2.0
 
-# A spine wider than Slt_c less this margin is drawn as strips joined by bridges at the bridge pitch
+# Spine strips and bridges
 SLIT_MARGIN_UM = 2.0
 BRIDGE_H_UM = 10.0
 BRIDGE_PITCH_UM = 30.0
 
-# Vias along a rail go in short groups: Magic's resistance extraction joins a merged run of vias at one point
+# Put the vias along a rail in short groups, because Magic's resistance extraction joins a merged run of vias
+# at one point
 VIA_GROUP_UM = 1.5
 VIA_GROUP_PITCH_UM = 2.0
 
@@ -49,7 +50,7 @@ class MosCapArrayParams:
 
     @property
     def rows(self):
-        # Rows come in mirrored pairs around a shared gate rail
+        # Round up to mirrored pairs
         rows = math.ceil(self.fingers_needed / self.fingers_per_row)
         return rows + rows % 2
 
@@ -84,34 +85,23 @@ def check(params, tech):
             f"{SPINE_MIN_W_UM:.2f} um spines and the TopMetal1 space between them (TM1_b = {tech.rule('TM1_b')} um)")
 
 
-def finger_pitch_um(params, tech):
-    return round(params.gate_l_um + 2 * tech.rule("Cnt_f") + tech.rule("Cnt_a"), 6)
-
-
 def well_width_um(params, tech):
-    # Columns at the finger pitch, a contacted diffusion at each end, the n-well around them
+    # Columns, end diffusions and well
     column = tech.rule("Cnt_a") + 2 * tech.rule("Cnt_c")
-    return round(params.fingers_per_row * finger_pitch_um(params, tech) + column + 2 * tech.rule("NW_c"), 6)
+    pitch = pmos_rows.finger_pitch_um(params.gate_l_um, tech)
+    return round(params.fingers_per_row * pitch + column + 2 * tech.rule("NW_c"), 6)
 
 
 def spine_width_um(well_w, tech):
-    return _snap_down(tech, (well_w - tech.rule("TM1_b")) / 2)
+    return tech.snap_down((well_w - tech.rule("TM1_b")) / 2)
 
 
 def row_instances(params, tech):
-    # Split a row into PCell instances of at most pmos_maxNG gates each
+    # Split rows within pmos_maxNG
     most = int(tech.defaults["pmos_maxNG"])
     count = math.ceil(params.fingers_per_row / most)
     base, extra = divmod(params.fingers_per_row, count)
     return [base + 1] * extra + [base] * (count - extra)
-
-
-def _snap_up(tech, value_um):
-    return round(math.ceil(value_um / tech.grid_um - 1e-6) * tech.grid_um, 6)
-
-
-def _snap_down(tech, value_um):
-    return round(math.floor(value_um / tech.grid_um + 1e-6) * tech.grid_um, 6)
 
 
 def _via_groups(canvas, cell, cut, box):
@@ -122,7 +112,7 @@ def _via_groups(canvas, cell, cut, box):
 
 
 def _top_vias(canvas, cell, box):
-    # Place TopVia1 in groups two cuts wide and as tall as the box, inside the Metal5 and TopMetal1 enclosures
+    # Place TopVia1 groups
     tech = canvas.tech
     size, space = tech.rule("TV1_a"), tech.rule("TV1_b")
     inner = box.grown(-max(tech.rule("TV1_c"), tech.rule("TV1_d")))
@@ -138,30 +128,49 @@ def _top_vias(canvas, cell, box):
         x = round(x + VIA_GROUP_PITCH_UM, 6)
 
 
-def _spine_pieces(tech, spine):
-    # Split a spine wider than TopMetal1's slit limit into strips, joined by bridges too short to need a slit
-    limit = tech.rule("Slt_c") - SLIT_MARGIN_UM
+def strip_limit_um(tech):
+    # Widest TopMetal1 without slits
+    return tech.rule("Slt_c") - SLIT_MARGIN_UM
+
+
+def spine_pieces(tech, spine):
+    # Split spine into strips
+    limit = strip_limit_um(tech)
     space = tech.rule("TM1_b")
     count = math.ceil((spine.width + space) / (limit + space) - 1e-9)
     if count == 1:
         return [spine], []
-    strip_w = _snap_down(tech, (spine.width - (count - 1) * space) / count)
+    strip_w = tech.snap_down((spine.width - (count - 1) * space) / count)
     strips = []
     for k in range(count):
         x1 = round(spine.x1 + k * (strip_w + space), 6)
         strips.append(Box(x1, spine.y1, spine.x2 if k == count - 1 else round(x1 + strip_w, 6), spine.y2))
 
-    # Centre the first bridge on the spine, where the port's label goes, and repeat it towards both ends
+    # Repeat bridges from the centre
     centre = spine.center[1]
     half = BRIDGE_H_UM / 2
     bridges = []
     offset = 0.0
     while centre + offset + half <= spine.y2 + 1e-9:
         for y in ((centre,) if offset == 0 else (centre + offset, centre - offset)):
-            low = _snap_down(tech, y - half)
+            low = tech.snap_down(y - half)
             bridges.append(Box(spine.x1, low, spine.x2, round(low + BRIDGE_H_UM, 6)))
         offset += BRIDGE_PITCH_UM
     return strips, bridges
+
+
+def gate_spine(built):
+    # GATE spine, full height
+    label = built.port("GATE").box
+    return Box(label.x1, built.box.y1, label.x2, built.box.y2)
+
+
+def gate_straps(canvas, built):
+    # Find straps under GATE TopVia1
+    spine = gate_spine(built)
+    cuts = db.Region(built.cell.begin_shapes_rec(canvas.index("TopVia1"))) & db.Region(spine.to_db())
+    straps = db.Region(built.cell.begin_shapes_rec(canvas.index("Metal5"))).merged()
+    return sorted((Box.from_db(piece.bbox()) for piece in straps.interacting(cuts).each()), key=lambda box: box.y1)
 
 
 def build(canvas, params, name="mos_cap_array"):
@@ -172,54 +181,31 @@ def build(canvas, params, name="mos_cap_array"):
     sizes = row_instances(params, tech)
     variants = {size: pcells.pmos(canvas, w, l, size) for size in sorted(set(sizes))}
 
-    # Measure columns, gates and implant from the PCell itself
-    probe = variants[sizes[0]]
-    columns = pcells.shapes_um(canvas, probe, "Metal1")
-    gates = pcells.shapes_um(canvas, probe, "GatPoly")
-    activ = pcells.shapes_um(canvas, probe, "Activ")
-    implant = pcells.shapes_um(canvas, probe, "pSD")
-    if len(columns) != sizes[0] + 1 or len(gates) != sizes[0] or len(activ) != 1 or len(implant) != 1:
-        raise RuntimeError(f"pmos PCell gave {len(columns)} columns and {len(gates)} gates for ng={sizes[0]}")
-    activ, implant = activ[0], implant[0]
-    if abs(activ.x1) > 1e-9 or abs(activ.y1) > 1e-9:
-        raise RuntimeError(f"pmos PCell diffusion does not start at the origin: {activ}")
-    pitch = round(columns[1].center[0] - columns[0].center[0], 6)
-    if abs(pitch - finger_pitch_um(params, tech)) > 1e-6:
-        raise RuntimeError(f"pmos PCell finger pitch {pitch} um differs from l + 2 Cnt_f + Cnt_a")
-    row_x2 = round(params.fingers_per_row * pitch + activ.width - sizes[0] * pitch, 6)
-    endcap = round(activ.y1 - gates[0].y1, 6)
-    implant_over = round(activ.y1 - implant.y1, 6)
-    column_top = round(columns[0].y2 - activ.y2, 6)
+    # Measure the row PCell
+    shapes = pmos_rows.measure(canvas, variants[sizes[0]], sizes[0], l)
+    columns, gates, pitch = shapes.columns, shapes.gates, shapes.pitch
+    row_x2 = shapes.row_end_um(params.fingers_per_row)
 
-    # Size the gaps between rows from the kit's rules
+    # Size the gaps
     cont, cont_space = tech.rule("Cnt_a"), tech.rule("Cnt_b")
     poly_enclosure, m1_endcap = tech.rule("Cnt_d"), tech.rule("M1_c1")
-    tap_w = max(tech.rule("NBL_a"), tech.device_um("ntap1_minLW"))
-    tap_gap = _snap_up(tech, max(endcap + tech.rule("Gat_d"), implant_over + tech.rule("pSD_d1"), tech.rule("Act_b")))
-    contact_low = _snap_up(tech, max(column_top + tech.rule("M1_b") + m1_endcap, tech.rule("Cnt_e")))
+    tap_w = pmos_rows.tap_width_um(tech)
+    tap_gap = pmos_rows.tap_gap_um(tech, shapes)
+    contact_low = tech.snap_up(max(shapes.column_top_um + tech.rule("M1_b") + m1_endcap, tech.rule("Cnt_e")))
     contact_space = max(cont_space, 2 * poly_enclosure + tech.rule("Gat_b"))
     gate_gap = round(2 * contact_low + 2 * cont + contact_space, 6)
 
-    # Stack the rows: tap rail, row, gate rail, row, tap rail, ...
-    tap_rails, gate_rails, row_y = [], [], []
-    y = 0.0
-    for _ in range(params.rows // 2):
-        tap_rails.append((y, round(y + tap_w, 6)))
-        lower = round(y + tap_w + tap_gap, 6)
-        upper = round(lower + w + gate_gap, 6)
-        row_y += [lower, upper]
-        gate_rails.append((round(lower + w, 6), upper))
-        y = round(upper + w + tap_gap, 6)
-    tap_rails.append((y, round(y + tap_w, 6)))
+    # Stack taps, rows, rails
+    tap_rails, gate_rails, row_y = pmos_rows.stack(params.rows // 2, tap_w, tap_gap, w, gate_gap)
 
-    # Place the rows, neighbouring instances sharing their end columns
+    # Place the rows
     for y_row in row_y:
         start = 0
         for size in sizes:
             cell.insert(db.CellInstArray(variants[size].cell_index(), db.Trans(dbu(start * pitch), dbu(y_row))))
             start += size
 
-    # Contact each finger's gate once, on its own poly pad, under the pair's Metal1 rail
+    # Contact each gate once
     gate_x = [round(gates[0].center[0] + index * pitch, 6) for index in range(params.fingers_per_row)]
     half_cont = cont / 2
     half_pad = max(l, cont + 2 * poly_enclosure) / 2
@@ -238,56 +224,53 @@ def build(canvas, params, name="mos_cap_array"):
                    gate_x[-1] + half_cont + m1_endcap, high - contact_low + m1_endcap)
         gate_metal.append(canvas.rect(cell, "Metal1", rail))
 
-        # Keep the gate rail p-type, merged with the rows' implant
-        canvas.rect(cell, "pSD", Box(implant.x1, low, row_x2 - activ.x2 + implant.x2, high))
+        # Keep the gap p-type
+        pmos_rows.gap_implant(canvas, cell, shapes, row_x2, (low, high))
 
-    # Tie source, drain and well to an n+ strip between each pair of rows
-    strip = pcells.ntap1(canvas, row_x2, tap_w)
+    # Tie columns to tap strips
+    pmos_rows.place_taps(canvas, cell, row_x2, tap_w, tap_rails)
     tap_metal = []
     for index, (low, high) in enumerate(tap_rails):
-        cell.insert(db.CellInstArray(strip.cell_index(), db.Trans(0, dbu(low))))
         below = low - tap_gap if index > 0 else low
         above = high + tap_gap if index < len(tap_rails) - 1 else high
         tap_metal.append(canvas.rect(cell, "Metal1", Box(columns[0].x1, below, row_x2 - columns[0].x1, above)))
 
-    # Cover rows and strips with one n-well
-    margin = tech.rule("NW_c")
-    well = Box(activ.x1 - margin, tap_rails[0][0] - margin, row_x2 + margin, tap_rails[-1][1] + margin)
-    canvas.rect(cell, "NWell", well)
+    # Cover with one n-well
+    well = pmos_rows.cover_well(canvas, cell, shapes, row_x2, tap_rails)
 
-    # Strap every rail on Metal2 to Metal5 across the whole well, each strap reaching halfway to its neighbours
+    # Strap every rail
     if abs(well.width - well_width_um(params, tech)) > 1e-6:
         raise RuntimeError(f"n-well {well.width} um wide, not the {well_width_um(params, tech)} um that check() assumed")
     rails = sorted([((low + high) / 2, "TAP", metal) for (low, high), metal in zip(tap_rails, tap_metal)]
                    + [(metal.center[1], "GATE", metal) for metal in gate_metal], key=lambda rail: rail[0])
 
-    # Space the straps by Mn_f although Mn_e would do: at 0.24 um their sidewalls added 0.9 pF across the array
-    # and raised the off-state series resistance
+    # Space the straps by Mn_f although Mn_e would do, because closer sidewalls add capacitance across the
+    # array and raise the off-state series resistance
     gap = tech.rule("Mn_f")
     edges = [well.y1] + [(lower[0] + upper[0]) / 2 for lower, upper in zip(rails, rails[1:])] + [well.y2]
     straps = {"TAP": [], "GATE": []}
     for index, (_, net, rail) in enumerate(rails):
-        low = edges[index] if index == 0 else _snap_up(tech, edges[index] + gap / 2)
-        high = edges[index + 1] if index == len(rails) - 1 else _snap_down(tech, edges[index + 1] - gap / 2)
+        low = edges[index] if index == 0 else tech.snap_up(edges[index] + gap / 2)
+        high = edges[index + 1] if index == len(rails) - 1 else tech.snap_down(edges[index + 1] - gap / 2)
         strap = Box(well.x1, low, well.x2, high)
         for metal in STRAP_METALS:
             canvas.rect(cell, metal, strap)
         shared = Box(max(rail.x1, strap.x1), max(rail.y1, strap.y1), min(rail.x2, strap.x2), min(rail.y2, strap.y2))
-        _via_groups(canvas, cell, "Via1", shared.grown(-0.05))
+        _via_groups(canvas, cell, "Via1", shared.grown(-CUT_ENCLOSURE_UM))
         for metal in STRAP_METALS[:-1]:
-            _via_groups(canvas, cell, CUT_ABOVE[metal], strap.grown(-0.05))
+            _via_groups(canvas, cell, CUT_ABOVE[metal], strap.grown(-CUT_ENCLOSURE_UM))
         straps[net].append(strap)
 
-    # Feed each net from TopMetal1 over its half of the well, landing on its own straps only, labelled at its middle
+    # Feed nets from spines
     spine_w = spine_width_um(well.width, tech)
     middle = well.center[0]
-    tap_x2 = _snap_down(tech, middle - tech.rule("TM1_b") / 2)
-    gate_x1 = _snap_up(tech, middle + tech.rule("TM1_b") / 2)
+    tap_x2 = tech.snap_down(middle - tech.rule("TM1_b") / 2)
+    gate_x1 = tech.snap_up(middle + tech.rule("TM1_b") / 2)
     spines = {"TAP": Box(round(tap_x2 - spine_w, 6), well.y1, tap_x2, well.y2),
               "GATE": Box(gate_x1, well.y1, round(gate_x1 + spine_w, 6), well.y2)}
     ports = []
     for net in ("GATE", "TAP"):
-        strips, bridges = _spine_pieces(tech, spines[net])
+        strips, bridges = spine_pieces(tech, spines[net])
         for strip in strips:
             for strap in straps[net]:
                 _top_vias(canvas, cell, Box(strip.x1, strap.y1, strip.x2, strap.y2))
@@ -295,17 +278,13 @@ def build(canvas, params, name="mos_cap_array"):
             canvas.rect(cell, "TopMetal1", piece)
         ports.append(canvas.label(cell, "TopMetal1", net, bridges[0] if bridges else strips[0]))
 
-    # Measure the merged n-well that the junction model needs
-    nwell = db.Region(cell.begin_shapes_rec(canvas.index("NWell"))).merged()
     figures = {
         "gate_area_um2": params.gate_area_um2,
         "fingers": params.fingers,
         "rows": params.rows,
         "instances": params.rows * len(sizes),
         "gate_capacitance_pf": round(params.gate_area_um2 * params.cap_per_area_ff_um2 / 1000, 4),
-        "nwell_area_um2": round(nwell.area() * canvas.layout.dbu ** 2, 4),
-        "nwell_edge_um": round(nwell.perimeter() * canvas.layout.dbu, 4),
-        "nwell_pieces": nwell.count(),
+        **pmos_rows.well_figures(canvas, cell),
     }
     return finish(cell, ports, figures=figures)
 
@@ -315,7 +294,7 @@ def netlist_lines(cell, params, tech):
     lines = header(cell, params)
     lines.append(f".subckt {cell} {' '.join(PORTS)}")
 
-    # Write one instance a PCell instance; source, drain and body all sit on TAP
+    # Write one instance a PCell
     index = 1
     for _ in range(params.rows):
         for size in row_instances(params, tech):
@@ -327,7 +306,7 @@ def netlist_lines(cell, params, tech):
 
 
 def model_lines(variants, layer_data):
-    # Write the drawn values of each variant as .param lines for the benches
+    # Write drawn values
     poly = layer_data.conductor("GatPoly").sheet_ohm
     contact = layer_data.via("Cont")
     if contact.lower != "GatPoly":
