@@ -72,6 +72,7 @@ def test_coupling_between_the_two_sides(tmp_path):
 
 def test_capacitor_without_a_value_is_refused(tmp_path):
     path = write(tmp_path, "cell.spice", NETLIST.replace("Cw2 sp__an1 sn__bn1 2e-15", "Cw2 sp__an1 sn__bn1"))
+    print("summing a Cw2 line without its value: expect 'capacitor line without a value'")
     with pytest.raises(ValueError, match="capacitor line without a value"):
         wiring.coupling_ff(path)
 
@@ -93,6 +94,7 @@ def test_agreement_just_inside_and_past_the_factor(extracted, result):
 
 
 def test_agreement_refuses_a_hand_figure_of_zero():
+    print("extracted 1.0 against 0 by hand: expect 'not positive'")
     with pytest.raises(ValueError, match="not positive"):
         wiring.agrees(1.0, 0.0)
 
@@ -114,6 +116,7 @@ def test_garbled_netlist_is_refused(tmp_path, old, new, message):
 
 def test_netlist_without_resistors_is_refused(tmp_path):
     text = "\n".join(line for line in NETLIST.splitlines() if not line.startswith("Rw"))
+    print("reading the netlist with its six Rw lines taken out: expect '0 resistors'")
     with pytest.raises(ValueError, match="0 resistors"):
         wiring.read_netlist(write(tmp_path, "cell.spice", text))
 
@@ -123,6 +126,7 @@ def test_netlist_without_resistors_is_refused(tmp_path):
     ("scale 1000 1 0.5\n", "no rnode line"),
 ])
 def test_garbled_node_file_is_refused(tmp_path, text, message):
+    print(f"reading a garbled node file: expect '{message}'")
     with pytest.raises(ValueError, match=message):
         wiring.read_nodes(write(tmp_path, "flat.res.ext", text))
 

@@ -87,11 +87,13 @@ def test_bad_input_names_file_and_line(name, where, what):
 
 
 def test_missing_file_fails(tmp_path):
+    print("reading a sweep that is absent: expect 'absent.txt: no such file'")
     with pytest.raises(ValueError, match="absent.txt: no such file"):
         crossings.read_sweep(tmp_path / "absent.txt")
 
 
 def test_finder_refuses_short_arrays():
+    print("finding crossings on 3 points: expect '3 points, at least'")
     with pytest.raises(ValueError, match="at least"):
         crossings.find([1e9, 2e9, 3e9], [0, 0, 0], [-1, 0, 1])
 
@@ -125,6 +127,7 @@ def test_rlc_analytic_parallel_and_series(tmp_path):
     f = np.logspace(np.log10(0.5e9), np.log10(10e9), 521)
     path = write_sweep(tmp_path / "rlc.txt", f, rlc_admittance(f))
     found, poles, verdict = run(path, 1.5e9, 2.5e9)
+    print(f"RLC network on 521 points, window 1.5 to 2.5 GHz: {verdict.reasons}")
     check_rlc(found, poles)
 
     # A lossy tank alone does not start
@@ -146,6 +149,10 @@ def test_rlc_from_ngspice(tmp_path):
 def test_foster_network_has_poles_between_zeros(tmp_path):
     found, poles, _ = run(foster_sweep(tmp_path, (1e-3, 1e-3, 1e-3)), 0.3e9, 15e9)
     zeros = foster_zeros()
+    print(f"zeros by brentq: {', '.join(f'{zero / 1e9:.6f}' for zero in zeros)} GHz")
+    print(f"found: {', '.join(f'{c.frequency_hz / 1e9:.6f} {c.sense}' for c in found)}; "
+          f"poles {', '.join(f'{p.frequency_hz / 1e9:.4f}' for p in poles)} GHz against "
+          f"{', '.join(f'{pole / 1e9:.4f}' for pole in POLES_HZ)} GHz")
     assert [c.sense for c in found] == ["rising"] * 3
     for crossing, zero in zip(found, zeros):
         assert crossing.frequency_hz == pytest.approx(zero, rel=1e-4)
@@ -179,6 +186,8 @@ def test_worst_unwanted_is_named(tmp_path, low_mode, high_mode):
     zeros = foster_zeros()
     found, _, verdict = run(foster_sweep(tmp_path, (low_mode, -1e-3, high_mode)), zeros[1] * 0.95, zeros[1] * 1.05)
     worst = found[0] if low_mode < high_mode else found[2]
+    print(f"unwanted modes {low_mode * 1e3:+.0f} and {high_mode * 1e3:+.0f} mS: worst expected at "
+          f"{worst.frequency_hz / 1e9:.4f} GHz, {verdict.reasons}")
     assert not verdict.passed
     assert len(verdict.failing) == 2
     assert verdict.worst is worst
@@ -188,6 +197,7 @@ def test_worst_unwanted_is_named(tmp_path, low_mode, high_mode):
 def test_window_with_no_rising_crossing(tmp_path):
     zeros = foster_zeros()
     _, _, verdict = run(foster_sweep(tmp_path, (1e-3, -1e-3, 1e-3)), zeros[1] * 1.02, zeros[1] * 1.05)
+    print(f"window 1.02 to 1.05 times the {zeros[1] / 1e9:.4f} GHz zero: {verdict.reasons}")
     assert verdict.wanted is None
     assert not verdict.passed
     assert "no rising crossing" in verdict.reasons[0]
@@ -196,6 +206,7 @@ def test_window_with_no_rising_crossing(tmp_path):
 def test_window_with_two_rising_crossings(tmp_path):
     zeros = foster_zeros()
     _, _, verdict = run(foster_sweep(tmp_path, (1e-3, -1e-3, 1e-3)), zeros[0] * 0.95, zeros[1] * 1.05)
+    print(f"window over the zeros at {zeros[0] / 1e9:.4f} and {zeros[1] / 1e9:.4f} GHz: {verdict.reasons}")
     assert verdict.wanted is None
     assert len(verdict.in_window) == 2
     assert not verdict.passed
@@ -208,6 +219,7 @@ def test_falling_zero_is_a_crossing(tmp_path):
     f = np.linspace(1e9, 2e9, 101)
     path = write_sweep(tmp_path / "falling.txt", f, -1e-3 - 1j * (f - 1.505e9) * 1e-12)
     found, poles, verdict = run(path, 1.9e9, 2e9)
+    print(f"falling zero at 1.505 GHz: found {[(c.frequency_hz, c.sense) for c in found]}, {verdict.reasons}")
     assert poles == []
     assert [c.sense for c in found] == ["falling"]
     assert found[0].frequency_hz == pytest.approx(1.505e9, rel=1e-9)
@@ -218,6 +230,7 @@ def test_zero_sample_is_the_crossing(tmp_path):
     f = np.linspace(1e9, 2e9, 11)
     path = write_sweep(tmp_path / "exact.txt", f, -2e-3 + 1j * (f - 1.5e9) * 1e-12)
     found, _, verdict = run(path, 1.4e9, 1.6e9)
+    print(f"zero on the 1.5 GHz sample: found {[c.frequency_hz for c in found]} Hz, {verdict.reasons}")
     assert len(found) == 1
     assert found[0].frequency_hz == 1.5e9
     assert verdict.passed
@@ -239,6 +252,7 @@ def test_crossing_on_the_window_edge_is_inside(tmp_path, low, high, wanted):
 
 
 def test_empty_window_is_refused():
+    print("judging a window from 5 to 4 GHz: expect 'empty'")
     with pytest.raises(ValueError, match="empty"):
         crossings.judge([], 5e9, 4e9)
 
@@ -255,6 +269,8 @@ def cli(*args):
 def test_cli_pass_fail_and_unreadable(tmp_path):
     zeros = foster_zeros()
     window = f"{zeros[1] * 0.95:.6g}:{zeros[1] * 1.05:.6g}"
+    print(f"window {window} Hz: expect status 0 on pass.txt, 1 on fail.txt, 2 on garbled.txt and on an absent file",
+          flush=True)
     status, lines, _ = cli(foster_sweep(tmp_path, (1e-6, -1e-3, 1e-3), name="pass.txt"), "--wanted", window)
     assert (status, lines[-1]) == (0, "CROSSINGS PASS")
     status, lines, _ = cli(foster_sweep(tmp_path, (-1e-6, -1e-3, 1e-3), name="fail.txt"), "--wanted", window)
@@ -271,6 +287,8 @@ def test_cli_refuses_bad_window(tmp_path, window):
     # The sweep passes with a good window, so only the window can fail it
     zeros = foster_zeros()
     path = foster_sweep(tmp_path, (1e-6, -1e-3, 1e-3))
+    print(f"refusing window '{window}' on a sweep that passes: expect 'needs 0 < F_LOW < F_HIGH' and status 2",
+          flush=True)
     status, lines, _ = cli(path, "--wanted", f"{zeros[1] * 0.95:.6g}:{zeros[1] * 1.05:.6g}")
     assert (status, lines[-1]) == (0, "CROSSINGS PASS")
     status, lines, errors = cli(path, "--wanted", window)
