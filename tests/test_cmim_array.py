@@ -154,6 +154,7 @@ def test_target_just_inside_and_past_the_tolerance(over):
 
 
 def test_netlister_refuses_illegal_parameters():
+    print("netlisting a 1 um unit: expect 'cmim_minLW'")
     with pytest.raises(ValueError, match="cmim_minLW"):
         cmim_array.netlist_lines("bad", replace(params("cmim_array"), unit_um=1.0), TECH)
 

@@ -33,6 +33,7 @@ def test_missing_statement_is_refused(tmp_path):
     path = tmp_path / "short.itf"
     path.write_text(GOOD)
     data = layer_data.read(path)
+    print("asking a short ITF file for Metal5 and Via1: expect 'has no CONDUCTOR Metal5' and 'has no VIA Via1'")
     with pytest.raises(KitError, match="has no CONDUCTOR Metal5"):
         data.conductor("Metal5")
     with pytest.raises(KitError, match="has no VIA Via1"):
@@ -59,6 +60,7 @@ def test_garbled_conductor_fails_only_its_caller(tmp_path, line, reason):
 
 def test_garbled_via_is_refused(tmp_path):
     path = tmp_path / "garbled.itf"
+    print("reading VIA Cont with RPV=fifteen, then without TO: expect 'not a number', then '(no TO)'")
     path.write_text(GOOD.replace("RPV=15.0", "RPV=fifteen"))
     with pytest.raises(KitError, match=r"garbled.itf:4: cannot read VIA Cont \(.*not a number"):
         layer_data.read(path).via("Cont")

@@ -219,6 +219,7 @@ def test_netlist_repeats_one_instance_a_pcell(tmp_path):
 
 
 def test_netlister_refuses_illegal_parameters():
+    print("netlisting 5.5 um fingers: expect 'finger_w_um = 5.5'")
     with pytest.raises(ValueError, match="finger_w_um = 5.5"):
         mos_cap_array.netlist_lines("bad", replace(params_of(), finger_w_um=5.5), TECH)
 
@@ -243,6 +244,7 @@ def test_include_holds_the_drawn_values(first_cut):
 def test_include_refuses_a_contact_that_is_not_on_poly(tmp_path):
     text = ITF.path.read_text().replace("FROM=GatPoly", "FROM=Activ")
     (tmp_path / "moved.itf").write_text(text)
+    print("writing the include from an ITF file whose Cont starts on Activ: expect 'VIA Cont joins Activ, not GatPoly'")
     with pytest.raises(ValueError, match="VIA Cont joins Activ, not GatPoly"):
         mos_cap_array.model_lines([], layer_data.read(tmp_path / "moved.itf"))
 
@@ -385,5 +387,6 @@ def test_channel_and_inversion_near_the_plan_at_ss(figures):
 
 
 def test_junction_formula_refuses_a_missing_model():
+    print("reading .model dnowell_mod from diodes.lib: expect 'has no .model dnowell_mod'")
     with pytest.raises(ValueError, match="has no .model dnowell_mod"):
         diode_model("dnowell_mod")

@@ -29,6 +29,7 @@ def test_abbaabba_is_common_centroid():
 def test_abab_is_not_common_centroid():
     # A gates 0.5 1.5 4.5 5.5, B gates 2.5 3.5 6.5 7.5
     slots = place.place_row("ABAB", 0, unit_fingers=2, finger_pitch_um=1.0)
+    print(f"placing ABAB: centroids {place.centroids_um(slots)}, hand A 3.0, B 5.0")
     assert place.centroid_x_um(slots, "A") == pytest.approx(3.0)
     assert place.centroid_x_um(slots, "B") == pytest.approx(5.0)
     assert not place.is_common_centroid(slots, "AB")
@@ -36,6 +37,8 @@ def test_abab_is_not_common_centroid():
 
 
 def test_bad_patterns_are_refused():
+    print("refusing ABBA for 3 units, AAB, ADDA, -1 dummies and device C: "
+          "expect 'multiple of 2', 'unequal counts', 'capital letters', 'negative' and 'no device C'")
     with pytest.raises(ValueError, match="multiple of 2"):
         place.repeat_pattern("ABBA", 3)
     with pytest.raises(ValueError, match="unequal counts"):
@@ -75,6 +78,7 @@ def test_one_to_eight_mirror_puts_the_reference_at_the_centre():
 def test_one_to_two_mirror_at_a_fractional_pitch():
     # 2 dummies of one finger, then B A B of two fingers: gates 2.5 to 7.5 pitches, centre 5 pitches
     slots, centres = place.mirror_row(2, 2, unit_fingers=2, finger_pitch_um=0.88)
+    print(f"placing the 1:2 mirror at 0.88 um: centroids {centres}, hand {5 * 0.88:.2f} um for both")
     assert "".join(slot.device for slot in slots) == "DDBABDD"
     assert centres["A"] == pytest.approx(5 * 0.88)
     assert centres["B"] == pytest.approx(5 * 0.88)
@@ -111,6 +115,8 @@ def test_mirror_refuses_a_ratio_it_cannot_centre(ratio, message):
 
 
 def test_mirror_row_refuses_bad_rows():
+    print("refusing -1 dummies a side and a row of dummies alone: "
+          "expect 'dummies_per_side = -1 is negative' and 'only dummies'")
     with pytest.raises(ValueError, match="dummies_per_side = -1 is negative"):
         place.mirror_row(8, -1, 4, 1.0)
     with pytest.raises(ValueError, match="only dummies"):

@@ -78,6 +78,9 @@ def test_centroids_and_fingers_against_hand(centroid_run):
 
 
 def test_row_order_and_placement(first_cut):
+    figures = first_cut.figures
+    print(f"row {''.join(slot.device for slot in first_cut.slots)}, pitch {figures['pitch_um']} um "
+          f"against the hand pitch {hand_pitch_um(PARAMS):.3f} um, centroid offset {figures['centroid_offset_um']:.1e} um")
     assert "".join(slot.device for slot in first_cut.slots) == "DBBBBABBBBD"
     assert first_cut.figures["pitch_um"] == pytest.approx(hand_pitch_um(PARAMS), abs=1e-6)
     assert first_cut.figures["centroid_offset_um"] == pytest.approx(0.0, abs=1e-9)
@@ -102,11 +105,13 @@ def test_area_against_the_script_and_hand(first_cut, centroid_run):
 def test_ports_in_order_and_labelled_on_metal_in_the_top_cell():
     canvas = Canvas(TECH)
     result = tail_mirror.build(canvas, build.CELLS["tail_mirror_small"][1], "tail_mirror_small")
+    print(f"tail_mirror_small ports {[port.name for port in result.ports]}, expect IREF, IOUT and VSS")
     assert [port.name for port in result.ports] == ["IREF", "IOUT", "VSS"]
     texts = {}
     for name in ("Metal1", "Metal2", "Metal3"):
         for shape in result.cell.shapes(canvas.index(name, "text")).each():
             texts[shape.text.string] = name
+    print(f"top-cell labels {texts}, expect VSS on Metal1, IREF and IOUT on Metal3")
     assert texts == {"VSS": "Metal1", "IREF": "Metal3", "IOUT": "Metal3"}
 
 
@@ -132,6 +137,7 @@ def test_committed_netlists_equal_the_generated_ones(tmp_path):
     for name in ("tail_mirror", "tail_mirror_small"):
         generator, params = build.CELLS[name]
         path = netlist.write(name, generator.netlist_lines(name, params, TECH), tmp_path)
+        print(f"comparing cells/{name}.spice with a fresh netlist")
         assert (ROOT / "cells" / f"{name}.spice").read_text() == path.read_text(), f"run make spice for {name}"
 
 
@@ -160,10 +166,13 @@ def test_limits_themselves_are_drawn():
     # The least finger, the shortest gate and no dummies build
     params = replace(PARAMS, finger_w_um=0.3, finger_l_um=0.13, fingers_per_unit=2, ratio=2, dummies_per_side=0)
     result = tail_mirror.build(Canvas(TECH), params, "least")
+    print(f"least mirror: row {''.join(slot.device for slot in result.slots)}, "
+          f"centroids {place.centroids_um(result.slots)}")
     assert "".join(slot.device for slot in result.slots) == "BAB"
     assert place.centroids_um(result.slots)["A"] == pytest.approx(place.centroids_um(result.slots)["B"])
 
 
 def test_netlister_refuses_illegal_parameters():
+    print("netlisting a ratio of 5: expect 'ratio = 5 is odd'")
     with pytest.raises(ValueError, match="ratio = 5 is odd"):
         tail_mirror.netlist_lines("bad", replace(PARAMS, ratio=5), TECH)

@@ -32,6 +32,7 @@ def test_missing_pdk_is_refused(tmp_path):
 
 def test_unknown_layer_and_rule_are_refused():
     tech = load()
+    print("asking the PDK for layer Metal9 and rule M9_a: expect 'no layer' and 'no rule'")
     with pytest.raises(KitError, match="no layer"):
         tech.layer("Metal9")
     with pytest.raises(KitError, match="no rule"):
@@ -39,6 +40,7 @@ def test_unknown_layer_and_rule_are_refused():
 
 
 def test_length_strings():
+    print(f"0.15u is {parse_length_um('0.15u')} um, 10m is {parse_length_um('10m')} um; 'wide' must be refused")
     assert parse_length_um("0.15u") == pytest.approx(0.15)
     assert parse_length_um("10m") == pytest.approx(10000.0)
     with pytest.raises(KitError):

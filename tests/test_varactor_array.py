@@ -133,11 +133,15 @@ def test_netlist_gate_width_per_half(tmp_path):
 def test_ports_are_labelled_on_metal_in_order():
     canvas = Canvas(TECH)
     result = varactor_array.build(canvas, build.CELLS["varactor_array_small"][1], "varactor_array_small")
+    print(f"varactor_array_small: ports {[port.name for port in result.ports]}, "
+          f"{result.figures['nwell_pieces']} n-well piece, gate area {result.figures['gate_area_um2']} um2 "
+          f"against the hand value {8 * 2.0 * 0.3:.1f} um2")
     assert [port.name for port in result.ports] == list(varactor_array.PORTS)
     texts = {}
     for layer in ("Metal1", "Metal3", "Metal4"):
         for shape in result.cell.shapes(canvas.index(layer, "text")).each():
             texts[shape.text.string] = layer
+    print(f"top-cell labels {texts}, expect GP and GN on Metal4, VTUNE on Metal3, VDD on Metal1")
     assert texts == {"GP": "Metal4", "GN": "Metal4", "VTUNE": "Metal3", "VDD": "Metal1"}
     assert result.figures["nwell_pieces"] == 1
     assert result.figures["gate_area_um2"] == pytest.approx(8 * 2.0 * 0.3)
@@ -183,4 +187,5 @@ def test_committed_netlists_are_current():
     for name in ("varactor_array", "varactor_array_small"):
         params = build.CELLS[name][1]
         committed = (ROOT / "cells" / f"{name}.spice").read_text()
+        print(f"comparing cells/{name}.spice with a fresh netlist")
         assert committed == "\n".join(varactor_array.netlist_lines(name, params, TECH)) + "\n"

@@ -44,6 +44,7 @@ def test_labels_are_on_metal_in_the_top_cell():
     for name in ("Metal1", "Metal3"):
         for shape in cell.shapes(canvas.index(name, "text")).each():
             texts[shape.text.string] = name
+    print(f"xpair_small top-cell labels: {texts}, expect VSS on Metal1, OUTP and OUTN on Metal3")
     assert texts == {"VSS": "Metal1", "OUTP": "Metal3", "OUTN": "Metal3"}
 
 
@@ -67,6 +68,7 @@ def test_illegal_input_is_refused(change, message):
 
 
 def test_smallest_legal_finger_builds():
+    print("building the smallest legal pair: 0.30 x 0.13 um fingers, 4 a device, no dummies")
     built(xpair.XpairParams(finger_w_um=0.3, finger_l_um=0.13, fingers_per_device=4, dummies_per_side=0))
 
 
@@ -83,6 +85,8 @@ def test_netlist_matches_parameters(tmp_path):
 
 
 def test_netlister_refuses_illegal_parameters(tmp_path):
+    print("netlisting -2 dummies a side, then writing a netlist with no .subckt: "
+          "expect 'dummies_per_side' and 'holds no .subckt'")
     with pytest.raises(ValueError, match="dummies_per_side"):
         xpair.netlist_lines("bad", replace(xpair.XpairParams(), dummies_per_side=-2), TECH)
     with pytest.raises(ValueError, match="holds no .subckt"):
@@ -103,6 +107,8 @@ def test_guard_ring_is_closed_and_contacted():
 
 
 def test_guard_ring_refuses_illegal_input():
+    print("refusing a 0.5 um ring, a 0.1 um inner height and a 10.001 um inner width: "
+          "expect 'below the ptap1 minimum', 'inner_h_um = 0.1' and 'off the 0.005 um grid'")
     canvas = Canvas(TECH)
     with pytest.raises(ValueError, match="ring_w_um = 0.5 is below the ptap1 minimum"):
         guard_ring.build(canvas, guard_ring.GuardRingParams(inner_w_um=10.0, inner_h_um=6.0, ring_w_um=0.5))
