@@ -20,6 +20,8 @@ def judged(name, **options):
 
 def test_rising_curves_pass_and_other_figures_are_skipped():
     verdicts = judged("rising.log")
+    print(f"curves {[v.curve.name for v in verdicts]}, {[v.direction for v in verdicts]}, "
+          f"c_gp_2g4_ff from {verdicts[1].curve.c_min_ff} to {verdicts[1].curve.c_max_ff} fF against 100 to 460 fF")
     assert [v.curve.name for v in verdicts] == ["c_gn_2g4_ff", "c_gp_2g4_ff", "cs_gn_2g4_ff", "cs_gp_2g4_ff"]
     assert all(v.passed and v.direction == "rising" for v in verdicts)
     gp = verdicts[1].curve
@@ -29,6 +31,7 @@ def test_rising_curves_pass_and_other_figures_are_skipped():
 
 def test_falling_curve_passes():
     (verdict,) = judged("falling.log")
+    print(f"falling.log: {verdict.direction}, passed {verdict.passed}, worst {verdict.worst}")
     assert verdict.passed
     assert verdict.direction == "falling"
     assert verdict.worst is None
@@ -43,6 +46,7 @@ def test_falling_curve_passes():
 ])
 def test_one_reversed_step_fails(name, from_v, step_ff):
     (verdict,) = judged(name)
+    print(f"{name}: worst {verdict.worst}, expect {step_ff} fF from {from_v} V")
     assert not verdict.passed
     assert verdict.direction == "rising"
     assert len(verdict.reversals) == 1
@@ -65,6 +69,8 @@ def test_reversed_step_just_inside_and_just_past_the_flat_tolerance(name, passes
 
 def test_tolerance_is_a_fraction_of_the_swing():
     (verdict,) = judged("flat_past.log", flat_fraction=2e-3)
+    print(f"flat_past.log at a flat fraction of 2e-3: flat below {verdict.flat_ff:.4f} fF, passed {verdict.passed}; "
+          "a fraction of 1.0 must be refused")
     assert verdict.passed
     with pytest.raises(ValueError, match="flat fraction"):
         judged("flat_past.log", flat_fraction=1.0)
@@ -96,6 +102,7 @@ def test_equal_rise_and_fall_count_as_rising(values, from_v):
 
 def test_curve_that_does_not_move_fails():
     (verdict,) = judged("no_tuning.log")
+    print(f"no_tuning.log: {verdict.direction}, passed {verdict.passed}")
     assert verdict.direction == "flat"
     assert not verdict.passed
 
@@ -108,6 +115,7 @@ def test_curve_that_does_not_move_fails():
 ])
 def test_worst_of_two_steps_in_one_curve(name, worst_from_v):
     (verdict,) = judged(name)
+    print(f"{name}: reversals {verdict.reversals}, worst expected from {worst_from_v} V")
     assert len(verdict.reversals) == 2
     assert verdict.worst.from_v == pytest.approx(worst_from_v)
     assert verdict.worst.step_ff == pytest.approx(-10.0)
@@ -119,8 +127,9 @@ def test_worst_of_two_steps_in_one_curve(name, worst_from_v):
 ])
 def test_worst_of_two_curves(name, worst_curve):
     verdicts = judged(name)
-    assert not any(v.passed for v in verdicts)
     worst = cv.worst_of(verdicts)
+    print(f"{name}: worst {worst}, expect {worst_curve} at -10 fF of 360 fF")
+    assert not any(v.passed for v in verdicts)
     assert worst.curve == worst_curve
     assert worst.step_ff == pytest.approx(-10.0)
     assert worst.fraction == pytest.approx(10.0 / 360.0)
@@ -131,6 +140,9 @@ def test_worst_is_taken_against_each_curve_own_swing():
     small = cv.Curve("c_gn_2g4_ff", (0.0, 0.1, 0.2, 0.3), (10.0, 30.0, 26.0, 50.0))
     large = cv.Curve("c_gp_2g4_ff", (0.0, 0.1, 0.2, 0.3), (100.0, 250.0, 240.0, 460.0))
     for order in ([small, large], [large, small]):
+        worst = cv.worst_of([cv.judge(curve) for curve in order])
+        print(f"{[curve.name for curve in order]}: worst {worst.curve} at {worst.step_ff} fF, "
+              f"{100 * worst.fraction:.2f} % of its swing")
         assert cv.worst_of([cv.judge(curve) for curve in order]).curve == "c_gn_2g4_ff"
 
 
@@ -154,17 +166,21 @@ def test_bad_log_fails(name, what):
 
 
 def test_missing_file_fails(tmp_path):
+    print("reading a log that is absent: expect 'absent.log: no such file'")
     with pytest.raises(ValueError, match="absent.log: no such file"):
         cv.read_log(tmp_path / "absent.log")
 
 
 def test_judge_refuses_a_short_curve():
+    print("judging a curve of 2 points: expect 'at least 3'")
     with pytest.raises(ValueError, match="at least 3"):
         cv.judge(cv.Curve("c_gp_2g4_ff", (0.0, 0.1), (1.0, 2.0)))
 
 
 def test_named_curve_that_is_absent_fails():
     curves = cv.read_log(CASES / "falling.log")
+    print(f"asking falling.log, which holds {[curve.name for curve in curves]}, for c_gn_4g9_ff: "
+          "expect 'no curve named c_gn_4g9_ff'")
     with pytest.raises(ValueError, match="no curve named c_gn_4g9_ff"):
         cv.select(curves, ["c_gn_4g9_ff"])
 
@@ -179,6 +195,8 @@ def cli(*args):
 
 
 def test_cli_pass_fail_and_unreadable(tmp_path):
+    print("expect status 0 on passing logs, 1 on a reversal or no tuning, 2 on an unreadable log, "
+          "an absent curve or a bad --flat", flush=True)
     assert cli(CASES / "rising.log", CASES / "falling.log")[0] == 0
     status, lines = cli(CASES / "rising.log", CASES / "two_curves_gn_worse.log")
     assert (status, lines[-1]) == (1, "CV SLOPE FAIL")

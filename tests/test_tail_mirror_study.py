@@ -31,21 +31,26 @@ def test_every_candidate_is_read():
 
 
 def test_missing_figure_fails():
+    print("reading a run whose candidate 2 lacks compliance_v: expect 'candidate 2 lacks compliance_v'")
     with pytest.raises(RuntimeError, match="candidate 2 lacks compliance_v"):
         sizing.parse(run_text(skip=(2, "compliance_v")), "tt")
 
 
 @pytest.mark.parametrize("value", ["nan3", "nan", "-inf"])
 def test_garbled_figure_fails(value):
+    print(f"reading a run with ratio_06 = {value} at candidate 4: expect 'candidate 4 gives ratio_06 = {value}'")
     with pytest.raises(RuntimeError, match=f"candidate 4 gives ratio_06 = {value}"):
         sizing.parse(run_text(garble=(4, "ratio_06"), value=value), "tt")
 
 
 def test_figure_before_any_candidate_fails():
+    print("reading a run that starts with v_iref_v = 0.5: expect 'before any candidate'")
     with pytest.raises(RuntimeError, match="before any candidate"):
         sizing.parse("v_iref_v = 0.5\n" + run_text(), "ss")
 
 
 def test_square_law_by_hand():
     # V_th 0.25 V, 0.325 mA and 2.6 mS give 0.25 + 2 x 0.325 / 2.6 = 0.5 V
+    print(f"square law at V_th 0.25 V and 2.6 mS: {sizing.square_law_v({'vth_v': 0.25, 'gm_ms': 2.6}):.4f} V "
+          "against the hand value 0.5 V")
     assert sizing.square_law_v({"vth_v": 0.25, "gm_ms": 2.6}) == pytest.approx(0.5)

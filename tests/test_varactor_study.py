@@ -39,11 +39,14 @@ def test_complete_log_is_read():
 
 @pytest.mark.parametrize("garble", ["5.3e", "nan", "inf", "Error"])
 def test_garbled_value_fails(garble):
+    print(f"reading c_4g9_ff = {garble} at step 3: expect 'c_4g9_ff'")
     with pytest.raises(ValueError, match="c_4g9_ff"):
         unit_cv.parse(unit_log(garble=garble), "case")
 
 
 def test_missing_value_or_step_fails():
+    print(f"reading a log without r_sq_ohm at step 7, one with {STEPS - 1} of {STEPS} steps and an empty one: "
+          "expect 'complete VTUNE steps', 'found 24' and 'found 0'")
     with pytest.raises(ValueError, match="complete VTUNE steps"):
         unit_cv.parse(unit_log(skip=(7, "r_sq_ohm")), "case")
     with pytest.raises(ValueError, match="found 24"):
@@ -69,6 +72,7 @@ def test_least_step_is_found_in_both_orders(small):
     for index in range(small, STEPS):
         values[index] -= 0.9
     result = unit_cv.summarize(("tt", 0.3, 0.2, 2.0), unit_cv.parse(unit_log(values), "case"), 7.0, 15.0)
+    print(f"0.1 fF step at step {small}: rising = {result['rising']}, least step {result['min_step_ff']:.3f} fF")
     assert result["rising"]
     assert result["min_step_ff"] == pytest.approx(0.1)
 
@@ -76,6 +80,8 @@ def test_least_step_is_found_in_both_orders(small):
 def test_series_terms_by_hand():
     # 20 kohm/sq at l 0.3 um and w 2 um: channel 250 ohm, poly 7 x 2 / 0.9 = 15.56 ohm, one 15 ohm contact
     result = unit_cv.summarize(("tt", 0.3, 0.2, 2.0), unit_cv.parse(unit_log(), "case"), 7.0, 15.0, fingers=80)
+    print(f"channel {result['channel']:.3f} ohm against 250 ohm, poly {result['poly']:.3f} ohm against 15.556 ohm, "
+          f"series {result['series_ohm']:.5f} ohm for 80 fingers")
     assert result["channel"] == pytest.approx(250.0)
     assert result["poly"] == pytest.approx(15.556, abs=1e-3)
     assert result["series_ohm"] == pytest.approx((250 + 14 / 0.9 + 15) / 80 + 1 / (4000 * 2 * 3.14159265 * 4.9e9 * 80 * 29e-15),
@@ -91,6 +97,9 @@ def array_log(names=array_cv.NAMES, steps=STEPS, first=""):
 
 
 def test_array_log_is_read_and_refused():
+    print(f"reading a {STEPS}-step array log, then one with a figure before the first step, one without "
+          f"{array_cv.NAMES[-1]} and one with a nan: expect 'before the first step', 'complete VTUNE steps' "
+          "and 'is not finite'")
     assert len(array_cv.parse(array_log(), "case")) == STEPS
     with pytest.raises(ValueError, match="before the first step"):
         array_cv.parse(array_log(first="c_gp_ext_ff = 1.0"), "case")
