@@ -341,6 +341,8 @@ def test_resistance_at_each_corner(name, corner, extracted, schematic):
     layout = rppd_array.check(params_of(name), TECH)
     hand = hand_kohm(layout.units, layout.unit_l_um, params_of(name).w_um, corner)
     figure = f"{name}_r_kohm"
+    print(f"{name} at {corner}: {layout.units} units of {layout.unit_l_um} um, hand {hand:.4f} kohm, "
+          "limits 5 % extracted and 1 % schematic")
     compare(f"{figure} at {corner}, extracted", extracted[corner][figure], hand, 0.05)
     compare(f"{figure} at {corner}, schematic", schematic[corner][figure], hand, 0.01)
 
@@ -352,5 +354,7 @@ def test_capacitance_at_each_corner(corner, extracted, schematic):
     params = params_of("rppd_array")
     layout = rppd_array.check(params, TECH)
     hand = hand_cap_ff(layout.units, layout.unit_l_um, params.w_um, corner)
+    print(f"rppd_array at {corner}: hand {hand:.4f} fF at 2.4 GHz through the model's pi sections, "
+          "limits 2 % schematic and 30 % extracted")
     compare(f"rppd_array_c_ff at {corner}, schematic", schematic[corner]["rppd_array_c_ff"], hand, 0.02)
     compare(f"rppd_array_c_ff at {corner}, extracted", extracted[corner]["rppd_array_c_ff"], hand, 0.30)

@@ -57,6 +57,7 @@ def wiring_ff(netlist_text, net):
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_current_ratio_is_n_within_three_percent(figures, corner):
+    print(f"{corner}: IOUT/IREF {figures[corner]['ratio_06']:.4f} against N = {RATIO}, within 3 %")
     assert 0.97 <= hand_ratio(f"{corner} IOUT/IREF at 0.6 V", figures[corner]["ratio_06"], RATIO) <= 1.03
 
 
@@ -76,11 +77,15 @@ def test_reference_voltage_is_the_study_value(figures, corner):
 def test_reference_voltage_against_the_square_law(figures, corner):
     # V_th + 2 I/gm reads a little high, since the reference sits near moderate inversion
     hand = STUDY[corner][3]
+    print(f"{corner}: V(IREF) {figures[corner]['v_iref_v']:.4f} V against V_th + 2 I/gm {hand:.4f} V, "
+          "ratio limits 0.95 to 1.0")
     assert 0.95 <= hand_ratio(f"{corner} V(IREF) against V_th + 2 I/gm", figures[corner]["v_iref_v"], hand) <= 1.0
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_ratio_of_the_model_pair_is_the_study_value(figures, corner):
+    print(f"{corner}: model pair IOUT/IREF {figures[corner]['ratio_06_model']:.4f} against the study's "
+          f"{STUDY[corner][1]:.3f}, within 0.2 %")
     assert 0.998 <= hand_ratio(f"{corner} model IOUT/IREF", figures[corner]["ratio_06_model"], STUDY[corner][1]) <= 1.002
 
 
@@ -108,6 +113,8 @@ def test_output_capacitance_is_the_model_plus_the_wiring(figures, run_folder, co
 def test_wiring_sum_reads_both_ends_and_skips_other_nets():
     text = "\n".join(["* deck", "Cw0 IOUT__a1 IREF 1e-15", "Cw1 VSS IOUT__b 2e-15", "Cw2 IREF VSS 4e-15",
                       "Cw3 IOUTX VSS 8e-15", "Cw4 IOUT IOUT__c 16e-15", "R1 IOUT VSS 5"])
+    print(f"small deck: IOUT {wiring_ff(text, 'IOUT'):.3f} fF against 3.0 fF, "
+          f"IREF {wiring_ff(text, 'IREF'):.3f} fF against 5.0 fF")
     assert wiring_ff(text, "IOUT") == pytest.approx(3.0)
     assert wiring_ff(text, "IREF") == pytest.approx(5.0)
 
@@ -118,5 +125,6 @@ def test_wiring_sum_reads_both_ends_and_skips_other_nets():
     ("Cw0 IOUT VSS", "has no value"),
 ])
 def test_wiring_sum_refuses_a_missing_or_garbled_capacitor(text, message):
+    print(f"summing IOUT over {text.splitlines()[-1]!r}: expect '{message}'")
     with pytest.raises(ValueError, match=message):
         wiring_ff(text, "IOUT")

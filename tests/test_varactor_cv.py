@@ -178,6 +178,7 @@ def figures(run_folder):
 
 def test_bench_biases_the_gates_as_the_hand_values_do(figures):
     for corner in CORNERS:
+        print(f"{corner}: bench VBIAS {figures[corner]['vbias_v']} V against {VBIAS_V} V of the hand values")
         assert figures[corner]["vbias_v"] == pytest.approx(VBIAS_V)
 
 
@@ -200,6 +201,7 @@ def test_cmax_against_the_oxide(run_folder, figures, corner, half):
     # must lie between 0.60 and 0.90 of it; a factor of 2 either way falls outside
     values = figures[corner]
     hand = hand_ff(corner, extracted(run_folder, corner), half.upper(), "inversion")
+    print(f"{corner} {half}: oxide bound {hand:.2f} fF, ratio limits 0.60 to 0.90")
     for band in BANDS:
         ratio = hand_ratio(f"{corner} {half} Cmax {band}", values[f"c_{half}_{band}_max_ff"], hand)
         assert 0.60 <= ratio <= 0.90
@@ -212,6 +214,7 @@ def test_cmin_against_depletion_and_overlap(run_folder, figures, corner, half):
     # the bench must lie within 25 % of it
     values = figures[corner]
     hand = hand_ff(corner, extracted(run_folder, corner), half.upper(), "depletion")
+    print(f"{corner} {half}: depletion and overlap {hand:.2f} fF, ratio limits 0.75 to 1.25")
     for band in BANDS:
         ratio = hand_ratio(f"{corner} {half} Cmin {band}", values[f"c_{half}_{band}_min_ff"], hand)
         assert 0.75 <= ratio <= 1.25
@@ -264,6 +267,8 @@ def test_series_capacitance_is_the_coupling_capacitor_in_series(figures, corner,
     # The tank sees the MINUS plate to ground beside the series part of the coupling capacitor,
     # which meets the half, the bias resistor's own capacitance and the PLUS plate
     values = figures[corner]
+    print(f"{corner} {half}: MINUS plate {values['mim_minus_plate_2g4_ff']:.3f} fF beside "
+          f"{values['mim_series_2g4_ff']:.3f} fF in series with the gate node, ratio limits 0.995 to 1.005")
     for point in ("v0p0", "v1p2"):
         gate_node = (values[f"c_{half}_2g4_ff_{point}"] + values[f"bias_{half}_2g4_ff_{point}"]
                      + values["mim_plus_plate_2g4_ff"])
@@ -278,6 +283,7 @@ def test_differential_capacitance_counts_the_gp_to_gn_coupling_twice(run_folder,
     # which the single-ended halves already hold; the two sides then meet in series
     values = figures[corner]
     cross = wiring_ff(extracted(run_folder, corner), "GP", "GN")
+    print(f"{corner}: extracted GP to GN {cross:.3f} fF on each gate node, ratio limits 0.995 to 1.005")
     assert cross > 0, "no extracted capacitance between GP and GN"
     for point in ("v0p0", "v1p2"):
         sides = []
@@ -296,6 +302,9 @@ def test_coupling_capacitor_is_the_cmim_hand_value(figures, corner):
     values = figures[corner]
     hand = hand_c_pf(build.CELLS["cmim_array"][1], corner) * 1e3
     measured = values["mim_series_2g4_ff"] + values["mim_plus_plate_2g4_ff"]
+    print(f"{corner}: series {values['mim_series_2g4_ff']:.2f} fF and PLUS plate "
+          f"{values['mim_plus_plate_2g4_ff']:.3f} fF against the cmim hand value {hand:.2f} fF within 3 %, "
+          f"MINUS plate {values['mim_minus_plate_2g4_ff']:.3f} fF")
     assert 0.97 <= hand_ratio(f"{corner} coupling capacitor", measured, hand) <= 1.03
     assert 0 < values["mim_plus_plate_2g4_ff"] < values["mim_minus_plate_2g4_ff"]
 
@@ -303,6 +312,9 @@ def test_coupling_capacitor_is_the_cmim_hand_value(figures, corner):
 @pytest.mark.parametrize("corner", CORNERS)
 def test_capacitance_is_the_same_at_both_frequencies(figures, corner):
     values = figures[corner]
+    worst = max((abs(values[f"c_{half}_4g9_ff_{point}"] / values[f"c_{half}_2g4_ff_{point}"] - 1), half, point)
+                for half in HALVES for point in POINTS)
+    print(f"{corner}: largest 4.9 to 2.4 GHz difference {100 * worst[0]:.3f} % at {worst[1]} {worst[2]}, limit 1 %")
     for half in HALVES:
         for point in POINTS:
             assert values[f"c_{half}_4g9_ff_{point}"] == pytest.approx(values[f"c_{half}_2g4_ff_{point}"], rel=0.01)
@@ -331,6 +343,9 @@ def test_slope_never_changes_sign(run_folder, figures, corner):
 # Hand calculation
 
 def test_card_reads_the_corner_factors():
+    print(f"toxo at tt {value(model_card('tt'), 'toxo'):.5g} m against 1.9704e-09 m, at ss "
+          f"{value(model_card('ss'), 'toxo'):.5g} m against {1.9704e-9 * 1.04:.5g} m; "
+          "section mos_nokit must be refused")
     assert value(model_card("tt"), "toxo") == pytest.approx(1.9704e-9)
     assert value(model_card("ss"), "toxo") == pytest.approx(1.9704e-9 * 1.04)
     assert value(model_card("ff"), "toxovo") == pytest.approx(1.9704e-9 * 0.96)
@@ -345,12 +360,15 @@ def test_netlist_reader_takes_each_gate():
                       "XP1 VTUNE GP VTUNE VDD sg13_lv_pmos w=4u l=0.3u ng=2",
                       "XN1 VTUNE__a1 GN__b2 VTUNE VDD sg13_lv_pmos w=2.0u l=300n pre_layout=0",
                       "XD1 VTUNE VDD VTUNE VDD sg13_lv_pmos w=2u l=0.3u ng=1", ".ends"])
+    print(f"three instances read as {devices(text)}")
     assert devices(text) == [Device("GP", 4.0, 0.3, 2), Device("GN", 2.0, 0.3, 1, 0), Device("VDD", 2.0, 0.3, 1)]
 
 
 def test_wiring_sum_takes_the_pieces_of_one_net_to_others():
     text = "\n".join(["C0 GP__a1 GN__b1 1e-15", "C1 VTUNE__x GP 2e-15", "C2 GP__a1 GP__a2 4e-15",
                       "C3 GN VDD 8e-15", "R0 GP GN 5"])
+    print(f"GP to other nets {wiring_ff(text, 'GP'):.3f} fF against 3.0 fF, to GN {wiring_ff(text, 'GP', 'GN'):.3f} fF "
+          "against 1.0 fF")
     assert wiring_ff(text, "GP") == pytest.approx(3.0)
     assert wiring_ff(text, "GP", "GN") == pytest.approx(1.0)
 
