@@ -194,10 +194,10 @@ def test_area_figure_is_the_bounding_box(cells, name):
     assert result.figures["area_um2"] == pytest.approx(box.area, abs=1e-3)
     assert result.area_um2 == pytest.approx(box.area, abs=1e-3)
 
-    # Width by hand: two capacitors and the middle column between them
+    # Sum the two capacitors and the middle column
     capacitor = mos_cap_array.well_width_um(params_of(name).capacitor, TECH)
     hand = 2 * (capacitor + result.figures["capacitor_edge_um"])
-    print(f"{name}: width {box.width:.3f} um, by hand {hand:.3f} um")
+    print(f"{name}: width {box.width:.3f} um, hand sum {hand:.3f} um")
     assert box.width == pytest.approx(hand, abs=1e-3)
 
 

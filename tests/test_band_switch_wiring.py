@@ -10,7 +10,7 @@ wiring = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(wiring)
 
 # Two capacitor fingers on each net, 4 um outside the switch's axis, and two switch fingers of 5 um
-NETLIST = """* small network, extracted by hand
+NETLIST = """* small network in the form of an extracted netlist
 .subckt cell TP TN BAND BANDB VSS
 X1 TP sp__at1 TP TP sg13_lv_pmos w=5u l=0.5u
 X2 TP sp__at2 TP TP sg13_lv_pmos w=5u l=0.5u
@@ -89,12 +89,12 @@ def test_share_inside_the_edges(x_a, x_b, share):
 
 @pytest.mark.parametrize("extracted, result", [(1.49, True), (1.51, False), (0.67, True), (0.66, False)])
 def test_agreement_just_inside_and_past_the_factor(extracted, result):
-    print(f"extracted {extracted} against 1.0 by hand")
+    print(f"extracted {extracted} against a hand figure of 1.0")
     assert wiring.agrees(extracted, 1.0) is result
 
 
 def test_agreement_refuses_a_hand_figure_of_zero():
-    print("extracted 1.0 against 0 by hand: expect 'not positive'")
+    print("extracted 1.0 against a hand figure of 0: expect 'not positive'")
     with pytest.raises(ValueError, match="not positive"):
         wiring.agrees(1.0, 0.0)
 
