@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from osstank import cv
+from osstank.tuning import VTUNE_V
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "cv"
@@ -23,7 +24,7 @@ def test_rising_curves_pass_and_other_figures_are_skipped():
     assert [v.curve.name for v in verdicts] == ["c_gn_2g4_ff", "c_gp_2g4_ff", "cs_gn_2g4_ff", "cs_gp_2g4_ff"]
     assert all(v.passed and v.direction == "rising" for v in verdicts)
     gp = verdicts[1].curve
-    assert gp.vtune_v == pytest.approx([0.1 * index for index in range(13)])
+    assert gp.vtune_v == pytest.approx(VTUNE_V)
     assert (gp.c_min_ff, gp.c_max_ff) == (100.0, 460.0)
 
 

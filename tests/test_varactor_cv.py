@@ -9,6 +9,7 @@ import pytest
 
 from benches import CORNERS, bench_figures, parse_figures
 from osstank import build, cv
+from osstank.tuning import VBIAS_V, VTUNE_V
 from osstank.tech import load
 from test_cmim_array import hand_c_pf
 
@@ -17,9 +18,8 @@ CASES = ROOT / "tests" / "cases" / "cv"
 MODELS = load().root / "libs.tech" / "ngspice" / "models"
 HALVES = ("gp", "gn")
 BANDS = ("2g4", "4g9")
-POINTS = tuple(f"v{index // 10}p{index % 10}" for index in range(13))
+POINTS = tuple(f"v{vtune:.1f}".replace(".", "p") for vtune in VTUNE_V)
 VDD_V = 1.2
-VBIAS_V = 0.2
 VTUNE_LOW_V = 0.0
 ESR_MISMATCH_MAX = 0.10
 
@@ -185,6 +185,64 @@ def figures(run_folder):
 def test_bench_biases_the_gates_as_the_hand_values_do(figures):
     for corner in CORNERS:
         assert figures[corner]["vbias_v"] == pytest.approx(VBIAS_V)
+
+
+def deck_values(text):
+    # VBIAS, the VTUNE points and their step as benches/varactor_cv.sp writes them
+    vbias = re.findall(r"^\.param\s+vbias\s*=\s*(\S+)\s*$", text, re.M)
+    points = re.findall(r"^foreach point ((?:v\dp\d ?)+)$", text, re.M)
+    count = re.findall(r"^let points = (\d+)$", text, re.M)
+    step = re.findall(r"^\s*let const\.vtune_v = const\.vtune_v\+(\S+)$", text, re.M)
+    if len(vbias) != 1 or len(points) != 1 or len(count) != 1 or len(step) != 1:
+        raise ValueError("the deck lacks one of .param vbias, the foreach point list, 'let points' and the VTUNE step")
+    grid = tuple(float(point[1:].replace("p", ".")) for point in points[0].split())
+    return float(vbias[0]), grid, int(count[0]), float(step[0])
+
+
+def deck_mismatches(text):
+    # Where the deck departs from the package's VBIAS and VTUNE grid
+    vbias, grid, count, step = deck_values(text)
+    found = []
+    if vbias != VBIAS_V:
+        found.append(f"VBIAS {vbias:g} V against {VBIAS_V:g} V")
+    if grid != VTUNE_V:
+        found.append(f"points {grid[0]:g} to {grid[-1]:g} V ({len(grid)}) against the package's grid")
+    if count != len(VTUNE_V):
+        found.append(f"{count} curve points against {len(VTUNE_V)}")
+    if tuple(round(step * index, 1) for index in range(count)) != VTUNE_V:
+        found.append(f"VTUNE step {step:g} V does not walk the package's grid")
+    return found
+
+
+def test_deck_writes_the_package_bias_and_grid():
+    # The deck cannot import the package, so it keeps its own copy of VBIAS and the VTUNE grid
+    text = (ROOT / "benches" / "varactor_cv.sp").read_text()
+    vbias, grid, count, step = deck_values(text)
+    print(f"deck: VBIAS {vbias:g} V, {count} points {grid[0]:g} to {grid[-1]:g} V in {step:g} V steps; "
+          f"package: VBIAS {VBIAS_V:g} V, {len(VTUNE_V)} points {VTUNE_V[0]:g} to {VTUNE_V[-1]:g} V")
+    assert deck_mismatches(text) == []
+
+
+@pytest.mark.parametrize("old, new, named", [
+    (".param vbias=0.2", ".param vbias=0.3", "VBIAS 0.3 V"),
+    ("v1p1 v1p2", "v1p1 v1p3", "points 0 to 1.3 V"),
+    ("let points = 13", "let points = 12", "12 curve points"),
+    ("const.vtune_v+0.1", "const.vtune_v+0.05", "VTUNE step 0.05 V"),
+])
+def test_deck_check_catches_a_changed_value(old, new, named):
+    text = (ROOT / "benches" / "varactor_cv.sp").read_text()
+    assert old in text
+    found = deck_mismatches(text.replace(old, new))
+    print(f"{old!r} -> {new!r}: {'; '.join(found)}")
+    assert any(item.startswith(named) for item in found)
+
+
+@pytest.mark.parametrize("missing", [".param vbias=0.2\n", "foreach point", "let points = 13\n"])
+def test_deck_check_refuses_a_deck_without_its_values(missing):
+    text = (ROOT / "benches" / "varactor_cv.sp").read_text().replace(missing, "")
+    print(f"deck without {missing.strip()!r}")
+    with pytest.raises(ValueError, match="the deck lacks one of"):
+        deck_values(text)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -414,5 +472,5 @@ def test_slope_check_catches_the_review_wiring(tmp_path):
     assert verdicts["c_inversion_2g4_ff"].passed
     assert not tied.passed
     assert tied.direction == "rising"
-    assert [step.from_v for step in tied.reversals] == pytest.approx([0.1 * index for index in range(7)])
+    assert [step.from_v for step in tied.reversals] == pytest.approx(VTUNE_V[:7])
     assert tied.curve.c_ff.index(tied.curve.c_min_ff) == 7

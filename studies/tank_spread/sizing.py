@@ -4,10 +4,12 @@ import math
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent.parent))
+from osstank.tuning import VTUNE_V  # noqa: E402
+
 CORNERS = ("tt", "ss", "ff")
 BANDS = ("high", "low")
 EDGES_HZ = {"high": (4.80e9, 5.00e9), "low": (2.40e9, 2.48e9)}
-VTUNE_V = tuple(round(0.1 * step, 1) for step in range(13))
 
 
 class TableError(ValueError):

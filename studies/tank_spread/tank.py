@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 import common  # noqa: E402
 import netlists  # noqa: E402
+from osstank.tuning import VBIAS_V, VTUNE_V  # noqa: E402
 
 RUNS = ROOT / "build" / "study" / "tank_spread"
 RESULTS = HERE / "results"
@@ -29,7 +30,6 @@ COILS = {
 BANDS = {"high": "on", "low": "off"}
 EDGES_HZ = {"high": (4.80e9, 5.00e9), "low": (2.40e9, 2.48e9)}
 WINDOWS_HZ = {"high": (3.9e9, 6.1e9), "low": (1.9e9, 3.1e9)}
-VTUNE_V = tuple(round(0.1 * step, 1) for step in range(13))
 TAIL_A = 2.6e-3
 
 # The varactor's bias and coupling as in the core
@@ -61,7 +61,7 @@ class StandIn:
 
 
 # Varactor size of the drawn cell (each half)
-DECIDED = StandIn(finger_w_um=2.0, gate_l_um=0.3, fingers_per_half=80, vbias_v=0.2)
+DECIDED = StandIn(finger_w_um=2.0, gate_l_um=0.3, fingers_per_half=80, vbias_v=VBIAS_V)
 
 
 def options(description, extra=None):

@@ -15,6 +15,7 @@ RUNS = ROOT / "build" / "study" / "varactor_unit"
 sys.path.insert(0, str(ROOT))
 
 from osstank.tech import layer_data, load  # noqa: E402
+from osstank.tuning import VBIAS_V  # noqa: E402
 
 CORNERS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff"}
 VDD = 1.2
@@ -42,7 +43,7 @@ GRID = {
 NARROW = ({"gate_l_um": (0.13,), "vbias_v": (0.0, 0.2), "finger_w_um": (1.0, 2.0, 3.0)},
           {"gate_l_um": (0.25, 0.3, 0.35), "vbias_v": (0.2,), "finger_w_um": (2.0,)})
 # Size taken for varactor_array: l, finger w, VBIAS and fingers per half
-CHOSEN = {"l": 0.3, "w": 2.0, "vbias": 0.2, "fingers": 80}
+CHOSEN = {"l": 0.3, "w": 2.0, "vbias": VBIAS_V, "fingers": 80}
 
 LINE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$")
 NAMES = ("vtune", "gate_v", "r_sq_ohm", "c_2g4_ff", "c_4g9_ff", "c_sd_4g9_ff", "q_model_2g4", "q_model_4g9",
