@@ -858,9 +858,11 @@ their capacitance exceeds it the coil must shrink instead.
 For each band, corner and VTUNE from 0 to 1.2 V in 0.1 V steps, `sweep.py` finds the wanted
 rising crossing of Im(Y_tank + Y_pair) with osstank.crossings on 241 points across the band's
 window (3.9 to 6.1 GHz high, 1.9 to 3.1 GHz low), and at VTUNE 0 and 1.2 V also from 0.3 to
-15 GHz at 400 points a decade. All 90 sets pass the crossing rules, the least real part of an
-unwanted crossing is 8.95 mS (ss, low band, VTUNE 0), and the wanted crossing on the two grids
-agrees within 0.001 %. `sizing.py` then judges the ranges. A band holds at a corner when its
+15 GHz at 400 points a decade. All 90 sets pass the crossing rules with either fixed capacitor
+below, and the wanted crossing on the two grids agrees within 0.001 %. The least real part of an
+unwanted crossing is 8.94 mS (ss, low band, VTUNE 0 V) tank-only and 7.95 mS at the same point
+with the offsets (results/resonance_chosen_real_tank_only.txt and results/resonance_chosen_real.txt).
+`sizing.py` then judges the ranges. A band holds at a corner when its
 lowest frequency is at or below the bottom edge and its highest at or above the top edge, after
 the closed-loop offset. The ratio a band needs is its own ratio (1.0417 high, 1.0333 low) times
 the largest fastest-to-slowest corner ratio at one VTUNE.
@@ -868,9 +870,10 @@ the largest fastest-to-slowest corner ratio at one VTUNE.
 Tank-only ranges
 ~~~~~~~~~~~~~~~~
 
-Without the offsets the fixed capacitor is 309.3 fF, and both bands hold at every corner with at
-least 1.71 % at each edge. The ranges are nearly the same at the three corners. ss runs about
-0.25 % above tt and ff about 0.4 % below it.
+Without the offsets the fixed capacitor is 309.4 fF, and both bands hold at every corner with at
+least 1.71 % at each edge. The ranges are nearly the same at the three corners. In the high band
+ss runs about 0.25 % above tt and ff 0.35 to 0.4 % below it, and the low band moves about half as
+far.
 
 .. list-table::
    :header-rows: 1
@@ -883,7 +886,7 @@ least 1.71 % at each edge. The ranges are nearly the same at the three corners. 
    * - high
      - 4.706 to 5.105 GHz
      - 4.718 to 5.118 GHz
-     - 4.690 to 5.085 GHz
+     - 4.689 to 5.085 GHz
      - 1.71 % (top, ff)
    * - low
      - 2.356 to 2.532 GHz
@@ -891,14 +894,16 @@ least 1.71 % at each edge. The ranges are nearly the same at the three corners. 
      - 2.351 to 2.526 GHz
      - 1.71 % (bottom, ss)
 
-Runs: `python3 sweep.py --real --coils chosen`, then `python3 sizing.py
-results/resonance_chosen_real.txt --no-offsets` (the sweep's table before the offsets enter).
+Runs: `python3 sweep.py --real --coils chosen --out resonance_chosen_real_tank_only`, then
+`python3 sizing.py results/resonance_chosen_real_tank_only.txt --no-offsets --out
+results/sizing_chosen_real_tank_only.txt`. tests/test_tank_spread_doc.py holds the figures of this
+section to that table.
 
 The tuning is steep in the middle and flat at both ends. At tt in the high band, VTUNE 0 to
 0.5 V moves the frequency by only 0.26 %, 0.6 to 0.7 V moves it by 4.1 % (about 2.0 GHz/V), and
 0.9 to 1.2 V by 0.37 %. The loop's gain therefore changes by more than ten times over VTUNE, and
 the corners shift the steep part sideways. That shift, not a change of range, sets the corner
-spread at a fixed VTUNE (3.4 % in the high band and 2.8 % in the low band, both at 0.6 V).
+spread at a fixed VTUNE (3.38 % in the high band and 2.77 % in the low band, both at 0.6 V).
 
 Closed-loop offset
 ~~~~~~~~~~~~~~~~~~

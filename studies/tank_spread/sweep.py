@@ -211,6 +211,7 @@ def main():
                             help="take the Y files that an interrupted run of this name finished")
         parser.add_argument("--coils", help="comma-separated, from " + ", ".join(tank.COILS)
                             + " (default all of them, or the re-split alone)")
+        parser.add_argument("--out", help="name of the table, for a run beside the one that the Makefile writes (one coil)")
         tank.coil_options(parser)
 
     args = tank.options("Tank-only resonance over VTUNE, corner and band, and the fixed capacitor", extra)
@@ -221,6 +222,8 @@ def main():
     unknown = [name for name in args.coils if name not in tank.COILS]
     if unknown:
         raise SystemExit(f"unknown coil {', '.join(unknown)}; known: {', '.join(tank.COILS)}")
+    if args.out and len(args.coils) != 1:
+        raise SystemExit("--out names one table, so give one coil")
 
     # One record a coil, so that each coil can be run, collected or reused on its own
     files, gates = {}, {}
@@ -287,7 +290,7 @@ def main():
         gate_low = min(min(values) for values in gates.values())
         gate_high = max(max(values) for values in gates.values())
         lines.append(f"# varactor gate DC over every run: {gate_low:.4f} to {gate_high:.4f} V")
-        tank.write_table(f"resonance_{coil_name}_{args.name}", "sweep.py", args.command, lines)
+        tank.write_table(args.out or f"resonance_{coil_name}_{args.name}", "sweep.py", args.command, lines)
 
 
 if __name__ == "__main__":
