@@ -1014,8 +1014,10 @@ Runs: `python3 sweep.py --real --reuse --coils chosen --offsets results/closed_l
 then `python3 sizing.py results/resonance_chosen_real.txt --offsets results/closed_loop_real.txt`
 (results/sizing_chosen_real.txt).
 
-Each band's range is wide enough on its own, by 0.8 % in the high band and 1.2 % in the low
-band. The two bands no longer sit where one fixed capacitor can place both: after the offsets the
+The needed ratios take the corner spread of this table, 3.47 % in the high band and 2.83 % in the
+low band, both at 0.6 V. That is a little more than tank-only, because the smaller fixed capacitor
+leaves more of the tank to the varactor. Each band's range is wide enough on its own, by 0.8 % in
+the high band and 1.2 % in the low band. The two bands no longer sit where one fixed capacitor can place both: after the offsets the
 low band needs to move 5.7 % up against the high band, and the coil split was chosen tank-only.
 The varactor misses by 1.11 % at the high band's bottom edge and at the low band's top edge.
 With the tank-only fixed capacitor and the low band's offset at VTUNE 0 on its top edge instead,
@@ -1164,8 +1166,8 @@ The drawn cell tunes by 11.7 % in the high band and 10.2 % in the low band, stil
 plan's 12 %. Its margin is about half of the 0.5 % that the stand-ins predicted, for two reasons.
 The wiring that does not tune grows with the rows, from 62 to 85 fF a half at VTUNE 0. The
 varactor is also a larger part of the tank, so the corners' sideways shift of its steep part moves
-the frequency further. The spread at 0.6 V grows from 3.5 to 4.5 % in the high band and from 2.8
-to 3.7 % in the low band, and the needed ratios grow with it. By hand, 1.5 times the 80-finger
+the frequency further. The spread at 0.6 V grows from 3.47 to 4.54 % in the high band and from
+2.83 to 3.73 % in the low band, and the needed ratios grow with it. By hand, 1.5 times the 80-finger
 schematic's Cmax plus its extracted excess gives 886 fF against 881 fF at tt. The 80-finger loss
 at ss scaled by C_eff squared, with the channel and poly terms scaled by 1/A and the wiring kept,
 gives 0.65 mS against 0.654 mS.
@@ -1407,7 +1409,11 @@ The benches are not built yet. They must keep these rules.
   3.8 mA for a margin of 2 with a 200 um pair, above the 3.0 mA limit, and gave 0.58 Vpp at 2.6 mA
   (pair_ss.sp, vco_fix_band_on.sp). The high-band tank loss must therefore come down to about
   4.5 to 5.2 mS at ss over the band, depending on how much of the tank capacitance the pair may
-  take. The switch alone, at 3.28 x 1.43 ohm seen across 1.4 nH, costs 2.6 mS of that at 4.8 GHz.
+  take. The switch alone costs about 2.6 mS of that at 4.8 GHz. This is a hand estimate on the
+  plan's first-cut coil (2.19 nH and 1.22 nH at k 0.6), not a run. The 1.43 ohm of a 450 um switch
+  at ss (studies/review3, sw.sp) counts (1 + M / L_inner)^2 = 3.25 times, and 4.65 ohm in series
+  with L_outer (1 - k^2) = 1.40 nH, which is 42.3 ohm at 4.8 GHz, loads the tank with
+  R / (w L)^2 = 2.6 mS.
 * The swing bench also prints the largest drain-to-source and drain-to-gate voltage of the pair.
   In the low band at ss with an ideal 2.6 mA tail each drain swung from 0.25 to 2.16 V, beyond the
   1.6 V that the sg13_lv_nmos model allows (vco_band_change.sp). The low band needs amplitude
