@@ -912,33 +912,63 @@ Closed-loop offset
 point and a 1 mA kick of 20 ps, a largest step of 2.5 ps and a stop time of 1 us, one ngspice
 thread a run. The band switch and the pair are the reduced netlists of the band switch study's
 transients, and the offset is taken against the .ac crossing of the same netlist, which reads
-0.26 to 0.28 % above the rc sweep.
+0.25 to 0.28 % above the rc sweep.
 
 .. list-table::
    :header-rows: 1
 
    * - band
+     - varactor cell
      - .ac crossing
      - closed loop
      - offset
      - swing (differential)
      - varactor V_GS
    * - high
+     - 76 fingers a half
      - 5.0953 GHz
      - 5.1822 GHz
      - +1.71 %
      - 0.865 Vpp
      - -0.59 to -0.19 V
+   * - high
+     - 80 fingers a half
+     - 5.1038 GHz
+     - 5.1884 GHz
+     - +1.66 %
+     - 0.902 Vpp
+     - -0.60 to -0.18 V
    * - low
+     - 76 fingers a half
      - 2.5258 GHz
      - 2.4238 GHz
      - -4.04 %
      - 3.290 Vpp
      - -1.22 to +0.33 V
+   * - low
+     - 80 fingers a half
+     - 2.5295 GHz
+     - 2.4200 GHz
+     - -4.33 %
+     - 3.416 Vpp
+     - -1.26 to +0.36 V
 
-Run: `python3 closed_loop.py --real --resonances results/resonance_chosen_real.txt`. The runs
-were made on the cell of the first merge (76 fingers a half, fixed capacitor 311.7 fF) and the
-offsets are carried to the 80-finger cell.
+The offsets that the sizing takes, results/closed_loop_real.txt, were run on the cell of the first
+merge (76 fingers a half) with that cell's tank-only table and its fixed capacitor of 311.74 fF.
+results/resonance_chosen_real.txt held that table when the run was made (commit e6df69c), and it
+is kept as results/resonance_chosen_real_76_fingers.txt. Against it the .ac crossing reads 0.26
+to 0.28 % above the sweep. The 80-finger rows come from the same run on today's cell with its
+tank-only table (309.38 fF), and read 0.25 to 0.27 % above the sweep.
+
+Runs: `python3 closed_loop.py --real --resonances results/resonance_chosen_real.txt` on the
+76-finger cell (results/closed_loop_real.txt), and `python3 closed_loop.py --real --resonances
+results/resonance_chosen_real_tank_only.txt --out closed_loop_80_fingers_real`
+(results/closed_loop_80_fingers_real.txt). On two ngspice threads the pair of 1 us runs takes about
+21 minutes.
+
+The 80-finger cell's low-band offset is 0.29 % larger than the one carried over. The sizing below
+still takes the 76-finger offsets, and the section "Needed and given ratios" gives what the
+80-finger offsets change.
 
 The band switch study found +2.0 to +2.3 % and -0.2 to -1.1 % with an ideal varactor and 2 kohm
 of load.
@@ -949,7 +979,7 @@ lacks the varactor's channel and poly resistance (0.46 mS at ss, section "Varact
 swing, and with it the low band's offset, is larger than the core's will be.
 
 The offset depends on VTUNE, because the swing averages the C-V around the operating point. Two
-more low-band runs at ss, with the tank-only fixed capacitor (309.3 fF), a stop time of 0.3 us
+more low-band runs at ss, with the tank-only fixed capacitor (309.4 fF), a stop time of 0.3 us
 (which reads within 0.01 % of the 1 us runs above) and the 80-finger cell, give these offsets at
 the two ends of the range.
 
@@ -963,21 +993,21 @@ the two ends of the range.
      - swing (differential)
      - varactor V_GS
    * - 0 V
-     - 2.5416 GHz
-     - 2.4849 GHz
+     - 2.5415 GHz
+     - 2.4848 GHz
      - -2.23 %
      - 3.680 Vpp
      - -0.66 to +1.07 V
    * - 1.2 V
      - 2.3650 GHz
-     - 2.3410 GHz
+     - 2.3409 GHz
      - -1.02 %
      - 3.339 Vpp
      - -1.71 to -0.27 V
 
-Run: `python3 closed_loop.py --real --resonances RESONANCES --bands low --vtune 0,1.2 --stop-us
-0.3 --out closed_loop_ends_real`, with RESONANCES the tank-only resonance table of the chosen
-coil (results/closed_loop_ends_real.txt).
+Run: `python3 closed_loop.py --real --resonances results/resonance_chosen_real_tank_only.txt
+--bands low --vtune 0,1.2 --stop-us 0.3 --out closed_loop_ends_real`
+(results/closed_loop_ends_real.txt).
 
 The low band's edges are set at the ends, where the offset is half or a quarter of the one at
 0.6 V, so the single offset that the sizing takes is pessimistic for that band. The closed-loop
@@ -1012,19 +1042,31 @@ With the offsets, the fixed capacitor is 289.1 fF, and neither band holds at eve
 
 Runs: `python3 sweep.py --real --reuse --coils chosen --offsets results/closed_loop_real.txt`,
 then `python3 sizing.py results/resonance_chosen_real.txt --offsets results/closed_loop_real.txt`
-(results/sizing_chosen_real.txt).
+(results/sizing_chosen_real.txt). The same sweep of today's cells gives every frequency of that
+table again within 0.0005 %, with the fixed capacitor at 289.18 fF and the least unwanted real
+part at 7.94 mS, because today's extraction differs slightly from the one the table was written
+on.
+
+With the 80-finger cell's own offsets (section "Closed-loop offset") the fixed capacitor is
+286.2 fF, and both bands miss by 1.24 %, at the high band's bottom edge at ss and at the low
+band's top edge at ff. Runs: `python3 sweep.py --real --reuse --coils chosen --offsets
+results/closed_loop_80_fingers_real.txt --out resonance_chosen_real_own_offsets`, then `python3
+sizing.py results/resonance_chosen_real_own_offsets.txt --offsets
+results/closed_loop_80_fingers_real.txt --out results/sizing_chosen_real_own_offsets.txt`. The
+attempts below all take the 76-finger offsets.
 
 The needed ratios take the corner spread of this table, 3.47 % in the high band and 2.83 % in the
 low band, both at 0.6 V. That is a little more than tank-only, because the smaller fixed capacitor
 leaves more of the tank to the varactor. Each band's range is wide enough on its own, by 0.8 % in
-the high band and 1.2 % in the low band. The two bands no longer sit where one fixed capacitor can place both: after the offsets the
-low band needs to move 5.7 % up against the high band, and the coil split was chosen tank-only.
-The varactor misses by 1.11 % at the high band's bottom edge and at the low band's top edge.
-With the tank-only fixed capacitor and the low band's offset at VTUNE 0 on its top edge instead,
-the high band's bottom edge holds at ss by 0.03 % (4.718 GHz times 1.0171), and the low band's
-top edge misses by 0.06 % at ss and 0.43 % at ff (2.535 and 2.526 GHz times 0.9777), taking
-the frequencies of results/resonance_chosen_real.txt and the offsets of results/closed_loop_ends_real.txt.
-Centred again, that is about 0.2 % short at both edges. The drawn varactor is therefore between
+the high band and 1.2 % in the low band. The two bands no longer sit where one fixed capacitor
+can place both. After the offsets the low band needs to move 5.7 % up against the high band, and
+the coil split was chosen tank-only. The varactor misses by 1.11 % at the high band's bottom edge
+and at the low band's top edge. With the tank-only fixed capacitor and the low band's offset at
+VTUNE 0 on its top edge instead, the high band's bottom edge holds at ss by 0.03 % (4.718 GHz
+times 1.0171), and the low band's top edge misses by 0.06 % at ss and 0.43 % at ff (2.535 and
+2.526 GHz times 0.9777). These take the frequencies of results/resonance_chosen_real_tank_only.txt
+and the offsets of results/closed_loop_real.txt (high band) and results/closed_loop_ends_real.txt
+(low band). Centred again, that is about 0.2 % short at both edges. The drawn varactor is therefore between
 0.2 % and 1.1 % short, and the sizing must take the offset at each end of the range before the
 margin is known.
 
@@ -1172,8 +1214,8 @@ schematic's Cmax plus its extracted excess gives 886 fF against 881 fF at tt. Th
 at ss scaled by C_eff squared, with the channel and poly terms scaled by 1/A and the wiring kept,
 gives 0.65 mS against 0.654 mS.
 
-The 0.27 % margin does not yet make this size the answer. The offsets are the 80-finger cell's,
-and the closed loop was not run on this cell. Because the low band's offset comes from its swing
+The 0.27 % margin does not yet make this size the answer. The offsets are the 76-finger cell's
+(section "Closed-loop offset"), and the closed loop was not run on this cell. Because the low band's offset comes from its swing
 across the C-V, and the varactor now holds more of the tank, that offset may grow. To keep the
 coupling capacitor five times Cmax it must grow to about 4.4 pF, which the sweep did not try. The
 loss rises by 0.19 mS at ss, about all of the 0.2 mS that the high band's budget had left. The
@@ -1191,12 +1233,11 @@ the branch. The branch holds 127.5 to 260.8 fF at tt and 4.9 GHz, against 114 to
 varactor notes give for the cell behind an ideal 3 pF. The 13 fF between them is the extracted
 coupling capacitors and bias resistors. The closed-loop runs above are the second simulation of
 the frequency itself. Run: `python3 branch.py --real --resonances
-results/resonance_chosen_real.txt` (results/branch_real.txt).
+results/resonance_chosen_real_tank_only.txt` (results/branch_real.txt).
 
 Not run here: temperatures other than 27 C, mismatch, a real tail, the buffer's load, the
-varactor's channel and poly resistance in the tank, the offsets at tt and ff and at the high
-band's ends, and the 80-finger cell's offset at 0.6 V. Only one coil split besides the chosen
-one was swept (section "Coil re-split").
+varactor's channel and poly resistance in the tank, and the offsets at tt and ff and at the high
+band's ends. Only one coil split besides the chosen one was swept (section "Coil re-split").
 
 Coil re-split
 ~~~~~~~~~~~~~
@@ -1360,7 +1401,7 @@ meets every rule yet.
      - high band's loss at 4.80 GHz, ss
      - what it costs
    * - drawn varactor_array (80 fingers a half) on the chosen split
-     - -1.11 % (fails)
+     - -1.11 % (fails), -1.24 % with the 80-finger cell's own offsets
      - 5.04 mS (band switch study, 2 kohm for varactor and buffer)
      - tunes 8.7 % (high band) and 7.6 % (low band), short of the plan's 12 %
    * - varactor at 120 fingers a half, drawn, on the chosen split
