@@ -855,17 +855,17 @@ chosen so that the worst bottom-edge margin over both bands and all corners equa
 top-edge margin. When the spiral and the buffer exist, the trim is what is left of it, and if
 their capacitance exceeds it the coil must shrink instead.
 
-For each band, corner and VTUNE from 0 to 1.2 V in 0.1 V steps, `sweep.py` finds the wanted
-rising crossing of Im(Y_tank + Y_pair) with osstank.crossings on 241 points across the band's
-window (3.9 to 6.1 GHz high, 1.9 to 3.1 GHz low), and at VTUNE 0 and 1.2 V also from 0.3 to
-15 GHz at 400 points a decade. All 90 sets pass the crossing rules with either fixed capacitor
-below, and the wanted crossing on the two grids agrees within 0.001 %. The least real part of an
-unwanted crossing is 8.94 mS (ss, low band, VTUNE 0 V) tank-only and 7.95 mS at the same point
-with the offsets (results/resonance_chosen_real_tank_only.txt and results/resonance_chosen_real.txt).
-`sizing.py` then judges the ranges. A band holds at a corner when its
-lowest frequency is at or below the bottom edge and its highest at or above the top edge, after
-the closed-loop offset. The ratio a band needs is its own ratio (1.0417 high, 1.0333 low) times
-the largest fastest-to-slowest corner ratio at one VTUNE.
+For each band, corner and VTUNE from 0 to 1.2 V in 0.1 V steps, `sweep.py` finds the wanted rising
+crossing of Im(Y_tank + Y_pair) with osstank.crossings on 241 points across the band's window (3.9
+to 6.1 GHz high, 1.9 to 3.1 GHz low), and at VTUNE 0 and 1.2 V also from 0.3 to 15 GHz at 400
+points a decade. All 90 sets pass the crossing rules with both fixed capacitors below, and the
+wanted crossing on the two grids agrees within 0.001 %. The least real part of an unwanted crossing
+is 8.94 mS (ss, low band, VTUNE 0 V) tank-only and 7.95 mS at the same point with the offsets
+(results/resonance_chosen_real_tank_only.txt and results/resonance_chosen_real.txt). `sizing.py`
+then judges the ranges. A band holds at a corner when its lowest frequency is at or below the
+bottom edge and its highest at or above the top edge, after the closed-loop offset. The ratio a
+band needs is its own ratio (1.0417 high, 1.0333 low) times the largest fastest-to-slowest corner
+ratio at one VTUNE.
 
 Tank-only ranges
 ~~~~~~~~~~~~~~~~
@@ -1043,32 +1043,31 @@ With the offsets, the fixed capacitor is 289.1 fF, and neither band holds at eve
 Runs: `python3 sweep.py --real --reuse --coils chosen --offsets results/closed_loop_real.txt`,
 then `python3 sizing.py results/resonance_chosen_real.txt --offsets results/closed_loop_real.txt`
 (results/sizing_chosen_real.txt). The same sweep of today's cells gives every frequency of that
-table again within 0.0005 %, with the fixed capacitor at 289.18 fF and the least unwanted real
-part at 7.94 mS, because today's extraction differs slightly from the one the table was written
-on.
-
-With the 80-finger cell's own offsets (section "Closed-loop offset") the fixed capacitor is
-286.2 fF, and both bands miss by 1.24 %, at the high band's bottom edge at ss and at the low
-band's top edge at ff. Runs: `python3 sweep.py --real --reuse --coils chosen --offsets
-results/closed_loop_80_fingers_real.txt --out resonance_chosen_real_own_offsets`, then `python3
-sizing.py results/resonance_chosen_real_own_offsets.txt --offsets
-results/closed_loop_80_fingers_real.txt --out results/sizing_chosen_real_own_offsets.txt`. The
-attempts below all take the 76-finger offsets.
+table again within 0.0005 %, with the fixed capacitor at 289.18 fF and the least unwanted real part
+at 7.94 mS, because today's extraction differs slightly from the one the table was written on.
 
 The needed ratios take the corner spread of this table, 3.47 % in the high band and 2.83 % in the
 low band, both at 0.6 V. That is a little more than tank-only, because the smaller fixed capacitor
 leaves more of the tank to the varactor. Each band's range is wide enough on its own, by 0.8 % in
-the high band and 1.2 % in the low band. The two bands no longer sit where one fixed capacitor
-can place both. After the offsets the low band needs to move 5.7 % up against the high band, and
-the coil split was chosen tank-only. The varactor misses by 1.11 % at the high band's bottom edge
-and at the low band's top edge. With the tank-only fixed capacitor and the low band's offset at
-VTUNE 0 on its top edge instead, the high band's bottom edge holds at ss by 0.03 % (4.718 GHz
-times 1.0171), and the low band's top edge misses by 0.06 % at ss and 0.43 % at ff (2.535 and
-2.526 GHz times 0.9777). These take the frequencies of results/resonance_chosen_real_tank_only.txt
-and the offsets of results/closed_loop_real.txt (high band) and results/closed_loop_ends_real.txt
-(low band). Centred again, that is about 0.2 % short at both edges. The drawn varactor is therefore between
-0.2 % and 1.1 % short, and the sizing must take the offset at each end of the range before the
-margin is known.
+the high band and 1.2 % in the low band. The two bands no longer sit where one fixed capacitor can
+place both. After the offsets the low band needs to move 5.7 % up against the high band, and the
+coil split was chosen tank-only. The varactor misses by 1.11 % at the high band's bottom edge and
+at the low band's top edge. With the tank-only fixed capacitor and the low band's offset at VTUNE 0
+on its top edge instead, the high band's bottom edge holds at ss by 0.03 % (4.718 GHz times
+1.0171), and the low band's top edge misses by 0.06 % at ss and 0.43 % at ff (2.535 and 2.526 GHz
+times 0.9777). These take the frequencies of results/resonance_chosen_real_tank_only.txt and the
+offsets of results/closed_loop_real.txt (high band) and results/closed_loop_ends_real.txt (low
+band). Centred again, that is about 0.2 % short at both edges. The drawn varactor is therefore
+between 0.2 % and 1.1 % short, and the sizing must take the offset at each end of the range before
+the margin is known.
+
+With the 80-finger cell's own offsets (section "Closed-loop offset") the fixed capacitor is
+286.2 fF, and both bands miss by 1.24 %, at the high band's bottom edge at ss and at the low band's top
+edge at ff. Runs: `python3 sweep.py --real --reuse --coils chosen --offsets
+results/closed_loop_80_fingers_real.txt --out resonance_chosen_real_own_offsets`, then `python3
+sizing.py results/resonance_chosen_real_own_offsets.txt --offsets
+results/closed_loop_80_fingers_real.txt --out results/sizing_chosen_real_own_offsets.txt`. The
+attempts below all take the 76-finger offsets.
 
 The plan's first cut (2.19 nH, 1.22 nH, k 0.6, run on the 76-finger cell) already misses
 tank-only by 2.4 to 2.7 % and with the offsets by 5.2 to 5.5 % at the same two edges
@@ -1206,21 +1205,21 @@ drawn_resize.py --record`):
 
 The drawn cell tunes by 11.7 % in the high band and 10.2 % in the low band, still short of the
 plan's 12 %. Its margin is about half of the 0.5 % that the stand-ins predicted, for two reasons.
-The wiring that does not tune grows with the rows, from 62 to 85 fF a half at VTUNE 0. The
-varactor is also a larger part of the tank, so the corners' sideways shift of its steep part moves
-the frequency further. The spread at 0.6 V grows from 3.47 to 4.54 % in the high band and from
-2.83 to 3.73 % in the low band, and the needed ratios grow with it. By hand, 1.5 times the 80-finger
-schematic's Cmax plus its extracted excess gives 886 fF against 881 fF at tt. The 80-finger loss
-at ss scaled by C_eff squared, with the channel and poly terms scaled by 1/A and the wiring kept,
+The wiring that does not tune grows with the rows, from 62 to 85 fF a half at VTUNE 0. The varactor
+is also a larger part of the tank, so the corners' sideways shift of its steep part moves the
+frequency further. The spread at 0.6 V grows from 3.47 to 4.54 % in the high band and from 2.83 to
+3.73 % in the low band, and the needed ratios grow with it. By hand, 1.5 times the 80-finger
+schematic's Cmax plus its extracted excess gives 886 fF against 881 fF at tt. The 80-finger loss at
+ss scaled by C_eff squared, with the channel and poly terms scaled by 1/A and the wiring kept,
 gives 0.65 mS against 0.654 mS.
 
 The 0.27 % margin does not yet make this size the answer. The offsets are the 76-finger cell's
-(section "Closed-loop offset"), and the closed loop was not run on this cell. Because the low band's offset comes from its swing
-across the C-V, and the varactor now holds more of the tank, that offset may grow. To keep the
-coupling capacitor five times Cmax it must grow to about 4.4 pF, which the sweep did not try. The
-loss rises by 0.19 mS at ss, about all of the 0.2 mS that the high band's budget had left. The
-smaller inner coil or a smaller low-band swing therefore remains the first choice, and this cell
-is the fallback if neither is taken.
+(section "Closed-loop offset"), and the closed loop was not run on this cell. Because the low
+band's offset comes from its swing across the C-V, and the varactor now holds more of the tank,
+that offset may grow. To keep the coupling capacitor five times Cmax it must grow to about 4.4 pF,
+which the sweep did not try. The loss rises by 0.19 mS at ss, about all of the 0.2 mS that the high
+band's budget had left. The smaller inner coil or a smaller low-band swing therefore remains the
+first choice, and this cell is the fallback if neither is taken.
 
 Second method
 ~~~~~~~~~~~~~
