@@ -1069,9 +1069,12 @@ sizing.py results/resonance_chosen_real_own_offsets.txt --offsets
 results/closed_loop_80_fingers_real.txt --out results/sizing_chosen_real_own_offsets.txt`. The
 attempts below all take the 76-finger offsets.
 
-The plan's first cut (2.19 nH, 1.22 nH, k 0.6, run on the 76-finger cell) already misses
-tank-only by 2.4 to 2.7 % and with the offsets by 5.2 to 5.5 % at the same two edges
-(results/sizing_first_cut_real.txt), as the band switch study's windows predicted.
+The plan's first cut (2.19 nH, 1.22 nH, k 0.6) already misses by up to 2.48 % tank-only
+(fixed capacitor 237.5 fF) and by up to 5.27 % with the offsets (218.0 fF), at the same two edges,
+as the band switch study's windows predicted. Runs: `python3 sweep.py --real --coils first_cut
+--out resonance_first_cut_real_tank_only`, then `python3 sweep.py --real --reuse --coils
+first_cut --offsets results/closed_loop_real.txt`, and `python3 sizing.py` on each table as above
+(results/sizing_first_cut_real_tank_only.txt and results/sizing_first_cut_real.txt).
 
 Resized stand-ins
 ~~~~~~~~~~~~~~~~~
