@@ -43,10 +43,11 @@ First review
      - The tank spread (`make` in studies/tank_spread; LC VCO design notes, section "Tank
        spread") measures the corner spread at one VTUNE as 3.47 % (high band) and 2.83 % (low
        band), so each band needs a ratio of 1.078 and 1.063 with the closed-loop offsets
-       (results/sizing_chosen_real.txt), and
-       the drawn varactor gives 1.087 and 1.076 (8.7 % and 7.6 %, short of the 12 % that the fix
-       asked for, but enough). On the chosen coil split no single fixed capacitor places both
-       bands: the high band's bottom and the low band's top miss by 1.11 %. A 120-finger varactor
+       (results/sizing_chosen_real.txt), and the drawn varactor gives 1.087 and 1.076 (8.7 % and
+       7.6 %, short of the 12 % that the fix asked for, but enough). On the chosen coil split no
+       single fixed capacitor places both bands: the high band's bottom and the low band's top
+       miss by 1.11 % with the offsets measured on the earlier 76-finger cell, and by 1.24 % with
+       the 80-finger cell's own offsets (results/sizing_chosen_real_own_offsets.txt). A 120-finger varactor
        (+0.27 %) and a 0.80 nH inner coil (+1.57 %) each place them, at a cost in loss (the
        second raises the high band's loss at 4.80 GHz from 5.04 to 5.37 mS). Listed in the
        pending rows high_band_bottom and low_band_top. The four band rows come in step 9.
@@ -384,8 +385,8 @@ The oscillator landed in the wanted band in every transient it ran.
        signoff/lc_vco.toml switch --corner tt,ss,ff`).
    * - B-4
      - At ss the closed-loop bands sit 2.9 % above (high band) and 3.4 % below (low band) the
-       tank-only resonance of the same tank, so a tuning range sized from a tank-only .ac alone
-       misses a band edge.
+       tank-only resonance of the same tank (the plan review's runs), so a tuning range sized
+       from a tank-only .ac alone misses a band edge.
      - band rows, if the varactor is sized tank-only
      - The tank spread run compares its resonance with a closed-loop transient once in each
        band and carries the offset into the varactor sizing. The band rows come from the
@@ -483,9 +484,9 @@ The design work itself found these cases. Each names the run that shows it.
    * - T-1
      - Found by the tail mirror's sizing. At l 0.5 um the 1:8 mirror's output leaves 5 % of its
        current at 0.45 V at ss, where the pair's sources sit. The first cut at l 1 um reaches
-       0.388 V at ss, a margin of 62 mV at DC, with only about 1.5 kohm of output resistance,
-       and the sources dip at twice the oscillation frequency (`.venv/bin/python
-       studies/tail_mirror/sizing.py`, studies/tail_mirror/results.md).
+       0.389 V at ss on the extracted cell (0.388 V for the kit's devices alone in
+       studies/tail_mirror/results.md), a margin of 61 mV at DC, with only about 1.5 kohm of
+       output resistance, and the sources dip at twice the oscillation frequency.
      - costs current and swing
      - The first cut has 4 fingers of 5 x 1 um a unit. A 1.5 um gate gains 30 mV of compliance
        for a row 36 % longer, and it is the fallback if the start-up or swing bench shows the
