@@ -2,7 +2,7 @@
 import pytest
 
 from osstank.tech import KitError, load
-from osstank.tech.sg13g2 import parse_length_um, parse_si
+from osstank.tech.sg13g2 import ngspice_folder, parse_length_um, parse_si
 
 
 def test_layers_and_rules_come_from_the_kit():
@@ -28,6 +28,23 @@ def test_missing_pdk_is_refused(tmp_path):
     print("loading from an empty PDK_ROOT")
     with pytest.raises(KitError, match="file missing"):
         load(root=tmp_path)
+
+
+def test_ngspice_folder_of_the_kit():
+    folder = ngspice_folder()
+    print(f"ngspice folder {folder}")
+    assert (folder / ".spiceinit").is_file()
+    assert (folder / "models" / "cornerMOSlv.lib").is_file()
+
+
+def test_ngspice_folder_without_models_is_refused(tmp_path, monkeypatch):
+    print("finding the ngspice folder under an empty PDK_ROOT, and with PDK_ROOT unset")
+    (tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models").mkdir(parents=True)
+    with pytest.raises(KitError, match="no ihp-sg13g2 ngspice models"):
+        ngspice_folder(tmp_path)
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(KitError, match="PDK_ROOT is not set"):
+        ngspice_folder()
 
 
 def test_unknown_layer_and_rule_are_refused():

@@ -11,6 +11,7 @@ KIT_FOLDER = "ihp-sg13g2"
 # PDK files, relative to the kit's folder under PDK_ROOT
 LAYER_FILE = "libs.tech/klayout/tech/sg13g2.lyp"
 RULE_FILE = "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
+NGSPICE_FOLDER = "libs.tech/ngspice"
 PCELL_PATHS = (
     "libs.tech/klayout/python",
     "libs.tech/klayout/python/pycell4klayout-api/source/python",
@@ -68,6 +69,14 @@ def pdk_root(explicit=None):
     if not root:
         raise KitError("PDK_ROOT is not set; point it at the folder that holds ihp-sg13g2")
     return Path(root)
+
+
+def ngspice_folder(root=None):
+    # Find the kit's ngspice folder, the one that holds its .spiceinit and corner libraries
+    folder = pdk_root(root) / KIT_FOLDER / NGSPICE_FOLDER
+    if not (folder / "models" / "cornerMOSlv.lib").is_file():
+        raise KitError(f"no {KIT_NAME} ngspice models under {folder}")
+    return folder
 
 
 def _read_layers(path):

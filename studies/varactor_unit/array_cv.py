@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 import unit_cv
+from osstank.tech.sg13g2 import ngspice_folder
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
@@ -49,7 +50,7 @@ def run_corner(corner, extracted, schematic):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    kit = unit_cv.pdk_ngspice()
+    kit = ngspice_folder()
     (folder / ".spiceinit").write_text((kit / ".spiceinit").read_text() + "\nset num_threads=1\n")
     shutil.copy(HERE / "array_cv.sp", folder / "array_cv.sp")
     renamed = extracted.read_text().replace(f".subckt {CELL} ", ".subckt varactor_array_extracted ", 1)

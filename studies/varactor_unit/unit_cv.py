@@ -15,6 +15,7 @@ RUNS = ROOT / "build" / "study" / "varactor_unit"
 sys.path.insert(0, str(ROOT))
 
 from osstank.tech import layer_data, load  # noqa: E402
+from osstank.tech.sg13g2 import ngspice_folder  # noqa: E402
 
 CORNERS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff"}
 VDD = 1.2
@@ -49,16 +50,6 @@ NAMES = ("vtune", "gate_v", "r_sq_ohm", "c_2g4_ff", "c_4g9_ff", "c_sd_4g9_ff", "
          "rs_4g9_ohm")
 
 
-def pdk_ngspice():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise RuntimeError("PDK_ROOT is not set")
-    folder = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    if not (folder / "models" / "cornerMOSlv.lib").is_file():
-        raise RuntimeError(f"no IHP SG13G2 ngspice models under {folder}")
-    return folder
-
-
 def run_one(case, rfmode=0):
     # Run the deck in its own folder with one thread
     corner, l, vbias, w = case
@@ -66,7 +57,7 @@ def run_one(case, rfmode=0):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    kit = pdk_ngspice()
+    kit = ngspice_folder()
     (folder / ".spiceinit").write_text((kit / ".spiceinit").read_text() + "\nset num_threads=1\n")
     shutil.copy(HERE / "unit_cv.sp", folder / "unit_cv.sp")
     (folder / "run.inc").write_text(
