@@ -1,20 +1,26 @@
 # Shared set-up of the band switch study runs
 import argparse
 import concurrent.futures
+import contextlib
 import math
 import os
 import re
 import shutil
 import subprocess
+import sys
+import tempfile
 from pathlib import Path
+
+from osstank.tech.sg13g2 import ngspice_folder
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 RUNS = ROOT / "build" / "study" / "band_switch"
 CONFIG = "signoff/lc_vco.toml"
 
-# Coil of the study's first cut: outer 2.19 nH, inner 1.22 nH, k 0.6, each half at Q 15 at 5 GHz
-COIL = {"l_outer": 2.19e-9, "l_inner": 1.22e-9, "k_coil": 0.6, "q_coil": 15.0, "f_q_hz": 5e9}
+# Coil of the study's first cut: outer 2.19 nH, inner 1.22 nH, k 0.6, each whole coil at Q 22.5 at 5 GHz.
+# Q 22.5 a whole coil gives each half the resistance that Q 15 on its own inductance gave at k_half 0.5.
+COIL = {"l_outer": 2.19e-9, "l_inner": 1.22e-9, "k_coil": 0.6, "q_whole": 22.5, "f_q_hz": 5e9, "k_half": 0.5}
 
 # Model sections of each corner, as the sign-off benches take them (27 C, 1.2 V)
 CORNERS = {
@@ -26,21 +32,11 @@ VDD = 1.2
 TEMP_C = 27
 
 
-def pdk_ngspice():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise RuntimeError("PDK_ROOT is not set")
-    folder = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    if not (folder / "models" / "cornerMOSlv.lib").is_file():
-        raise RuntimeError(f"no IHP SG13G2 ngspice models under {folder}")
-    return folder
-
-
 def model_lines(corner):
     # Write the corner's model sections and conditions
     if corner not in CORNERS:
         raise ValueError(f"unknown corner {corner!r}; known: {', '.join(CORNERS)}")
-    models = pdk_ngspice() / "models"
+    models = ngspice_folder() / "models"
     sections = CORNERS[corner]
     return [
         f"* models at {corner}, {VDD} V, {TEMP_C} C",
@@ -53,6 +49,11 @@ def model_lines(corner):
     ]
 
 
+def q_text(coil=None):
+    values = dict(COIL, **(coil or {}))
+    return f"Q {values['q_whole']:g} a whole coil at {values['f_q_hz'] / 1e9:g} GHz"
+
+
 def coil_lines(**overrides):
     unknown = set(overrides) - set(COIL)
     if unknown:
@@ -62,15 +63,29 @@ def coil_lines(**overrides):
     return lines + [f".include {HERE / 'coil.inc'}"]
 
 
+def spiceinit(folder):
+    init = (ngspice_folder() / ".spiceinit").read_text()
+    (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
+    return folder
+
+
 def run_folder(name):
     # Give each run its own folder with the kit's .spiceinit and one thread
     folder = RUNS / name
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    init = (pdk_ngspice() / ".spiceinit").read_text()
-    (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
-    return folder
+    return spiceinit(folder)
+
+
+@contextlib.contextmanager
+def own_folder(name):
+    # Give a run whose files are read at once a folder that no other worker can share; a failed run keeps it
+    parent = RUNS / "own"
+    parent.mkdir(parents=True, exist_ok=True)
+    folder = Path(tempfile.mkdtemp(prefix=f"{name.replace('/', '_')}_", dir=parent))
+    yield spiceinit(folder)
+    shutil.rmtree(folder)
 
 
 def run_ngspice(folder, deck_lines, deck="run.sp"):
@@ -180,11 +195,12 @@ def results_path(variant, table):
 
 
 def write_table(variant, table, script, lines):
-    # Write a results table whose first lines name its script and netlist
+    # Write a results table whose first lines name its command and netlist
     netlist = {"standin": "stand-in band_switch (extracted mos_cap_array and rppd_array, kit switch)",
                "real": "real band_switch (signoff extraction of the drawn cell)"}[variant]
     path = results_path(variant, table)
-    head = [f"# written by studies/band_switch/{script} --{variant}", f"# netlist: {netlist}"]
+    options = " ".join(sys.argv[1:]) if Path(sys.argv[0]).name == script else f"--{variant}"
+    head = [f"# written by studies/band_switch/{script} {options}", f"# netlist: {netlist}"]
     path.write_text("\n".join(head + list(lines)) + "\n")
     print(f"wrote {path.relative_to(ROOT)}", flush=True)
     return path

@@ -36,7 +36,7 @@ def main():
              "# extracted xpair on an ideal 2.6 mA tail into its VSS port (sources and ring ride together, so the",
              "# pair has no body effect)",
              f"# coil: l_outer {coil['l_outer'] * 1e9:.4f} nH, l_inner {coil['l_inner'] * 1e9:.4f} nH, "
-             f"k {coil['k_coil']:.2f}, Q {common.COIL['q_coil']:g} at {common.COIL['f_q_hz'] / 1e9:g} GHz; "
+             f"k {coil['k_coil']:.2f}, {common.q_text(coil)}; "
              f"varactor nominal {choice['nominal_f'] * 1e12:.4f} pF",
              f"# grid: ac dec {netlists.PER_DECADE} from 0.3 to 15 GHz ({{points}} points to {{f_last}} GHz, steps of "
              f"{(10 ** (1 / netlists.PER_DECADE) - 1) * 100:.3f} %); one ngspice run a corner and state at the",

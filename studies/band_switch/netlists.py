@@ -185,6 +185,56 @@ def xpair_lines(variant):
     return [f".include {extracted(variant)['xpair']}"]
 
 
+def body_on_vss(text, source="xpair"):
+    """Give the extracted xpair as xpair_body_vss OUTP OUTN TAIL VSS, each device's bulk on VSS.
+
+    The extraction joins sources, dummies and ring in one VSS net. Every node of that net becomes a
+    node of TAIL, with its wiring, and only the devices' bulk terminals stay on VSS, as in a core whose
+    tail sits between the sources and VSS. Capacitance to the VSS port stays on VSS.
+    """
+    import reduce
+
+    subckts = reduce.read_subckts(text)
+    if "xpair" not in subckts or subckts["xpair"][0] != ["OUTP", "OUTN", "VSS"]:
+        raise ValueError(f"{source}: no '.subckt xpair OUTP OUTN VSS'")
+
+    def tail(node):
+        return "TAIL" + node[3:] if node == "VSS" or node.startswith("VSS__") else node
+
+    lines, moved = [], 0
+    for line in subckts["xpair"][1]:
+        fields = line.split()
+        kind = fields[0][0].upper()
+        if kind == "X":
+            found = reduce.device_fields(line)
+            if not found or len(found[0]) != 4:
+                raise ValueError(f"{source}: not a four-terminal MOS device: {line}")
+            nodes = found[0]
+            if tail(nodes[3]) == nodes[3]:
+                raise ValueError(f"{source}: a device's bulk is not on VSS: {line}")
+            moved += sum(tail(node) != node for node in nodes[:3])
+            fields[1:5] = [tail(node) for node in nodes[:3]] + ["VSS"]
+        elif kind == "R":
+            fields[1:3] = [tail(node) for node in fields[1:3]]
+        elif kind == "C":
+            fields[1:3] = [node if node == "VSS" else tail(node) for node in fields[1:3]]
+        else:
+            raise ValueError(f"{source}: element of an unexpected kind: {line}")
+        lines.append(" ".join(fields))
+    if not moved:
+        raise ValueError(f"{source}: no device terminal on VSS to move onto TAIL")
+    return reduce.subckt_text("xpair_body_vss", ["OUTP", "OUTN", "TAIL", "VSS"], lines) + "\n"
+
+
+def xpair_body_vss_lines(variant, folder):
+    # Write the extracted pair with its bulk on VSS into the run's folder
+    path = extracted(variant)["xpair"]
+    target = Path(folder) / "xpair_body_vss.spice"
+    target.write_text(f"* xpair from {path.name}, bulk on VSS, written by studies/band_switch/netlists.py\n"
+                      + body_on_vss(path.read_text(), str(path)))
+    return [f".include {target}"]
+
+
 def ac_line(per_decade=PER_DECADE):
     return f"ac dec {per_decade} {F_START_HZ:g} {F_STOP_HZ:g}"
 
@@ -250,13 +300,13 @@ def fit_ladder(r_ref_ohm, f_ref_hz):
 def skin_coil(**overrides):
     # Values of the skin-effect coil: ladders, and the coupled inductors that keep L and M at f_q
     values = dict(common.COIL, **overrides)
-    k_half = 0.5
+    k_half = values["k_half"]
     l_oh = values["l_outer"] / (2 * (1 + k_half))
     l_ih = values["l_inner"] / (2 * (1 + k_half))
     f_q = values["f_q_hz"]
     halves = {}
-    for name, inductance in (("outer", l_oh), ("inner", l_ih)):
-        r_ref = 2 * math.pi * f_q * inductance / values["q_coil"]
+    for name, inductance, whole in (("outer", l_oh, values["l_outer"]), ("inner", l_ih, values["l_inner"])):
+        r_ref = 2 * math.pi * f_q * whole / (2 * values["q_whole"])
         r0, rungs = fit_ladder(r_ref, f_q)
         ladder_l = ladder_impedance([f_q], r0, rungs)[0].imag / (2 * math.pi * f_q)
         halves[name] = {"l_half": inductance, "l_coupled": inductance - ladder_l, "r0": r0, "rungs": rungs}
@@ -270,8 +320,8 @@ def skin_coil_lines(**overrides):
 
     # Keep the mutual inductances of the fixed coil on the smaller coupled parts
     m_coil = values["k_coil"] * math.sqrt(values["l_outer"] * values["l_inner"])
-    k_out = 0.5 * l_oh / l_oc
-    k_in = 0.5 * l_ih / l_ic
+    k_out = values["k_half"] * l_oh / l_oc
+    k_in = values["k_half"] * l_ih / l_ic
     k_cross = m_coil / 4 / math.sqrt(l_oc * l_ic)
     lines = ["* skin-effect coil: coupled halves, each in series with an R-L ladder",
              ".subckt coil_skin a b tp tn ct"]
@@ -351,6 +401,10 @@ def ports_deck(variant, folder, corner, block, state=None, r_add_ohm=None):
         lines += xpair_lines(variant)
         lines += ["", "* pair with its sources and ring on the ideal tail", "Xpair outp outn pvss xpair",
                   f"Itail pvss 0 dc {TAIL_A:g}"]
+    elif block == "pair_vss":
+        lines += xpair_body_vss_lines(variant, folder)
+        lines += ["", "* pair with its sources and wiring on the ideal tail and its bulk on VSS",
+                  "Xpair outp outn ptail 0 xpair_body_vss", f"Itail ptail 0 dc {TAIL_A:g}"]
     else:
         raise ValueError(f"unknown block {block!r}")
     lines += ["", "* ports at the tank's common mode",
@@ -434,12 +488,20 @@ def parts_deck(variant, folder, corner, state):
               f"XMA dp dn ps ps sg13_lv_nmos w={pair_w:g}u l={pair_l:g}u ng={pair_ng}",
               f"XMB dn dp ps ps sg13_lv_nmos w={pair_w:g}u l={pair_l:g}u ng={pair_ng}",
               f"Itail ps 0 dc {TAIL_A:g}"]
+    lines += ["", "* the same with the bulk on VSS, as in the core",
+              f"Vdq dq 0 dc {BIAS_V:g}", f"Vdr dr 0 dc {BIAS_V:g}",
+              f"XMC dq dr pt 0 sg13_lv_nmos w={pair_w:g}u l={pair_l:g}u ng={pair_ng}",
+              f"XMD dr dq pt 0 sg13_lv_nmos w={pair_w:g}u l={pair_l:g}u ng={pair_ng}",
+              f"Itailv pt 0 dc {TAIL_A:g}"]
 
     lines += ["", ".option klu", ".control", "set num_threads=1", "op"]
     lines += [f"let r_sq_ohm = {0.005 * parts.finger_w_um / parts.gate_l_um:g}/abs(i(vsqd))",
               "let pair_gm_ms = 1e3*@n.xma.nsg13_lv_nmos[gm]", "let pair_gds_ms = 1e3*@n.xma.nsg13_lv_nmos[gds]",
-              "let pair_vs = v(ps)", "let switch_leak_ua = 1e6*(i(vsp)+i(vsn))/2"]
-    lines += [f'echo "{name} = $&{name}"' for name in ("r_sq_ohm", "pair_gm_ms", "pair_gds_ms", "pair_vs", "switch_leak_ua")]
+              "let pair_vs = v(ps)", "let switch_leak_ua = 1e6*(i(vsp)+i(vsn))/2",
+              "let pair_vss_gm_ms = 1e3*@n.xmc.nsg13_lv_nmos[gm]", "let pair_vss_gds_ms = 1e3*@n.xmc.nsg13_lv_nmos[gds]",
+              "let pair_vss_vs = v(pt)"]
+    lines += [f'echo "{name} = $&{name}"' for name in ("r_sq_ohm", "pair_gm_ms", "pair_gds_ms", "pair_vs", "switch_leak_ua",
+                                                       "pair_vss_gm_ms", "pair_vss_gds_ms", "pair_vss_vs")]
     sources = ("vtp", "vtn", "vsp", "vsn", "vug", "vwell")
     lines += ["set wr_vecnames", "set wr_singlescale"]
     for drive, driven, probes in PART_DRIVES:
@@ -465,3 +527,23 @@ def coil_check_deck(coil=None):
                       f'echo "r_{name}_{tag}_ohm = $&r_{name}_{tag}"', f'echo "l_{name}_{tag}_nh = $&l_{name}_{tag}"']
     lines += [".endc"]
     return lines
+
+
+def whole_coil_deck(coil=None, f_hz=None):
+    # Each whole coil of coil.inc alone, driven by 1 A with no current in the other coil
+    values = dict(common.COIL, **(coil or {}))
+    f_hz = f_hz or values["f_q_hz"]
+    lines = ["band switch study, whole coils of coil.inc alone"]
+    lines += common.coil_lines(**(coil or {}))
+    lines += ["", "* outer halves in series through the sources, taps otherwise open",
+              "Xouter oa ob otp otn oct coil", "Iouta otp oa dc 0 ac 1", "Ioutb ob otn dc 0 ac 1",
+              "", "* inner coil from TP to TN, outer halves open", "Xinner ia ib itp itn ict coil",
+              "Iinner itn itp dc 0 ac 1", "", "* hold every node at DC"]
+    lines += [f"Rdc{node} {node} 0 1e12" for node in ("oa", "ob", "otp", "otn", "oct", "ia", "ib", "itp", "itn", "ict")]
+    lines += ["", ".control", "set num_threads=1", f"ac lin 1 {f_hz:g} {f_hz:g}", "let w = 2*pi*real(frequency)",
+              "let z_outer = v(oa)-v(otp)+v(otn)-v(ob)", "let z_inner = v(itp)-v(itn)"]
+    for name in ("outer", "inner"):
+        lines += [f"let r_{name}_ohm = real(z_{name})", f"let l_{name}_nh = 1e9*imag(z_{name})/w",
+                  f"let q_{name} = imag(z_{name})/real(z_{name})"]
+        lines += [f'echo "{figure} = $&{figure}"' for figure in (f"r_{name}_ohm", f"l_{name}_nh", f"q_{name}")]
+    return lines + [".endc"]

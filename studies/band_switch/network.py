@@ -11,7 +11,6 @@ from osstank import crossings
 OUTP, OUTN, TP, TN, SP, SN = range(6)
 WINDOWS_HZ = {"off": (1.9e9, 3.1e9), "on": (3.9e9, 6.1e9)}
 EDGES_HZ = {"off": (2.40e9, 2.48e9), "on": (4.80e9, 5.00e9)}
-K_HALF = 0.5
 
 
 def coil_values(**overrides):
@@ -24,16 +23,18 @@ def coil_values(**overrides):
 def coil_admittance(f_hz, nodes=4, **overrides):
     # Nodal admittance of the coupled coils as coil.inc draws them, on OUTP, OUTN, TP and TN
     values = coil_values(**overrides)
-    l_oh = values["l_outer"] / (2 * (1 + K_HALF))
-    l_ih = values["l_inner"] / (2 * (1 + K_HALF))
+    k_half = values["k_half"]
+    l_oh = values["l_outer"] / (2 * (1 + k_half))
+    l_ih = values["l_inner"] / (2 * (1 + k_half))
     m_cross = values["k_coil"] * math.sqrt(values["l_outer"] * values["l_inner"]) / 4
 
     # Branches a-tp, tn-b, tp-ct and ct-tn, each current taken from its first node
-    inductance = np.array([[l_oh, K_HALF * l_oh, m_cross, m_cross],
-                           [K_HALF * l_oh, l_oh, m_cross, m_cross],
-                           [m_cross, m_cross, l_ih, K_HALF * l_ih],
-                           [m_cross, m_cross, K_HALF * l_ih, l_ih]])
-    resistance = np.diag(np.diag(inductance)) * 2 * math.pi * values["f_q_hz"] / values["q_coil"]
+    inductance = np.array([[l_oh, k_half * l_oh, m_cross, m_cross],
+                           [k_half * l_oh, l_oh, m_cross, m_cross],
+                           [m_cross, m_cross, l_ih, k_half * l_ih],
+                           [m_cross, m_cross, k_half * l_ih, l_ih]])
+    whole = np.array([values["l_outer"]] * 2 + [values["l_inner"]] * 2)
+    resistance = np.diag(whole) * 2 * math.pi * values["f_q_hz"] / (2 * values["q_whole"])
     incidence = np.zeros((nodes, 4))
     incidence[OUTP, 0], incidence[TP, 0] = 1, -1
     incidence[TN, 1], incidence[OUTN, 1] = 1, -1

@@ -343,6 +343,8 @@ def main():
     parser.add_argument("--real", action="store_true", help="use the drawn band_switch cell, not the stand-in")
     parser.add_argument("--corner", default="ss", choices=sorted(common.CORNERS))
     parser.add_argument("--skip-extract", action="store_true", help="reuse the copies in the run folder")
+    parser.add_argument("--table", action="store_true",
+                        help="also write the committed table in studies/band_switch/results")
     options = parser.parse_args()
     source = "real" if options.real else "stand-in"
     cells = ["band_switch", "xpair"] if options.real else ["mos_cap_array", "rppd_array", "xpair"]
@@ -402,8 +404,10 @@ def main():
     table = table_text(found, sizes, grid_ohm, source, options.corner)
     table += pair_table(found, lumped, options.corner)
     print(table, flush=True)
-    RESULTS.mkdir(exist_ok=True)
-    (RESULTS / f"reduce_{'real' if options.real else 'stand_in'}.txt").write_text(table)
+    (FOLDER / "reduce.txt").write_text(table)
+    if options.table:
+        RESULTS.mkdir(exist_ok=True)
+        (RESULTS / f"reduce_{'real' if options.real else 'stand_in'}.txt").write_text(table)
     (FOLDER / "reduced.json").write_text(json.dumps({
         "source": source, "corner": options.corner, "grid_ohm": grid_ohm,
         "band_switch": str(netlists["reduced"]), "band_switch_rc": str(netlists["rc"]),

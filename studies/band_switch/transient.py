@@ -63,14 +63,19 @@ def drawn_values(source):
 def channel_sheet(corner, drawn):
     # Measure R_sq of one finger at -1.2 V on the gate with 5 mV across it, as the mos_cap bench does
     width, length = drawn["finger_w_um"], drawn["gate_l_um"]
-    folder = common.run_folder(f"transient/rsq_{corner}")
-    log = common.run_ngspice(folder, [
-        f"channel sheet resistance, {corner}", *common.model_lines(corner),
-        f"vtap tap 0 dc {common.VDD}", "vgate gate 0 dc 0", f"vdrain drain 0 dc {common.VDD - 0.005}",
-        f"xsq drain gate tap tap sg13_lv_pmos w={width}u l={length}u ng=1",
-        ".control", "op", f"let r_sq = 0.005*{width}/({length}*abs(i(vdrain)))", 'echo "r_sq_ohm = $&r_sq"',
-        ".endc"])
+    with common.own_folder(f"rsq_{corner}") as folder:
+        log = common.run_ngspice(folder, [
+            f"channel sheet resistance, {corner}", *common.model_lines(corner),
+            f"vtap tap 0 dc {common.VDD}", "vgate gate 0 dc 0", f"vdrain drain 0 dc {common.VDD - 0.005}",
+            f"xsq drain gate tap tap sg13_lv_pmos w={width}u l={length}u ng=1",
+            ".control", "op", f"let r_sq = 0.005*{width}/({length}*abs(i(vdrain)))", 'echo "r_sq_ohm = $&r_sq"',
+            ".endc"])
     return common.figures(log)["r_sq_ohm"]
+
+
+def case_folder(source, name):
+    # Keep the stand-in's and the drawn cell's transients apart, so that --compare and --trace find their own
+    return common.RUNS / ("real" if source == "real" else "standin") / "transient" / name
 
 
 def added_resistance(drawn, r_sq, grid_ohm):
@@ -107,15 +112,15 @@ def small_signal(setup, c_side, corner="tt", on=True, pair=True):
     # Differential admittance at OUTP and OUTN, with the pair biased or left out
     state = "on" if on else "off"
     span = (3e9, 6e9) if on else (1.5e9, 3.5e9)
-    folder = common.run_folder(f"transient/small_{corner}_{state}_{'pair' if pair else 'tank'}_{c_side * 1e15:.0f}f")
     band = (common.VDD, 0) if on else (0, common.VDD)
     lines = [f"small-signal admittance, BAND {state}, {corner}",
              *circuit(setup, corner, band, c_side, setup["resistance"][corner], pair),
              "Iin outn outp dc 0 ac 1", ".control", "op", f"ac lin 601 {span[0]:g} {span[1]:g}",
              "let y = 1/(v(outp)-v(outn))", "let g_s = real(y)", "let b_s = imag(y)",
              "wrdata admittance.txt g_s b_s", ".endc"]
-    common.run_ngspice(folder, lines)
-    data = np.loadtxt(folder / "admittance.txt")
+    with common.own_folder(f"small_{corner}_{state}_{'pair' if pair else 'tank'}") as folder:
+        common.run_ngspice(folder, lines)
+        data = np.loadtxt(folder / "admittance.txt")
     return data[:, 0], data[:, 1], data[:, 3]
 
 
@@ -149,7 +154,7 @@ def compare(setup):
     rows = []
     for corner in ("ss", "ff"):
         for case, on in (("fresh_on", True), ("fresh_off", False)):
-            raw = common.RUNS / "transient" / f"{case}_{corner}" / "run.raw"
+            raw = case_folder(setup["source"], f"{case}_{corner}") / "run.raw"
             stamp, differential = waveform.read_raw(raw, "v(outp)", "v(outn)")
             result = waveform.measure(stamp, differential, cycles=CYCLES, min_amplitude_vpp=FLOOR_VPP,
                                       stop_s=CASES[case]["stop_s"])
@@ -183,12 +188,12 @@ def compare_table(rows, setup, command):
     return "\n".join(lines) + "\n"
 
 
-def trace(every_s=250e-9, width_s=20e-9):
+def trace(source, every_s=250e-9, width_s=20e-9):
     # Follow each band change of the full set in short windows: frequency, swing and switch node
     rows = []
     for case in ("change_up", "change_down"):
         for corner in ("ss", "ff"):
-            raw = common.RUNS / "transient" / f"{case}_{corner}" / "run.raw"
+            raw = case_folder(source, f"{case}_{corner}") / "run.raw"
             stamp, differential = waveform.read_raw(raw, "v(outp)", "v(outn)")
             _, node = waveform.read_raw(raw, "v(xbs.sp)")
             ends, frequencies = waveform.cycle_frequencies(waveform.rising_crossings(stamp, differential))
@@ -254,8 +259,9 @@ def band_source(case):
 def run_case(job):
     setup, case, corner = job
     spec = CASES[case]
-    variant = "" if setup["default"] else f"_{setup['pair']}_{setup['max_step_s'] * 1e12:g}ps_trial"
-    folder = common.run_folder(f"transient/{case}_{corner}{variant}")
+    trial = "" if setup["default"] else (f"_{setup['pair']}_{setup['max_step_s'] * 1e12:g}ps_"
+                                         f"{spec['stop_s'] * 1e6:g}us_trial")
+    folder = common.run_folder(case_folder(setup["source"], f"{case}_{corner}{trial}").relative_to(common.RUNS))
     saved = "v(outp) v(outn) v(tpi) v(tni) v(xbs.sp) v(xbs.sn) v(band)"
     lines = [f"band switch transient {case}, {corner}",
              *circuit(setup, corner, band_source(case), setup["c_side"], setup["resistance"][corner]),
@@ -418,8 +424,7 @@ def main():
              "default": (pairs[0], steps[0]) == ("lumped", MAX_STEP_S), "band_switch": record["band_switch"],
              "xpair": record[f"xpair_{pairs[0]}"],
              "coil_text": f"outer {options.l_outer_nh:g} nH, inner {options.l_inner_nh:g} nH, "
-                          f"k {options.k_coil:g}, Q {common.COIL['q_coil']:g} a half at "
-                          f"{common.COIL['f_q_hz'] / 1e9:g} GHz"}
+                          f"k {options.k_coil:g}, {common.q_text()}"}
 
     # Measure R_sq at each corner in use
     setup["r_sq"], setup["resistance"] = {}, {}
@@ -447,11 +452,11 @@ def main():
     if options.trace or options.compare:
         for case in CASES:
             for corner in ("ss", "ff"):
-                deck = (common.RUNS / "transient" / f"{case}_{corner}" / "run.sp").read_text()
+                deck = (case_folder(source, f"{case}_{corner}") / "run.sp").read_text()
                 if f"Cvp outp 0 {setup['c_side']:.6g}\n" not in deck:
                     raise SystemExit(f"the {case} {corner} run holds another varactor; rerun the transients first")
     if options.trace:
-        text = trace_table(trace(), setup, command)
+        text = trace_table(trace(source), setup, command)
         print(text, flush=True)
         (RESULTS / f"{options.out or 'transient_trace_' + tag}.txt").write_text(text)
         return

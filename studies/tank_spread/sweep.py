@@ -254,7 +254,7 @@ def main():
                   for (corner, band, vtune, grid), (_, v) in verdicts.items() if not v.passed]
         lines = [f"# {tank.describe(args)}",
                  f"# coil {coil_name}: l_outer {coil['l_outer'] * 1e9:.4f} nH, l_inner {coil['l_inner'] * 1e9:.4f} nH, "
-                 f"k {coil['k_coil']:.2f}, Q {common.COIL['q_coil']:g} a half at {common.COIL['f_q_hz'] / 1e9:g} GHz",
+                 f"k {coil['k_coil']:.2f}, {common.q_text()}",
                  "# tank: ideal coils, extracted band_switch behind its added series resistance and junctions, varactor",
                  "# branch (each half behind a 3 pF cmim_array, gates at VBIAS through a 30 kohm rppd_array, both extracted),",
                  f"# extracted xpair on an ideal {tank.TAIL_A * 1e3:g} mA tail, and one ideal fixed capacitor OUTP to OUTN",
