@@ -1,5 +1,7 @@
 # Netlist reduction and helpers of the band switch transients
 import importlib.util
+import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -7,6 +9,11 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "studies" / "band_switch"))
+import common  # noqa: E402
+import loss  # noqa: E402
+import netlists  # noqa: E402
+import network  # noqa: E402
+import ports  # noqa: E402
 import reduce  # noqa: E402
 import transient  # noqa: E402
 
@@ -173,3 +180,136 @@ def test_case_without_a_trace_fails(tmp_path):
     raw_files.write_raw(path, time, dict(traces, **{"v(outn)": -wave}))
     with pytest.raises(ValueError, match="no trace v\\(xbs.sp\\)"):
         transient.measure_case(path, "fresh_on", dict(before=1, after=1, edge_s=None, stop_s=40e-9))
+
+
+@pytest.mark.parametrize("pair_ms, loss_ms, wanted", [(8.16, 4.08, "PASS"), (8.1602, 4.08, "PASS"), (8.1598, 4.08, "FAIL"),
+                                                     (8.16, 4.0798, "PASS"), (8.16, 4.0802, "FAIL")])
+def test_startup_margin_on_each_side_of_two(pair_ms, loss_ms, wanted):
+    margin = loss.startup_margin(pair_ms * 1e-3, loss_ms * 1e-3)
+    print(f"pair {pair_ms} mS over loss {loss_ms} mS: margin {margin:.5f}, {loss.verdict(margin)} (wanted {wanted})")
+    assert margin == pytest.approx(pair_ms / loss_ms)
+    assert loss.verdict(margin) == wanted
+
+
+@pytest.mark.parametrize("pair_s, loss_s, message", [
+    (None, 4e-3, "pair conductance None"), (float("nan"), 4e-3, "pair conductance nan"),
+    ("8.16m", 4e-3, "pair conductance '8.16m'"), (8e-3, None, "tank loss None"),
+    (8e-3, float("inf"), "tank loss inf"), (8e-3, 0.0, "not a loss"), (8e-3, -4e-3, "not a loss"),
+    (True, 4e-3, "pair conductance True"),
+])
+def test_startup_margin_refuses_missing_or_garbled_figures(pair_s, loss_s, message):
+    print(f"margin of pair {pair_s!r} over loss {loss_s!r}")
+    with pytest.raises(ValueError, match=message):
+        loss.startup_margin(pair_s, loss_s)
+
+
+def test_pair_that_gives_no_negative_conductance_fails():
+    margin = loss.startup_margin(-1e-3, 4e-3)
+    print(f"pair of +1 mS over 4 mS: margin {margin:.3f}, {loss.verdict(margin)}")
+    assert loss.verdict(margin) == "FAIL"
+
+
+def test_missing_or_garbled_pair_two_port_fails(tmp_path, monkeypatch):
+    print("reading a pair two-port that no run wrote, then one with a garbled line")
+    monkeypatch.setattr(common, "RUNS", tmp_path)
+    with pytest.raises(RuntimeError, match="holds no two-port; run make -C studies/band_switch ports"):
+        ports.load("real", "pair_vss", "ss")
+    folder = ports.port_folder("real", "pair_vss", "ss")
+    folder.mkdir(parents=True)
+    rows = "frequency y11 y11i y21 y21i\n1e9 1 0 -1 0\n2e9 1 0 -1 0\n"
+    (folder / "ports_1.txt").write_text(rows)
+    (folder / "ports_2.txt").write_text(rows.replace("2e9 1 0", "2e9 x 0"))
+    with pytest.raises(ValueError, match="could not convert string 'x'"):
+        ports.load("real", "pair_vss", "ss")
+
+
+XPAIR = """* xpair, extracted
+.subckt xpair OUTP OUTN VSS
+X0 VSS__a VSS__b VSS__a VSS__c sg13_lv_nmos w=5u l=0.13u
+X1 OUTP__d OUTN__e VSS__f VSS__g sg13_lv_nmos w=5u l=0.13u
+Rw0 VSS VSS__a 0.5
+Rw1 VSS__a VSS__f 0.2
+Rw2 OUTP OUTP__d 0.3
+Cw0 OUTP__d VSS 1f
+Cw1 OUTN__e VSS__f 2f
+.ends xpair
+"""
+
+
+def test_pair_bulk_moves_to_vss_and_wiring_to_the_tail():
+    print("moving a small extracted pair's source net onto TAIL with each bulk on VSS")
+    ports_line, *body = netlists.body_on_vss(XPAIR).splitlines()[:-1]
+    print("\n".join([ports_line] + body))
+    assert ports_line == ".subckt xpair_body_vss OUTP OUTN TAIL VSS"
+    assert body == ["X0 TAIL__a TAIL__b TAIL__a VSS sg13_lv_nmos w=5u l=0.13u",
+                    "X1 OUTP__d OUTN__e TAIL__f VSS sg13_lv_nmos w=5u l=0.13u",
+                    "Rw0 TAIL TAIL__a 0.5", "Rw1 TAIL__a TAIL__f 0.2", "Rw2 OUTP OUTP__d 0.3",
+                    "Cw0 OUTP__d VSS 1f", "Cw1 OUTN__e TAIL__f 2f"]
+
+
+@pytest.mark.parametrize("change, message", [
+    (("X1 OUTP__d OUTN__e VSS__f VSS__g", "X1 OUTP__d OUTN__e VSS__f OUTN__g"), "bulk is not on VSS"),
+    (("Rw2 OUTP OUTP__d 0.3", "Lw2 OUTP OUTP__d 1p"), "unexpected kind"),
+    (("X1 OUTP__d OUTN__e VSS__f VSS__g sg13_lv_nmos", "X1 OUTP__d OUTN__e VSS__f sg13_lv_nmos"), "four-terminal"),
+    ((".subckt xpair OUTP OUTN VSS", ".subckt xpair OUTP OUTN GND"), "no '.subckt xpair OUTP OUTN VSS'"),
+    (("X0 VSS__a VSS__b VSS__a VSS__c", "X0 OUTP__a OUTP__b OUTP__a VSS__c"), None),
+])
+def test_pair_bulk_move_refuses_an_odd_netlist(change, message):
+    text = XPAIR.replace(*change)
+    if message is None:
+        text = text.replace("X1 OUTP__d OUTN__e VSS__f", "X1 OUTP__d OUTN__e OUTN__f")
+        message = "no device terminal on VSS"
+    print(f"moving the bulk of a netlist with {change[1]!r}")
+    with pytest.raises(ValueError, match=message):
+        netlists.body_on_vss(text)
+
+
+@pytest.mark.parametrize("k_half", [0.3, 0.5, 0.7])
+def test_whole_coil_q_from_ngspice_by_hand(tmp_path, k_half):
+    coil = {"l_outer": 2.0154e-9, "l_inner": 1.0077e-9, "k_coil": 0.55, "k_half": k_half}
+    (tmp_path / "coil.sp").write_text("\n".join(netlists.whole_coil_deck(coil)) + "\n.end\n")
+    print(f"running ngspice on the whole coils at k_half {k_half}", flush=True)
+    done = subprocess.run(["ngspice", "-b", "coil.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr[-500:]
+    # ngspice prints six digits, so the figures agree to about 1e-6 at best
+    found = common.figures(done.stdout)
+    w = 2 * math.pi * common.COIL["f_q_hz"]
+    for name in ("outer", "inner"):
+        inductance = coil[f"l_{name}"]
+        hand_r = w * inductance / common.COIL["q_whole"]
+        print(f"{name}: L {found[f'l_{name}_nh']:.4f} nH (hand {inductance * 1e9:.4f}), R {found[f'r_{name}_ohm']:.4f} "
+              f"ohm (hand {hand_r:.4f}), Q {found[f'q_{name}']:.3f} (hand {common.COIL['q_whole']:g})")
+        assert found[f"l_{name}_nh"] == pytest.approx(inductance * 1e9, rel=1e-5)
+        assert found[f"r_{name}_ohm"] == pytest.approx(hand_r, rel=1e-5)
+        assert found[f"q_{name}"] == pytest.approx(common.COIL["q_whole"], rel=1e-5)
+
+
+def differential_loss(k_half, q_whole, f_hz=4.8e9):
+    # Coil with CT at AC ground and a 1 ohm switch across the taps, seen from OUTP and OUTN
+    coil = {"l_outer": 2.0154e-9, "l_inner": 1.0077e-9, "k_coil": 0.55, "k_half": k_half, "q_whole": q_whole}
+    y = network.coil_admittance(np.array([f_hz]), **coil).astype(complex)
+    network.add_branch(y, network.TP, network.TN, 1.0)
+    return network.differential(y)[0].real
+
+
+def test_coil_loss_does_not_depend_on_k_half():
+    print("differential loss at 4.8 GHz with a 1 ohm switch, k_half 0.3 and 0.7")
+    whole = [differential_loss(k_half, 22.5) for k_half in (0.3, 0.7)]
+    former = [differential_loss(k_half, 15 * (1 + k_half)) for k_half in (0.3, 0.7)]
+    print(f"whole-coil Q 22.5: {whole[0] * 1e3:.4f} and {whole[1] * 1e3:.4f} mS; Q 15 a half: "
+          f"{former[0] * 1e3:.4f} and {former[1] * 1e3:.4f} mS")
+    assert whole[0] == pytest.approx(whole[1], rel=1e-9)
+    assert former[0] > 1.1 * former[1]
+    assert differential_loss(0.5, 22.5) == pytest.approx(differential_loss(0.5, 15 * 1.5), rel=1e-12)
+
+
+def test_own_folders_are_apart_and_kept_only_on_failure(tmp_path, monkeypatch):
+    print("taking two run folders of the same name at once, then one whose run fails")
+    monkeypatch.setattr(common, "RUNS", tmp_path)
+    with common.own_folder("rsq_ss") as first, common.own_folder("rsq_ss") as second:
+        assert first != second and (first / ".spiceinit").is_file() and (second / ".spiceinit").is_file()
+    assert not first.exists() and not second.exists()
+    with pytest.raises(RuntimeError, match="failed run"):
+        with common.own_folder("rsq_ss") as failed:
+            raise RuntimeError("failed run")
+    assert failed.is_dir()

@@ -1,5 +1,6 @@
 # Band switch study, small-signal part: one target a table
 #   make -C studies/band_switch all VARIANT=standin    (or VARIANT=real once band_switch is merged)
+# loss runs last and fails while the start-up margin at ss is below 2
 VARIANT ?= standin
 ROOT := ../..
 PY := $(ROOT)/.venv/bin/python
@@ -10,9 +11,9 @@ SHARED := common.py netlists.py network.py coil.inc $(ROOT)/osstank/crossings.py
 
 # Each script runs at most two ngspice processes, so the targets run one at a time
 .NOTPARALLEL:
-.PHONY: all extract parts ports windows crossings loss switch_on_mode nodal levers
+.PHONY: all extract parts ports windows crossings coil loss switch_on_mode nodal
 
-all: crossings loss switch_on_mode nodal
+all: crossings switch_on_mode nodal coil loss
 
 extract: $(RUNS)/extracted.stamp
 $(RUNS)/extracted.stamp:
@@ -35,6 +36,11 @@ $(RUNS)/choice.json: windows.py $(SHARED) $(RUNS)/ports.stamp
 crossings: $(RUNS)/crossings.stamp
 $(RUNS)/crossings.stamp: crossings_sweep.py $(SHARED) $(RUNS)/choice.json
 	$(PY) crossings_sweep.py --$(VARIANT)
+	touch $@
+
+coil: $(RUNS)/coil.stamp
+$(RUNS)/coil.stamp: coil.py loss.py crossings_sweep.py $(SHARED) $(RUNS)/choice.json
+	$(PY) coil.py --$(VARIANT)
 	touch $@
 
 loss: $(RUNS)/loss.stamp

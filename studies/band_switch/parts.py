@@ -4,7 +4,8 @@ import numpy as np
 import common
 import netlists
 
-DC_NAMES = ("r_sq_ohm", "pair_gm_ms", "pair_gds_ms", "pair_vs", "switch_leak_ua")
+DC_NAMES = ("r_sq_ohm", "pair_gm_ms", "pair_gds_ms", "pair_vs", "switch_leak_ua", "pair_vss_gm_ms", "pair_vss_gds_ms",
+            "pair_vss_vs")
 TABLE_HZ = (0.9e9, 2.4e9, 4.9e9)
 
 
@@ -75,7 +76,8 @@ def main():
              "# R_add: added series resistor, R_sq l^2/(12 A) when on plus R_poly W_f^2/(3 A); ESR = ESR_ext + R_add",
              "# switch: admittance SP to SN as G and C; node: SP to VSS and BAND; bias: SP to BANDB",
              "# junction: ddnwpsub at the drawn n-well area and edge, 1.2 V reverse",
-             "# pair: one sg13_lv_nmos of xpair as drawn, drains at 1.2 V, 1.3 mA each",
+             "# pair: one sg13_lv_nmos of xpair as drawn, drains at 1.2 V, 1.3 mA each, bulk on the source as xpair",
+             "# ties it (columns gm, gds) or on VSS as in the core (columns gm_vss, gds_vss)",
              ""]
     header = (f"{'corner':<6} {'state':<5} {'f_GHz':>5} {'C_b_pF':>7} {'ESR_ext':>8} {'R_add':>7} {'ESR':>7} "
               f"{'sw_mS':>8} {'sw_fF':>7} {'node_fF':>7} {'node_uS':>7} {'bias_kohm':>9} {'well_fF':>7}")
@@ -95,15 +97,19 @@ def main():
                              f"{switch.imag / w * 1e15:7.1f} {node.imag / w * 1e15:7.1f} {node.real * 1e6:7.2f} "
                              f"{1e-3 / bias.real:9.2f} {well.imag / w * 1e15:7.1f}")
     lines += ["", f"{'corner':<6} {'R_sq_ohm':>9} {'C_on_fF/um2':>11} {'C_off_fF/um2':>12} {'leak_uA':>8} "
-              f"{'R_on_ohm':>8} {'gm_mS':>7} {'gds_mS':>7} {'(gm-gds)/2':>10}"]
+              f"{'R_on_ohm':>8} {'gm_mS':>7} {'gds_mS':>7} {'(gm-gds)/2':>10} {'gm_vss':>7} {'gds_vss':>7} "
+              f"{'(gm-gds)/2':>10} {'V_S':>6} {'V_S_vss':>7}"]
     for corner, states in result["corners"].items():
         on, off = states["on"], states["off"]
         area = netlists.unit_area_um2(drawn)
         cpa = [at(entry, "unit_y", 2.4e9).imag / (2 * np.pi * 2.4e9) / area * 1e15 for entry in (on, off)]
         r_on = 1 / at(on, "switch_y", 2.4e9).real
         half = (on["pair_gm_ms"] - on["pair_gds_ms"]) / 2
+        half_vss = (on["pair_vss_gm_ms"] - on["pair_vss_gds_ms"]) / 2
         lines.append(f"{corner:<6} {on['r_sq_ohm']:9.0f} {cpa[0]:11.3f} {cpa[1]:12.3f} {on['switch_leak_ua']:8.3f} "
-                     f"{r_on:8.4f} {on['pair_gm_ms']:7.2f} {on['pair_gds_ms']:7.3f} {half:10.3f}")
+                     f"{r_on:8.4f} {on['pair_gm_ms']:7.2f} {on['pair_gds_ms']:7.3f} {half:10.3f} "
+                     f"{on['pair_vss_gm_ms']:7.2f} {on['pair_vss_gds_ms']:7.3f} {half_vss:10.3f} {on['pair_vs']:6.3f} "
+                     f"{on['pair_vss_vs']:7.3f}")
     lines += ["", "# C per gate area at 2.4 GHz from a 100 um2 unit of the same fingers; leak: gate current of one",
               "# capacitor in the on state (DC into SP); R_on = 1/Re(Y) of the switch at 2.4 GHz"]
     common.write_table(variant, "parts", "parts.py", lines)

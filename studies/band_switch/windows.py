@@ -25,6 +25,7 @@ class Blocks:
         self.switch = {(corner, state): network.TwoPort(*ports.load(variant, "switch", corner, state))
                        for corner in common.CORNERS for state in netlists.STATES}
         self.pair = {corner: network.TwoPort(*ports.load(variant, "pair", corner)) for corner in common.CORNERS}
+        self.pair_vss = {corner: network.TwoPort(*ports.load(variant, "pair_vss", corner)) for corner in common.CORNERS}
 
     def total(self, f_hz, corner, state, c_var_f=0.0, pair=True, **coil):
         return network.composite(f_hz, self.switch[corner, state], self.pair[corner] if pair else None,
@@ -80,11 +81,11 @@ def split_coil(ratio, coupling, scale):
 
 
 def high_band_loss(blocks, coil, c_var_f, corner="ss"):
-    # Tank loss and pair at the wanted crossing of the whole network
+    # Tank loss at the wanted crossing of the whole network, and the pair with its bulk on VSS there
     grid = network.window_grid("on")
     found = network.wanted(grid, blocks.total(grid, corner, "on", c_var_f, **coil), "on")
     tank = blocks.total(np.array([found.frequency_hz]), corner, "on", c_var_f, pair=False, **coil)[0].real
-    pair = -blocks.pair[corner].differential(found.frequency_hz)[0].real
+    pair = -blocks.pair_vss[corner].differential(found.frequency_hz)[0].real
     return found.frequency_hz, tank, pair
 
 
@@ -140,13 +141,13 @@ def main():
     windows, low, high = band_windows(blocks, first)
     grid = network.window_grid("on")
     c_ref, _ = network.capacitance_for(F_HOLD_HZ, grid, blocks.total(grid, "tt", "on", **first), "on")
-    lines = ["# varactor: an ideal capacitor from OUTP to OUTN; the pair, 2 kohm, junctions and added resistors",
-             "# are in the network; two-ports of the switch block and of the pair from ngspice (ports.py), coil",
-             "# solved in Python as coil.inc draws it; bisection on the wanted crossing (pair included),",
-             "# checked against C = -Im(Y_rest)/w at the edge (column bisect/closed)",
+    lines = ["# varactor: an ideal capacitor from OUTP to OUTN; the pair (xpair as drawn, bulk on its sources), 2 kohm,",
+             "# junctions and added resistors are in the network; two-ports of the switch block and of the pair from",
+             "# ngspice (ports.py), coil solved in Python as coil.inc draws it; bisection on the wanted crossing",
+             "# (pair included), checked against C = -Im(Y_rest)/w at the edge (column bisect/closed)",
              "# edges: low band 2.40/2.48 GHz (switch off), high band 4.80/5.00 GHz (switch on)", "",
              f"first cut: l_outer {first['l_outer'] * 1e9:.3f} nH, l_inner {first['l_inner'] * 1e9:.3f} nH, "
-             f"k {first['k_coil']:.2f}, Q {common.COIL['q_coil']:g} at {common.COIL['f_q_hz'] / 1e9:g} GHz"]
+             f"k {first['k_coil']:.2f}, {common.q_text()}"]
     lines += window_lines(windows, low, high)
     lines += [f"reference varactor: {c_ref * 1e12:.4f} pF puts the high band at 4.90 GHz at tt", ""]
 
@@ -175,8 +176,8 @@ def main():
     lines += ["", "loss_mS: Re(Y_tank) at ss with the varactor at the 4.80 GHz edge"]
     lines += matrix(rows[1:], lambda row: f"{row[5][1] * 1e3:6.3f}")
     lines += ["", f"the first cut and the {DETAIL_ROWS} splits with the most room",
-              "pair: -Re(Y_pair) at ss at 4.80 GHz; on_mode: least Re(Y_tank) / -Re(Y_pair) of the switch-on mode at ff",
-              "over 0.90 to 1.20 of the split's nominal",
+              "pair: -Re(Y_pair) at ss at 4.80 GHz with the pair's bulk on VSS; on_mode: least Re(Y_tank) / -Re(Y_pair)",
+              "of the switch-on mode at ff over 0.90 to 1.20 of the split's nominal, the pair's bulk on its sources",
               f"{'Li/Lo':>6} {'k':>6} {'Lo_nH':>6} {'Li_nH':>6} {'union_pF':>15} {'ratio':>6} {'room':>6} "
               f"{'loss_mS':>7} {'pair_mS':>7} {'on_mode_GHz':>11} {'on_ratio':>8}"]
     fitted = [row for row in rows[1:] if row[2] is not None]
@@ -195,7 +196,7 @@ def main():
     least = min(ridge, key=lambda row: row[5][1])
     lines += ["", f"within 1 % of the most room, the least loss at 4.80 GHz is {least[5][1] * 1e3:.3f} mS at "
                   f"l_inner/l_outer {least[0]:.3f}, k {least[1]:.3f} (room {VARACTOR_RANGE * least[3] / least[4]:.4f}, "
-                  f"pair/loss {least[5][2] / least[5][1]:.3f})"]
+                  f"start-up margin {least[5][2] / least[5][1]:.3f} with the pair's bulk on VSS)"]
 
     # Choose the split with the most room
     ratio, coupling, coil, split_low, split_high, extra = fitted[0]
