@@ -210,9 +210,10 @@ is taken from the drawn n-well's area and edge, which mos_cap_array reports. A c
 over the array adds 1.5 fF/um2 on the same footprint and shrinks the n-well for the same
 capacitance.
 
-The first cut is 64 pF a side at l 0.5 um. With a 900 um switch and coil sections of Q 15 it puts
-the switch-on mode at 0.81 GHz with 18.7 mS, against 4.82 mS at 4.90 GHz (14.0 mS with skin
-effect in the coil, still 1.48 times a pair sized for a margin of 2 at ff). At 48 pF the mode
+The first cut is 64 pF a side at l 0.5 um. With a 900 um switch and coil sections of Q 15 (Q 22.5
+for each whole coil) it puts the switch-on mode at 0.81 GHz with 18.7 mS, against 4.82 mS at
+4.90 GHz (14.0 mS with skin effect in the coil, still 1.48 times a pair sized for a margin of 2
+at ff). At 48 pF the mode
 keeps only 14.1 mS against 5.21 mS, which leaves too little room.
 
 The capacitor's series resistance adds to the switch's in the high band. It has three parts.
@@ -480,10 +481,11 @@ at every corner, with each capacitor's C-V taken at its state's bias.
 * A fresh start with BAND high and a change of BAND while running both end in the wanted band at
   ss and ff.
 * The switch carries the outer coil's current plus the current induced in the inner coil, so at
-  the tank port its impedance counts (1 + M / L_inner)^2 times (3.25 at k = 0.6, tank_case3.sp in
-  studies/review2). The blocking capacitors' reactance is scaled the same way. The whole coupled
-  network (both coils, M, R_on, the blocking capacitors and their tap loads) is solved for both
-  bands and for the loss at ss before the switch is sized.
+  the tank port its impedance counts (1 + M / L_inner)^2 times (3.25 on the plan's first cut at
+  k = 0.6, tank_case3.sp in studies/review2, and 3.16 on the chosen split in closed form,
+  (1 + 0.55 sqrt(2.0154 / 1.0077))^2). The blocking capacitors' reactance is scaled the same
+  way. The whole coupled network (both coils, M, R_on, the blocking capacitors and their tap
+  loads) is solved for both bands and for the loss at ss before the switch is sized.
 * The band-change time runs from the BAND edge to the new band within 1 % of its final
   frequency. The specification gives no limit on it, so the study measures it and the datasheet
   states it.
@@ -686,8 +688,8 @@ Open points
 
 * At ss and its largest capacitance the varactor adds 0.464 mS to the high band's loss at
   4.9 GHz, about 0.45 mS at 4.80 GHz. The band switch study allowed 0.5 mS for varactor and buffer
-  together (2 kohm) and reached 5.04 mS at 4.80 GHz, so about 0.2 mS of the 5.2 mS ceiling is left
-  for the buffer.
+  together (2 kohm), so about 0.05 mS of that is left for the buffer. The study's start-up margin
+  (1.62 at 4.80 GHz with the pair's bulk on VSS) already counts the whole 0.5 mS.
 * The sign-off benches see the extracted wiring only. A bench that needs the varactor's loss
   must add the channel and poly terms (3.09, 3.38 and 2.76 ohm a half at tt, ss and ff) in
   series with each half and state it.
@@ -833,9 +835,9 @@ varactor branch of the core. The ideal parts stay in the study.
    * - part
      - in the study
    * - spiral
-     - ideal coupled coils (studies/band_switch/coil.inc), Q 15 a section at 5 GHz, on the chosen
-       split (outer 2.015 nH, inner 1.008 nH, k 0.55) and, as a reference, the plan's first cut
-       (2.19 nH, 1.22 nH, k 0.6)
+     - ideal coupled coils (studies/band_switch/coil.inc), Q 22.5 for each whole coil at 5 GHz,
+       on the chosen split (outer 2.015 nH, inner 1.008 nH, k 0.55) and, as a reference, the
+       plan's first cut (2.19 nH, 1.22 nH, k 0.6)
    * - band switch
      - band_switch as signoff extracts it (rc), with the capacitors' channel and poly resistance
        and the n-well junctions added as in the band switch study
@@ -1299,12 +1301,14 @@ studies/band_switch): `python3 switch_on_mode.py --real --l-outer-nh 2.0234 --l-
 switch_on_mode.py and loss.py for this run. They replace the chosen split and its nominal
 varactor (union bottom over 0.9, as windows.py takes it) and write their own table.
 
-The high band's tank loss at ss does not hold on the picked split. `loss.py` (ideal varactor
-with 2 kohm for the varactor's and the buffer's loss, as in the band switch study) reads 5.369 mS
-at 4.80 GHz against the 5.2 mS limit, 5.133 mS at 4.90 GHz and 4.914 mS at 5.00 GHz, against
-5.036, 4.821 and 4.621 mS on the chosen split. With the switch on, the smaller inner coil reflects
-more of the switch's resistance into the outer coil. Run (in studies/band_switch): `python3 loss.py
---real --l-outer-nh 2.0234 --l-inner-nh 0.80 --k-coil 0.55` (results/loss_resplit_real.txt).
+The high band's tank loss at ss rises on the picked split. `loss.py` (ideal varactor with 2 kohm
+for the varactor's and the buffer's loss, as in the band switch study) reads 5.369 mS at
+4.80 GHz, 5.133 mS at 4.90 GHz and 4.914 mS at 5.00 GHz, against 5.036, 4.821 and 4.621 mS on
+the chosen split, so the 160 um pair's start-up margin at 4.80 GHz with its bulk on VSS falls
+from 1.62 to 1.52 (both fail the start-up row's 2). With the switch on, the smaller inner coil
+reflects more of the switch's resistance into the outer coil. Run (in studies/band_switch):
+`python3 loss.py --real --l-outer-nh 2.0234 --l-inner-nh 0.80 --k-coil 0.55`
+(results/loss_resplit_real.txt).
 
 The loss was also taken with the drawn varactor branch, from the swept table itself. At each
 VTUNE the pair's Re(Y_pair) from the band switch study's two-port is taken off Re(Y) at the
@@ -1333,7 +1337,8 @@ results/sizing_resplit_o2p0234_i0p8000_k0p550_lowoffset_real.txt`. The high band
 run again on the new split.
 
 On the picked split the sizing rule holds with the offsets as they stand, and the switch-on mode
-holds, but the high band's loss at ss misses its limit at 4.80 GHz by 0.17 mS. A split near
+holds, but the high band's loss at ss rises to 5.369 mS at 4.80 GHz, 0.17 mS above the notes'
+5.2 mS target, and the pair's start-up margin falls from 1.62 to 1.52. A split near
 0.90 nH is predicted to meet the loss and the sizing together with little to spare, and it must
 be swept before it replaces the chosen split. The prediction assumes that the offsets carry over
 unchanged, and the loss budget assumes the band switch study's 2 kohm for the varactor and the
@@ -1362,17 +1367,17 @@ meets every rule yet.
      - 43 % more area, coupling capacitor only 3.4 times Cmax, offsets not run again
    * - drawn 80-finger varactor on a 0.80 nH inner coil (outer 2.023 nH)
      - +1.57 % (+1.44 % with its own low-band offset)
-     - 5.369 mS (fails the 5.2 mS limit)
+     - 5.369 mS (start-up margin 1.52, against 1.62 on the chosen split)
      - the switch's resistance counts more with a smaller inner coil
 
 Each band's range on its own covers what the corner spread and the offsets need on every split
 tried. What fails is placing both bands with one fixed capacitor on the chosen split, and the
 cheapest mend (a smaller inner coil) spends the high band's loss budget, which the 160 um xpair
-already cannot meet with a margin of 2 (1.71 at 4.80 GHz). The rows low_band_top and
-high_band_bottom therefore stay open with these figures, and the spiral step takes the split as a
-joint choice of loss and placement: a split near 0.90 nH (predicted +0.26 % and 5.19 mS, not
-swept), a coil Q above 15, or a smaller low-band swing (which shrinks the -4 % offset) are the
-levers left.
+already cannot meet with a margin of 2 (1.62 at 4.80 GHz with its bulk on VSS). The rows
+low_band_top and high_band_bottom therefore stay open with these figures, and the spiral step
+takes the split as a joint choice of loss and placement: a split near 0.90 nH (predicted
++0.26 % and 5.19 mS, not swept), a whole-coil Q above 22.5, or a smaller low-band swing (which
+shrinks the -4 % offset) are the levers left.
 
 Spiral and its model
 --------------------
@@ -1398,11 +1403,16 @@ The benches are not built yet. They must keep these rules.
 * The start-up margin and the core current must be met together. At ss and 2.6 mA the pair's
   (gm - gds) / 2 grows only slowly with width, because each device sits near weak inversion, and
   its capacitance takes the tank's: 8.24 mS with 0.21 pF at 160 um, 10.3 mS with 0.39 pF at
-  320 um, 12.9 mS with 0.75 pF at 640 um. The case-1 tank (5.6 mS in the high band) needed about
+  320 um, 12.9 mS with 0.75 pF at 640 um (the kit's devices with their bulk on VSS, -Re(Y) at
+  4.83 GHz, pair_ss.sp). The extracted 160 um xpair gives 8.15 mS at 4.80 GHz with its bulk on
+  VSS and 8.61 mS with its bulk on its sources, as xpair ties it today (notes "Band switch study",
+  section "Parts at their bias"). The case-1 tank (5.6 mS in the high band) needed about
   3.8 mA for a margin of 2 with a 200 um pair, above the 3.0 mA limit, and gave 0.58 Vpp at 2.6 mA
   (pair_ss.sp, vco_fix_band_on.sp). The high-band tank loss must therefore come down to about
   4.5 to 5.2 mS at ss over the band, depending on how much of the tank capacitance the pair may
-  take. The switch alone, at 3.28 x 1.43 ohm seen across 1.4 nH, costs 2.6 mS of that at 4.8 GHz.
+  take. That range is a target for the design, and the studies judge the margin itself: the
+  160 um pair at 2.6 mA needs a loss of 4.08 mS or less at 4.80 GHz for a margin of 2. The
+  switch alone, at 3.28 x 1.43 ohm seen across 1.4 nH, costs 2.6 mS of that at 4.8 GHz.
 * The swing bench also prints the largest drain-to-source and drain-to-gate voltage of the pair.
   In the low band at ss with an ideal 2.6 mA tail each drain swung from 0.25 to 2.16 V, beyond the
   1.6 V that the sg13_lv_nmos model allows (vco_band_change.sp). The low band needs amplitude

@@ -313,3 +313,11 @@ def test_own_folders_are_apart_and_kept_only_on_failure(tmp_path, monkeypatch):
         with common.own_folder("rsq_ss") as failed:
             raise RuntimeError("failed run")
     assert failed.is_dir()
+
+
+def test_transients_of_each_cell_keep_their_own_folders(tmp_path, monkeypatch):
+    monkeypatch.setattr(common, "RUNS", tmp_path)
+    real, standin = transient.case_folder("real", "fresh_on_ss"), transient.case_folder("stand-in", "fresh_on_ss")
+    print(f"fresh start at ss: {real.relative_to(tmp_path)} and {standin.relative_to(tmp_path)}")
+    assert real != standin
+    assert real.parent == tmp_path / "real" / "transient"
