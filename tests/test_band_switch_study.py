@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "studies" / "band_switch"))
+import coil  # noqa: E402
 import common  # noqa: E402
 import loss  # noqa: E402
 import netlists  # noqa: E402
@@ -321,3 +322,18 @@ def test_transients_of_each_cell_keep_their_own_folders(tmp_path, monkeypatch):
     print(f"fresh start at ss: {real.relative_to(tmp_path)} and {standin.relative_to(tmp_path)}")
     assert real != standin
     assert real.parent == tmp_path / "real" / "transient"
+
+
+@pytest.mark.parametrize("q, l_nh, wanted", [(22.5 * (1 + 0.99e-4), 2.0154, True), (22.5 * (1 + 1.01e-4), 2.0154, False),
+                                             (22.5 * (1 - 1.01e-4), 2.0154, False),
+                                             (22.5, 2.0154 * (1 - 0.99e-4), True), (22.5, 2.0154 * (1 + 1.01e-4), False)])
+def test_whole_coil_held_to_its_hand_values(q, l_nh, wanted):
+    held = coil.holds({"q_outer": q, "l_outer_nh": l_nh}, "outer", 2.0154e-9, 22.5)
+    print(f"outer coil at Q {q:.5f} and {l_nh:.6f} nH: {'holds' if held else 'fails'}")
+    assert held == wanted
+
+
+def test_whole_coil_without_its_figures_fails():
+    print("holding a coil run that printed no Q")
+    with pytest.raises(ValueError, match="no q_outer"):
+        coil.holds({"l_outer_nh": 2.0154}, "outer", 2.0154e-9, 22.5)

@@ -20,6 +20,15 @@ def former_q_whole(k_half):
     return FORMER_HALF_Q * (1 + k_half)
 
 
+def holds(found, name, inductance, q_whole):
+    # Hold one whole coil's L and Q to the hand values; a missing figure fails
+    missing = [key for key in (f"l_{name}_nh", f"q_{name}") if key not in found]
+    if missing:
+        raise ValueError(f"no {', '.join(missing)} in the coil run")
+    return (abs(found[f"q_{name}"] / q_whole - 1) <= Q_TOLERANCE
+            and abs(found[f"l_{name}_nh"] / (inductance * 1e9) - 1) <= Q_TOLERANCE)
+
+
 def whole_coils(coil, folder_name):
     # Read L, R and Q of each whole coil from one ngspice run
     with common.own_folder(folder_name) as folder:
@@ -49,8 +58,7 @@ def main():
         for name in ("outer", "inner"):
             inductance = chosen[f"l_{name}"]
             hand_r = 2 * math.pi * f_q * inductance / q_whole
-            passed = (abs(found[f"q_{name}"] / q_whole - 1) <= Q_TOLERANCE
-                      and abs(found[f"l_{name}_nh"] / (inductance * 1e9) - 1) <= Q_TOLERANCE)
+            passed = holds(found, name, inductance, q_whole)
             failures += not passed
             lines.append(f"{k_half:6.2f} {name:<6} {found[f'l_{name}_nh']:7.4f} {found[f'r_{name}_ohm']:7.4f} "
                          f"{found[f'q_{name}']:7.3f} {q_whole:6g} {hand_r:7.4f} {former_q_whole(k_half):8.2f}  "
