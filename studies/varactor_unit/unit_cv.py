@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from osstank.tech import layer_data, load  # noqa: E402
 from osstank.tuning import VBIAS_V  # noqa: E402
+from osstank.tech.sg13g2 import ngspice_folder  # noqa: E402
 
 CORNERS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff"}
 VDD = 1.2
@@ -50,16 +51,6 @@ NAMES = ("vtune", "gate_v", "r_sq_ohm", "c_2g4_ff", "c_4g9_ff", "c_sd_4g9_ff", "
          "rs_4g9_ohm")
 
 
-def pdk_ngspice():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise RuntimeError("PDK_ROOT is not set")
-    folder = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    if not (folder / "models" / "cornerMOSlv.lib").is_file():
-        raise RuntimeError(f"no IHP SG13G2 ngspice models under {folder}")
-    return folder
-
-
 def run_one(case, rfmode=0):
     # Run the deck in its own folder with one thread
     corner, l, vbias, w = case
@@ -67,7 +58,7 @@ def run_one(case, rfmode=0):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    kit = pdk_ngspice()
+    kit = ngspice_folder()
     (folder / ".spiceinit").write_text((kit / ".spiceinit").read_text() + "\nset num_threads=1\n")
     shutil.copy(HERE / "unit_cv.sp", folder / "unit_cv.sp")
     (folder / "run.inc").write_text(
@@ -119,7 +110,7 @@ def summarize(case, rows, poly_ohm_sq, contact_ohm, fingers=None):
     rising = all(b > a for a, b in zip(c_values, c_values[1:]))
     fingers = fingers or math.ceil(CMAX_TARGET_PF * 1000 / high["c_4g9_ff"] - 1e-9)
 
-    # Add the channel, poly and contact terms by hand; the quasi-static model holds none of them
+    # Add the channel, poly and contact terms from their formulas, because the quasi-static model holds none of them
     channel = high["r_sq_ohm"] * l / (12 * w)
     poly = poly_ohm_sq * w / (3 * l)
     finger_ohm = channel + poly + contact_ohm
