@@ -181,8 +181,9 @@ The two rows marked S came out of those runs.
      - Not built yet (spiral and model, step 5). Listed in the pending rows of the spiral and
        its model.
    * - R2-3
-     - The switch impedance counts (1 + M / L_inner)^2 times at the port, 3.25 at k = 0.6 (3.27
-       in closed form). The 6.4 GHz high band of the plan's coil with 8 pF comes from the blocking
+     - The switch impedance counts (1 + M / L_inner)^2 times at the port, 3.25 at k = 0.6 on the
+       plan's coil (3.27 in closed form), and 3.16 on the chosen split (outer 2.015 nH, inner
+       1.008 nH, k 0.55). The 6.4 GHz high band of the plan's coil with 8 pF comes from the blocking
        capacitors' reactance, scaled by the same factor, rather than from R_on. k = 0.40 puts
        it back at 4.87 GHz but keeps the lower mode.
      - blocks the band rows
@@ -210,10 +211,12 @@ The two rows marked S came out of those runs.
      - blocks the start-up or current row
      - The high-band tank loss must come down to about 4.5 to 5.2 mS at ss over the band. The
        switch study derives the switch and coil from that budget.
-     - The band switch study meets the budget with the drawn switch: 5.04 mS at 4.80 GHz at
-       ss on the chosen coil split. The 160 um xpair at 2.6 mA gives only 1.71 times that
-       (`python3 loss.py --real` in studies/band_switch), so the pair's sizing (step 6) must
-       close the margin. Listed in the pending row startup_high.
+     - The band switch study measures 5.04 mS at 4.80 GHz at ss on the chosen split with the
+       drawn switch and coils of Q 22.5 each. The 160 um xpair at 2.6 mA with its bulk on VSS
+       (S-4) gives 8.15 mS, 1.62 times that (1.71 with its bulk on its sources), and 1.46 and
+       1.34 at a whole-coil Q of 18 and 15 (`python3 loss.py --real` in studies/band_switch,
+       which ends STARTUP FAIL), so the pair's sizing (step 6) must close the margin. Listed in
+       the pending row startup_high.
    * - S-2
      - In the low band at ss with an ideal 2.6 mA tail each drain swung from 0.25 to 2.16 V,
        beyond the 1.6 V that the sg13_lv_nmos model allows.
@@ -282,8 +285,10 @@ mended as the fix column says.
        and ideal coils with Q 15 on each half-section (Q 22.5 a whole coil). The change had its own
        review (B-1 to B-4 below).
      - band_switch is drawn and signed off in drc, lvs and pex, and the band switch study holds
-       its extracted cell to every rule on the chosen coil split (outer 2.015 nH, inner 1.008
-       nH, k 0.55): high-band loss 5.04 to 4.62 mS at ss over 4.80 to 5.00 GHz, the switch-on
+       its extracted cell to every rule of the switched tank on the chosen coil split (outer
+       2.015 nH, inner 1.008 nH, k 0.55): high-band loss 5.04 to 4.62 mS at ss over 4.80 to
+       5.00 GHz (a start-up margin of only 1.62 to 1.76 with the 160 um pair's bulk on VSS, below
+       the row's 2, see S-1), the switch-on
        mode 2.01 times the pair's (gm - gds) / 2 at ff with a skin-effect coil, and every
        transient in its wanted band (`make VARIANT=real` and `python3 transient.py --real` in
        studies/band_switch).
@@ -348,7 +353,7 @@ The oscillator landed in the wanted band in every transient it ran.
        tap, within 0.5 % of the model's formula (tests/test_mos_cap_array.py). That is 20 %
        above the review's 0.52 pF. The band switch study prints both bands' windows at every
        corner with the drawn cell and junctions: on the first-cut coil they span a ratio of
-       1.654, more than one varactor's 1.333, and the chosen split (outer 2.015 nH, inner 1.008
+       1.653, more than one varactor's 1.333, and the chosen split (outer 2.015 nH, inner 1.008
        nH, k 0.55) brings the union to 1.163 at 5.04 mS of high-band loss at 4.80 GHz at ss
        (`python3 windows.py --real` and `python3 loss.py --real` in studies/band_switch). The
        tank spread (step 4) adds the varactor's C-V.
@@ -438,7 +443,10 @@ The design work itself found these cases. Each names the run that shows it.
        substrate, so a tail between the sources and VSS would be shorted in the core.
      - blocks the core assembly
      - xpair takes a source net apart from its ring before lc_vco_core is assembled.
-     - Not mended yet (step 6). The study drives the ring from its ideal tail and says so.
+     - Not mended yet (step 6). The study's start-up margin takes the extracted pair with its
+       source net on a tail port and its bulk on VSS (8.15 against 8.61 mS at 4.80 GHz at ss,
+       `python3 loss.py --real` in studies/band_switch), and its other runs drive the ring from
+       an ideal tail and say so.
        tail_mirror now exists, and its IOUT has no source net of xpair to reach until then.
    * - V-1
      - Found by the varactor's unit study. Each half's channel (R_sq l^2 / (12 A)), poly and
