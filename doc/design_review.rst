@@ -566,8 +566,9 @@ was mended as the fix column says.
        reaches it, the attempts are recorded and the rows carry the best figure.
      - Not built yet. The spiral, its model and Q bench and the geometry sweep come in step 5,
        the sizing in step 6. Listed in the pending rows startup_high and swing_high, and in the
-       rows of the spiral and its model. The band switch study gives the same loss at whole-coil
-       Q 22.5, 18 and 15 on its ideal coils (section "High-band loss" of the band switch study).
+       rows of the spiral and its model. On its own coils and the 160 um pair the band switch
+       study gives 5.04, 5.57 and 6.09 mS at a whole-coil Q of 22.5, 18 and 15 (band switch
+       study, section "High band's tank loss and start-up margin").
    * - R4-3
      - At ss with the real mirror, BAND rising turns the high-band group on at once while the
        switch still waits on its bias RC. For about 400 ns the low band runs at about 3 mA, and
