@@ -1133,8 +1133,8 @@ the extracted wiring holds capacitance that does not tune (section "Varactor"). 
 0.63 % as the extraction's cost, 120 fingers of 0.3 um a half close the gap with about 0.5 % to
 spare, and 100 fingers do not. Every size that closes it takes Cmax above 0.6 pF, so the 3 pF
 coupling capacitor would have to grow to keep its five times, and the varactor's loss grows with
-its size (and as l squared for the longer gates) against a high-band loss budget that has about
-0.2 mS left. A smaller inner coil moves the low band up and leaves the high band, whose inductance is about
+its size (and as l squared for the longer gates) in a high band whose start-up margin is already
+below 2 (1.62 at 4.80 GHz at ss, section "Band switch study"). A smaller inner coil moves the low band up and leaves the high band, whose inductance is about
 L_outer (1 - k^2), nearly in place. By hand, 0.74 nH in place of 1.008 nH at k 0.55 lowers L_lo by
 the 11 % that the 5.7 % needs. That, or a smaller swing in the low band, closes the gap without a
 larger varactor, and the band switch study's windows, loss and switch-on mode must then be run
@@ -1222,8 +1222,8 @@ The 0.27 % margin does not yet make this size the answer. The offsets are the 76
 (section "Closed-loop offset"), and the closed loop was not run on this cell. Because the low
 band's offset comes from its swing across the C-V, and the varactor now holds more of the tank,
 that offset may grow. To keep the coupling capacitor five times Cmax it must grow to about 4.4 pF,
-which the sweep did not try. The loss rises by 0.19 mS at ss, about all of the 0.2 mS that the high
-band's budget had left. The smaller inner coil or a smaller low-band swing therefore remains the
+which the sweep did not try. The loss rises by 0.19 mS at ss, which takes the start-up margin of the
+160 um pair with its bulk on VSS from 1.62 to about 1.56 (8.15 mS over 5.23 mS). The smaller inner coil or a smaller low-band swing therefore remains the
 first choice, and this cell is the fallback if neither is taken.
 
 Second method
@@ -1369,8 +1369,8 @@ about 5.40 mS at 4.80 GHz, so the drawn branch confirms the miss. Run: `python3 
 results/resonance_resplit_o2p0234_i0p8000_k0p550_real.txt --out loss_drawn_resplit_real`
 (results/loss_drawn_resplit_real.txt). The loss column of results/resplit_real.txt repeats the
 two-port's figure for every split and matches loss.py at 0.80 nH and on the chosen split. It
-rises by 0.08 to 0.12 mS for each 0.05 nH taken off the inner coil, so the loss holds only from
-about 0.90 nH up (5.190 mS), where the predicted worst margin is +0.26 %.
+rises by 0.08 to 0.12 mS for each 0.05 nH taken off the inner coil, so a split near 0.90 nH
+(5.190 mS, predicted worst band-edge margin +0.26 %) keeps the loss near the chosen split's.
 
 One closed-loop low-band run at ss and VTUNE 0.6 V on the picked split (stop 0.3 us, fixed
 capacitor 337.5 fF) reads 2.5194 GHz against a .ac crossing of 2.6314 GHz, an offset of -4.26 %
@@ -1389,9 +1389,9 @@ run again on the new split.
 On the picked split the sizing rule holds with the offsets as they stand, and the switch-on mode
 holds, but the high band's loss at ss rises to 5.369 mS at 4.80 GHz, 0.17 mS above the notes'
 5.2 mS target, and the pair's start-up margin falls from 1.62 to 1.52. A split near
-0.90 nH is predicted to meet the loss and the sizing together with little to spare, and it must
-be swept before it replaces the chosen split. The prediction assumes that the offsets carry over
-unchanged, and the loss budget assumes the band switch study's 2 kohm for the varactor and the
+0.90 nH is predicted to place both bands with little to spare at about the chosen split's loss,
+and it must be swept before it replaces the chosen split. The prediction assumes that the offsets
+carry over unchanged, and the loss assumes the band switch study's 2 kohm for the varactor and the
 buffer.
 
 Where the tank spread stands
@@ -1422,8 +1422,8 @@ meets every rule yet.
 
 Each band's range on its own covers what the corner spread and the offsets need on every split
 tried. What fails is placing both bands with one fixed capacitor on the chosen split, and the
-cheapest mend (a smaller inner coil) spends the high band's loss budget, which the 160 um xpair
-already cannot meet with a margin of 2 (1.62 at 4.80 GHz with its bulk on VSS). The rows
+cheapest mend (a smaller inner coil) raises the high band's loss, against which the 160 um xpair
+already falls short of a margin of 2 (1.62 at 4.80 GHz with its bulk on VSS). The rows
 low_band_top and high_band_bottom therefore stay open with these figures, and the spiral step
 takes the split as a joint choice of loss and placement: a split near 0.90 nH (predicted
 +0.26 % and 5.19 mS, not swept), a whole-coil Q above 22.5, or a smaller low-band swing (which
