@@ -1223,8 +1223,9 @@ The 0.27 % margin does not yet make this size the answer. The offsets are the 76
 band's offset comes from its swing across the C-V, and the varactor now holds more of the tank,
 that offset may grow. To keep the coupling capacitor five times Cmax it must grow to about 4.4 pF,
 which the sweep did not try. The loss rises by 0.19 mS at ss, which takes the start-up margin of the
-160 um pair with its bulk on VSS from 1.62 to about 1.56 (8.15 mS over 5.23 mS). The smaller inner coil or a smaller low-band swing therefore remains the
-first choice, and this cell is the fallback if neither is taken.
+160 um pair with its bulk on VSS from 1.62 to about 1.56 (8.15 mS over 5.23 mS). The smaller
+inner coil or a smaller low-band swing therefore remains the first choice, and this cell is the
+fallback if neither is taken.
 
 Second method
 ~~~~~~~~~~~~~
