@@ -16,8 +16,8 @@ band_switch at its real bias
 .csparam esr_poly_ohm={rpoly*wf*wf/(3*agate)}
 .csparam vdd_v={vdd}
 
-* Switch cell with its taps on VDD, as the centre tap holds them; the feeds are open at RF, and
-* raddp and raddn stand for the capacitors' channel and poly (set below from the measured R_sq)
+* Switch cell, taps fed from VDD as the centre tap holds them
+* raddp and raddn stand for the capacitors' channel and poly, set below from the measured R_sq
 vband band 0 dc {vdd}
 vbandb bandb 0 dc 0
 vfeed feed 0 dc {vdd}
@@ -56,7 +56,7 @@ set num_threads=1
 
 * Change states and drives by alter, not alterparam, because each reset re-reads thousands of devices
 
-* On state (BAND high, BANDB low, switch nodes at VSS): R_sq and the model's R_on at the operating point, then the added resistors
+* On state, switch nodes at VSS: R_sq, R_on and the added resistors
 op
 let r_sq = v(rsqnode)
 let r_on_model = v(rrefnode)
@@ -116,7 +116,7 @@ ac lin 1 2.4e9 2.4e9
 let c_node_on = $c_block_on_v*1000*real(v(tp)/v(xdut.sp)-1)
 echo "c_node_on_2g4_ff = $&c_node_on"
 
-* Off state (BAND low, BANDB high, switch nodes and the reference at VDD), poly term only
+* Off state, switch nodes at VDD: poly term only
 alter vband dc = 0
 alter vbandb dc = $&vdd_v
 alter vrefg dc = 0
