@@ -107,7 +107,7 @@ the final frequency). It reports a dead run as no oscillation, never as 0 Hz.
 
 | folder | what it gives |
 |---|---|
-| studies/band_switch | the switched tank with the extracted band_switch and xpair, ideal coils and an ideal varactor: band windows and the coil split, every crossing in both switch states, the high band's loss, the switch-on mode against the pair, transients of both fresh starts and both band changes, and a nodal solve as a second method (`make` there, and `python3 transient.py --real`) |
+| studies/band_switch | the switched tank with the extracted band_switch and xpair, ideal coils and an ideal varactor: band windows and the coil split, every crossing in both switch states, the high band's loss and the start-up margin of the 160 um pair with its bulk on VSS (STARTUP FAIL today, 1.62 at 4.80 GHz at ss), the switch-on mode against the pair, transients of both fresh starts and both band changes, and a nodal solve as a second method (`make` there, and `python3 transient.py --real`) |
 | studies/tank_spread | the switched tank with the extracted varactor_array behind its coupling capacitors and bias resistors: each band's resonance over VTUNE at tt, ss and ff, the fixed capacitor that centres both bands, the ratio each band needs against the ratio the varactor gives, and the closed-loop offset at ss (`make` there) |
 | studies/band_switch_wiring | the band switch's wiring resistance from Magic's extraction against the generator's count |
 | studies/tail_mirror | the tail mirror's unit on the kit's model at tt, ss and ff: V(IREF), the ratio, the compliance and r_out of each candidate unit (`.venv/bin/python studies/tail_mirror/sizing.py`) |
