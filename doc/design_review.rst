@@ -128,7 +128,9 @@ First review
        pair_off_centroid remakes only the GDS. Step 3 took 713 s under taskset -c 2-7 and
        769 s under taskset -c 0,1, run at the same time. Step 4 took 707 s on 8 cores, and
        739 s under taskset -c 2-7 and 770 s under taskset -c 0,1 at the same time, about 15
-       core-minutes of user time, most of it the benches in pytest at one job.
+       core-minutes of user time, most of it the benches in pytest at one job. The repairs after
+       step 4 took 881 s under taskset -c 2-7 and 919 s under taskset -c 0,1, run at the same
+       time, with 942 tests in pytest and CI building every cell once.
    * - DR-11
      - Step 1 needed placement that came only in step 4, and the ring VCO came after the
        stretch studies.
