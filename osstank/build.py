@@ -45,8 +45,7 @@ CELLS = {
         finger_w_um=5.0, fingers_per_unit=4, finger_l_um=1.0, ratio=8, dummies_per_side=1)),
     "tail_mirror_small": (tail_mirror, tail_mirror.TailMirrorParams(
         finger_w_um=2.0, fingers_per_unit=2, finger_l_um=0.5, ratio=2, dummies_per_side=1)),
-    # Varactor halves of 0.59 pF on the extracted cell at the top of the VTUNE grid (tt, bias of osstank.tuning),
-    # so the 3 pF coupling capacitor stays 5 times larger; two pairs of rows, and one pair in the small one
+    # Varactor halves of at most 0.59 pF extracted at tt, a fifth of the 3 pF coupling capacitor
     "varactor_array": (varactor_array, varactor_array.VaractorArrayParams(
         finger_w_um=2.0, gate_l_um=0.3, fingers_per_half=80, fingers_per_row=40, dummies=2, pattern="ABBA")),
     "varactor_array_small": (varactor_array, varactor_array.VaractorArrayParams(
