@@ -66,7 +66,7 @@ two equal halves in one row, so it is refused with a message that names ``ratio`
      - bias current in, gates and the reference's drain
    * - IOUT
      - Metal3
-     - output current, to the pair's common source
+     - output current, to the pair's common source, which the drawn xpair does not have yet (S-4)
    * - VSS
      - Metal1
      - sources, dummies and the guard ring

@@ -40,7 +40,8 @@ parameter and the rule.
 
 The first-cut xpair has 5 um by 0.13 um fingers, 32 a device (160 um each), and 2 dummies a side.
 Device A has its drain on OUTP and its gate on OUTN, and device B is its mirror image. Sources and
-dummies are on VSS, which is the guard ring.
+dummies are on VSS, which is the guard ring. The ring contacts the substrate, so this xpair cannot
+sit on a tail source until it takes a source net of its own (design review, S-4).
 
 A generator sizes an array from its target (capacitance or resistance) and unit, and refuses a
 target that its units cannot reach. The arrays report their figures beside the bounding area, for
