@@ -591,6 +591,11 @@ half.
 Six Metal3 spines cross the rows in the order VTUNE, GP, GN, GP, GN, VTUNE. Each gate's two spines
 are joined by a Metal4 strap 3 um tall across the middle of the array, GP's below the centre and
 GN's above it, and each spine is doubled in Metal4 from its strap to the outer edge of the array.
+A spine takes a sixth of the span between the row's end gates, up to 2 um, less the space to its
+neighbour. That space is Mn_e (0.24 um) when the spine is wider than Mn_e_w (0.39 um), since the
+spines run beside each other over the whole array, and Mn_b (0.21 um) otherwise. The spines are
+2 um wide in varactor_array, and 0.54 um wide and 0.25 to 0.26 um apart in varactor_array_small
+(tests/test_varactor_array.py).
 The dummies are contacted at GP's height in the lower gap and at GN's in the upper one. A half turn
 about the centre of the cell therefore takes every shape onto its own layer again and A onto B, and
 the GP port, labelled at the middle of its strap, lands on the GN port. The two gates see the same

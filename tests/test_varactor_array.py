@@ -189,3 +189,22 @@ def test_committed_netlists_are_current():
         committed = (ROOT / "cells" / f"{name}.spice").read_text()
         print(f"comparing cells/{name}.spice with a fresh netlist")
         assert committed == "\n".join(varactor_array.netlist_lines(name, params, TECH)) + "\n"
+
+
+@pytest.mark.parametrize("fingers_per_row, fingers_per_half", [(6, 12), (8, 8), (10, 20), (20, 20)])
+def test_spines_keep_the_wide_line_space(fingers_per_row, fingers_per_half):
+    # Spines wider than Mn_e_w run side by side over the whole array, so they keep Mn_e between them; narrower
+    # spines keep Mn_b. 6 fingers a row give 0.345 um spines, 8 give 0.54 um, 10 give 0.77 um, 20 give 1.9 um
+    params = replace(FIRST_CUT, fingers_per_row=fingers_per_row, fingers_per_half=fingers_per_half, dummies=1)
+    canvas = Canvas(TECH)
+    cell = varactor_array.build(canvas, params, "varactor_array").cell
+    metal3 = db.Region(cell.begin_shapes_rec(canvas.index("Metal3"))).merged()
+    spines = sorted((polygon.bbox().left, polygon.bbox().right) for polygon in metal3.each())
+    widths = [round((x2 - x1) * canvas.layout.dbu, 3) for x1, x2 in spines]
+    gaps = [round((spines[i + 1][0] - spines[i][1]) * canvas.layout.dbu, 3) for i in range(len(spines) - 1)]
+    wide = max(widths) > TECH.rule("Mn_e_w") + 1e-9
+    limit = TECH.rule("Mn_e") if wide else TECH.rule("Mn_b")
+    print(f"{fingers_per_row} fingers a row: spines {widths} um, gaps {gaps} um, at least {limit} um")
+    assert len(spines) == len(varactor_array.SPINE_ORDER)
+    assert min(gaps) >= limit - 1e-9
+    assert not wide or min(widths) > TECH.rule("Mn_e_w")

@@ -136,8 +136,14 @@ def check(params, tech):
 
 
 def spine_width_um(params, tech):
+    # Space spines wider than Mn_e_w by Mn_e, since they run beside each other over the whole array; a spine
+    # that would be no wider than Mn_e_w at that space keeps Mn_b and stops at Mn_e_w. The 0.01 um leaves room
+    # for snapping each spine's edge
     pitch = (params.fingers_per_row - 1) * pmos_rows.finger_pitch_um(params.gate_l_um, tech) / 6
-    return min(SPINE_MAX_W, tech.snap_down(pitch - tech.rule("Mn_b") - 0.01))
+    wide = tech.snap_down(pitch - tech.rule("Mn_e") - 0.01)
+    if wide > tech.rule("Mn_e_w") + 1e-9:
+        return min(SPINE_MAX_W, wide)
+    return min(tech.rule("Mn_e_w"), tech.snap_down(pitch - tech.rule("Mn_b") - 0.01))
 
 
 def build(canvas, params, name="varactor_array"):

@@ -97,12 +97,25 @@ the open list in signoff/pending, which `make test` prints. Today's runs end SIG
 | command | what it checks |
 |---|---|
 | `python checks/centroid.py GDS --match GATE:SD1,SD2 --match ... --tol-um T` | area-weighted centroid of each matched device and the bounding area of each cell, traced from the GDS alone with gdstk |
+| `python checks/wide_space.py GDS ... [--rules JSON]` | the wide-line spaces of the kit's rules M1.e and M1.f on Metal1 and Mn.e and Mn.f on Metal2 to Metal5, with the values of the kit's DRC rule file under PDK_ROOT: every space under the limit beside a line wider than the rule's width over a run longer than its length, and the least such space up to twice the limit on each layer. It fails on a miss, and on a missing or unreadable GDS or rule file, more than one top cell or no metal |
 | `python -m osstank.crossings FILE --wanted F1:F2` | every zero of Im(Y) in an ngspice .ac result (wrdata), with its real part and sense, poles of Y apart; passes when exactly one rising crossing lies in the wanted window with a negative real part and every other crossing has a positive one |
 | `python -m osstank.cv LOG ... [--curve NAME] [--flat FRACTION]` | every C-V curve that a bench log prints as `c_..._ff_vXpY = number` (VTUNE X.Y V). It fails when a step runs against the curve's direction by more than 0.1 % of its Cmax - Cmin, when a curve does not move, and on a garbled or repeated line, a missing point, fewer than three points or no curve |
 
 osstank/waveform.py measures a transient's cycle frequencies, its final frequency and swing, and
 the band-change time (the BAND edge to the first time after which every cycle stays within 1 % of
 the final frequency). It reports a dead run as no oscillation, never as 0 Hz.
+
+## Known issues
+
+- The kit's DRC deck, which signoff runs, finds the lines wider than a rule's width by shrinking and
+  regrowing the metal, and checks the metal's separation from them with shielding on. Where the
+  lines on both sides of a gap are wide, the edge of each hides the pair, so the deck reports no
+  M1.e, M1.f, Mn.e or Mn.f space there. Two Metal3 lines 0.57 um wide and 0.22 um apart, drawn
+  as in tests/test_wide_space.py, give no error in the kit's run_drc.py with every rule but density.
+  checks/wide_space.py runs the same construction with shielding off, and tests/test_wide_space.py
+  runs it on every cell. Every cell keeps these spaces today. The least of them between
+  varactor_array_small's Metal3 spines is 0.250 um against 0.24 um, so
+  lc_vco:drc:varactor_array_small/M3.e holds.
 
 ## Studies
 
