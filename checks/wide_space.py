@@ -1,10 +1,6 @@
 #!/usr/bin/env python3
 # Wide-line space check: M1.e, M1.f, Mn.e and Mn.f of the IHP SG13G2 rules on Metal1 to Metal5
-#
-# Each rule asks for a space of at least S beside a line wider than W where the two run side by side for more
-# than R. The kit's deck takes the wide lines as the metal shrunk and regrown by W/2 and checks the metal's
-# separation from them with shielding on, so that the edge of a wide line that lies across the gap hides the
-# pair: two wide lines side by side pass there. This check runs the same construction with shielding off.
+# The kit's deck runs this construction with shielding on, where two wide lines hide each other's edges
 # Usage: python checks/wide_space.py GDS [GDS ...] [--rules JSON]
 
 import argparse

@@ -136,9 +136,8 @@ def check(params, tech):
 
 
 def spine_width_um(params, tech):
-    # Space spines wider than Mn_e_w by Mn_e, since they run beside each other over the whole array; a spine
-    # that would be no wider than Mn_e_w at that space keeps Mn_b and stops at Mn_e_w. The 0.01 um leaves room
-    # for snapping each spine's edge
+    # Spines run side by side over the whole array: Mn_e beside a spine wider than Mn_e_w, else Mn_b.
+    # The 0.01 um leaves room for snapping each edge
     pitch = (params.fingers_per_row - 1) * pmos_rows.finger_pitch_um(params.gate_l_um, tech) / 6
     wide = tech.snap_down(pitch - tech.rule("Mn_e") - 0.01)
     if wide > tech.rule("Mn_e_w") + 1e-9:
