@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Wide-line space check: M1.e, M1.f, Mn.e and Mn.f of the IHP SG13G2 rules on Metal1 to Metal5
-# The kit's deck runs this construction with shielding on, where two wide lines hide each other's edges
+# Wide lines are the metal shrunk and regrown by half the rule's width, as in the kit's deck, which checks
+# them with shielding on, so that two wide lines side by side hide each other; here shielding is off
 # Usage: python checks/wide_space.py GDS [GDS ...] [--rules JSON]
 
 import argparse
@@ -33,7 +34,7 @@ class CheckError(Exception):
 
 
 def read_rules(path):
-    # Read S, W and R of every rule from the deck's own rule file
+    # Each rule's space, width and run, from the deck's own rule file
     try:
         values = json.loads(Path(path).read_text())["drc_rules"]
     except (OSError, ValueError, KeyError, TypeError) as error:
