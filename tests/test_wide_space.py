@@ -93,6 +93,15 @@ def test_limits_of_space_and_width(tmp_path, rules, layer, rule, width, space, r
         assert f"lines {layer} {rule}: MISS space {space / 1000:.3f} um" in result.stdout
 
 
+@pytest.mark.parametrize("space, caught", [(240, False), (220, True)])
+def test_notch_in_one_polygon(tmp_path, rules, space, caught):
+    # 0.57 um arms of one polygon, 4 um of them side by side above a 1 um bar
+    result = one(tmp_path, rules, layouts.notch("Metal3", 570, space, 5000, 1000))
+    assert (misses if caught else passes)(result)
+    if caught:
+        assert "lines Metal3 M3.e: MISS space 0.220 um at (0.680, 3.000)" in result.stdout
+
+
 @pytest.mark.parametrize("offset, caught", [(1000, False), (999, True)])
 def test_limit_of_run(tmp_path, rules, offset, caught):
     # 2 um lines shifted by the offset run side by side for 1.000 um (not more than Mn_e_cr) or 1.001 um

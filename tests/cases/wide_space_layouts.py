@@ -38,3 +38,9 @@ def write_rules(path, drop=None, change=None):
     values.update(change or {})
     path.write_text(json.dumps({"drc_rules": values}))
     return path
+
+
+def notch(layer, width, space, run, bar):
+    # One U-shaped polygon: two arms of the width, space apart, joined by a bar across their feet
+    return [(layer, 0, 0, width, run), (layer, width + space, 0, 2 * width + space, run),
+            (layer, 0, 0, 2 * width + space, bar)]
