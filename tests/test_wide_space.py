@@ -102,10 +102,19 @@ def test_notch_in_one_polygon(tmp_path, rules, space, caught):
         assert "lines Metal3 M3.e: MISS space 0.220 um at (0.680, 3.000)" in result.stdout
 
 
-@pytest.mark.parametrize("offset, caught", [(1000, False), (999, True)])
-def test_limit_of_run(tmp_path, rules, offset, caught):
-    # 2 um lines shifted by the offset run side by side for 1.000 um (not more than Mn_e_cr) or 1.001 um
-    result = one(tmp_path, rules, layouts.side_by_side("Metal2", 500, 500, 230, 2000, offset))
+@pytest.mark.parametrize("layer, width, space, length, offset, caught", [
+    # Lines shifted by the offset run side by side for length - offset: the run limit, then one nm more
+    ("Metal2", 500, 230, 2000, 1000, False),
+    ("Metal2", 500, 230, 2000, 999, True),
+    ("Metal1", 310, 210, 2000, 1000, False),
+    ("Metal1", 310, 210, 2000, 999, True),
+    ("Metal4", 10010, 590, 12000, 2000, False),
+    ("Metal4", 10010, 590, 12000, 1999, True),
+    ("Metal1", 10010, 590, 12000, 2000, False),
+    ("Metal1", 10010, 590, 12000, 1999, True),
+])
+def test_limit_of_run(tmp_path, rules, layer, width, space, length, offset, caught):
+    result = one(tmp_path, rules, layouts.side_by_side(layer, width, width, space, length, offset))
     assert (misses if caught else passes)(result)
 
 
